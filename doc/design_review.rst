@@ -89,3 +89,42 @@ wrong.
      - minor
      - 50 fF to 65 fF on each integrating node, and a 22 uW power budget.
      - noise and power benches.
+   * - R11
+     - The top testbench set ``reltol=1e-3`` over the configuration's 1e-4 and ``xtrtol=7``. At
+       ff_hot the StrongARM regenerates with a time constant of about 14 ps, and steps of 0.16 ns
+       to 0.28 ns across the decision flipped the sign of the latch's growing difference, so the
+       calibration railed at code 0. The notes had blamed the multiplexer kick.
+     - serious
+     - No testbench loosens the configuration's numerical settings. The top testbench caps the
+       time step at 20 ps over every decision window with a breakpoint source, and every testbench
+       that decides on the comparator was rerun with a finer step over a fixed set of fires.
+     - ``function_typical`` and ``function_corners`` at every corner, and the time-step record
+       (``make timestep``, ``make timestep-trim``).
+   * - R12
+     - The DAC window near 0.78 VDDA against the array's 0.93 V common mode at ss_cold put the trim
+       gain at about 0.29 there (0.175 at tt), so a step reached 1.8 mV and 9 of 20 seeds kept more
+       than 1.2 mV after trim.
+     - serious
+     - The DAC window hangs from a replica of the array's common mode and carries a current from
+       the array's own bias, so the trim pair sits near the input pair's common mode at every
+       corner and the step no longer scales with VDDA.
+     - ``offset_trimmed`` at every corner (20 seeds), the step printed by the trim bench
+       (``trim_step_mv``), and the stand-in check (``make standin``).
+   * - R13
+     - The comparator testbench drove its inputs about a fixed 1.2 V, while the array's common mode
+       is 0.93 V at ss_cold and about 1.65 V at ff_hot.
+     - minor
+     - The comparator testbench takes its common mode from a tk_array with every bit set, as the
+       noise testbench does.
+     - ``latch_holds_decision`` at every corner.
+   * - R14
+     - The drift of a held code and the crossings were not recorded.
+     - minor
+     - The trim testbench prints ``vos_held_mv``, and ``make crossings`` was run and recorded.
+     - trim bench figure ``vos_held_mv``, and the crossings note.
+   * - R15
+     - ``make main`` stopped at a missed row before it printed the codes and responses.
+     - minor
+     - The main job prints each seed's calibration code and responses first, then names any
+       missed row, and exits non-zero only then.
+     - ``make main`` on a fresh clone.

@@ -1,0 +1,273 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# standin.py  Trim bench stand-ins against the real arrays and DAC
+# ------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches" / "trim"))
+
+import trim  # noqa: E402
+from tkmodel import characterise  # noqa: E402
+from tkmodel.characterise import SimulationError  # noqa: E402
+
+CELLS = 60
+BITS = 6
+INJECT_SPAN_NA = 4000.0
+INJECT_RESOLUTION_NA = 2.0
+WINDOW_NS = 1.5
+BREAK_PS = 20.0
+
+# Elements of the trim bench's core deck that stand in for the arrays and
+# the DAC. They are ideal, so dropping them moves no mismatch draw.
+STANDIN = ("vcm", "vda", "vdb", "rsa", "rsb", "csa", "csb",
+           "vtc", "vtpd", "vtnd", "rtp", "rtn", "cwtp", "cwtn")
+
+# The stand-in hold capacitors draw mismatch ahead of the comparator, so
+# they stay in the deck, parked on spare nodes, to keep its draw.
+PARKED = {"xctp": "spare_p", "xctn": "spare_n"}
+
+
+# ========================================================================
+# Trim bench on the same corner and seed
+# ========================================================================
+
+def bench_figures(folder):
+    """Found code and signed trip point of the trim bench, run in this folder."""
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "trim" / "trim.py")],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (Path(folder) / "trim_bench.log").write_text(done.stdout)
+    if done.returncode != 0:
+        raise SimulationError(f"the trim bench failed:\n{done.stdout[-2000:]}")
+    found = characterise.sections((Path(folder) / "trim.log").read_text())
+    code = characterise.pick(characterise.section(found, "search"), ["code"], "search")[0]
+    trip = characterise.pick(characterise.section(found, "trips"), ["trip_found"], "trips")[0]
+    return int(code), float(trip)
+
+
+# ========================================================================
+# Deck with the real blocks
+# ========================================================================
+
+def ports(cell):
+    text = (ROOT / "cells" / f"{cell}.spice").read_text()
+    found = re.search(rf"^\.subckt\s+{cell}\s+(.*?)\n(?!\+)", text, re.M | re.S | re.I)
+    if not found:
+        raise SimulationError(f"no .subckt {cell} in cells/{cell}.spice")
+    return found.group(1).replace("\n+", " ").split()
+
+
+def wired(name, cell, nets=None):
+    """Instance line wiring each port to the net of its own name, VSSA to ground."""
+    nets = nets or {}
+    words = [nets.get(port.upper(), "0" if port.upper() == "VSSA" else port.lower())
+             for port in ports(cell)]
+    return characterise.wrap([name, *words, cell])
+
+
+def core_lines(trim_deck):
+    """Body of the trim bench's core deck, less its stand-ins."""
+    lines = trim_deck.splitlines()
+    try:
+        start = max(k for k, line in enumerate(lines) if line.lower().startswith(".include")) + 1
+        end = next(k for k, line in enumerate(lines) if line.strip().lower() == ".control")
+    except (ValueError, StopIteration):
+        raise SimulationError("the trim bench's core deck has no includes or no control block") from None
+    kept, seen, dropping = [], set(), False
+    for line in lines[start:end]:
+        if line.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        name = line.split()[0].lower() if line.strip() and not line.startswith("*") else ""
+        dropping = name in STANDIN
+        if dropping:
+            seen.add(name)
+            continue
+        if name in PARKED:
+            seen.add(name)
+            words = line.split()
+            words[1] = PARKED[name]
+            line = " ".join(words)
+        kept.append(line)
+    missing = sorted((set(STANDIN) | set(PARKED)) - seen)
+    if missing:
+        raise SimulationError(f"the trim bench's core deck lacks {', '.join(missing)}")
+    return kept
+
+
+def real_body(trim_deck):
+    array_nets = {f"SELN{i}": "seln" for i in range(CELLS)}
+    return "\n".join([
+        *core_lines(trim_deck), "",
+        "* spare nodes of the parked hold capacitors",
+        *[f"Rspare{k} {node} 0 1meg" for k, node in enumerate(PARKED.values())], "",
+        "* real blocks",
+        "* After the comparator, so that it keeps the trim bench's mismatch draw.",
+        "Iref   vdda  iref  1u",
+        wired("Xbias", "tk_bias"),
+        "Vsel   selin  0  0",
+        "Xdsel  selin 0 0 vddd vddd seln  sky130_fd_sc_hd__buf_1",
+        wired("Xarra", "tk_array", {**array_nets, "OUT": "outa"}),
+        wired("Xarrb", "tk_array", {**array_nets, "OUT": "outb"}),
+        *[f"Vcode{j} k{j} 0 0" for j in range(BITS)],
+        *[f"Xd{j}    k{j} 0 0 vddd vddd d{j}  sky130_fd_sc_hd__buf_1" for j in range(BITS)],
+        wired("Xdac", "tk_dac"), "",
+        "* bench current into OUTA, through the array's own output impedance",
+        "Iinj   0  outa  0", "",
+        "* breakpoints that cap the step over every decision window",
+        breakpoints(trim.SEARCH_FIRES),
+        "Rbrk   brk  0  1k", ""])
+
+
+def breakpoints(fires):
+    points = []
+    for fire in range(fires):
+        rise = trim.FIRST_RISE_NS + trim.PERIOD_NS * fire
+        for k, time in enumerate(np.arange(rise, rise + WINDOW_NS + 1e-9, BREAK_PS * 1e-3)):
+            points.append(f"{time:.3f}n {k % 2 * 1e-3:g}")
+    return characterise.wrap(["Vbrk", "brk", "0", "PWL(", *points, ")"])
+
+
+# ========================================================================
+# Control
+# ========================================================================
+
+def code_lines(variable, vdd):
+    lines = []
+    for j in range(BITS):
+        lines += [f"let level = (floor({variable}/{2 ** j}) - 2*floor({variable}/{2 ** (j + 1)}))*{vdd:g}",
+                  f"alter vcode{j} dc = $&level"]
+    return lines
+
+
+def trial_lines(fires):
+    last = trim.fall_ns(fires - 1)
+    return f"tran 0.1n {last + 2:g}n 0 1n"
+
+
+def bisection_lines(label, code_expression, vdd):
+    sample = trim.FIRST_RISE_NS + trim.PERIOD_NS * (trim.TRIAL_FIRES - 1) - 1.0
+    last = trim.fall_ns(trim.TRIAL_FIRES - 1)
+    return [
+        f"* trip point at the {label} code",
+        f"let jcode = {code_expression}",
+        *code_lines("jcode", vdd),
+        f"let lo = {-INJECT_SPAN_NA:g}", f"let hi = {INJECT_SPAN_NA:g}",
+        "let dvlo = 1e9", "let dvhi = 1e9",
+        f"while hi - lo > {INJECT_RESOLUTION_NA:g}",
+        "  let mid = (lo + hi)/2",
+        "  let amps = mid*1e-9",
+        "  alter iinj dc = $&amps",
+        f"  {trial_lines(trim.TRIAL_FIRES)}",
+        f"  meas tran qs find v(qin) at={last:g}n",
+        f"  meas tran va find v(outa) at={sample:g}n",
+        f"  meas tran vb find v(outb) at={sample:g}n",
+        "  if qs > half",
+        "    let hi = mid",
+        "    let dvhi = (va - vb)*1000",
+        "  else",
+        "    let lo = mid",
+        "    let dvlo = (va - vb)*1000",
+        "  end",
+        "end",
+        f"let trip_{label} = (dvlo + dvhi)/2",
+        f"let span_{label} = dvhi - dvlo",
+        "",
+    ]
+
+
+def control(vdd, bench_code):
+    last = trim.fall_ns(trim.SEARCH_FIRES - 1)
+    return [
+        "* working vectors, in the constant plot",
+        "compose weight values 1 2 4 8 16 32",
+        f"let half = {vdd / 2:g}",
+        *[f"let {name} = 0" for name in ("code", "trial", "ones", "b", "j", "jcode", "lo", "hi", "mid",
+                                         "amps", "level", "tsample", "dvlo", "dvhi",
+                                         "trip_real", "span_real", "trip_bench", "span_bench")],
+        "save v(qin) v(outa) v(outb)",
+        "",
+        "* search, both inputs on OUTA with every cell selected",
+        f"let b = {BITS - 1}",
+        "while b >= 0",
+        "  let trial = code + weight[b]",
+        *["  " + line for line in code_lines("trial", vdd)],
+        f"  {trial_lines(trim.SEARCH_FIRES)}",
+        "  let ones = 0",
+        "  let j = 0",
+        f"  while j < {trim.SEARCH_FIRES}",
+        f"    let tsample = {trim.fall_ns(0):g}n + {trim.PERIOD_NS:g}n*j",
+        "    meas tran qs find v(qin) at=$&tsample",
+        "    if qs > half",
+        "      let ones = ones + 1",
+        "    end",
+        "    let j = j + 1",
+        "  end",
+        f"  if ones <= {trim.SEARCH_KEEP_AT_MOST}",
+        "    let code = trial",
+        "  end",
+        "  let b = b - 1",
+        "end",
+        f"echo {characterise.MARKER} search",
+        "print code",
+        "",
+        "* trip points, each input on its own array",
+        "alter vcal dc = 0",
+        f"alter vcaln dc = {vdd:g}",
+        *bisection_lines("real", "code", vdd),
+        *bisection_lines("bench", str(bench_code), vdd),
+        f"echo {characterise.MARKER} trips",
+        "print trip_real span_real trip_bench span_bench",
+    ]
+
+
+# ========================================================================
+# Main
+# ========================================================================
+
+def read_real(log):
+    found = characterise.sections(log)
+    code = characterise.pick(characterise.section(found, "search"), ["code"], "search")[0]
+    trips = characterise.pick(characterise.section(found, "trips"),
+                              ["trip_real", "span_real", "trip_bench", "span_bench"], "trips")
+    if not 0 <= code < 2 ** BITS:
+        raise SimulationError(f"the real search gave no valid code ({code})")
+    for label, trip, span in (("real", trips[0], trips[1]), ("bench", trips[2], trips[3])):
+        if abs(trip) > 1e6 or not 0 <= span < 1.0:
+            raise SimulationError(f"the {label} bisection never crossed its trip point "
+                                  f"(trip {trip:g} mV, span {span:g} mV)")
+    return int(code), float(trips[0]), float(trips[2])
+
+
+def main():
+    setting = characterise.setting()
+    bench_code, bench_trip = bench_figures(setting.folder)
+
+    trim_deck = (setting.folder / "trim.sp").read_text()
+    deck = characterise.deck("trait-key trim stand-ins: search and trip points with the real blocks",
+                             setting.header, setting.netlist, real_body(trim_deck),
+                             control(setting.vdd, bench_code))
+    real_code, real_trip, trip_at_bench_code = read_real(characterise.run(deck, setting.folder, "real"))
+
+    print(f"trim_code_bench = {bench_code}")
+    print(f"trim_code_real = {real_code}")
+    print(f"vos_bench_mv = {bench_trip:.4f}")
+    print(f"vos_real_mv = {real_trip:.4f}")
+    print(f"vos_real_at_bench_code_mv = {trip_at_bench_code:.4f}")
+    print(f"standin_gap_mv = {abs(trip_at_bench_code - bench_trip):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, ArithmeticError, OSError) as error:
+        print(f"standin: {error}", file=sys.stderr)
+        sys.exit(1)
