@@ -88,13 +88,4 @@ XM19  OUTN_N lnb VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 XM20  OUTN_N lnb VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 + AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
 
-* wire load estimates
-Cw1   tail  VSSA 2f
-Cw2   taila VSSA 1f
-Cw3   dp    VSSA 2f
-Cw4   dn    VSSA 2f
-Cw5   lp    VSSA 1f
-Cw6   ln    VSSA 1f
-Cw7   lpb   VSSA 0.5f
-Cw8   lnb   VSSA 0.5f
 .ends tk_comparator
