@@ -154,27 +154,36 @@ def stack(bottom, sd, gate):
 
 
 def zone(pins, slots, heights, trunks, taps):
-    """Metal 2 tracks of one side of a channel; the nets that share a slot must not meet."""
-    assert {p[0] for p in pins} <= {n for s in slots for n in s.split()}, "a pin has no slot"
+    """Metal 2 tracks of one side of a channel. A slot holds nets, or a net's left (<) or
+    right (>) half that meets the trunk on its own side; the pieces of a slot must not meet."""
+    def piece(entry, x):
+        net, side = entry.rstrip("<>"), entry[-1]
+        return side not in "<>" or (x < 0) == (side == "<")
+
+    entries = [e for s in slots for e in s.split()]
+    for net, x, *_ in pins:
+        assert sum(e.rstrip("<>") == net and piece(e, x) for e in entries) == 1, f"{net} at {x} has no slot"
     for slot, y in zip(slots, heights):
         spans = []
-        for net in slot.split():
-            ends = [p[1] for p in pins if p[0] == net] + trunks.get(net, [])
-            lo, hi = min(ends) - 0.2, max(ends) + 0.2
-            assert all(hi + 0.14 <= a or lo >= b + 0.14 for a, b in spans), f"{net} meets a net of its slot"
+        for entry in slot.split():
+            net = entry.rstrip("<>")
+            own = [p for p in pins if p[0] == net and piece(entry, p[1])]
+            ends = [x for x in trunks.get(net, []) if piece(entry, x)]
+            lo, hi = min([p[1] for p in own] + ends) - 0.2, max([p[1] for p in own] + ends) + 0.2
+            assert all(hi + 0.14 <= a or lo >= b + 0.14 for a, b in spans), f"{entry} meets a net of its slot"
             spans.append((lo, hi))
             box("met2", lo, y - 0.15, hi, y + 0.15)
-            for n, x, pin_y, _ in pins:
-                if n == net:
-                    wire("met1", x, pin_y, x, y, 0.23)
-                    via("via1", x, y)
-            for x in trunks.get(net, []):
+            for _, x, pin_y, _ in own:
+                wire("met1", x, pin_y, x, y, 0.23)
+                via("via1", x, y)
+            for x in ends:
                 via("via2", x, y)
                 landings.setdefault(net, []).append((x, y))
             for x0, y0, x1, y1 in taps.get(net, []):
                 if y0 < y < y1:
-                    for k in range(max(1, int((x1 - x0) / 2))):
-                        via("via1", x0 + (x1 - x0) * (k + 0.5) / max(1, int((x1 - x0) / 2)), y)
+                    count = max(1, int((x1 - x0) / 2))
+                    for k in range(count):
+                        via("via1", x0 + (x1 - x0) * (k + 0.5) / count, y)
 
 
 def trunk(net, x, extra=()):
@@ -203,41 +212,44 @@ def dummy(width, length, net="VSSA"):
     return (width, length, net, net, net, False)
 
 
-# width, length, drain, gate, source, flip (drain on the left)
+# Each row: pfet or nfet, its devices (width, length, drain, gate, source, flip
+# with the drain on the left), the tracks under it for its gates, and the
+# tracks over it for its sources and drains. The halves mirror each other, so
+# a net of one side and its twin sit on the same track.
 ROWS = [
     # tail switches
-    ("n", [(2.00, 0.15, "tail",   "CLK",   "VSSA",  False),
-           (0.50, 0.15, "taila",  "CLK",   "VSSA",  True)],
+    ("n", [(2.00, 0.15, "tail",   "CLK",   "VSSA",  False)],
      ["CLK"],
-     ["VSSA", "tail", "taila"]),
-    # input cross-quad, first row
+     ["VSSA", "tail"]),
+    ("n", [(0.50, 0.15, "taila",  "CLK",   "VSSA",  False)],
+     ["CLK"],
+     ["VSSA", "taila"]),
+    # input cross-quad
     ("n", [dummy(3, 0.5),
            (3.00, 0.50, "dp",     "INP",   "tail",  True),
            (3.00, 0.50, "dn",     "INN",   "tail",  False),
            dummy(3, 0.5)],
-     ["INP INN", "VSSA"],
-     ["VSSA", "dp tail dn"]),
-    # input cross-quad, second row
+     ["INP< INN>", "VSSA"],
+     ["VSSA", "dp< tail dn>"]),
     ("n", [dummy(3, 0.5),
            (3.00, 0.50, "dn",     "INN",   "tail",  True),
            (3.00, 0.50, "dp",     "INP",   "tail",  False),
            dummy(3, 0.5)],
-     ["VSSA", "INN", "INP"],
-     ["VSSA", "tail", "dn", "dp"]),
-    # trim cross-quad, first row
+     ["VSSA", "INN< INP>"],
+     ["VSSA", "dn< tail dp>"]),
+    # trim cross-quad
     ("n", [dummy(1, 1),
            (1.00, 1.00, "dp",     "TRIMP", "taila", True),
            (1.00, 1.00, "dn",     "TRIMN", "taila", False),
            dummy(1, 1)],
-     ["TRIMP TRIMN", "VSSA"],
-     ["VSSA", "dp taila dn"]),
-    # trim cross-quad, second row
+     ["TRIMP< TRIMN>", "VSSA"],
+     ["VSSA", "dp< taila dn>"]),
     ("n", [dummy(1, 1),
            (1.00, 1.00, "dn",     "TRIMN", "taila", True),
            (1.00, 1.00, "dp",     "TRIMP", "taila", False),
            dummy(1, 1)],
-     ["VSSA", "TRIMN", "TRIMP"],
-     ["VSSA", "taila", "dn", "dp"]),
+     ["VSSA", "TRIMN< TRIMP>"],
+     ["VSSA", "dn< taila dp>"]),
     # nfet latch pair between the buffer nfets
     ("n", [(0.42, 0.15, "OUTP_N", "lpb",   "VSSA",  True),
            (0.42, 0.15, "lpb",    "lp",    "VSSA",  True),
@@ -247,8 +259,8 @@ ROWS = [
            dummy(2, 0.3),
            (0.42, 0.15, "lnb",    "ln",    "VSSA",  False),
            (0.42, 0.15, "OUTN_N", "lnb",   "VSSA",  False)],
-     ["VSSA", "lpb lnb", "lp", "ln"],
-     ["VSSA", "OUTP_N OUTN_N", "lpb lnb", "lp ln", "dp dn"]),
+     ["VSSA", "lpb lnb", "ln< lp>", "lp< ln>"],
+     ["VSSA", "OUTP_N OUTN_N", "lpb lnb", "lp< ln>", "dp< dn>"]),
     # pfet latch pair, precharge and buffer pfets
     ("p", [(0.84, 0.15, "OUTP_N", "lpb",   "VDDA",  True),
            (0.84, 0.15, "lpb",    "lp",    "VDDA",  True),
@@ -260,20 +272,29 @@ ROWS = [
            (0.84, 0.15, "ln",     "CLK",   "VDDA",  False),
            (0.84, 0.15, "lnb",    "ln",    "VDDA",  False),
            (0.84, 0.15, "OUTN_N", "lnb",   "VDDA",  False)],
-     ["lpb lnb", "lp", "ln", "CLK"],
-     ["OUTP_N OUTN_N", "lpb lnb", "dp dn", "lp ln", "VDDA"]),
+     ["lpb lnb", "lp< ln>", "ln< lp>", "CLK"],
+     ["OUTP_N OUTN_N", "lpb lnb", "dp< dn>", "lp< ln>", "VDDA"]),
 ]
+
+# Under the rows, each pair's left and right trunks are joined by full-width
+# tracks, shielded pair by pair.
+LINKS = ["VSSA", "dp", "dn", "VSSA", "lp", "ln", "VSSA", "INP", "INN", "VSSA", "TRIMP", "TRIMN", "VSSA"]
 
 # ========================================================================
 # Trunks and plates
 # ========================================================================
 
+TWIN = {"dp": "dn", "lp": "ln", "lpb": "lnb", "OUTP_N": "OUTN_N", "INP": "INN", "TRIMP": "TRIMN"}
+TWIN |= {b: a for a, b in TWIN.items()}
+
 core = max(row_width(devices) for _, devices, *_ in ROWS) / 2
-sides = [("TRIMP", "TRIMN"), ("INP", "INN"), ("dp", "dn"), ("lp", "ln"), ("lpb", "lnb"), ("OUTP_N", "OUTN_N")]
+bank = ["TRIMP", "TRIMN", "INP", "INN", "dp", "dn", "lp", "ln", "lpb", "OUTP_N"]
 TRUNKS = {"tail": [0.0], "taila": [-0.75, 0.75], "CLK": [-1.5, 1.5]}
-for k, (left, right) in enumerate(sides):
-    TRUNKS[left], TRUNKS[right] = [-(core + 0.8 + 0.7 * k)], [core + 0.8 + 0.7 * k]
-outer = core + 0.8 + 0.7 * (len(sides) - 1) + 0.2
+for k, net in enumerate(bank):
+    x = round(core + 0.8 + 0.7 * k, 2)
+    TRUNKS.setdefault(net, []).insert(0, -x)
+    TRUNKS.setdefault(TWIN[net], []).append(x)
+outer = core + 0.8 + 0.7 * (len(bank) - 1) + 0.2
 cap_in = round(outer + 1.45, 1)                  # capm keeps 1.34 um from other metal 3
 plate_in, plate_out = cap_in - 0.5, cap_in + 11.0
 TRUNKS["VSSA"] = [-(plate_out - 0.5), plate_out - 0.5]
@@ -284,7 +305,7 @@ column = round(max(row_width(d) for kind, d, *_ in ROWS if kind == "n") / 2 + 0.
 # Placement
 # ========================================================================
 
-channels, y, below, sd_slots = [], 0.0, [], ["VSSA"]
+channels, y, below, sd_slots = [], 0.0, [], LINKS
 rows_y = []
 for kind, devices, gate_slots, next_sd in ROWS:
     sd_y, gate_y, y = stack(y, len(sd_slots), len(gate_slots))
@@ -316,11 +337,11 @@ for pins, slots, heights in channels:
 bottom, height = strip_y - 0.6, ntap_y + 0.6 - (strip_y - 0.6)
 for sign in (-1, 1):
     box("met3", sign * plate_in, bottom, sign * plate_out, bottom + height)
-c0 = bottom + 1.0
+c0 = rows_y[2][0]
 mim("INP", -cap_in - 10, c0, -cap_in, c0 + 10, TRUNKS["INP"][0])
-mim("INN", cap_in, c0, cap_in + 10, c0 + 10, TRUNKS["INN"][0])
+mim("INN", cap_in, c0, cap_in + 10, c0 + 10, TRUNKS["INN"][-1])
 mim("dp", -cap_in - 5, c0 + 11.5, -cap_in, c0 + 16.5, TRUNKS["dp"][0])
-mim("dn", cap_in, c0 + 11.5, cap_in + 5, c0 + 16.5, TRUNKS["dn"][0])
+mim("dn", cap_in, c0 + 11.5, cap_in + 5, c0 + 16.5, TRUNKS["dn"][-1])
 
 for net, xs in TRUNKS.items():
     if net != "VSSA":
@@ -340,5 +361,5 @@ label("met1", "VDDA", 0.0, ntap_y)
 out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/tk_comparator.gds")
 out.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(out))
-box_um = top.dbbox()
-print(f"{out}: {box_um.width():.2f} um x {box_um.height():.2f} um")
+extent = top.dbbox()
+print(f"{out}: {extent.width():.2f} um x {extent.height():.2f} um")
