@@ -9,7 +9,7 @@ BUILD      := build
 COSIM_VVP  ?= $(BUILD)/cosim/tk_ctrl.vvp
 TOP_RUNS   := $(BUILD)/signoff/trait_key.sim.top/spec/top
 
-.PHONY: all setup main test pytest signoff cosim crossings clean
+.PHONY: all setup main test layout pytest signoff cosim crossings clean
 
 all: test
 
@@ -30,10 +30,17 @@ main: setup
 	  echo "== $$run"; grep -v '^SIGNOFF_' $$run/command.log; done
 
 # ========================================================================
+# Drawn comparator core
+# ========================================================================
+
+layout:
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/tk_comparator.py
+
+# ========================================================================
 # Tests: the CI job
 # ========================================================================
 
-test: setup pytest signoff
+test: setup layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
