@@ -1,0 +1,139 @@
+.. ------------------------------------------------------------------------
+.. tk_comparator_layout.rst  Drawn comparator core and its sign-off
+.. ------------------------------------------------------------------------
+
+=====================================
+tk_comparator layout
+=====================================
+
+1. Design
+=========
+
+The comparator of cells/tk_comparator.spice is drawn by layout/tk_comparator.py with klayout.db and
+written to build/layout/tk_comparator.gds by ``make layout``. The schematic keeps every device,
+size and net, and its estimated wire loads were removed, since the extraction now supplies them.
+Every transistor is its own diffusion island, 0.29 um of diffusion either side of the gate as the
+schematic's junction areas assume, with its gate contacted below the channel and its source and drain
+strapped upwards in metal 1.
+
+.. image:: tk_comparator_layout.png
+   :width: 600
+
+The picture is drawn from the GDS by ``python3 scripts/plot_layout.py``. The transistor rows are
+placed, from the bottom, as the table below gives. Every row is centred, and its right half mirrors
+its left half with dp, lp, lpb and OUTP_N exchanged for dn, ln, lnb and OUTN_N.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 58
+
+   * - Row
+     - Devices, left to right
+     - Notes
+   * - 1
+     - XMT
+     - tail switch
+   * - 2
+     - XMTA
+     - trim pair's tail switch
+   * - 3
+     - dummy, XM1A, XM2A, dummy
+     - input cross-quad, first row
+   * - 4
+     - dummy, XM2B, XM1B, dummy
+     - input cross-quad, second row
+   * - 5
+     - dummy, XM3A, XM4A, dummy
+     - trim cross-quad, first row
+   * - 6
+     - dummy, XM4B, XM3B, dummy
+     - trim cross-quad, second row
+   * - 7
+     - XM15, XM13, dummy, XM5, XM6, dummy, XM17, XM19
+     - nfet latch pair between the buffer nfets
+   * - 8
+     - XM16, XM14, XM11, XM9, XM7, XM8, XM10, XM12, XM18, XM20
+     - pfet latch pair, precharge and buffer pfets, in the n-well
+
+Each cross-quad puts the two fingers of a side on a diagonal, so both sides share one centroid, and
+each side has one finger of either orientation. The dummies have gate, source and drain on VSSA, so
+LVS drops them as shorted devices. A substrate tap strip runs under the rows with a tap column at
+each end of the nfet rows, and an n-well tap runs along the top.
+
+Metal 2 tracks between the rows join the pins to metal 3 trunks. Nets whose halves cross (dp and dn,
+lp and ln, INP and INN, TRIMP and TRIMN) have a trunk on each side, and each half of a channel takes
+its pins to the trunk on its own side, so a net and its twin share a track. Full-width tracks under
+the rows join the two trunks of each pair, with VSSA tracks between the pairs. The tail and CLK
+trunks run at the centre. The four MIM capacitors sit on two metal 3 ground plates at the sides (input
+capacitors 10 um by 10 um, integrating capacitors 5 um by 5 um), and metal 4 leads take their top
+plates to the INP, INN, dp and dn trunks.
+
+2. Ports
+========
+
+Each port is labelled on metal in the top cell, as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Port
+     - Layer
+     - Place
+   * - VDDA
+     - metal 1
+     - n-well tap strip
+   * - VSSA
+     - metal 3
+     - left ground plate
+   * - CLK, INP, INN, TRIMP, TRIMN, OUTP_N, OUTN_N
+     - metal 3
+     - a landing on the net's trunk
+
+3. Sign-off
+===========
+
+The drawn core is judged by signoff/tk_comparator.toml (kind analog) at the three corners of the
+macro's limits, and the macro's configuration simulates its extracted netlist wherever a testbench
+uses tk_comparator. The figures below come from ``make layout`` followed by
+``signoff run signoff/tk_comparator.toml -j 2`` (SIGNOFF PASS, 32 s), without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - Check or figure
+     - Result
+     - Where
+   * - Area
+     - 2439 um2 (51.6 um by 47.3 um)
+     -
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+     -
+   * - LVS, Magic and netgen
+     - 30 devices and 9 ports match
+     - after dummies and parallel fingers are merged
+   * - Wiring capacitance, capacitance-only extraction
+     - 232.8 fF
+     - sum of all extracted capacitors
+   * - Fires with Q against the input's sign (``core_decisions``)
+     - 0 of 8 at each step
+     - tt, ss_cold, ff_hot
+   * - Trip point without mismatch (``systematic_offset``, stretch)
+     - 0.196 mV, 0.149 mV, 0.220 mV
+     - tt, ss_cold, ff_hot
+   * - Planted fault ``cap_wrong_trunk``
+     - caught by LVS
+     -
+
+The core testbench (benches/comparator_core.sp) drives the comparator from array-like sources
+(30 kOhm, 200 fF) at 1 mV a side about the array's common mode at each corner (1.2575 V, 0.9248 V
+and 1.6342 V, read from the macro's comparator testbench), with the trim inputs at the DAC's middle
+tap and a NAND set-reset latch as the load. It runs its eight fires twice, the second time with the
+step held under 10 ps, and counts a fire as wrong in either run. The trip point is bisected by
+benches/comparator_offset.sp in the same set-up.
+
+With the extracted comparator, ``signoff sim signoff/trait_key.toml comparator --corner CORNER`` gives
+``q_errors = 0`` at tt, ss_cold and ff_hot, and ``signoff sim signoff/trait_key.toml noise --corner
+ff_hot`` gives 0.461 mV rms (estimate from .noise).

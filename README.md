@@ -148,6 +148,7 @@ The project is laid out as shown below.
 | benches/    | ngspice decks and command testbenches                                  |
 | model/      | Python model of the arrays and the comparator, and the measurements    |
 | flow/       | OpenROAD flow configuration and script for the controller              |
+| layout/     | klayout.db script that draws the comparator core                       |
 | signoff/    | Sign-off configuration, locked limits and pending list                 |
 | tests/      | Python tests, planted faults and test inputs                           |
 | doc/        | Design review and notes on design failures                             |
