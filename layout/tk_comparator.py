@@ -154,20 +154,21 @@ def stack(bottom, sd, gate):
 
 
 def zone(pins, slots, heights, trunks, taps):
-    """Metal 2 tracks of one side of a channel. A slot holds nets, or a net's left (<) or
-    right (>) half that meets the trunk on its own side; the pieces of a slot must not meet."""
+    """Metal 2 tracks of one side of a channel. A slot holds nets, a net's left (<) or right (>)
+    half that meets the trunk on its own side, or a link (=) that joins a net's trunks and takes
+    no pins; the pieces of a slot must not meet."""
     def piece(entry, x):
-        net, side = entry.rstrip("<>"), entry[-1]
+        side = entry[-1]
         return side not in "<>" or (x < 0) == (side == "<")
 
-    entries = [e for s in slots for e in s.split()]
+    entries = [e for s in slots for e in s.split() if not e.endswith("=")]
     for net, x, *_ in pins:
         assert sum(e.rstrip("<>") == net and piece(e, x) for e in entries) == 1, f"{net} at {x} has no slot"
     for slot, y in zip(slots, heights):
         spans = []
         for entry in slot.split():
-            net = entry.rstrip("<>")
-            own = [p for p in pins if p[0] == net and piece(entry, p[1])]
+            net = entry.rstrip("<>=")
+            own = [p for p in pins if p[0] == net and piece(entry, p[1]) and not entry.endswith("=")]
             ends = [x for x in trunks.get(net, []) if piece(entry, x)]
             lo, hi = min([p[1] for p in own] + ends) - 0.2, max([p[1] for p in own] + ends) + 0.2
             assert all(hi + 0.14 <= a or lo >= b + 0.14 for a, b in spans), f"{entry} meets a net of its slot"
@@ -223,7 +224,7 @@ ROWS = [
      ["VSSA", "tail"]),
     ("n", [(0.50, 0.15, "taila",  "CLK",   "VSSA",  False)],
      ["CLK"],
-     ["VSSA", "taila"]),
+     ["VSSA", "taila", "VSSA=", "dp=", "dn="]),
     # input cross-quad
     ("n", [dummy(3, 0.5),
            (3.00, 0.50, "dp",     "INP",   "tail",  True),
@@ -236,7 +237,7 @@ ROWS = [
            (3.00, 0.50, "dp",     "INP",   "tail",  False),
            dummy(3, 0.5)],
      ["VSSA", "INN< INP>"],
-     ["VSSA", "dn< tail dp>"]),
+     ["VSSA", "dn< tail dp>", "VSSA=", "TRIMP=", "TRIMN="]),
     # trim cross-quad
     ("n", [dummy(1, 1),
            (1.00, 1.00, "dp",     "TRIMP", "taila", True),
@@ -249,7 +250,7 @@ ROWS = [
            (1.00, 1.00, "dp",     "TRIMP", "taila", False),
            dummy(1, 1)],
      ["VSSA", "TRIMN< TRIMP>"],
-     ["VSSA", "dn< taila dp>"]),
+     ["VSSA", "dn< taila dp>", "VSSA=", "lp=", "ln="]),
     # nfet latch pair between the buffer nfets
     ("n", [(0.42, 0.15, "OUTP_N", "lpb",   "VSSA",  True),
            (0.42, 0.15, "lpb",    "lp",    "VSSA",  True),
@@ -259,7 +260,7 @@ ROWS = [
            dummy(2, 0.3),
            (0.42, 0.15, "lnb",    "ln",    "VSSA",  False),
            (0.42, 0.15, "OUTN_N", "lnb",   "VSSA",  False)],
-     ["VSSA", "lpb lnb", "ln< lp>", "lp< ln>"],
+     ["ln< lp>", "lp< ln>", "lpb lnb", "VSSA"],
      ["VSSA", "OUTP_N OUTN_N", "lpb lnb", "lp< ln>", "dp< dn>"]),
     # pfet latch pair, precharge and buffer pfets
     ("p", [(0.84, 0.15, "OUTP_N", "lpb",   "VDDA",  True),
@@ -276,9 +277,9 @@ ROWS = [
      ["OUTP_N OUTN_N", "lpb lnb", "dp< dn>", "lp< ln>", "VDDA"]),
 ]
 
-# Under the rows, each pair's left and right trunks are joined by full-width
-# tracks, shielded pair by pair.
-LINKS = ["VSSA", "dp", "dn", "VSSA", "lp", "ln", "VSSA", "INP", "INN", "VSSA", "TRIMP", "TRIMN", "VSSA"]
+# Links (=) join the left and right trunks of each pair just below its first
+# pins, between two VSSA tracks.
+LINKS = ["VSSA", "INP=", "INN=", "VSSA="]
 
 # ========================================================================
 # Trunks and plates
@@ -288,7 +289,7 @@ TWIN = {"dp": "dn", "lp": "ln", "lpb": "lnb", "OUTP_N": "OUTN_N", "INP": "INN", 
 TWIN |= {b: a for a, b in TWIN.items()}
 
 core = max(row_width(devices) for _, devices, *_ in ROWS) / 2
-bank = ["TRIMP", "TRIMN", "INP", "INN", "dp", "dn", "lp", "ln", "lpb", "OUTP_N"]
+bank = ["lp", "ln", "dp", "dn", "lpb", "OUTP_N", "INP", "INN", "TRIMP", "TRIMN"]
 TRUNKS = {"tail": [0.0], "taila": [-0.75, 0.75], "CLK": [-1.5, 1.5]}
 for k, net in enumerate(bank):
     x = round(core + 0.8 + 0.7 * k, 2)

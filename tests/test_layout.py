@@ -49,10 +49,12 @@ def test_cross_quads_share_their_centroid(drawn, positive, negative):
     assert {y for _, y in plus} == {y for _, y in minus}
 
 
-# The link tracks under the rows join each trunk pair one above the other.
+# The links join each trunk pair one above the other.
 def test_twin_nets_mirror_each_other(drawn):
     found, _ = drawn
-    twin, links = found["TWIN"], {round(y, 3) for y in found["channels"][0][2]}
+    twin = found["TWIN"]
+    links = {round(y, 3) for _, slots, heights in found["channels"]
+             for slot, y in zip(slots, heights) if slot.endswith("=")}
     pins = {(n, round(x, 3), round(y, 3)) for chans in found["channels"] for n, x, y, _ in chans[0]}
     landings = {(n, round(x, 3), round(y, 3)) for n, spots in found["landings"].items() for x, y in spots
                 if round(y, 3) not in links}
