@@ -30,8 +30,8 @@ CLK coupling onto the latch nodes weighed most.
 
 Every net that crosses has a trunk on both sides of the block. Each channel takes a net's pins on the
 left to its left trunk and those on the right to its right trunk, so a net and its twin always share
-a track, one on each half. The two trunks of each pair are joined once, by full-width tracks under the
-rows, with a VSSA track on each side of every pair. The script checks that every pin has a track, and
+a track, one on each half. The two trunks of each pair are joined once, by a link track just below
+the pair's first pins, with a VSSA track on each side of the pair's two links. The script checks that every pin has a track, and
 tests/test_layout.py checks that the pins and trunk landings of twin nets mirror each other.
 
 The table below gives the trip point of the comparator alone for both routings, from
@@ -54,9 +54,9 @@ The table below gives the trip point of the comparator alone for both routings, 
      - not run
      - not run
    * - Mirrored routing
-     - 0.196
-     - 0.149
-     - 0.220
+     - -0.108
+     - -0.062
+     - -0.226
 
 With the mirrored routing the macro's comparator testbench gives ``q_errors = 0`` at tt, ss_cold and
 ff_hot. The block grew from 1935 um2 to 2439 um2, mostly for the second trunk bank and the link tracks.

@@ -62,9 +62,10 @@ each end of the nfet rows, and an n-well tap runs along the top.
 
 Metal 2 tracks between the rows join the pins to metal 3 trunks. Nets whose halves cross (dp and dn,
 lp and ln, INP and INN, TRIMP and TRIMN) have a trunk on each side, and each half of a channel takes
-its pins to the trunk on its own side, so a net and its twin share a track. Full-width tracks under
-the rows join the two trunks of each pair, with VSSA tracks between the pairs. The tail and CLK
-trunks run at the centre. The four MIM capacitors sit on two metal 3 ground plates at the sides (input
+its pins to the trunk on its own side, so a net and its twin share a track. A link track just below
+a pair's first pins joins its two trunks, with a VSSA track on each side of the pair's links. The
+latch nets have the trunks nearest the rows, which keeps their wiring short, and the tail, taila and
+CLK trunks run at the centre. The four MIM capacitors sit on two metal 3 ground plates at the sides (input
 capacitors 10 um by 10 um, integrating capacitors 5 um by 5 um), and metal 4 leads take their top
 plates to the INP, INN, dp and dn trunks.
 
@@ -96,7 +97,7 @@ Each port is labelled on metal in the top cell, as the table below gives.
 The drawn core is judged by signoff/tk_comparator.toml (kind analog) at the three corners of the
 macro's limits, and the macro's configuration simulates its extracted netlist wherever a testbench
 uses tk_comparator. The figures below come from ``make layout`` followed by
-``signoff run signoff/tk_comparator.toml -j 2`` (SIGNOFF PASS, 32 s), without mismatch.
+``signoff run signoff/tk_comparator.toml -j 2`` (SIGNOFF PASS, 90 s), without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -115,13 +116,13 @@ uses tk_comparator. The figures below come from ``make layout`` followed by
      - 30 devices and 9 ports match
      - after dummies and parallel fingers are merged
    * - Wiring capacitance, capacitance-only extraction
-     - 232.8 fF
-     - sum of all extracted capacitors
+     - 198.3 fF
+     - sum of all extracted capacitors (18.8 fF on lp, 33.5 fF on dp)
    * - Fires with Q against the input's sign (``core_decisions``)
      - 0 of 8 at each step
      - tt, ss_cold, ff_hot
    * - Trip point without mismatch (``systematic_offset``, stretch)
-     - 0.196 mV, 0.149 mV, 0.220 mV
+     - -0.108 mV, -0.062 mV, -0.226 mV
      - tt, ss_cold, ff_hot
    * - Planted fault ``cap_wrong_trunk``
      - caught by LVS
@@ -135,5 +136,6 @@ step held under 10 ps, and counts a fire as wrong in either run. The trip point 
 benches/comparator_offset.sp in the same set-up.
 
 With the extracted comparator, ``signoff sim signoff/trait_key.toml comparator --corner CORNER`` gives
-``q_errors = 0`` at tt, ss_cold and ff_hot, and ``signoff sim signoff/trait_key.toml noise --corner
-ff_hot`` gives 0.461 mV rms (estimate from .noise).
+``q_errors = 0`` at tt, ss_cold and ff_hot, with decision delays of 1.59 ns, 3.16 ns and 1.08 ns (0.77
+ns at tt on the schematic, whose wire estimates were 1 fF to 2 fF a node).
+``signoff sim signoff/trait_key.toml noise --corner ff_hot`` gives 0.410 mV rms (estimate from .noise).
