@@ -1,21 +1,25 @@
 trait-key dac: trim DAC transfer, string current and settling
 * ------------------------------------------------------------------------
-* dac.sp  Trim DAC code sweep and MSB settling
+* dac.sp  Trim DAC code sweep and search-step settling
 * ------------------------------------------------------------------------
-.param code=0 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 tstep=200n
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1 tstep=200n
 
 * supplies
 Vdda   vdda  0  {vdd}
 Vddd   vddd  0  {vdd}
 
+* bias for the string's sink
+Iref   vdda  iref  1u
+Xbias  vdda 0 iref vb vc  tk_bias
+
 * code drivers
-* Each bit is a static level, except D5, which steps at tstep. From code 0
-* that is a 32-code step, twice the largest step of the search.
+* Static levels in the sweep. For the settling run D5 falls and D4 rises
+* at tstep, from code 32 to 16, the largest step of the search.
 Vb0    c0  0  {vdd*b0}
 Vb1    c1  0  {vdd*b1}
 Vb2    c2  0  {vdd*b2}
 Vb3    c3  0  {vdd*b3}
-Vb4    c4  0  {vdd*b4}
+Vb4    c4  0  PWL(0 {vdd*b4} {tstep} {vdd*b4} {tstep+0.2n} {vdd*(1-b4)})
 Vb5    c5  0  PWL(0 {vdd*b5} {tstep} {vdd*b5} {tstep+0.2n} {vdd*(1-b5)})
 Xd0    c0  0 0 vddd vddd d0  sky130_fd_sc_hd__buf_1
 Xd1    c1  0 0 vddd vddd d1  sky130_fd_sc_hd__buf_1
@@ -24,24 +28,38 @@ Xd3    c3  0 0 vddd vddd d3  sky130_fd_sc_hd__buf_1
 Xd4    c4  0 0 vddd vddd d4  sky130_fd_sc_hd__buf_1
 Xd5    c5  0 0 vddd vddd d5  sky130_fd_sc_hd__buf_1
 
-* DAC under test
+* DAC under test, with a probe current for the output resistance
 Vstr   vdda  vdac  0
-Xdac   vdac 0 d0 d1 d2 d3 d4 d5 trimp trimn  tk_dac
+Xdac   vdac 0 vb vc d0 d1 d2 d3 d4 d5 trimp trimn  tk_dac
+Iprb   0  trimp  0
 
 * comparator load, clocked as in operation
+* Both inputs sit at the DAC's replica node, which is the array common
+* mode, so the trim pair kicks the taps as it does in the core.
 Vclk   clkin 0 PULSE(0 {vdd} 20n 0.2n 0.2n 39.8n 80n)
 Xclk   clkin 0 0 vddd vddd clk  sky130_fd_sc_hd__buf_1
-Vcm    cm  0  {vdd-0.54}
+Vcm    cm  0  1.2
 Xcmp   vdda 0 clk cm cm trimp trimn outp_n outn_n  tk_comparator
 
 .control
-set num_threads=1
+
+* working vectors, in the constant plot
+let diff = vector(64)
+let i_string_ua = 0
+let vcm = 0
+let v_top_mv = 0
+let v_tap0_mv = 0
+let tap_ohms_k = 0
+let vprobe = 0
+let dac_step_min_mv = 0
+let dac_step_max_mv = 0
+let dac_span_mv = 0
+let dac_step_mid_mv = 0
+let window_mv = 0
 
 * ========================================================================
 * code sweep
 * ========================================================================
-let diff = vector(64)
-let i_string_ua = 0
 let k = 0
 while k < 64
   let bit = k
@@ -55,8 +73,12 @@ while k < 64
   reset
   op
   let diff[k] = (v(trimp) - v(trimn))*1000
-  if k = 32
+  if k = 0
+    let vcm = v(xdac.ntop)
+    let v_top_mv = v(xdac.ntop)*1000
+    let v_tap0_mv = v(trimp)*1000
     let i_string_ua = i(vstr)*1e6
+    let vprobe = v(trimp)
   end
   let k = k + 1
 end
@@ -65,17 +87,27 @@ let dac_step_min_mv = vecmin(steps)
 let dac_step_max_mv = vecmax(steps)
 let dac_span_mv = diff[63] - diff[0]
 let dac_step_mid_mv = diff[32] - diff[31]
-print dac_span_mv dac_step_min_mv dac_step_max_mv dac_step_mid_mv i_string_ua
+let window_mv = v_top_mv - v_tap0_mv
 
-* ========================================================================
-* MSB settling, code 0 to 32
-* ========================================================================
+* output resistance at tap 0, the farthest from the replica
 let j = 0
 while j < 6
   alterparam b{$&j} = 0
   let j = j + 1
 end
 reset
+alter iprb dc = 10n
+op
+let tap_ohms_k = (v(trimp) - vprobe)/10n/1000
+alter iprb dc = 0
+print dac_span_mv dac_step_min_mv dac_step_max_mv dac_step_mid_mv i_string_ua v_top_mv window_mv tap_ohms_k
+
+* ========================================================================
+* settling, code 32 to 16
+* ========================================================================
+alterparam b5 = 1
+reset
+alter vcm dc = $&vcm
 tran 1n 2u
 * Sample the differential at every rising CLK edge, where the comparator
 * decides, and find the first edge from which it stays within 0.1 mV.
@@ -90,7 +122,8 @@ while n < nedge
   let n = n + 1
 end
 * The step lands between edges 1 and 2, so edge n is the (n-1)th
-* decision after it.
+* decision after it. The controller's first fire after a step comes at
+* its 17th edge.
 let last = sampled[nedge-1]
 let first = nedge - 1
 let n = nedge - 1
@@ -102,9 +135,10 @@ while n >= 0
   let n = n - 1
 end
 let settle_cycles = first - 1
+let error_at_wait_mv = abs(sampled[17] - last)
 let vdiff = v(trimp) - v(trimn)
 meas tran ripple pp vdiff from=1.84u to=2u
 let ripple_mv = ripple*1000
-print settle_cycles ripple_mv
+print settle_cycles error_at_wait_mv ripple_mv
 .endc
 .end

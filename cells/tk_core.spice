@@ -34,7 +34,9 @@ Xbias  VDDA VSSA IREF vb vc  tk_bias
 Xmux   VDDA VSSA outa outb CAL CALN inp inn  tk_inmux
 
 * trim DAC and comparator
-Xdac   VDDA VSSA D0 D1 D2 D3 D4 D5 trimp trimn  tk_dac
+* The DAC's sink copies the cells' cascode and tail, so it takes the
+* arrays' VB and VC.
+Xdac   VDDA VSSA vb vc D0 D1 D2 D3 D4 D5 trimp trimn  tk_dac
 Xcmp   VDDA VSSA CLK inp inn trimp trimn outp_n outn_n  tk_comparator
 
 * response latch

@@ -4,6 +4,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from tkmodel.characterise import SimulationError
@@ -14,8 +15,8 @@ trim = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(trim)
 
 
-def trips(found=0.3, neighbour=-0.5, low=2.0, high=1.2):
-    return {"found": found, "neighbour": neighbour, "low": low, "high": high}
+def trips(found=0.3, above=-0.5, below=1.0, low=2.0, high=1.2, held=-0.9):
+    return {"found": found, "above": above, "below": below, "low": low, "high": high, "held": held}
 
 
 # ========================================================================
@@ -27,26 +28,38 @@ def test_known_figures():
     assert result["vos_raw_mv"] == pytest.approx(1.6)
     assert result["vos_trimmed_mv"] == pytest.approx(0.3)
     assert result["trim_step_mv"] == pytest.approx(0.8)
+    assert result["vos_held_mv"] == pytest.approx(0.9)
     assert result["trim_code"] == 30
 
 
 def test_raw_offset_keeps_its_sign():
-    result = trim.figures(33, trips(found=-0.3, neighbour=-1.1, low=-2.0, high=-1.2))
+    result = trim.figures(33, trips(found=-0.3, above=-1.1, below=0.4, low=-2.0, high=-1.2))
     assert result["vos_raw_mv"] == pytest.approx(-1.6)
     assert result["vos_trimmed_mv"] == pytest.approx(0.3)
 
 
-@pytest.mark.parametrize("found, neighbour", [(0.3, -0.5), (-0.5, 0.3)])
-def test_step_and_trimmed_offset_in_either_order(found, neighbour):
-    result = trim.figures(30, trips(found=found, neighbour=neighbour))
-    assert result["trim_step_mv"] == pytest.approx(0.8)
-    assert result["vos_trimmed_mv"] == pytest.approx(abs(found))
+@pytest.mark.parametrize("above, below, step", [(-0.5, 1.0, 0.8), (-0.7, 0.9, 1.0), (-1.0, 0.6, 1.3)])
+def test_step_is_the_larger_of_both_neighbours(above, below, step):
+    result = trim.figures(30, trips(above=above, below=below))
+    assert result["trim_step_mv"] == pytest.approx(step)
+
+
+@pytest.mark.parametrize("code, above, below", [(30, 31, 29), (0, 1, 1), (63, 62, 62)])
+def test_neighbour_codes(code, above, below):
+    assert trim.neighbour_codes(code) == (above, below)
+
+
+def test_trim_gain_known_answer():
+    taps = np.column_stack([1.0 + 0.002 * np.arange(64), 1.0 + 0.002 * np.arange(64)[::-1]])
+    # TRIMP - TRIMN moves 4 mV a code; the larger input step is 0.8 mV
+    assert trim.trim_gain(30, trips(), taps) == pytest.approx(0.2)
+    assert trim.trim_gain(30, trips(above=-0.6, below=0.5), taps) == pytest.approx(0.225)
 
 
 def test_missing_trip_fails():
     partial = trips()
-    del partial["neighbour"]
-    with pytest.raises(SimulationError, match="neighbour"):
+    del partial["above"]
+    with pytest.raises(SimulationError, match="above"):
         trim.figures(30, partial)
 
 
@@ -57,12 +70,12 @@ def test_invalid_code_fails(code):
 
 
 def test_trip_at_bracket_end_fails():
-    # found starts from -10 to 10 mV; a trip that never crossed ends at an end
+    # found starts from -4 to 4 mV; a trip that never crossed ends at an end
     with pytest.raises(SimulationError, match="end of its bracket"):
-        trim.figures(30, trips(found=9.98))
-    # neighbour is bracketed about found, 3 mV either side
+        trim.figures(30, trips(found=3.98))
+    # above is bracketed about found, 2 mV either side
     with pytest.raises(SimulationError, match="end of its bracket"):
-        trim.figures(30, trips(found=0.3, neighbour=-2.68))
+        trim.figures(30, trips(found=0.3, above=-1.68))
 
 
 def test_trip_not_finite_fails():
@@ -71,16 +84,39 @@ def test_trip_not_finite_fails():
 
 
 # ========================================================================
+# Time step
+# ========================================================================
+
+def test_window_source_caps_each_window():
+    text = trim.window_source("bench", 2)
+    times = [float(word[:-1]) for word in text.replace("+", " ").split() if word.endswith("n")]
+    first = [t for t in times if t < 60]
+    second = [t for t in times if t > 60]
+    assert min(first) == pytest.approx(19.9) and max(first) == pytest.approx(22.0)
+    assert min(second) == pytest.approx(99.9) and max(second) == pytest.approx(102.0)
+    assert np.max(np.diff(first)) == pytest.approx(0.02)
+
+
+def test_step_mode_refuses_an_unknown_mode(monkeypatch):
+    monkeypatch.setenv(trim.STEP_MODE_VARIABLE, "coarse")
+    with pytest.raises(SimulationError, match="TRIM_STEP"):
+        trim.step_mode()
+    monkeypatch.setenv(trim.STEP_MODE_VARIABLE, "fine")
+    assert trim.step_mode() == "fine"
+
+
+# ========================================================================
 # Logs
 # ========================================================================
 
-def levels_log(common=1.2575, step=0.002, probe_rise=(0.0039, 0.0038)):
-    lines = ["section common", f"v(outa) = {common}"]
-    for code in range(trim.CODES):
-        lines += [f"section code{code}", f"v(trimp) = {1.33 + step * code}",
-                  f"v(trimn) = {1.33 + step * (63 - code)}"]
-    lines += ["section probe", f"v(trimp) = {1.33 + step * 32 + probe_rise[0]}",
-              f"v(trimn) = {1.33 + step * 31 + probe_rise[1]}"]
+def levels_log(common=1.2575, step=0.002, probe_rise=(0.0039, 0.0038), outputs=None):
+    nodes = [1.33 + step * k for k in range(trim.CODES)]
+    outputs = outputs or (nodes[32], nodes[31])
+    lines = ["section common", f"v(outa) = {common}",
+             "section outputs", f"v(trimp) = {outputs[0]}", f"v(trimn) = {outputs[1]}", "section taps"]
+    lines += [f"v(xdac.n{k}) = {value}" for k, value in enumerate(nodes)]
+    lines += ["section probep", f"v(trimp) = {outputs[0] + probe_rise[0]}",
+              "section proben", f"v(trimn) = {outputs[1] + probe_rise[1]}"]
     return "\n".join(lines) + "\n"
 
 
@@ -89,13 +125,25 @@ def test_levels_read():
     assert common == pytest.approx(1.2575)
     assert taps.shape == (64, 2)
     assert taps[63, 0] - taps[0, 0] == pytest.approx(0.126)
+    assert taps[0, 1] == pytest.approx(taps[63, 0])
     assert taps[0, 1] > taps[63, 1]
     assert ohms == pytest.approx([390e3, 380e3])
 
 
-def test_levels_missing_code_fails():
-    text = levels_log().replace("section code17\n", "section other\n")
-    with pytest.raises(SimulationError, match="code17"):
+def test_levels_missing_tap_fails():
+    text = levels_log().replace("v(xdac.n17) =", "v(xdac.x17) =")
+    with pytest.raises(SimulationError, match="n17"):
+        trim.read_levels(text)
+
+
+def test_levels_outputs_off_their_taps_fail():
+    with pytest.raises(SimulationError, match="differ from their taps"):
+        trim.read_levels(levels_log(outputs=(1.33 + 0.002 * 32 + 1e-4, 1.33 + 0.002 * 31)))
+
+
+def test_levels_taps_out_of_order_fail():
+    text = levels_log().replace(f"v(xdac.n40) = {1.33 + 0.002 * 40}", "v(xdac.n40) = 1.0")
+    with pytest.raises(SimulationError, match="do not rise"):
         trim.read_levels(text)
 
 
@@ -111,29 +159,75 @@ def test_levels_common_mode_out_of_range_fails():
 
 TRIM_LOG = """section search
 code = 3.1000000000e+01
+word_b5 = 2.5500000000e+02
+word_b4 = 0.0000000000e+00
+word_b3 = 3.1000000000e+01
+word_b2 = 2.5500000000e+02
+word_b1 = 2.5500000000e+02
+word_b0 = 1.5000000000e+01
 section trips
 trip_found = 5.2734375000e-01
-trip_neighbour = -2.929687500e-01
+trip_above = -2.929687500e-01
+trip_below = 1.3496093750e+00
 trip_low = 5.0781250000e-01
 trip_high = -2.890625000e-01
+trip_held = -1.113281250e+00
+word_found = 1.2000000000e+02
+word_above = 3.0000000000e+00
+word_below = 9.0000000000e+01
+word_low = 6.0000000000e+02
+word_high = 1.7000000000e+01
+word_held = 2.0000000000e+00
 """
 
 
 def test_trim_log_read():
-    code, found = trim.read_trim(TRIM_LOG)
+    code, found = trim.read_trim(TRIM_LOG, held_code=29)
     assert code == 31
     assert found["found"] == pytest.approx(0.52734375)
     assert found["high"] == pytest.approx(-0.2890625)
+    assert found["held"] == pytest.approx(-1.11328125)
     result = trim.figures(code, found)
     assert result["vos_raw_mv"] == pytest.approx(0.109375)
-    assert result["trim_step_mv"] == pytest.approx(0.8203125)
+    assert result["trim_step_mv"] == pytest.approx(0.8222656)
+
+
+def test_trim_log_at_nominal_holds_the_found_code():
+    text = TRIM_LOG.replace("trip_held = -1.113281250e+00\n", "").replace("word_held = 2.0000000000e+00\n", "")
+    code, found = trim.read_trim(text)
+    assert found["held"] == found["found"]
+    assert "held" not in trim.read_decisions(text)
+
+
+def test_trim_log_without_held_fails_when_a_held_code_was_asked():
+    text = TRIM_LOG.replace("trip_held = -1.113281250e+00\n", "")
+    with pytest.raises(SimulationError, match="trip_held"):
+        trim.read_trim(text, held_code=29)
 
 
 def test_trim_log_garbled_fails():
     with pytest.raises(SimulationError):
-        trim.read_trim(TRIM_LOG.replace("5.0781250000e-01", "5.07e-01x"))
+        trim.read_trim(TRIM_LOG.replace("5.0781250000e-01", "5.07e-01x"), held_code=29)
 
 
 def test_trim_log_without_search_fails():
     with pytest.raises(SimulationError, match="search"):
-        trim.read_trim(TRIM_LOG.replace("section search\n", ""))
+        trim.read_trim(TRIM_LOG.replace("section search\n", ""), held_code=29)
+
+
+def test_decisions_read():
+    words = trim.read_decisions(TRIM_LOG)
+    assert words["search_b5"] == 255 and words["search_b0"] == 15
+    assert words["found"] == 120 and words["held"] == 2
+    assert len(words) == 12
+
+
+def test_decisions_missing_word_fails():
+    with pytest.raises(SimulationError, match="word_b3"):
+        trim.read_decisions(TRIM_LOG.replace("word_b3", "word_x3"))
+
+
+def test_search_only_log_read():
+    assert trim.read_search(TRIM_LOG.split("section trips")[0]) == 31
+    with pytest.raises(SimulationError):
+        trim.read_search(TRIM_LOG.replace("code = 3.1", "code = 7.1"))

@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------
 # trim.py  Trim search and trip points of the comparator
 # ------------------------------------------------------------------------
+import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,14 +19,26 @@ BITS = 6
 CODES = 1 << BITS
 PERIOD_NS = 80.0
 FIRST_RISE_NS = 20.0
+SEARCH_WAIT_FIRES = 16
 SEARCH_FIRES = 8
 SEARCH_KEEP_AT_MOST = 4
-TRIAL_FIRES = 3
+TRIAL_FIRES = 7
 SOURCE_OHMS = 30e3
 SOURCE_FARADS = 200e-15
 PROBE_AMPS = 10e-9
 PROBE_CODE = 32
 RAW_CODES = (31, 32)
+TAP_TOLERANCE_V = 20e-6
+
+# Time step. A StrongARM regenerates with a time constant of tens of
+# picoseconds, so the step is capped at STEPS[mode][0] from just before
+# each rising CLK edge until the decision is latched, and at
+# STEPS[mode][1] elsewhere. The fine mode is the step check's reference.
+WINDOW_BEFORE_NS = 0.1
+WINDOW_AFTER_NS = 2.0
+STEPS = {"bench": (0.02, 1.0), "fine": (0.005, 0.02)}
+STEP_MODE_VARIABLE = "TRIM_STEP"
+DECISIONS_FILE = "decisions.txt"
 
 
 @dataclass(frozen=True)
@@ -37,10 +50,11 @@ class Job:
 
 
 # Brackets: the found code and code 31 start about zero, the others about
-# the trip point of the job named in BASE.
-JOBS = (Job("found", 20.0, 0.05), Job("neighbour", 6.0, 0.05),
-        Job("low", 80.0, 0.1), Job("high", 6.0, 0.1))
-BASE = {"neighbour": "found", "high": "low"}
+# the trip point of the job named in BASE. The held job bisects the code
+# that the search found at the nominal supply and temperature.
+JOBS = (Job("found", 8.0, 0.05), Job("above", 4.0, 0.05), Job("below", 4.0, 0.05),
+        Job("low", 80.0, 0.1), Job("high", 6.0, 0.1), Job("held", 16.0, 0.05))
+BASE = {"above": "found", "below": "found", "high": "low", "held": "found"}
 
 
 def bracket(job, trips):
@@ -59,10 +73,25 @@ def check_trip(job, trip_mv, trips):
                               f"its bracket {low:g} to {high:g} mV")
 
 
-def figures(code, trips):
-    """Bench figures from the found code and the trip points of every job, in mV."""
+def check_code(code, what="the search"):
     if not 0 <= code < CODES or code != int(code):
-        raise SimulationError(f"the search gave no valid code ({code})")
+        raise SimulationError(f"{what} gave no valid code ({code})")
+
+
+def neighbour_codes(code):
+    """Codes bisected above and below the found code; at an end, the one inside twice."""
+    above = code + 1 if code < CODES - 1 else code - 1
+    below = code - 1 if code > 0 else code + 1
+    return above, below
+
+
+def figures(code, trips):
+    """Bench figures from the found code and the trip points of every job, in mV.
+
+    The trim step is the larger of the steps to the two neighbouring codes,
+    the codes that a search can end on for this die.
+    """
+    check_code(code)
     missing = [job.name for job in JOBS if job.name not in trips]
     if missing:
         raise SimulationError(f"no trip point for {', '.join(missing)}")
@@ -72,8 +101,18 @@ def figures(code, trips):
         "vos_raw_mv": (trips["low"] + trips["high"]) / 2,
         "vos_trimmed_mv": abs(trips["found"]),
         "trim_code": int(code),
-        "trim_step_mv": abs(trips["neighbour"] - trips["found"]),
+        "trim_step_mv": max(abs(trips["above"] - trips["found"]), abs(trips["found"] - trips["below"])),
+        "vos_held_mv": abs(trips["held"]),
     }
+
+
+def trim_gain(code, trips, taps):
+    """Input-referred step over the step of TRIMP - TRIMN, both between the found code and its neighbours."""
+    above, below = neighbour_codes(code)
+    difference = (taps[:, 0] - taps[:, 1]) * 1e3
+    steps = [abs(trips["above"] - trips["found"]) / abs(difference[above] - difference[code]),
+             abs(trips["found"] - trips["below"]) / abs(difference[code] - difference[below])]
+    return max(steps)
 
 
 # ========================================================================
@@ -81,27 +120,74 @@ def figures(code, trips):
 # ========================================================================
 
 def read_levels(log):
-    """Array common mode, both DAC taps at every code, and the taps' output resistance."""
+    """Array common mode, both DAC outputs at every code, and the outputs' resistance.
+
+    Each output is probed alone, since a probe current into one tap also
+    flows through the string segments above the other.
+    """
     found = characterise.sections(log)
     common = characterise.pick(characterise.section(found, "common"), ["v(outa)"], "common")[0]
-    taps = np.array([characterise.pick(characterise.section(found, f"code{k}"), ["v(trimp)", "v(trimn)"],
-                                       f"code{k}") for k in range(CODES)])
-    probed = characterise.pick(characterise.section(found, "probe"), ["v(trimp)", "v(trimn)"], "probe")
-    ohms = (probed - taps[PROBE_CODE]) / PROBE_AMPS
+    nodes = characterise.pick(characterise.section(found, "taps"), tap_names(), "taps")
+    taps = np.column_stack([nodes, nodes[::-1]])
+    outputs = characterise.pick(characterise.section(found, "outputs"), ["v(trimp)", "v(trimn)"], "outputs")
+    if np.any(np.abs(outputs - taps[PROBE_CODE]) > TAP_TOLERANCE_V):
+        raise SimulationError(f"the DAC outputs at code {PROBE_CODE} differ from their taps")
+    probed = np.array([characterise.pick(characterise.section(found, "probep"), ["v(trimp)"], "probep")[0],
+                       characterise.pick(characterise.section(found, "proben"), ["v(trimn)"], "proben")[0]])
+    ohms = (probed - outputs) / PROBE_AMPS
     if not 0.5 < common < 2.0:
         raise SimulationError(f"array common mode of {common:.3f} V is out of range")
     if np.any(ohms <= 0):
         raise SimulationError("a DAC output did not rise with the probe current")
+    if np.any(np.diff(nodes) <= 0):
+        raise SimulationError("the DAC taps do not rise from tap 0 to tap 63")
     return common, taps, ohms
 
 
-def read_trim(log):
-    """The found code and the trip point of every job, from the trim core's log."""
+def read_search(log):
+    """The code that a search-only run found."""
     found = characterise.sections(log)
     code = characterise.pick(characterise.section(found, "search"), ["code"], "search")[0]
-    names = [f"trip_{job.name}" for job in JOBS]
-    values = characterise.pick(characterise.section(found, "trips"), names, "trips")
-    return code, {job.name: value for job, value in zip(JOBS, values)}
+    check_code(code)
+    return int(code)
+
+
+def read_trim(log, held_code=None):
+    """The found code and the trip point of every job, from the trim core's log.
+
+    Without a held code the run was at the nominal condition, where the
+    held code is the found code itself.
+    """
+    found = characterise.sections(log)
+    code = characterise.pick(characterise.section(found, "search"), ["code"], "search")[0]
+    names = [job.name for job in JOBS if job.name != "held" or held_code is not None]
+    values = characterise.pick(characterise.section(found, "trips"), [f"trip_{name}" for name in names], "trips")
+    trips = dict(zip(names, values))
+    if held_code is None:
+        trips["held"] = trips["found"]
+    return code, trips
+
+
+def read_decisions(log):
+    """Every decision of a run: 8-fire words of the search steps and bisection words of the jobs.
+
+    A word packs the decisions in order, the first in the highest bit, so
+    two runs decided alike exactly where their words are equal.
+    """
+    found = characterise.sections(log)
+    words = {}
+    if "search" in found:
+        names = [f"word_b{b}" for b in range(BITS - 1, -1, -1)]
+        for name, value in zip(names, characterise.pick(found["search"], names, "search")):
+            words[f"search_{name[5:]}"] = int(value)
+    if "trips" in found:
+        jobs = [job.name for job in JOBS if job.name != "held" or "word_held" in found["trips"]]
+        names = [f"word_{name}" for name in jobs]
+        for name, value in zip(jobs, characterise.pick(found["trips"], names, "trips")):
+            words[name] = int(value)
+    if not words:
+        raise SimulationError("the log holds no decisions")
+    return words
 
 
 # ========================================================================
@@ -113,35 +199,72 @@ def array_line():
                               "outa", "tk_array"])
 
 
-def levels_deck(setting):
-    """Bias and one array with every bit set, and the DAC at every code."""
+def tap_names():
+    return [f"v(xdac.n{k})" for k in range(CODES)]
+
+
+def levels_deck(setting, header, vdd):
+    """Bias and one array with every bit set, and the DAC's taps.
+
+    The switch trees carry no DC current, so the outputs at code k are taps
+    k and 63-k, and one operating point gives every code. The outputs at
+    PROBE_CODE are printed as a check on that.
+    """
     body = "\n".join([
         "* supplies", "Vdda   vdda  0  {vdd}", "Vddd   vddd  0  {vdd}", "",
         "* array common mode", "Iref   vdda  iref  1u", "Xbias  vdda 0 iref vb vc  tk_bias",
         "Vsel   selin  0  0", "Xdsel  selin 0 0 vddd vddd seln  sky130_fd_sc_hd__buf_1",
         array_line(), "",
-        "* DAC, with a probe current into each output",
-        *[f"Vc{j}    k{j}  0  0" for j in range(BITS)],
+        f"* DAC at code {PROBE_CODE}, with a probe current into each output",
+        *[f"Vc{j}    k{j}  0  {vdd * (PROBE_CODE >> j & 1):g}" for j in range(BITS)],
         *[f"Xd{j}    k{j}  0 0 vddd vddd d{j}  sky130_fd_sc_hd__buf_1" for j in range(BITS)],
-        "Xdac   vdda 0 d0 d1 d2 d3 d4 d5 trimp trimn  tk_dac",
+        "Xdac   vdda 0 vb vc d0 d1 d2 d3 d4 d5 trimp trimn  tk_dac",
         "Iprp   0  trimp  0", "Iprn   0  trimn  0", ""])
-    control = ["op", f"echo {characterise.MARKER} common", "print v(outa)"]
-    levels = [0] * BITS
-    for code in range(CODES):
-        for j in range(BITS):
-            bit = code >> j & 1
-            if bit != levels[j]:
-                control.append(f"alter vc{j} dc = {setting.vdd * bit:g}")
-                levels[j] = bit
-        control += ["op", f"echo {characterise.MARKER} code{code}", "print v(trimp) v(trimn)"]
-    control += [f"alter vc{j} dc = {setting.vdd * (PROBE_CODE >> j & 1):g}" for j in range(BITS)]
-    control += [f"alter iprp dc = {PROBE_AMPS:g}", f"alter iprn dc = {PROBE_AMPS:g}", "op",
-                f"echo {characterise.MARKER} probe", "print v(trimp) v(trimn)"]
-    return characterise.deck("trait-key trim: array common mode and DAC levels", setting.header,
+    control = ["op", f"echo {characterise.MARKER} common", "print v(outa)",
+               f"echo {characterise.MARKER} outputs", "print v(trimp) v(trimn)",
+               f"echo {characterise.MARKER} taps"]
+    names = tap_names()
+    control += ["print " + " ".join(names[k:k + 8]) for k in range(0, CODES, 8)]
+    control += [f"alter iprp dc = {PROBE_AMPS:g}", "op", f"echo {characterise.MARKER} probep", "print v(trimp)",
+                "alter iprp dc = 0", f"alter iprn dc = {PROBE_AMPS:g}", "op",
+                f"echo {characterise.MARKER} proben", "print v(trimn)"]
+    return characterise.deck("trait-key trim: array common mode and DAC levels", header,
                              setting.netlist, body, control)
 
 
-def core_body(common, taps, ohms):
+# ========================================================================
+# Time step
+# ========================================================================
+
+def step_mode():
+    mode = os.environ.get(STEP_MODE_VARIABLE, "bench")
+    if mode not in STEPS:
+        raise SimulationError(f"{STEP_MODE_VARIABLE} must be one of {', '.join(STEPS)}, not {mode}")
+    return mode
+
+
+def window_source(mode, fires):
+    """A source on its own load whose corners cap the step over every decision window.
+
+    ngspice stops at every corner of a PWL source, so corners every
+    STEPS[mode][0] from just before each rising CLK edge until the latch
+    has resolved bound the step there.
+    """
+    step_ns = STEPS[mode][0]
+    points, level = ["0 0"], 0
+    for fire in range(fires):
+        start = FIRST_RISE_NS + PERIOD_NS * fire - WINDOW_BEFORE_NS
+        for k in range(int(round((WINDOW_BEFORE_NS + WINDOW_AFTER_NS) / step_ns)) + 1):
+            points.append(f"{start + k * step_ns:.4f}n {level}")
+            level = 0.1 - level
+    return "\n".join([characterise.wrap(["Vstep", "tick", "0", "PWL(", *points, ")"]), "Rstep  tick  0  1k"])
+
+
+def tran_line(mode, stop_ns):
+    return f"tran 1n {stop_ns:g}n 0 {STEPS[mode][1]:g}n"
+
+
+def core_body(common, taps, ohms, mode):
     """Mux, comparator and latch, fed from array-like sources and the DAC's levels.
 
     Every difference is a small source in series with a common level, so
@@ -170,6 +293,8 @@ def core_body(common, taps, ohms):
         "* clock, 12.5 MHz",
         f"Vclk   clkin  0  PULSE(0 {{vdd}} {FIRST_RISE_NS:g}n 0.2n 0.2n {PERIOD_NS / 2 - 0.2:g}n {PERIOD_NS:g}n)",
         "Xdclk  clkin 0 0 vddd vddd clk  sky130_fd_sc_hd__buf_1", "",
+        "* step cap over the decision windows",
+        window_source(mode, SEARCH_WAIT_FIRES + SEARCH_FIRES), "",
         "* comparator, latch and the controller input",
         "Xcmp   vdda 0 clk inp inn trimp trimn outp_n outn_n  tk_comparator",
         "Xlat   vdda 0 outp_n outn_n q qn  tk_latch",
@@ -186,11 +311,17 @@ def set_code_lines(code_vector):
             "alter vtpd dc = $&tpd", "alter vtnd dc = $&tnd"]
 
 
-def bisection_lines(job, code_expression):
+def bisection_lines(job, code_expression, mode):
     """Control lines of one bisection. Each trial starts from the operating
-    point and reads Q after the last of TRIAL_FIRES fires."""
+    point and reads Q after the last of TRIAL_FIRES fires.
+
+    The kick of every fire shifts INP and INN through the mux switches, and
+    at ss_cold that shift takes about six fires to settle, so earlier fires
+    decide on another offset than operation does.
+    """
     last = fall_ns(TRIAL_FIRES - 1)
     centre = f"trip_{BASE[job.name]}" if job.name in BASE else "0"
+    word = f"word_{job.name}"
     return [
         f"* {job.name} code",
         f"let jcode = {code_expression}",
@@ -202,12 +333,14 @@ def bisection_lines(job, code_expression):
         "  let halfin = mid/2000",
         "  alter vda dc = $&halfin",
         "  alter vdb dc = $&halfin",
-        f"  tran 1n {last + 2:g}n 0 4n",
+        f"  {tran_line(mode, last + 2)}",
         f"  meas tran qs find v(qin) at={last:g}n",
         "  if qs > half",
         "    let hi = mid",
+        f"    let {word} = 2*{word} + 1",
         "  else",
         "    let lo = mid",
+        f"    let {word} = 2*{word}",
         "  end",
         "end",
         f"let trip_{job.name} = (lo + hi)/2",
@@ -215,57 +348,71 @@ def bisection_lines(job, code_expression):
     ]
 
 
-def core_control(setting, taps, tap_common):
+def core_control(vdd, taps, tap_common, mode, held_code=None, search_only=False):
+    """Search with both inputs on OUTA, then the trip point of every job with INN on OUTB."""
     # the control language takes no continuation lines, so one element a line
     deltas = taps - tap_common
     table = [f"let tapp = vector({CODES})", f"let tapn = vector({CODES})"]
     for code in range(CODES):
         table += [f"let tapp[{code}] = {deltas[code, 0]:.7g}", f"let tapn[{code}] = {deltas[code, 1]:.7g}"]
-    last = fall_ns(SEARCH_FIRES - 1)
+    jobs = [] if search_only else [job for job in JOBS if job.name != "held" or held_code is not None]
+    last = fall_ns(SEARCH_WAIT_FIRES + SEARCH_FIRES - 1)
     lines = [
         "* working vectors, in the constant plot",
         *table,
         "compose weight values 1 2 4 8 16 32",
-        f"let half = {setting.vdd / 2:g}",
-        "let code = 0", "let trial = 0", "let ones = 0", "let b = 0", "let j = 0",
+        f"let words = vector({BITS})",
+        f"let half = {vdd / 2:g}",
+        "let code = 0", "let trial = 0", "let ones = 0", "let word = 0", "let b = 0", "let j = 0",
         "let tpd = 0", "let tnd = 0", "let jcode = 0", "let lo = 0", "let hi = 0",
         "let mid = 0", "let halfin = 0", "let tsample = 0",
-        *[f"let trip_{job.name} = 0" for job in JOBS],
+        *[f"let trip_{job.name} = 0" for job in jobs],
+        *[f"let word_{job.name} = 0" for job in jobs],
         "save v(qin)",
         "",
         "* search, both inputs on OUTA",
+        "* each step fires through the controller's wait before its counted fires",
         f"let b = {BITS - 1}",
         "while b >= 0",
         "  let trial = code + weight[b]",
         *["  " + line for line in set_code_lines("trial")],
-        f"  tran 1n {last + 2:g}n 0 4n",
+        f"  {tran_line(mode, last + 2)}",
         "  let ones = 0",
+        "  let word = 0",
         "  let j = 0",
         f"  while j < {SEARCH_FIRES}",
-        f"    let tsample = {fall_ns(0):g}n + {PERIOD_NS:g}n*j",
+        f"    let tsample = {fall_ns(SEARCH_WAIT_FIRES):g}n + {PERIOD_NS:g}n*j",
         "    meas tran qs find v(qin) at=$&tsample",
+        "    let word = 2*word",
         "    if qs > half",
         "      let ones = ones + 1",
+        "      let word = word + 1",
         "    end",
         "    let j = j + 1",
         "  end",
+        "  let words[b] = word",
         f"  if ones <= {SEARCH_KEEP_AT_MOST}",
         "    let code = trial",
         "  end",
         "  let b = b - 1",
         "end",
+        *[f"let word_b{b} = words[{b}]" for b in range(BITS - 1, -1, -1)],
         f"echo {characterise.MARKER} search",
-        "print code",
+        # one vector a print, or ngspice prefixes each name with its plot
+        "print code", *[f"print word_b{b}" for b in range(BITS - 1, -1, -1)],
         "",
-        "* trip points, INN on OUTB",
-        "alter vcal dc = 0",
-        f"alter vcaln dc = {setting.vdd:g}",
     ]
-    neighbour = f"code + 1 - 2*floor(code/{CODES - 1})"
-    codes = {"found": "code", "neighbour": neighbour, "low": str(RAW_CODES[0]), "high": str(RAW_CODES[1])}
-    for job in JOBS:
-        lines += bisection_lines(job, codes[job.name])
-    lines += [f"echo {characterise.MARKER} trips", "print " + " ".join(f"trip_{job.name}" for job in JOBS)]
+    if not jobs:
+        return lines
+    lines += ["* trip points, INN on OUTB", "alter vcal dc = 0", f"alter vcaln dc = {vdd:g}"]
+    above = f"code + 1 - 2*floor(code/{CODES - 1})"
+    below = "code - 1 + 2*floor(1/(code + 1))"
+    codes = {"found": "code", "above": above, "below": below, "low": str(RAW_CODES[0]),
+             "high": str(RAW_CODES[1]), "held": str(held_code)}
+    for job in jobs:
+        lines += bisection_lines(job, codes[job.name], mode)
+    lines += [f"echo {characterise.MARKER} trips",
+              *[f"print trip_{job.name}" for job in jobs], *[f"print word_{job.name}" for job in jobs]]
     return lines
 
 
@@ -273,25 +420,55 @@ def core_control(setting, taps, tap_common):
 # Main
 # ========================================================================
 
+def nominal_code(setting, mode):
+    """The code that the search finds at 1.8 V and 27 C, with this run's process and seed."""
+    nominal = setting.folder / "header_nominal.spice"
+    nominal.write_text(characterise.header_at(setting.header.read_text(), characterise.NOMINAL_VDD,
+                                              characterise.NOMINAL_TEMP))
+    vdd = characterise.NOMINAL_VDD
+    common, taps, ohms = read_levels(characterise.run(levels_deck(setting, nominal, vdd), setting.folder,
+                                                      "levels_nominal"))
+    body, tap_common = core_body(common, taps, ohms, mode)
+    deck = characterise.deck("trait-key trim: search at the nominal condition", nominal, setting.netlist,
+                             body, core_control(vdd, taps, tap_common, mode, search_only=True))
+    log = characterise.run(deck, setting.folder, "search_nominal")
+    return read_search(log), read_decisions(log)
+
+
 def main():
     setting = characterise.setting()
+    mode = step_mode()
+    at_nominal = (setting.vdd, setting.temp) == (characterise.NOMINAL_VDD, characterise.NOMINAL_TEMP)
+
+    # code found at the nominal condition, for the held-code figure
+    held_code, held_decisions = (None, {}) if at_nominal else nominal_code(setting, mode)
 
     # array common mode and DAC levels at this corner and seed
-    common, taps, ohms = read_levels(characterise.run(levels_deck(setting), setting.folder, "levels"))
+    common, taps, ohms = read_levels(characterise.run(levels_deck(setting, setting.header, setting.vdd),
+                                                      setting.folder, "levels"))
 
     # search and trip points in one session
-    body, tap_common = core_body(common, taps, ohms)
+    body, tap_common = core_body(common, taps, ohms, mode)
     deck = characterise.deck("trait-key trim: search and trip points", setting.header, setting.netlist,
-                             body, core_control(setting, taps, tap_common))
-    code, trips = read_trim(characterise.run(deck, setting.folder, "trim"))
+                             body, core_control(setting.vdd, taps, tap_common, mode, held_code))
+    log = characterise.run(deck, setting.folder, "trim")
+    code, trips = read_trim(log, held_code)
+
+    # every decision, for the step check
+    decisions = {**{f"nominal_{name}": word for name, word in held_decisions.items()}, **read_decisions(log)}
+    (setting.folder / DECISIONS_FILE).write_text(
+        "".join(f"{name} {word}\n" for name, word in decisions.items()))
 
     result = figures(code, trips)
     dac_step_mv = (taps[PROBE_CODE, 0] - taps[PROBE_CODE, 1] - taps[PROBE_CODE - 1, 0]
                    + taps[PROBE_CODE - 1, 1]) * 1e3
     for name, value in result.items():
         print(f"{name} = {value}" if name == "trim_code" else f"{name} = {value:.4f}")
+    print(f"held_code = {code if held_code is None else held_code}")
+    print(f"trim_gain = {trim_gain(int(code), trips, taps):.4f}")
     print(f"vcm_mv = {common * 1e3:.2f}")
     print(f"dac_step_mv = {dac_step_mv:.4f}")
+    print(f"dac_ohms_k = {max(ohms) / 1e3:.1f}")
 
 
 if __name__ == "__main__":
