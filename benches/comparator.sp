@@ -20,14 +20,25 @@ Xarr   vdda 0 vb vc
 + seln seln seln seln seln seln seln seln seln seln seln seln seln seln seln
 + outa tk_array
 
+* trim DAC at code 32, for the middle of its window
+Vlo    lo  0  0
+Vhi    hi  0  {vdd}
+Xd0    lo 0 0 vddd vddd d0  sky130_fd_sc_hd__buf_1
+Xd1    lo 0 0 vddd vddd d1  sky130_fd_sc_hd__buf_1
+Xd2    lo 0 0 vddd vddd d2  sky130_fd_sc_hd__buf_1
+Xd3    lo 0 0 vddd vddd d3  sky130_fd_sc_hd__buf_1
+Xd4    lo 0 0 vddd vddd d4  sky130_fd_sc_hd__buf_1
+Xd5    hi 0 0 vddd vddd d5  sky130_fd_sc_hd__buf_1
+Xdac   vdda 0 vb vc d0 d1 d2 d3 d4 d5 dacp dacn  tk_dac
+
 * trim inputs
-* Both at the DAC's middle tap ratio, behind the DAC's output impedance
-* and its hold capacitors, so the trim pair adds no offset. The string
-* itself is left out to keep the transient short.
-Vtp    tp  0  {0.777*vdd}
-Vtn    tn  0  {0.777*vdd}
-Rtp    tp  trimp  190k
-Rtn    tn  trimn  190k
+* Both at the mean of taps 31 and 32, behind the DAC's output resistance
+* and hold capacitors, so the trim pair sits where it does in the core
+* and adds no offset.
+Vtp    tp  0  1.2
+Vtn    tn  0  1.2
+Rtp    tp  trimp  170k
+Rtn    tn  trimn  170k
 XCtp   trimp 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCtn   trimn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
@@ -65,6 +76,12 @@ let q_errors = 0
 let decision_ns = 0
 let expect = 0
 let k = 0
+let vmid = 0
+let vmid_mv = 0
+let inp_mv = 0
+let trimp_mv = 0
+let q_word = 0
+let decided = 0
 
 * ========================================================================
 * array common mode
@@ -72,14 +89,23 @@ let k = 0
 op
 let vcm = v(outa)
 let vd = v(vdda)
+let vmid = (v(dacp) + v(dacn))/2
+let vmid_mv = vmid*1000
 alter vcm dc = $&vcm
+alter vtp dc = $&vmid
+alter vtn dc = $&vmid
 
 * ========================================================================
 * clocked run
 * ========================================================================
-save v(clk) v(q) v(qin)
-tran 0.5n 1305n
+* The step is held at 20 ps throughout, near the latch's regeneration
+* time constant, so every decision is integrated finely enough.
+save v(clk) v(q) v(qin) v(inp) v(trimp)
+tran 0.5n 1305n 0 20p
 let half = vd/2
+* input and trim levels as the transient sees them, before the first fire
+meas tran vinp find v(inp) at=19n
+meas tran vtrim find v(trimp) at=19n
 let k = 0
 while k < cycles
   let expect = 1
@@ -93,6 +119,11 @@ while k < cycles
   let tlow = 99.8n + 80n*k
   meas tran qfall find v(qin) at=$&tfall
   meas tran qlow find v(qin) at=$&tlow
+  let decided = 0
+  if qfall > half
+    let decided = 1
+  end
+  let q_word = 2*q_word + decided
   if (qfall > half) ne expect
     let q_errors = q_errors + 1
   else
@@ -117,6 +148,8 @@ while k < cycles
   let k = k + 1
 end
 let vcm_mv = vcm*1000
-print q_errors decision_ns vcm_mv
+let inp_mv = vinp*1000
+let trimp_mv = vtrim*1000
+print q_errors decision_ns vcm_mv inp_mv vmid_mv trimp_mv q_word
 .endc
 .end

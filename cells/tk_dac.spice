@@ -91,8 +91,11 @@ XMR23  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 
 XMR24  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 * string
-* 64 segments between the replica and the sink. The step is the sink
-* current times one segment, so it no longer scales with VDDA.
+* 64 segments of about 1.9 kOhm (121 kOhm in all) between the replica
+* and the sink, so the window is about 120 mV below the array common
+* mode. The step is the sink current times one segment and no longer
+* scales with VDDA. The string only spans the window, so at 0.9 MOhm it
+* would carry 130 nA and leave about 1 MOhm behind each hold capacitor.
 XRS63  ntop n63  VSSA sky130_fd_pr__res_high_po_1p41 l=7
 XRS62  n63  n62  VSSA sky130_fd_pr__res_high_po_1p41 l=7
 XRS61  n62  n61  VSSA sky130_fd_pr__res_high_po_1p41 l=7
@@ -159,8 +162,9 @@ XRS1   n2   n1   VSSA sky130_fd_pr__res_high_po_1p41 l=7
 XRS0   n1   n0   VSSA sky130_fd_pr__res_high_po_1p41 l=7
 
 * current sink
-* 25 copies of the unit cell's cascode and tail on VB and VC, so the
-* string carries the replica diodes' current.
+* 25 copies of the unit cell's cascode and tail on VB and VC, about
+* 1 uA, so every replica diode carries a cell's current. Tap 0 is about
+* 0.8 V at ss_cold, which leaves the cascode 0.2 V above its source.
 XMC0   n0   VC  sm0   VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMT0   sm0   VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMC1   n0   VC  sm1   VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
@@ -213,8 +217,9 @@ XMC24  n0   VC  sm24  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 A
 XMT24  sm24  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 * switch trees
-* Low-threshold pfets, because the taps sit near 0.8 V at ss_cold where
-* a standard 0.42/0.15 pfet passes with about 1 MOhm.
+* Low-threshold pfets 4/0.35, because the taps sit near 0.8 V at ss_cold
+* where a standard 0.42/0.15 pfet passes with about 1 MOhm. Six in series
+* add about 90 kOhm there, so tap 0 settles through about 260 kOhm.
 
 * TRIMP tree
 XP0_0  n0     d0t p1_0   VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1
@@ -725,7 +730,8 @@ XQ5_1  q5_1   d5b TRIMN  VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1
 + AD=1.16 AS=1.16 PD=8.58 PS=8.58
 
 * hold capacitors
-* About 1 pF each, against the trim pair's kick at every fire.
+* About 1 pF each, against the trim pair's kick at every fire. The
+* largest search step settles to 0.1 mV in 13 cycles at ss_cold.
 XCP   TRIMP VSSA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCN   TRIMN VSSA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 

@@ -169,7 +169,7 @@ def read_trim(log, held_code=None):
 
 
 def read_decisions(log):
-    """Every decision of a run: 8-fire words of the search steps and bisection words of the jobs.
+    """Every decision of a run: words of every fire of each search step and of each bisection.
 
     A word packs the decisions in order, the first in the highest bit, so
     two runs decided alike exactly where their words are equal.
@@ -380,13 +380,15 @@ def core_control(vdd, taps, tap_common, mode, held_code=None, search_only=False)
         "  let ones = 0",
         "  let word = 0",
         "  let j = 0",
-        f"  while j < {SEARCH_FIRES}",
-        f"    let tsample = {fall_ns(SEARCH_WAIT_FIRES):g}n + {PERIOD_NS:g}n*j",
+        f"  while j < {SEARCH_WAIT_FIRES + SEARCH_FIRES}",
+        f"    let tsample = {fall_ns(0):g}n + {PERIOD_NS:g}n*j",
         "    meas tran qs find v(qin) at=$&tsample",
         "    let word = 2*word",
         "    if qs > half",
-        "      let ones = ones + 1",
         "      let word = word + 1",
+        f"      if j > {SEARCH_WAIT_FIRES - 1}",
+        "        let ones = ones + 1",
+        "      end",
         "    end",
         "    let j = j + 1",
         "  end",

@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# timestep.py  Decisions of the trim and comparator benches, finer step
+# ------------------------------------------------------------------------
+import argparse
+import importlib.util
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CONFIG = "signoff/trait_key.toml"
+COMPARATOR_DECK = ROOT / "benches" / "comparator.sp"
+COMPARATOR_STEP = "tran 0.5n 1305n 0 20p"
+COMPARATOR_FINE_STEP = "tran 0.5n 1305n 0 5p"
+COMPARATOR_FIRES = 16
+
+_spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim" / "trim.py")
+trim = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(trim)
+SEARCH_STEP_FIRES = trim.SEARCH_WAIT_FIRES + trim.SEARCH_FIRES
+TRIALS = {job.name: math.ceil(math.log2(job.width_mv / job.resolution_mv)) for job in trim.JOBS}
+
+
+class CheckError(RuntimeError):
+    """A run that failed, or a log without the decisions asked of it."""
+
+
+# ========================================================================
+# Reading decisions
+# ========================================================================
+
+def read_decisions(text, source="decisions"):
+    """{name: word} from the trim bench's decisions file."""
+    words = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        parts = line.split()
+        if len(parts) != 2 or not re.fullmatch(r"\d+", parts[1]):
+            raise CheckError(f"{source}: '{line.strip()}' is not a name and a decision word")
+        if parts[0] in words:
+            raise CheckError(f"{source}: {parts[0]} appears twice")
+        words[parts[0]] = int(parts[1])
+    if not words:
+        raise CheckError(f"{source} holds no decisions")
+    return words
+
+
+def read_figure(text, name, source="log"):
+    """The last 'name = number' that a deck printed."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if not found:
+        raise CheckError(f"{source} prints no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise CheckError(f"{source}: {name} = {found[-1]} is not a number") from None
+
+
+def differing(reference, other):
+    """Names whose words differ, or that only one run holds, in the reference's order."""
+    names = list(reference) + [name for name in other if name not in reference]
+    return [name for name in names if reference.get(name) != other.get(name)]
+
+
+def fires(words):
+    """Decisions packed in a run's words: every fire of a search step, one a bisection trial."""
+    count = 0
+    for name in words:
+        if "search_" in name:
+            count += SEARCH_STEP_FIRES
+        elif name in TRIALS:
+            count += TRIALS[name]
+        else:
+            raise CheckError(f"{name} is neither a search step nor a bisection")
+    return count
+
+
+# ========================================================================
+# Runs
+# ========================================================================
+
+def signoff(config, bench, corner, out, samples=None, jobs=1, environment=None):
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out), "-j", str(jobs)]
+    if samples:
+        command += ["--samples", str(samples)]
+    done = subprocess.run(command, cwd=ROOT, env={**os.environ, **(environment or {})},
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    print(done.stdout.rstrip(), flush=True)
+    if done.returncode != 0 or "runs failed" in done.stdout or "not measured" in done.stdout:
+        raise CheckError(f"signoff sim {bench} at {corner} failed")
+
+
+def trim_words(out, corner, seed):
+    path = out / "spec" / "trim" / f"{corner}_sample_{seed}" / "decisions.txt"
+    if not path.exists():
+        raise CheckError(f"{path} is missing")
+    return read_decisions(path.read_text(), str(path))
+
+
+def comparator_word(out, bench, corner):
+    path = out / "spec" / bench / corner / "run.log"
+    if not path.exists():
+        raise CheckError(f"{path} is missing")
+    text = path.read_text()
+    if read_figure(text, "q_errors", str(path)) != 0:
+        raise CheckError(f"{path}: the comparator made errors")
+    return int(read_figure(text, "q_word", str(path)))
+
+
+def fine_comparator(folder):
+    """A copy of the comparator deck with the finer step and a configuration that names it."""
+    text = COMPARATOR_DECK.read_text()
+    if text.count(COMPARATOR_STEP) != 1:
+        raise CheckError(f"{COMPARATOR_DECK} does not hold '{COMPARATOR_STEP}' exactly once")
+    text = text.replace(COMPARATOR_STEP, COMPARATOR_FINE_STEP)
+    text = text.replace(".include ../cells/", f".include {os.path.relpath(ROOT / 'cells', folder)}/")
+    (folder / "comparator_fine.sp").write_text(text)
+    config = folder / "timestep.toml"
+    deck = (folder / "comparator_fine.sp").relative_to(ROOT)
+    config.write_text(f'include = "{CONFIG}"\n\n[[bench]]\nname = "comparator_fine"\ndeck = "{deck}"\n')
+    return config.relative_to(ROOT)
+
+
+# ========================================================================
+# Main
+# ========================================================================
+
+def main():
+    parser = argparse.ArgumentParser(description="Compare decisions at the benches' step and a finer one.")
+    parser.add_argument("--corners", nargs="+", default=["ff_hot", "ss_cold"])
+    parser.add_argument("--samples", type=int, default=2)
+    parser.add_argument("-j", "--jobs", type=int, default=3)
+    parser.add_argument("--out", default="build/timestep")
+    arguments = parser.parse_args()
+    out = (ROOT / arguments.out).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+
+    rows, failed = [], False
+    for corner in arguments.corners:
+
+        # trim bench, search and trip trials of each seed
+        folders = {mode: out / f"trim_{corner}_{mode}" for mode in ("bench", "fine")}
+        for mode, folder in folders.items():
+            signoff(CONFIG, "trim", corner, folder, arguments.samples, arguments.jobs, {"TRIM_STEP": mode})
+        for seed in range(1, arguments.samples + 1):
+            bench = trim_words(folders["bench"], corner, seed)
+            fine = trim_words(folders["fine"], corner, seed)
+            names = differing(bench, fine)
+            rows.append(("trim", corner, str(seed), fires(bench), ", ".join(names) or "none"))
+            failed |= bool(names)
+
+        # comparator bench, every fire of its run
+        config = fine_comparator(out)
+        signoff(CONFIG, "comparator", corner, out / f"comparator_{corner}")
+        signoff(config, "comparator_fine", corner, out / f"comparator_{corner}_fine")
+        bench = comparator_word(out / f"comparator_{corner}", "comparator", corner)
+        fine = comparator_word(out / f"comparator_{corner}_fine", "comparator_fine", corner)
+        rows.append(("comparator", corner, "-", COMPARATOR_FIRES, "none" if bench == fine else "q_word"))
+        failed |= bench != fine
+
+    print(f"\n{'bench':<12}{'corner':<9}{'seed':<6}{'decisions':>10}  differing")
+    for bench, corner, seed, count, names in rows:
+        print(f"{bench:<12}{corner:<9}{seed:<6}{count:>10}  {names}")
+    print("timestep: " + ("decisions differ with the finer step" if failed else "same decisions with the finer step"))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (CheckError, OSError) as error:
+        print(f"timestep: {error}", file=sys.stderr)
+        sys.exit(1)

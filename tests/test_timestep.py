@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------
+# test_timestep.py  Decision readers of the step check
+# ------------------------------------------------------------------------
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("timestep", ROOT / "benches" / "trim" / "timestep.py")
+timestep = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(timestep)
+
+DECISIONS = "search_b5 16777215\nsearch_b4 0\nfound 230\nabove 78\n"
+
+
+def test_decisions_read():
+    words = timestep.read_decisions(DECISIONS)
+    assert words == {"search_b5": 16777215, "search_b4": 0, "found": 230, "above": 78}
+
+
+@pytest.mark.parametrize("text", ["", "found\n", "found 2.5\n", "found 1\nfound 2\n", "found -3\n"])
+def test_garbled_decisions_fail(text):
+    with pytest.raises(timestep.CheckError):
+        timestep.read_decisions(text)
+
+
+def test_same_words_differ_nowhere():
+    words = timestep.read_decisions(DECISIONS)
+    assert timestep.differing(words, dict(words)) == []
+
+
+def test_differing_words_in_either_order():
+    bench = timestep.read_decisions(DECISIONS)
+    fine = {**bench, "found": 231}
+    assert timestep.differing(bench, fine) == ["found"]
+    assert timestep.differing(fine, bench) == ["found"]
+
+
+def test_word_held_by_one_run_only_differs():
+    bench = timestep.read_decisions(DECISIONS)
+    fine = {**bench, "held": 5}
+    assert timestep.differing(bench, fine) == ["held"]
+    assert timestep.differing(fine, bench) == ["held"]
+
+
+def test_fires_counted():
+    # two search steps of 24 fires; found bisects 8 mV to 0.05 mV in 8
+    # trials and above 4 mV in 7
+    assert timestep.fires(timestep.read_decisions(DECISIONS)) == 2 * 24 + 8 + 7
+    with pytest.raises(timestep.CheckError):
+        timestep.fires({"unknown": 3})
+
+
+def test_figure_read_takes_the_last_print():
+    log = "q_word = 1.0\nother = 3\nq_word = 4.3690000000e+04\n"
+    assert timestep.read_figure(log, "q_word") == 43690
+
+
+def test_missing_or_garbled_figure_fails():
+    with pytest.raises(timestep.CheckError, match="prints no q_word"):
+        timestep.read_figure("q_errors = 0\n", "q_word")
+    with pytest.raises(timestep.CheckError, match="not a number"):
+        timestep.read_figure("q_word = 4x\n", "q_word")
