@@ -9,7 +9,7 @@ BUILD      := build
 COSIM_VVP  ?= $(BUILD)/cosim/tk_ctrl.vvp
 TOP_RUNS   := $(BUILD)/signoff/trait_key.sim.top/spec/top
 
-.PHONY: all setup main test layout pytest signoff cosim crossings standin clean
+.PHONY: all setup main test layout pytest signoff cosim crossings standin timestep-trim clean
 
 all: test
 
@@ -67,6 +67,9 @@ crossings:
 
 standin:
 	scripts/standin.sh
+
+timestep-trim:
+	$(PYTHON) benches/trim/timestep.py --corners ff_hot ss_cold --samples 2 -j 3 --out $(BUILD)/timestep
 
 clean:
 	rm -rf $(BUILD)
