@@ -24,6 +24,9 @@ RESET_CYCLES = 5
 FIRST_REQUEST_CYCLE = 190
 MARGIN_MV = 3.0
 IREF_STEP = 1.1
+STEP_CAP_NS = 0.02
+WINDOW_OPEN_NS = 40.5
+WINDOW_NS = 2.0
 STANDARD_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2",
                   "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkbuf_4"]
 
@@ -58,6 +61,64 @@ def schedule(words):
         requests.append((cycle, slot, word))
         cycle += slot
     return requests, cycle
+
+
+# ========================================================================
+# Decision windows
+# ========================================================================
+
+def controller_timing():
+    """Timing constants of the controller, read from its RTL."""
+    text = (ROOT / "rtl/tk_ctrl.sv").read_text()
+    found = {name: int(value) for name, value in
+             re.findall(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text)}
+    names = ["STARTUP_CYCLES", "STEP_WAIT", "STEP_FIRES", "STEP_ONES", "HEAVY_BITS",
+             "HEAVY_WAIT", "LIGHT_WAIT", "VOTE_FIRES"]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"rtl/tk_ctrl.sv lacks {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def settle_cycles(word, timing):
+    heavy = bin(word).count("1") >= timing["HEAVY_BITS"]
+    return timing["HEAVY_WAIT"] if heavy else timing["LIGHT_WAIT"]
+
+
+def decision_cycles(requests, timing):
+    """Cycles whose rising edge takes a decision that the controller counts.
+
+    Reset is released on the second falling edge after RST_N rises, and the
+    sequencer first runs on the third. The falling edge that closes cycle k
+    samples the decision taken at the rising edge of cycle k.
+    """
+    first_edge = RESET_CYCLES + 3
+    search = []
+    for step in range(6):
+        count = (first_edge + timing["STARTUP_CYCLES"]
+                 + step * (timing["STEP_WAIT"] + timing["STEP_FIRES"]) + timing["STEP_WAIT"])
+        search += [count - 1 + fire for fire in range(timing["STEP_FIRES"])]
+    votes = []
+    for cycle, _, word in requests:
+        if word == 0:
+            continue
+        count = cycle + 2 + settle_cycles(word, timing)
+        votes.append([count - 1 + fire for fire in range(timing["VOTE_FIRES"])])
+    return search, votes
+
+
+def step_cap_source(cycles, cap_ns):
+    """Dummy PWL source whose corners bound the time step over each decision window.
+
+    Every corner is a breakpoint, which the transient must land on, so no
+    step across a window exceeds cap_ns. The node is tied to nothing else.
+    """
+    corners = round(WINDOW_NS / cap_ns)
+    points = ["0n 0"]
+    for cycle in sorted(set(cycles)):
+        opening = cycle * PERIOD_NS + WINDOW_OPEN_NS
+        points += [f"{opening + index * cap_ns:.4f}n 0" for index in range(corners + 1)]
+    return "\n".join([wrap(["Vstep", "step", "0", "PWL(", *points, ")"]), "Rstep step 0 1k"])
 
 
 # ========================================================================
@@ -184,7 +245,8 @@ def pwl(name, node, events, vdd):
     return f"{name} {node} 0 PWL({text})"
 
 
-def transient_deck(header, netlist, requests, end_cycle, vdd, wrapper):
+def transient_circuit(header, netlist, requests, vdd, wrapper, cap_ns=STEP_CAP_NS):
+    """The macro, its controller and the stimulus; cap_ns None leaves the step free."""
     stimulus = [pwl("Vrstn", "rst_n", [(0, 0), (RESET_CYCLES, 1)], vdd),
                 pwl("Vrecal", "recal", [(0, 0)], vdd)]
     start_events, bit_events = [(0, 0)], {i: [(0, 0)] for i in range(CELLS)}
@@ -203,6 +265,24 @@ def transient_deck(header, netlist, requests, end_cycle, vdd, wrapper):
                    + ["response", "valid", "busy", "cal_done", "cal_rail", "err",
                       "tk_ctrl_cosim", f"supply={vdd:g}"])
 
+    lines = [preamble(header, netlist),
+             core_instance(),
+             f".include {wrapper}",
+             "Vdda vdda 0 {vdd}",
+             "Vddd vddd 0 {vdd}",
+             "Iref vdda iref 1u",
+             f"Vclkin clkin 0 PULSE(0 {vdd:g} 40n 1n 1n 39n {PERIOD_NS:g}n)",
+             "Xclk clkin 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4",
+             *stimulus,
+             control]
+    if cap_ns:
+        search, votes = decision_cycles(requests, controller_timing())
+        lines.append(step_cap_source(search + sum(votes, []), cap_ns))
+    return "\n".join(lines)
+
+
+def transient_deck(header, netlist, requests, end_cycle, vdd, wrapper):
+    timing = controller_timing()
     calibrated_ns = FIRST_REQUEST_CYCLE * PERIOD_NS
     measures = [f"meas tran cal_done_v find v(cal_done) at={calibrated_ns:g}n",
                 f"meas tran cal_rail_v find v(cal_rail) at={calibrated_ns:g}n"]
@@ -212,29 +292,19 @@ def transient_deck(header, netlist, requests, end_cycle, vdd, wrapper):
         for signal in ("valid", "response", "err"):
             measures.append(f"meas tran {signal}{index}_v find v({signal}) at={at:g}n")
 
-        # arrays read in the low phase of the fourth fire, before the next edge
-        wait = 64 if bin(word).count("1") < 8 else 4
-        firing = (cycle + wait + 4) * PERIOD_NS + 30
+        # arrays read in the low phase before the fourth fire
+        firing = (cycle + settle_cycles(word, timing) + 4) * PERIOD_NS + 30
         measures.append(f"meas tran outa{index}_v find v(xcore.outa) at={firing:g}n")
         measures.append(f"meas tran outb{index}_v find v(xcore.outb) at={firing:g}n")
     stop_ns = end_cycle * PERIOD_NS + 10
+    saved = ["cal_done", "cal_rail", "valid", "response", "err", "xcore.outa", "xcore.outb"]
+    saved += [f"d{i}" for i in range(6)]
 
     return "\n".join([
         "trait-key top: calibration and voted responses",
-        preamble(header, netlist),
-        "* The decisions need only the 3 mV margin, so the transient runs at the",
-        "* default tolerance. It takes a third of the time at 1e-4.",
-        ".options reltol=1e-3",
-        core_instance(),
-        f".include {wrapper}",
-        "Vdda vdda 0 {vdd}",
-        "Vddd vddd 0 {vdd}",
-        "Iref vdda iref 1u",
-        f"Vclkin clkin 0 PULSE(0 {vdd:g} 40n 1n 1n 39n {PERIOD_NS:g}n)",
-        "Xclk clkin 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4",
-        *stimulus,
-        control,
+        transient_circuit(header, netlist, requests, vdd, wrapper),
         ".control",
+        wrap(["save", *saved]),
         "esave none",
         f"tran 5n {stop_ns:g}n",
         *measures,
@@ -298,10 +368,8 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         raise BenchError(f"environment variable {missing} is not set")
-    # XSPICE drops trtol to 1 when a bridge is present, which doubles the time
-    # points of every clock edge; the decisions need only the 3 mV margin.
     (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n"
-                                        "set ng_nomodcheck\nset xtrtol=7\n")
+                                        "set ng_nomodcheck\n")
     os.environ["SPICE_USERINIT_DIR"] = str(workdir)
     header_text = header_path.read_text()
     wrapper = build_controller(workdir)
