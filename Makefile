@@ -9,7 +9,7 @@ BUILD      := build
 COSIM_VVP  ?= $(BUILD)/cosim/tk_ctrl.vvp
 TOP_RUNS   := $(BUILD)/signoff/trait_key.sim.top/spec/top
 
-.PHONY: all setup main test pytest signoff cosim crossings clean
+.PHONY: all setup main test pytest signoff cosim crossings timestep clean
 
 all: test
 
@@ -57,6 +57,9 @@ $(COSIM_VVP): rtl/tk_ctrl.sv benches/include/tk_ctrl_cosim.sv
 
 crossings:
 	scripts/crossings.sh
+
+timestep:
+	signoff sim $(CONFIG) timestep --corner ff_hot,ss_cold -j 2 --out $(BUILD)/timestep
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,185 @@
+# ------------------------------------------------------------------------
+# test_top.py  Decision windows and time-step record of the top bench
+# ------------------------------------------------------------------------
+import importlib.util
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "top"))
+
+top = importlib.import_module("top")
+timestep = importlib.import_module("timestep")
+TIMING = top.controller_timing()
+
+
+# ========================================================================
+# Decision windows
+# ========================================================================
+
+def test_search_fires_known():
+    search, votes = top.decision_cycles([], TIMING)
+    assert len(search) == 48
+    assert search[:8] == list(range(55, 63))
+    assert search[-8:] == list(range(175, 183))
+    assert votes == []
+
+
+def test_vote_fires_known():
+    light, heavy = 1 << 17, (1 << 20) - 1
+    _, votes = top.decision_cycles([(190, 78, light), (268, 16, heavy), (284, 4, 0)], TIMING)
+    assert votes == [list(range(255, 262)), list(range(273, 280))]
+
+
+def test_missing_constant_fails(monkeypatch, tmp_path):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    text = (ROOT / "rtl/tk_ctrl.sv").read_text()
+    (rtl / "tk_ctrl.sv").write_text(re.sub(r"localparam int VOTE_FIRES .*", "", text))
+    monkeypatch.setattr(top, "ROOT", tmp_path)
+    with pytest.raises(top.BenchError, match="VOTE_FIRES"):
+        top.controller_timing()
+
+
+def test_step_cap_corners():
+    text = top.step_cap_source([10, 12], 0.02)
+    times = [float(value) for value in re.findall(r"([\d.]+)n 0", text)]
+    corners = round(top.WINDOW_NS / 0.02) + 1
+    assert len(times) == 1 + 2 * corners
+    window = np.array(times[1:1 + corners])
+    assert window[0] == pytest.approx(10 * top.PERIOD_NS + top.WINDOW_OPEN_NS)
+    assert np.allclose(np.diff(window), 0.02)
+    assert np.all(np.diff(times) > 0)
+    assert "Rstep step 0" in text
+
+
+FIRES_BENCH = """`timescale 1ns/1ps
+module fires_tb;
+    logic clk = 0, rst_n = 0, recal = 0, start = 0, q = 0;
+    logic [59:0] challenge = '0;
+    logic [59:0] seln;
+    logic [5:0] trim;
+    logic cal, caln, response, valid, busy, cal_done, cal_rail, err;
+    tk_ctrl dut (.*);
+    always begin #40 clk = 1; #40 clk = 0; end
+    always @(posedge clk) if (dut.state == 3'd2) $display("fire %0d", $rtoi(($realtime - 40) / 80));
+    initial begin
+        #{release} rst_n = 1;
+{requests}
+        #200 $finish;
+    end
+endmodule
+"""
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+def test_windows_follow_the_controller(tmp_path):
+    requests, end_cycle = top.schedule(top.challenges())
+    lines, now = [], top.RESET_CYCLES * top.PERIOD_NS + top.EDGE_NS
+    for cycle, _, word in requests:
+        at = (cycle - 2) * top.PERIOD_NS + top.EDGE_NS
+        lines.append(f"        #{at - now:g} challenge = 60'h{word:015x};")
+        lines.append(f"        #{2 * top.PERIOD_NS:g} start = 1;")
+        lines.append(f"        #{top.PERIOD_NS:g} start = 0;")
+        now = at + 3 * top.PERIOD_NS
+    lines.append(f"        #{end_cycle * top.PERIOD_NS - now:g};")
+    bench = tmp_path / "fires_tb.sv"
+    bench.write_text(FIRES_BENCH.format(release=top.RESET_CYCLES * top.PERIOD_NS + top.EDGE_NS,
+                                        requests="\n".join(lines)))
+    binary = tmp_path / "fires.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "fires_tb", "-o", str(binary), str(bench),
+                    str(ROOT / "rtl/tk_ctrl.sv")], check=True)
+    output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
+    counted = [int(value) for value in re.findall(r"^fire (\d+)", output, re.M)]
+    search, votes = top.decision_cycles(requests, TIMING)
+    assert counted == search + sum(votes, [])
+
+
+# ========================================================================
+# Time-step record
+# ========================================================================
+
+def test_search_code_known():
+    answers = [1] * 8 + [0] * 8 + [1, 1, 1, 1, 1, 0, 0, 0] + [1, 1, 1, 1, 0, 0, 0, 0] + [0] * 16
+    assert timestep.search_code(answers, TIMING) == 0b010111
+
+
+def test_search_code_short_fails():
+    with pytest.raises(top.BenchError):
+        timestep.search_code([0] * 40, TIMING)
+
+
+def fire(label, q, difference):
+    return {"label": label, "q": q, "difference": difference}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_compare_flags_either_order(order):
+    first = [fire("a", 1, 0.9), fire("b", 0, -0.9), fire("c", 1, 0.9)]
+    second = [fire("a", 1, 0.9), fire("b", 1, 0.9), fire("c", 1, -0.9)]
+    runs = (first, second) if order == 0 else (second, first)
+    assert timestep.compare(*runs) == ["b", "c"]
+
+
+def test_compare_different_fires_fails():
+    with pytest.raises(top.BenchError):
+        timestep.compare([fire("a", 1, 0.9)], [fire("b", 1, 0.9)])
+
+
+def wave_file(path, time, columns):
+    rows = []
+    for index, moment in enumerate(time):
+        row = []
+        for column in columns:
+            row += [moment, column[index]]
+        rows.append(" ".join(f"{value:.6e}" for value in row))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_decisions_from_waves(tmp_path):
+    cycle = 3
+    opening = cycle * top.PERIOD_NS + top.WINDOW_OPEN_NS
+    steps = round(top.WINDOW_NS / 0.02)
+    time = np.concatenate([np.linspace(0, opening, 50),
+                           opening + np.arange(1, steps + 1) * 0.02,
+                           np.linspace(opening + top.WINDOW_NS + 0.1, (cycle + 1) * top.PERIOD_NS + 5, 30)])
+    lp = np.full_like(time, 1.8)
+    ln = np.where(time < opening + 0.5, 1.8, 0.0)
+    q = np.where(time < opening + 0.8, 0.0, 1.8)
+    wave_file(tmp_path / "waves.txt", time * 1e-9, [lp, ln, q])
+    time_ns, values = timestep.read_waves(tmp_path / "waves.txt")
+    found = timestep.decisions(time_ns, values, [("search0.0", cycle)], 1.8)[0]
+    assert found["q"] == 1
+    assert found["difference"] == pytest.approx(1.8)
+    assert found["resolved"]
+    assert found["points"] == steps + 1
+    assert found["max_step_ps"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_garbled_waves_fail(tmp_path):
+    (tmp_path / "waves.txt").write_text("0 1 0\n1e-9 1\n")
+    with pytest.raises(top.BenchError):
+        timestep.read_waves(tmp_path / "waves.txt")
+
+
+def test_short_run_fails(tmp_path):
+    time = np.linspace(0, 100e-9, 20)
+    wave_file(tmp_path / "waves.txt", time, [time * 0, time * 0, time * 0])
+    time_ns, values = timestep.read_waves(tmp_path / "waves.txt")
+    with pytest.raises(top.BenchError, match="does not reach"):
+        timestep.decisions(time_ns, values, [("search0.0", 3)], 1.8)
+
+
+def test_mismatch_header():
+    header = ".param MC_MM_SWITCH=0\n.option seed=1 reltol=1e-4\n.temp 70\n"
+    text = timestep.mismatch_header(header, 1)
+    assert ".param MC_MM_SWITCH=1" in text
+    assert ".option seed=1 reltol=1e-4" in text
+    with pytest.raises(top.BenchError):
+        timestep.mismatch_header(".temp 70\n", 1)
