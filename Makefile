@@ -7,7 +7,6 @@ CONFIG     := signoff/trait_key.toml
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD      := build
 COSIM_VVP  ?= $(BUILD)/cosim/tk_ctrl.vvp
-TOP_RUNS   := $(BUILD)/signoff/trait_key.sim.top/spec/top
 
 .PHONY: all setup main test pytest signoff cosim crossings timestep clean
 
@@ -25,9 +24,7 @@ setup:
 # ========================================================================
 
 main: setup
-	signoff sim $(CONFIG) top --corner tt --samples 2
-	@for run in $(TOP_RUNS)/tt_sample_*; do \
-	  echo "== $$run"; grep -v '^SIGNOFF_' $$run/command.log; done
+	scripts/main.sh
 
 # ========================================================================
 # Tests: the CI job

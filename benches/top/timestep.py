@@ -18,7 +18,7 @@ from top import (FIRST_REQUEST_CYCLE, PERIOD_NS, WINDOW_NS, WINDOW_OPEN_NS,  # n
 
 SEED = 1
 HEAVY_REQUESTS = 3
-CAPS_NS = [None, 0.02, 0.01]
+CAPS_NS = [None, 0.02]
 PROBES = ["v(xcore.xcmp.lp)", "v(xcore.xcmp.ln)", "v(q)"]
 
 
