@@ -150,7 +150,7 @@ def test_decisions_from_waves(tmp_path):
                            opening + np.arange(1, steps + 1) * 0.02,
                            np.linspace(opening + top.WINDOW_NS + 0.1, (cycle + 1) * top.PERIOD_NS + 5, 30)])
     lp = np.full_like(time, 1.8)
-    ln = np.where(time < opening + 0.5, 1.8, 0.0)
+    ln = np.where(time < opening + 0.5, 1.8, np.maximum(0.0, 1.8 - (time - opening - 0.5) * 4))
     q = np.where(time < opening + 0.8, 0.0, 1.8)
     wave_file(tmp_path / "waves.txt", time * 1e-9, [lp, ln, q])
     time_ns, values = timestep.read_waves(tmp_path / "waves.txt")
@@ -160,6 +160,7 @@ def test_decisions_from_waves(tmp_path):
     assert found["resolved"]
     assert found["points"] == steps + 1
     assert found["max_step_ps"] == pytest.approx(20.0, abs=0.01)
+    assert found["growth_step_ps"] == pytest.approx(20.0, abs=0.01)
 
 
 def test_garbled_waves_fail(tmp_path):

@@ -20,6 +20,7 @@ SEED = 1
 HEAVY_REQUESTS = 3
 CAPS_NS = [None, 0.02]
 PROBES = ["v(xcore.xcmp.lp)", "v(xcore.xcmp.ln)", "v(q)"]
+GROWTH_FROM_V = 1e-3
 
 
 # ========================================================================
@@ -89,6 +90,9 @@ def decisions(time_ns, values, labelled, vdd):
         if np.count_nonzero(inside) < 2 or sample > time_ns[-1]:
             raise BenchError(f"the run does not reach fire {label}")
         steps = np.diff(time_ns[inside])
+        difference = np.abs(values[inside, 0] - values[inside, 1])
+        growing = (difference > GROWTH_FROM_V) & (difference < vdd / 2)
+        growth = steps[growing[1:] | growing[:-1]]
         lp, ln, q = (np.interp(closing, time_ns, values[:, index]) for index in range(3))
         ready = min(np.interp(opening, time_ns, values[:, 0]), np.interp(opening, time_ns, values[:, 1]))
         found.append({
@@ -97,7 +101,8 @@ def decisions(time_ns, values, labelled, vdd):
             "difference": lp - ln,
             "resolved": abs(lp - ln) > vdd / 2 and ready > vdd / 2,
             "points": int(np.count_nonzero(inside)),
-            "max_step_ps": 1e3 * float(steps.max())})
+            "max_step_ps": 1e3 * float(steps.max()),
+            "growth_step_ps": 1e3 * float(growth.max()) if len(growth) else 0.0})
     return found
 
 
@@ -179,7 +184,8 @@ def main():
     reference = runs[0][1]
     for index, (label, cycle) in enumerate(labelled):
         cells = [f"{name} q={found[index]['q']} {found[index]['difference']:+.3f} V "
-                 f"{found[index]['points']:4d} pts {found[index]['max_step_ps']:6.1f} ps"
+                 f"{found[index]['points']:4d} pts {found[index]['max_step_ps']:6.1f} ps "
+                 f"{found[index]['growth_step_ps']:6.1f} ps"
                  for name, found, _, _ in runs]
         print(f"# {label:10s} cycle {cycle:3d}  " + " | ".join(cells))
 
@@ -190,6 +196,7 @@ def main():
         print(f"{name}_unresolved = {sum(not fire['resolved'] for fire in found)}")
         print(f"{name}_window_points = {min(fire['points'] for fire in found)}")
         print(f"{name}_max_step_ps = {max(fire['max_step_ps'] for fire in found):.1f}")
+        print(f"{name}_growth_step_ps = {max(fire['growth_step_ps'] for fire in found):.1f}")
         print(f"{name}_time_points = {points}")
         print(f"{name}_cpu_s = {seconds:.0f}")
     for name, found, _, _ in runs[1:]:

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -360,6 +361,11 @@ def build_controller(workdir):
     return local
 
 
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def main():
     try:
         header_path = Path(os.environ["SIGNOFF_HEADER"])
@@ -379,6 +385,7 @@ def main():
 
     # point
     cells = characterise(header_path, netlist, workdir)
+    before = cpu_seconds()
     point = responses(run(transient_deck(header_path, netlist, requests, end_cycle, vdd, wrapper),
                           workdir, "top_point"), requests, vdd)
 
@@ -391,6 +398,8 @@ def main():
         typical = responses(run(transient_deck(nominal_path, netlist, requests, end_cycle,
                                                NOMINAL_VDD, wrapper),
                                 workdir, "top_nominal"), requests, NOMINAL_VDD)
+
+    print(f"# transients took {cpu_seconds() - before:.0f} s of CPU")
 
     # figures
     answered = misses = flipped = 0
