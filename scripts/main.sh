@@ -10,7 +10,7 @@ log=build/main.log
 figures='^(# challenge|all_zero_refused|trim_code|cal_done|cal_rail|answered|model_misses|flipped_bits|response_word) '
 
 mkdir -p build
-signoff sim "$config" top --corner tt --samples 2 -j 2 --out "$out" 2>&1 | tee "$log"
+signoff sim "$config" top --corner tt --samples 2 -j "${JOBS:-2}" --out "$out" 2>&1 | tee "$log"
 status=${PIPESTATUS[0]}
 
 # ========================================================================
