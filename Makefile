@@ -7,9 +7,8 @@ CONFIG     := signoff/trait_key.toml
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD      := build
 COSIM_VVP  ?= $(BUILD)/cosim/tk_ctrl.vvp
-TOP_RUNS   := $(BUILD)/signoff/trait_key.sim.top/spec/top
 
-.PHONY: all setup main test layout pytest signoff cosim crossings standin timestep-trim clean
+.PHONY: all setup main test layout pytest signoff cosim crossings standin timestep timestep-trim clean
 
 all: test
 
@@ -25,9 +24,7 @@ setup:
 # ========================================================================
 
 main: setup
-	signoff sim $(CONFIG) top --corner tt --samples 2
-	@for run in $(TOP_RUNS)/tt_sample_*; do \
-	  echo "== $$run"; grep -v '^SIGNOFF_' $$run/command.log; done
+	scripts/main.sh
 
 # ========================================================================
 # Drawn comparator core
@@ -68,8 +65,11 @@ crossings:
 standin:
 	scripts/standin.sh
 
+timestep:
+	signoff sim $(CONFIG) timestep --corner ff_hot,ss_cold -j 2 --out $(BUILD)/timestep
+
 timestep-trim:
-	$(PYTHON) benches/trim/timestep.py --corners ff_hot ss_cold --samples 2 -j 3 --out $(BUILD)/timestep
+	$(PYTHON) benches/trim/timestep.py --corners ff_hot ss_cold --samples 2 -j 3 --out $(BUILD)/timestep-trim
 
 clean:
 	rm -rf $(BUILD)
