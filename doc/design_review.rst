@@ -128,3 +128,59 @@ wrong.
      - The main job prints each seed's calibration code and responses first, then names any
        missed row, and exits non-zero only then.
      - ``make main`` on a fresh clone.
+
+2. Review of the replica-referenced trim DAC
+============================================
+
+The DAC's new window, which hangs from a replica of the array's common mode and carries a current from
+the array's own bias, and the low-threshold switches of the DAC trees and the multiplexer, were read by
+a reviewer with no part in them. The reviewer ran the DAC testbench at the three corners and at four
+crossings (ss at 1.98 V and 0 C, ff at 1.62 V and 70 C, ff with res high, ss with res low), an
+operating-point deck at ss_cold and ff_hot, and the trip points at codes 0 and 63 with no mismatch, and
+read the 20-seed trim logs at ss_cold. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R17
+     - The step is the sink current times one segment, so it follows the absolute res_high_po value and
+       its temperature coefficient. With no mismatch the trip points at codes 0 and 63 are
+       +-14.7 mV (ss devices, res low, 1.62 V, 0 C) and +-15.3 mV (ff_hot), against the
+       specification's +-24 mV. At 5 mV of raw offset sigma about 0.3 % of dies end the search at
+       code 0 or 63 (CAL_RAIL).
+     - serious
+     - None in this release. A sink current set across a res_high_po resistor, which makes the step
+       a resistor ratio, or a seventh code bit, would restore the span. The item stands on the
+       pending list (``trim-span``).
+     - The trim testbench's step (``trim_step_mv``) and the DAC testbench's step at every corner.
+   * - R18
+     - The step carries the mismatch of the 25 sink units against the bias, about 10 % sigma
+       (``dac_step_mv`` 3.64 mV to 5.25 mV over 20 seeds at ss_cold), so the span of a low die
+       shrinks to about +-12 mV and a high die at ff with res high reaches about 0.9 mV a step.
+     - minor
+     - Larger sink units, with the same fix as R17.
+     - ``offset_trimmed`` (20 seeds at every corner), whose step stays at or below 1.0 mV.
+   * - R19
+     - The trim testbench takes 125 s to 140 s a sample with its step capped over every decision
+       and a second search at 1.8 V and 27 C, about 130 core-minutes for 60 samples.
+     - minor
+     - Accepted. The CI log gives the time of each configuration.
+     - CI log.
+   * - R20
+     - The plan's DAC description (about 0.9 MOhm, 2 uA, a step that scales with VDDA) is stale.
+     - minor
+     - The string is 121 kOhm at 1.0 uA, because a 0.9 MOhm window would leave about 1 MOhm behind
+       each hold capacitor. The README states the DAC as built.
+     - README, section 1.
+
+The reviewer found sound: the sink's headroom at tap 0 (0.79 V at ss_cold against a 1 % point of
+0.59 V), the settling of the largest search step (13 cycles at ss_cold against the 16-cycle wait), the
+leakage of the low-threshold switches at ff_hot (about 1 pA), the replica's tracking of the array common
+mode (within 0.05 mV), the power (1.0 uA in the string) and the kick on the hold capacitors (about 0.2 mV
+at the input, the same in both modes).
