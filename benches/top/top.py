@@ -7,6 +7,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,7 +28,7 @@ MARGIN_MV = 3.0
 IREF_STEP = 1.1
 STEP_CAP_NS = 0.02
 WINDOW_OPEN_NS = 40.5
-WINDOW_NS = 2.0
+WINDOW_NS = 4.0
 STANDARD_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2",
                   "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkbuf_4"]
 
@@ -383,21 +384,22 @@ def main():
     words = challenges()
     requests, end_cycle = schedule(words)
 
-    # point
+    # point and typical condition, same process and seed
+    # The two transients are independent, so they run side by side.
     cells = characterise(header_path, netlist, workdir)
     before = cpu_seconds()
-    point = responses(run(transient_deck(header_path, netlist, requests, end_cycle, vdd, wrapper),
-                          workdir, "top_point"), requests, vdd)
-
-    # typical condition, same process and seed
-    if header_condition(header_text) == (NOMINAL_VDD, NOMINAL_TEMP):
-        typical = point
-    else:
+    jobs = {"point": (header_path, vdd)}
+    if header_condition(header_text) != (NOMINAL_VDD, NOMINAL_TEMP):
         nominal_path = workdir / "header_nominal.spice"
         nominal_path.write_text(header_at(header_text, NOMINAL_VDD, NOMINAL_TEMP))
-        typical = responses(run(transient_deck(nominal_path, netlist, requests, end_cycle,
-                                               NOMINAL_VDD, wrapper),
-                                workdir, "top_nominal"), requests, NOMINAL_VDD)
+        jobs["nominal"] = (nominal_path, NOMINAL_VDD)
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        logs = {name: pool.submit(run, transient_deck(header, netlist, requests, end_cycle, supply, wrapper),
+                                  workdir, f"top_{name}")
+                for name, (header, supply) in jobs.items()}
+        found = {name: responses(log.result(), requests, jobs[name][1]) for name, log in logs.items()}
+    point = found["point"]
+    typical = found.get("nominal", point)
 
     print(f"# transients took {cpu_seconds() - before:.0f} s of CPU")
 

@@ -8,7 +8,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "model"))
@@ -22,8 +21,6 @@ CELLS = 60
 BITS = 6
 INJECT_SPAN_NA = 4000.0
 INJECT_RESOLUTION_NA = 2.0
-WINDOW_NS = 1.5
-BREAK_PS = 20.0
 
 # Elements of the trim bench's core deck that stand in for the arrays and
 # the DAC. They are ideal, so dropping them moves no mismatch draw.
@@ -121,19 +118,7 @@ def real_body(trim_deck):
         *[f"Xd{j}    k{j} 0 0 vddd vddd d{j}  sky130_fd_sc_hd__buf_1" for j in range(BITS)],
         wired("Xdac", "tk_dac"), "",
         "* bench current into OUTA, through the array's own output impedance",
-        "Iinj   0  outa  0", "",
-        "* breakpoints that cap the step over every decision window",
-        breakpoints(trim.SEARCH_FIRES),
-        "Rbrk   brk  0  1k", ""])
-
-
-def breakpoints(fires):
-    points = []
-    for fire in range(fires):
-        rise = trim.FIRST_RISE_NS + trim.PERIOD_NS * fire
-        for k, time in enumerate(np.arange(rise, rise + WINDOW_NS + 1e-9, BREAK_PS * 1e-3)):
-            points.append(f"{time:.3f}n {k % 2 * 1e-3:g}")
-    return characterise.wrap(["Vbrk", "brk", "0", "PWL(", *points, ")"])
+        "Iinj   0  outa  0", ""])
 
 
 # ========================================================================
@@ -149,8 +134,8 @@ def code_lines(variable, vdd):
 
 
 def trial_lines(fires):
-    last = trim.fall_ns(fires - 1)
-    return f"tran 0.1n {last + 2:g}n 0 1n"
+    """Transient over fires, with the trim bench's own step and its cap over each decision."""
+    return trim.tran_line(trim.step_mode(), trim.fall_ns(fires - 1) + 2)
 
 
 def bisection_lines(label, code_expression, vdd):
@@ -185,7 +170,7 @@ def bisection_lines(label, code_expression, vdd):
 
 
 def control(vdd, bench_code):
-    last = trim.fall_ns(trim.SEARCH_FIRES - 1)
+    fires = trim.SEARCH_WAIT_FIRES + trim.SEARCH_FIRES
     return [
         "* working vectors, in the constant plot",
         "compose weight values 1 2 4 8 16 32",
@@ -196,14 +181,15 @@ def control(vdd, bench_code):
         "save v(qin) v(outa) v(outb)",
         "",
         "* search, both inputs on OUTA with every cell selected",
+        "* Each step fires through the controller's wait before its counted fires.",
         f"let b = {BITS - 1}",
         "while b >= 0",
         "  let trial = code + weight[b]",
         *["  " + line for line in code_lines("trial", vdd)],
-        f"  {trial_lines(trim.SEARCH_FIRES)}",
+        f"  {trial_lines(fires)}",
         "  let ones = 0",
-        "  let j = 0",
-        f"  while j < {trim.SEARCH_FIRES}",
+        f"  let j = {trim.SEARCH_WAIT_FIRES}",
+        f"  while j < {fires}",
         f"    let tsample = {trim.fall_ns(0):g}n + {trim.PERIOD_NS:g}n*j",
         "    meas tran qs find v(qin) at=$&tsample",
         "    if qs > half",
