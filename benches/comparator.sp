@@ -59,6 +59,28 @@ Csn    inn   0    200f
 Vclk   clkin  0  PULSE(0 {vdd} 20n 0.2n 0.2n 39.8n 80n)
 Xdclk  clkin 0 0 vddd vddd clk  sky130_fd_sc_hd__buf_1
 
+* step cap over the decision windows
+* ngspice stops at every corner of a PWL source, so corners every 20 ps
+* from just before each rising CLK edge until the latch has resolved
+* bound the step there. The waveform repeats every cycle.
+Vstep  tick  0  PWL(0 0 19.90n 0 19.92n 0.1 19.94n 0 19.96n 0.1 19.98n 0
++ 20.00n 0.1 20.02n 0 20.04n 0.1 20.06n 0 20.08n 0.1 20.10n 0 20.12n 0.1
++ 20.14n 0 20.16n 0.1 20.18n 0 20.20n 0.1 20.22n 0 20.24n 0.1 20.26n 0
++ 20.28n 0.1 20.30n 0 20.32n 0.1 20.34n 0 20.36n 0.1 20.38n 0 20.40n 0.1
++ 20.42n 0 20.44n 0.1 20.46n 0 20.48n 0.1 20.50n 0 20.52n 0.1 20.54n 0
++ 20.56n 0.1 20.58n 0 20.60n 0.1 20.62n 0 20.64n 0.1 20.66n 0 20.68n 0.1
++ 20.70n 0 20.72n 0.1 20.74n 0 20.76n 0.1 20.78n 0 20.80n 0.1 20.82n 0
++ 20.84n 0.1 20.86n 0 20.88n 0.1 20.90n 0 20.92n 0.1 20.94n 0 20.96n 0.1
++ 20.98n 0 21.00n 0.1 21.02n 0 21.04n 0.1 21.06n 0 21.08n 0.1 21.10n 0
++ 21.12n 0.1 21.14n 0 21.16n 0.1 21.18n 0 21.20n 0.1 21.22n 0 21.24n 0.1
++ 21.26n 0 21.28n 0.1 21.30n 0 21.32n 0.1 21.34n 0 21.36n 0.1 21.38n 0
++ 21.40n 0.1 21.42n 0 21.44n 0.1 21.46n 0 21.48n 0.1 21.50n 0 21.52n 0.1
++ 21.54n 0 21.56n 0.1 21.58n 0 21.60n 0.1 21.62n 0 21.64n 0.1 21.66n 0
++ 21.68n 0.1 21.70n 0 21.72n 0.1 21.74n 0 21.76n 0.1 21.78n 0 21.80n 0.1
++ 21.82n 0 21.84n 0.1 21.86n 0 21.88n 0.1 21.90n 0 21.92n 0.1 21.94n 0
++ 21.96n 0.1 21.98n 0 22.00n 0.1 80n 0) r=0
+Rstep  tick  0  1k
+
 * comparator, latch and the controller input
 Xcmp   vdda 0 clk inp inn trimp trimn outp_n outn_n  tk_comparator
 Xlat   vdda 0 outp_n outn_n q qn  tk_latch
@@ -98,10 +120,8 @@ alter vtn dc = $&vmid
 * ========================================================================
 * clocked run
 * ========================================================================
-* The step is held at 20 ps throughout, near the latch's regeneration
-* time constant, so every decision is integrated finely enough.
 save v(clk) v(q) v(qin) v(inp) v(trimp)
-tran 0.5n 1305n 0 20p
+tran 0.5n 1305n 0 1n
 let half = vd/2
 * input and trim levels as the transient sees them, before the first fire
 meas tran vinp find v(inp) at=19n

@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/trait_key.toml"
 COMPARATOR_DECK = ROOT / "benches" / "comparator.sp"
-COMPARATOR_STEP = "tran 0.5n 1305n 0 20p"
+COMPARATOR_STEP = "tran 0.5n 1305n 0 1n"
 COMPARATOR_FINE_STEP = "tran 0.5n 1305n 0 5p"
 COMPARATOR_FIRES = 16
 
