@@ -66,3 +66,51 @@ example by biasing the trim pair nearer the input common mode or by a shorter st
 wider span. The input kick must settle within a cycle at 0.93 V, for example with lower-resistance
 mux switches together with a smaller tail swing. Each change must be checked again at all three
 corners with 20 seeds.
+
+5. Closing
+==========
+
+Three changes close the row. The DAC's window now hangs from a replica of the array's common mode, so
+the trim pair sits near the input pair's common mode at every corner (see the note on the trim step
+across corners). The trim testbench caps its time step over each decision and reads its decisions
+after the input kick has settled (see the notes on trip points moved by the time step and on trim
+decisions read before the kick settled). The switches of tk_inmux are low-threshold pfets, which
+removed the calibration error of up to 2.5 mV that remained at ss_cold (see the note on the
+calibration error from the input multiplexer).
+
+The results over 20 seeds are given below, from
+``signoff sim signoff/trait_key.toml trim --corner CORNER --samples 20 -j 3 --out build/trim_CORNER``.
+The trim step is the larger of the steps from the found code to its two neighbours, and the held
+offset is that of the code found at 1.8 V and 27 C with the same process and seed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 22 18 16 18
+
+   * - Corner
+     - Raw offset sigma (mV)
+     - Trimmed offset, largest (mV)
+     - Trim step (mV)
+     - Trim gain
+     - Held-code offset, largest (mV)
+   * - tt
+     - 2.84
+     - 0.67 (seed 8)
+     - 0.48 to 0.80
+     - 0.146 to 0.174
+     - 0.67 (seed 8)
+   * - ss_cold
+     - 2.52
+     - 0.77 (seed 1)
+     - 0.48 to 0.70
+     - 0.126 to 0.156
+     - 1.38 (seed 7)
+   * - ff_hot
+     - 3.79
+     - 0.52 (seed 1)
+     - 0.39 to 0.67
+     - 0.134 to 0.170
+     - 3.53 (seed 14)
+
+No seed keeps more than 1.2 mV at any corner, and the step stays under 1.0 mV. The raw offset sigma
+fell from 4.25 mV to 2.52 mV at ss_cold, since the rectified kick of the old switches added to it.
