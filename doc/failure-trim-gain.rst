@@ -75,3 +75,36 @@ The specification's DAC of about 0.9 MOhm over a span of about +-24 mV at 0.75 m
 kept in its resistance. The string now spans only the window, 121 kOhm in all. At 0.9 MOhm it would
 carry 130 nA, and its lowest taps would present about 1 MOhm to the 1 pF hold capacitors, a time
 constant near the controller's 1.28 us wait. The span is 63 steps, about +-20 mV at 0.63 mV a step.
+
+The DAC testbench (``signoff sim signoff/trait_key.toml dac --corner CORNER``) steps the code from
+32 to 16, the largest step of the search, with the comparator clocked on the outputs. The results
+are given below, with the error of TRIMP - TRIMN at the 17th rising edge after the step, the first
+fire that the controller counts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 22 24 26
+
+   * - Corner
+     - String current (uA)
+     - Tap 0 resistance (kOhm)
+     - Edges to settle within 0.1 mV
+     - Error at the first counted fire (mV)
+   * - tt
+     - 1.00
+     - 201
+     - 5
+     - 0.006
+   * - ss_cold
+     - 1.00
+     - 262
+     - 13
+     - 0.048
+   * - ff_hot
+     - 1.13
+     - 189
+     - 7
+     - 0.014
+
+The string draws 1 uA against 2 uA before, and the analog power at tt is 19.8 uW
+(``signoff sim signoff/trait_key.toml power --corner tt``).

@@ -41,3 +41,18 @@ place of the 16-cycle wait, since the DAC bench shows the taps settled within 15
 The trip points are then bisected with CAL low, OUTA at the common mode plus half the input and
 OUTB at the common mode minus half. Each trial also starts from the operating point and reads Q
 at the falling edge after the third fire. The trip points are quoted as V(OUTA) - V(OUTB).
+
+3. Later changes
+================
+
+The DAC's switch trees carry no DC current, so its outputs at code k are exactly taps k and 63 - k.
+The first run now reads all 64 taps from one operating point, checks the two outputs at code 32
+against their taps to 20 uV, and probes each output alone. The earlier testbench probed both
+outputs at once, and since each probe current also flows through the string segments above the
+other tap, it read the output resistance about 60% high (281 kOhm against 168 kOhm for seed 1 at
+ss_cold).
+
+Each search step now fires 16 times before its 8 counted fires, and each trip-point trial reads the
+seventh fire (see the note on trim decisions read before the input kick settled). A sample takes
+about 90 s at tt and 130 s at ss_cold and ff_hot, where the search is also run at 1.8 V and 27 C for
+the held-code figure.
