@@ -62,3 +62,25 @@ def test_missing_or_garbled_figure_fails():
         timestep.read_figure("q_errors = 0\n", "q_word")
     with pytest.raises(timestep.CheckError, match="not a number"):
         timestep.read_figure("q_word = 4x\n", "q_word")
+
+
+def test_judge_separates_near_trips_from_changed_decisions():
+    # found resolves to 0.05 mV, so two runs 0.08 mV apart are near
+    near, changed = timestep.judge(["found", "low", "search_b3"],
+                                   {"found": 0.31, "low": 2.50}, {"found": 0.23, "low": 2.90})
+    assert near == pytest.approx({"found": 0.08})
+    assert changed == ["low", "search_b3"]
+
+
+def test_judge_in_either_order():
+    near, changed = timestep.judge(["high"], {"high": 1.85}, {"high": 1.70})
+    assert near == pytest.approx({"high": 0.15}) and changed == []
+    near, changed = timestep.judge(["high"], {"high": 1.70}, {"high": 1.85})
+    assert near == pytest.approx({"high": 0.15}) and changed == []
+    near, changed = timestep.judge(["high"], {"high": 1.70}, {"high": 1.95})
+    assert near == {} and changed == ["high"]
+
+
+def test_judge_without_trip_points_counts_as_changed():
+    near, changed = timestep.judge(["held"], {}, {"held": 0.5})
+    assert near == {} and changed == ["held"]

@@ -23,6 +23,14 @@ trim = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(trim)
 SEARCH_STEP_FIRES = trim.SEARCH_WAIT_FIRES + trim.SEARCH_FIRES
 TRIALS = {job.name: math.ceil(math.log2(job.width_mv / job.resolution_mv)) for job in trim.JOBS}
+RESOLUTION_MV = {job.name: job.resolution_mv for job in trim.JOBS}
+
+# A trial whose input lies within about one resolution step of the trip
+# point can go either way at reltol 1e-4, whatever the step. Such a trial
+# moves the trip point by at most one step either side, so a bisection
+# that ends within NEAR_TRIP_STEPS resolutions of the finer run's is
+# reported as near its trip, not as a decision that the step changed.
+NEAR_TRIP_STEPS = 2
 
 
 class CheckError(RuntimeError):
@@ -67,6 +75,24 @@ def differing(reference, other):
     return [name for name in names if reference.get(name) != other.get(name)]
 
 
+def judge(names, bench_trips, fine_trips):
+    """(near, changed): differing bisections that ended near each other, and the rest.
+
+    Every differing search step is changed. A bisection is near when its
+    two trip points lie within NEAR_TRIP_STEPS of its resolution.
+    """
+    near, changed = {}, []
+    for name in names:
+        base = name.removeprefix("nominal_")
+        if base in RESOLUTION_MV and name in bench_trips and name in fine_trips:
+            gap = abs(bench_trips[name] - fine_trips[name])
+            if gap <= NEAR_TRIP_STEPS * RESOLUTION_MV[base] + 1e-9:
+                near[name] = gap
+                continue
+        changed.append(name)
+    return near, changed
+
+
 def fires(words):
     """Decisions packed in a run's words: every fire of a search step, one a bisection trial."""
     count = 0
@@ -100,6 +126,24 @@ def trim_words(out, corner, seed):
     if not path.exists():
         raise CheckError(f"{path} is missing")
     return read_decisions(path.read_text(), str(path))
+
+
+def trim_trips(out, corner, seed):
+    """{job: trip point in mV} of one sample's trim log."""
+    path = out / "spec" / "trim" / f"{corner}_sample_{seed}" / "trim.log"
+    if not path.exists():
+        raise CheckError(f"{path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*trip_(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise CheckError(f"{path}: '{line.strip()}' holds no number") from None
+    if not found:
+        raise CheckError(f"{path} holds no trip points")
+    return found
 
 
 def comparator_word(out, bench, corner):
@@ -136,6 +180,7 @@ def main():
     parser.add_argument("--samples", type=int, default=2)
     parser.add_argument("-j", "--jobs", type=int, default=3)
     parser.add_argument("--out", default="build/timestep")
+    parser.add_argument("--compare-only", action="store_true", help="judge the runs already in --out")
     arguments = parser.parse_args()
     out = (ROOT / arguments.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -146,24 +191,28 @@ def main():
         # trim bench, search and trip trials of each seed
         folders = {mode: out / f"trim_{corner}_{mode}" for mode in ("bench", "fine")}
         for mode, folder in folders.items():
-            signoff(CONFIG, "trim", corner, folder, arguments.samples, arguments.jobs, {"TRIM_STEP": mode})
+            if not arguments.compare_only:
+                signoff(CONFIG, "trim", corner, folder, arguments.samples, arguments.jobs, {"TRIM_STEP": mode})
         for seed in range(1, arguments.samples + 1):
             bench = trim_words(folders["bench"], corner, seed)
             fine = trim_words(folders["fine"], corner, seed)
-            names = differing(bench, fine)
-            rows.append(("trim", corner, str(seed), fires(bench), ", ".join(names) or "none"))
-            failed |= bool(names)
+            near, changed = judge(differing(bench, fine), trim_trips(folders["bench"], corner, seed),
+                                  trim_trips(folders["fine"], corner, seed))
+            notes = [f"{name} near its trip ({gap:.3f} mV apart)" for name, gap in near.items()] + changed
+            rows.append(("trim", corner, str(seed), fires(bench), ", ".join(notes) or "none"))
+            failed |= bool(changed)
 
         # comparator bench, every fire of its run
-        config = fine_comparator(out)
-        signoff(CONFIG, "comparator", corner, out / f"comparator_{corner}")
-        signoff(config, "comparator_fine", corner, out / f"comparator_{corner}_fine")
+        if not arguments.compare_only:
+            config = fine_comparator(out)
+            signoff(CONFIG, "comparator", corner, out / f"comparator_{corner}")
+            signoff(config, "comparator_fine", corner, out / f"comparator_{corner}_fine")
         bench = comparator_word(out / f"comparator_{corner}", "comparator", corner)
         fine = comparator_word(out / f"comparator_{corner}_fine", "comparator_fine", corner)
         rows.append(("comparator", corner, "-", COMPARATOR_FIRES, "none" if bench == fine else "q_word"))
         failed |= bench != fine
 
-    print(f"\n{'bench':<12}{'corner':<9}{'seed':<6}{'decisions':>10}  differing")
+    print(f"\n{'bench':<12}{'corner':<9}{'seed':<6}{'decisions':>10}  differing words")
     for bench, corner, seed, count, names in rows:
         print(f"{bench:<12}{corner:<9}{seed:<6}{count:>10}  {names}")
     print("timestep: " + ("decisions differ with the finer step" if failed else "same decisions with the finer step"))
