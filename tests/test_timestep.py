@@ -53,8 +53,9 @@ def test_fires_counted():
 
 
 def test_figure_read_takes_the_last_print():
-    log = "q_word = 1.0\nother = 3\nq_word = 4.3690000000e+04\n"
+    log = "q_word = 1.0\nother = 3\nconst.q_word = 4.3690000000e+04\n"
     assert timestep.read_figure(log, "q_word") == 43690
+    assert timestep.read_figure("const.not_q_word = 2\nq_word = 5\n", "q_word") == 5
 
 
 def test_missing_or_garbled_figure_fails():
@@ -84,3 +85,17 @@ def test_judge_in_either_order():
 def test_judge_without_trip_points_counts_as_changed():
     near, changed = timestep.judge(["held"], {}, {"held": 0.5})
     assert near == {} and changed == ["held"]
+
+
+def test_divergence_known_answer():
+    # low bisects -40 to 40 mV in 10 trials; 0111011111 and 0111100000
+    # part at the fifth trial, whose input is 2.5 mV
+    assert timestep.divergence_mv("low", 0b0111011111, 0b0111100000, 0.0) == pytest.approx(2.5)
+    assert timestep.divergence_mv("low", 0b0111100000, 0b0111011111, 0.0) == pytest.approx(2.5)
+    # high is bracketed 3 mV about low's trip and parts at its last trial
+    assert timestep.divergence_mv("high", 0b100111, 0b100110, 1.0) == pytest.approx(0.34375)
+
+
+def test_divergence_of_equal_words_fails():
+    with pytest.raises(timestep.CheckError):
+        timestep.divergence_mv("found", 120, 120, 0.0)

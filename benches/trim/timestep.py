@@ -59,8 +59,8 @@ def read_decisions(text, source="decisions"):
 
 
 def read_figure(text, name, source="log"):
-    """The last 'name = number' that a deck printed."""
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    """The last 'name = number' that a deck printed, with or without its plot's prefix."""
+    found = re.findall(rf"(?m)^\s*(?:\w+\.)?{re.escape(name)}\s*=\s*(\S+)\s*$", text)
     if not found:
         raise CheckError(f"{source} prints no {name}")
     try:
@@ -91,6 +91,25 @@ def judge(names, bench_trips, fine_trips):
                 continue
         changed.append(name)
     return near, changed
+
+
+def divergence_mv(name, bench_word, fine_word, centre_mv):
+    """Input of the first bisection trial that two runs decided differently, in mV.
+
+    The trials follow trim.bisection_lines: the bracket is centre_mv plus
+    or minus half the job's width, and a decision of 1 lowers its top.
+    """
+    job = next(job for job in trim.JOBS if job.name == name)
+    count = TRIALS[name]
+    low, high = centre_mv - job.width_mv / 2, centre_mv + job.width_mv / 2
+    for trial in range(count):
+        shift = count - 1 - trial
+        bench_bit, fine_bit = bench_word >> shift & 1, fine_word >> shift & 1
+        middle = (low + high) / 2
+        if bench_bit != fine_bit:
+            return middle
+        low, high = (low, middle) if bench_bit else (middle, high)
+    raise CheckError(f"{name}: the two words decide alike")
 
 
 def fires(words):
@@ -196,9 +215,15 @@ def main():
         for seed in range(1, arguments.samples + 1):
             bench = trim_words(folders["bench"], corner, seed)
             fine = trim_words(folders["fine"], corner, seed)
-            near, changed = judge(differing(bench, fine), trim_trips(folders["bench"], corner, seed),
-                                  trim_trips(folders["fine"], corner, seed))
-            notes = [f"{name} near its trip ({gap:.3f} mV apart)" for name, gap in near.items()] + changed
+            bench_trips = trim_trips(folders["bench"], corner, seed)
+            near, changed = judge(differing(bench, fine), bench_trips, trim_trips(folders["fine"], corner, seed))
+            notes = []
+            for name, gap in near.items():
+                centre = bench_trips[trim.BASE[name]] if name in trim.BASE else 0.0
+                input_mv = divergence_mv(name, bench[name], fine[name], centre)
+                notes.append(f"{name}: trips {gap:.3f} mV apart, parted at a trial "
+                             f"{abs(input_mv - bench_trips[name]):.3f} mV from the trip")
+            notes += changed
             rows.append(("trim", corner, str(seed), fires(bench), ", ".join(notes) or "none"))
             failed |= bool(changed)
 
