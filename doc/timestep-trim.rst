@@ -44,8 +44,8 @@ and ss_cold with a finer step and compares every decision.
   search at the corner and every bisection trial. Each search step packs all 24 fires into a word,
   and each bisection packs the decision of each trial. The finer step (``TRIM_STEP=fine``) places a
   corner every 5 ps over each window and holds the maximum step at 20 ps elsewhere.
-- Comparator testbench: the decisions of its 16 fires, packed into ``q_word``, with the maximum step
-  held at 5 ps over the whole transient.
+- Comparator testbench: the decisions of its 16 fires, packed into ``q_word``, with a corner every
+  5 ps over each window and a maximum step of 0.25 ns elsewhere, four times finer throughout.
 
 Because a bisection's next input follows from its last decision, two runs that decide alike take
 exactly the same trials, and the first decision that differs shows as a differing word.

@@ -99,3 +99,27 @@ def test_divergence_known_answer():
 def test_divergence_of_equal_words_fails():
     with pytest.raises(timestep.CheckError):
         timestep.divergence_mv("found", 120, 120, 0.0)
+
+
+def test_fine_window_corners():
+    times = [float(word[:-1]) for word in timestep.fine_window().replace("+", " ").split()
+             if word.endswith("n")]
+    assert times[0] == pytest.approx(19.9) and times[-2] == pytest.approx(22.0) and times[-1] == 80
+    assert len(times) == 2.1 / 0.005 + 2
+
+
+def test_fine_comparator_replaces_step_and_window(tmp_path, monkeypatch):
+    monkeypatch.setattr(timestep, "ROOT", tmp_path)
+    deck = tmp_path / "comparator.sp"
+    deck.write_text("t\n.include ../cells/tk_array.spice\nVstep tick 0 PWL(0 0 19.90n 0\n+ 80n 0) r=0\n"
+                    "tran 0.5n 1305n 0 1n\n")
+    monkeypatch.setattr(timestep, "COMPARATOR_DECK", deck)
+    folder = tmp_path / "build"
+    folder.mkdir()
+    timestep.fine_comparator(folder)
+    text = (folder / "comparator_fine.sp").read_text()
+    assert "tran 0.5n 1305n 0 0.25n" in text and "19.905n" in text
+    assert ".include ../cells/tk_array.spice" in text
+    deck.write_text("t\ntran 0.5n 1305n 0 1n\n")
+    with pytest.raises(timestep.CheckError, match="Vstep"):
+        timestep.fine_comparator(folder)

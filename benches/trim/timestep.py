@@ -15,7 +15,11 @@ ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/trait_key.toml"
 COMPARATOR_DECK = ROOT / "benches" / "comparator.sp"
 COMPARATOR_STEP = "tran 0.5n 1305n 0 1n"
-COMPARATOR_FINE_STEP = "tran 0.5n 1305n 0 5p"
+COMPARATOR_FINE_STEP = "tran 0.5n 1305n 0 0.25n"
+COMPARATOR_WINDOW = re.compile(r"(?ms)^Vstep\s.*?\)\s*r=0\s*$")
+WINDOW_START_NS = 19.9
+WINDOW_NS = 2.1
+FINE_CORNER_NS = 0.005
 COMPARATOR_FIRES = 16
 
 _spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim" / "trim.py")
@@ -175,12 +179,25 @@ def comparator_word(out, bench, corner):
     return int(read_figure(text, "q_word", str(path)))
 
 
+def fine_window():
+    """The comparator deck's step source with a corner every FINE_CORNER_NS over each window."""
+    points, level = ["0 0"], 0
+    for k in range(int(round(WINDOW_NS / FINE_CORNER_NS)) + 1):
+        points.append(f"{WINDOW_START_NS + k * FINE_CORNER_NS:.3f}n {level:g}")
+        level = 0.1 - level
+    points.append("80n 0")
+    return trim.characterise.wrap(["Vstep", "tick", "0", "PWL(", *points, ")", "r=0"])
+
+
 def fine_comparator(folder):
-    """A copy of the comparator deck with the finer step and a configuration that names it."""
+    """A copy of the comparator deck with a step four times finer and a configuration that names it."""
     text = COMPARATOR_DECK.read_text()
     if text.count(COMPARATOR_STEP) != 1:
         raise CheckError(f"{COMPARATOR_DECK} does not hold '{COMPARATOR_STEP}' exactly once")
+    if len(COMPARATOR_WINDOW.findall(text)) != 1:
+        raise CheckError(f"{COMPARATOR_DECK} does not hold one repeating Vstep source")
     text = text.replace(COMPARATOR_STEP, COMPARATOR_FINE_STEP)
+    text = COMPARATOR_WINDOW.sub(fine_window(), text)
     text = text.replace(".include ../cells/", f".include {os.path.relpath(ROOT / 'cells', folder)}/")
     (folder / "comparator_fine.sp").write_text(text)
     config = folder / "timestep.toml"
