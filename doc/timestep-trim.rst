@@ -49,3 +49,54 @@ and ss_cold with a finer step and compares every decision.
 
 Because a bisection's next input follows from its last decision, two runs that decide alike take
 exactly the same trials, and the first decision that differs shows as a differing word.
+
+3. Results
+==========
+
+The results below come from ``make timestep-trim`` and its pieces, run on the committed testbenches
+(trim samples 1 and 2 of ``--samples 2``, the comparator deck once a corner). A search step holds 24
+fires and a bisection trial one read decision, so each trim seed at ff_hot or ss_cold holds 335
+decisions (12 search steps and 47 trials).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 8 12 56
+
+   * - Testbench
+     - Corner
+     - Seed
+     - Decisions
+     - Differing with the finer step
+   * - trim
+     - ff_hot
+     - 1
+     - 335
+     - Two trials of the raw-offset bisections: code 31 parted at a trial 0.04 mV from its trip
+       point (trip points 2.539 mV and 2.461 mV), code 32 at its last trial (1.836 mV and
+       1.852 mV). Every search fire agreed.
+   * - trim
+     - ff_hot
+     - 2
+     - 335
+     - none
+   * - trim
+     - ss_cold
+     - 1
+     - 335
+     - none
+   * - comparator
+     - ff_hot
+     - (none)
+     - 16
+     - none (``q_word`` 61680 in both runs)
+   * - comparator
+     - ss_cold
+     - (none)
+     - 16
+     - none (``q_word`` 61680 in both runs)
+
+A trial whose input lies within about 0.05 mV of its trip point can go either way at reltol 1e-4,
+whatever the step, and then moves that bisection's result by one resolution step. The script reports
+such a bisection as near its trip when the two trip points lie within two resolution steps, and
+fails on any other difference, including any search fire and any comparator fire. With the 4 ns
+step of the earlier testbench, trip points moved by up to 0.5 mV.
