@@ -53,8 +53,9 @@ def test_fires_counted():
 
 
 def test_figure_read_takes_the_last_print():
-    log = "q_word = 1.0\nother = 3\nq_word = 4.3690000000e+04\n"
+    log = "q_word = 1.0\nother = 3\nconst.q_word = 4.3690000000e+04\n"
     assert timestep.read_figure(log, "q_word") == 43690
+    assert timestep.read_figure("const.not_q_word = 2\nq_word = 5\n", "q_word") == 5
 
 
 def test_missing_or_garbled_figure_fails():
@@ -62,3 +63,63 @@ def test_missing_or_garbled_figure_fails():
         timestep.read_figure("q_errors = 0\n", "q_word")
     with pytest.raises(timestep.CheckError, match="not a number"):
         timestep.read_figure("q_word = 4x\n", "q_word")
+
+
+def test_judge_separates_near_trips_from_changed_decisions():
+    # found resolves to 0.05 mV, so two runs 0.08 mV apart are near
+    near, changed = timestep.judge(["found", "low", "search_b3"],
+                                   {"found": 0.31, "low": 2.50}, {"found": 0.23, "low": 2.90})
+    assert near == pytest.approx({"found": 0.08})
+    assert changed == ["low", "search_b3"]
+
+
+def test_judge_in_either_order():
+    near, changed = timestep.judge(["high"], {"high": 1.85}, {"high": 1.70})
+    assert near == pytest.approx({"high": 0.15}) and changed == []
+    near, changed = timestep.judge(["high"], {"high": 1.70}, {"high": 1.85})
+    assert near == pytest.approx({"high": 0.15}) and changed == []
+    near, changed = timestep.judge(["high"], {"high": 1.70}, {"high": 1.95})
+    assert near == {} and changed == ["high"]
+
+
+def test_judge_without_trip_points_counts_as_changed():
+    near, changed = timestep.judge(["held"], {}, {"held": 0.5})
+    assert near == {} and changed == ["held"]
+
+
+def test_divergence_known_answer():
+    # low bisects -40 to 40 mV in 10 trials; 0111011111 and 0111100000
+    # part at the fifth trial, whose input is 2.5 mV
+    assert timestep.divergence_mv("low", 0b0111011111, 0b0111100000, 0.0) == pytest.approx(2.5)
+    assert timestep.divergence_mv("low", 0b0111100000, 0b0111011111, 0.0) == pytest.approx(2.5)
+    # high is bracketed 3 mV about low's trip and parts at its last trial
+    assert timestep.divergence_mv("high", 0b100111, 0b100110, 1.0) == pytest.approx(0.34375)
+
+
+def test_divergence_of_equal_words_fails():
+    with pytest.raises(timestep.CheckError):
+        timestep.divergence_mv("found", 120, 120, 0.0)
+
+
+def test_fine_window_corners():
+    times = [float(word[:-1]) for word in timestep.fine_window().replace("+", " ").split()
+             if word.endswith("n")]
+    assert times[0] == pytest.approx(19.9) and times[-2] == pytest.approx(22.0) and times[-1] == 80
+    assert len(times) == 2.1 / 0.005 + 2
+
+
+def test_fine_comparator_replaces_step_and_window(tmp_path, monkeypatch):
+    monkeypatch.setattr(timestep, "ROOT", tmp_path)
+    deck = tmp_path / "comparator.sp"
+    deck.write_text("t\n.include ../cells/tk_array.spice\nVstep tick 0 PWL(0 0 19.90n 0\n+ 80n 0) r=0\n"
+                    "tran 0.5n 1305n 0 1n\n")
+    monkeypatch.setattr(timestep, "COMPARATOR_DECK", deck)
+    folder = tmp_path / "build"
+    folder.mkdir()
+    timestep.fine_comparator(folder)
+    text = (folder / "comparator_fine.sp").read_text()
+    assert "tran 0.5n 1305n 0 0.25n" in text and "19.905n" in text
+    assert ".include ../cells/tk_array.spice" in text
+    deck.write_text("t\ntran 0.5n 1305n 0 1n\n")
+    with pytest.raises(timestep.CheckError, match="Vstep"):
+        timestep.fine_comparator(folder)
