@@ -61,9 +61,10 @@ Xdclk  clkin 0 0 vddd vddd clk  sky130_fd_sc_hd__buf_1
 
 * step cap over the decision windows
 * ngspice stops at every corner of a PWL source, so corners every 20 ps
-* from just before each rising CLK edge until the latch has resolved
+* from just before each rising CLK edge until the latch has resolved (4.6 ns,
+* which covers the drawn comparator's slowest decision at ss_cold)
 * bound the step there. The waveform repeats every cycle.
-Vstep  tick  0  PWL(0 0 19.90n 0 19.92n 0.1 19.94n 0 19.96n 0.1 19.98n 0
+Vstep tick 0 PWL( 0 0 19.90n 0 19.92n 0.1 19.94n 0 19.96n 0.1 19.98n 0
 + 20.00n 0.1 20.02n 0 20.04n 0.1 20.06n 0 20.08n 0.1 20.10n 0 20.12n 0.1
 + 20.14n 0 20.16n 0.1 20.18n 0 20.20n 0.1 20.22n 0 20.24n 0.1 20.26n 0
 + 20.28n 0.1 20.30n 0 20.32n 0.1 20.34n 0 20.36n 0.1 20.38n 0 20.40n 0.1
@@ -78,7 +79,25 @@ Vstep  tick  0  PWL(0 0 19.90n 0 19.92n 0.1 19.94n 0 19.96n 0.1 19.98n 0
 + 21.54n 0 21.56n 0.1 21.58n 0 21.60n 0.1 21.62n 0 21.64n 0.1 21.66n 0
 + 21.68n 0.1 21.70n 0 21.72n 0.1 21.74n 0 21.76n 0.1 21.78n 0 21.80n 0.1
 + 21.82n 0 21.84n 0.1 21.86n 0 21.88n 0.1 21.90n 0 21.92n 0.1 21.94n 0
-+ 21.96n 0.1 21.98n 0 22.00n 0.1 80n 0) r=0
++ 21.96n 0.1 21.98n 0 22.00n 0.1 22.02n 0 22.04n 0.1 22.06n 0 22.08n 0.1
++ 22.10n 0 22.12n 0.1 22.14n 0 22.16n 0.1 22.18n 0 22.20n 0.1 22.22n 0
++ 22.24n 0.1 22.26n 0 22.28n 0.1 22.30n 0 22.32n 0.1 22.34n 0 22.36n 0.1
++ 22.38n 0 22.40n 0.1 22.42n 0 22.44n 0.1 22.46n 0 22.48n 0.1 22.50n 0
++ 22.52n 0.1 22.54n 0 22.56n 0.1 22.58n 0 22.60n 0.1 22.62n 0 22.64n 0.1
++ 22.66n 0 22.68n 0.1 22.70n 0 22.72n 0.1 22.74n 0 22.76n 0.1 22.78n 0
++ 22.80n 0.1 22.82n 0 22.84n 0.1 22.86n 0 22.88n 0.1 22.90n 0 22.92n 0.1
++ 22.94n 0 22.96n 0.1 22.98n 0 23.00n 0.1 23.02n 0 23.04n 0.1 23.06n 0
++ 23.08n 0.1 23.10n 0 23.12n 0.1 23.14n 0 23.16n 0.1 23.18n 0 23.20n 0.1
++ 23.22n 0 23.24n 0.1 23.26n 0 23.28n 0.1 23.30n 0 23.32n 0.1 23.34n 0
++ 23.36n 0.1 23.38n 0 23.40n 0.1 23.42n 0 23.44n 0.1 23.46n 0 23.48n 0.1
++ 23.50n 0 23.52n 0.1 23.54n 0 23.56n 0.1 23.58n 0 23.60n 0.1 23.62n 0
++ 23.64n 0.1 23.66n 0 23.68n 0.1 23.70n 0 23.72n 0.1 23.74n 0 23.76n 0.1
++ 23.78n 0 23.80n 0.1 23.82n 0 23.84n 0.1 23.86n 0 23.88n 0.1 23.90n 0
++ 23.92n 0.1 23.94n 0 23.96n 0.1 23.98n 0 24.00n 0.1 24.02n 0 24.04n 0.1
++ 24.06n 0 24.08n 0.1 24.10n 0 24.12n 0.1 24.14n 0 24.16n 0.1 24.18n 0
++ 24.20n 0.1 24.22n 0 24.24n 0.1 24.26n 0 24.28n 0.1 24.30n 0 24.32n 0.1
++ 24.34n 0 24.36n 0.1 24.38n 0 24.40n 0.1 24.42n 0 24.44n 0.1 24.46n 0
++ 24.48n 0.1 24.50n 0 80n 0) r=0
 Rstep  tick  0  1k
 
 * comparator, latch and the controller input

@@ -20,14 +20,18 @@ across the comparator's decisions are given below.
      - Time step
    * - benches/trim/trim.py
      - A bench-only PWL source (Vstep into 1 kOhm) has a corner every 20 ps from 0.1 ns before each
-       rising CLK edge to 2 ns after it, over all 24 fires of a search step and all 7 fires of a
+       rising CLK edge to 4.5 ns after it, over all 24 fires of a search step and all 7 fires of a
        trip-point trial. The maximum step elsewhere is 1 ns.
    * - benches/comparator.sp
      - The same 20 ps window at every one of its 16 fires, from a PWL source that repeats every cycle
        (``r=0``). The maximum step elsewhere is 1 ns.
 
 The window after each edge is longer than the 1.5 ns that the latch needs at ff_hot, since at ss_cold
-a trip-point trial decides on inputs within 0.05 mV of its trip point and resolves later.
+a trip-point trial decides on inputs within 0.05 mV of its trip point and resolves later. The drawn
+comparator's extracted wiring slows its decision to 3.66 ns at ss_cold (CLK to Q, comparator testbench
+at ss_cold on the extraction), so both windows were widened from 2 ns to 4.5 ns once the testbenches
+simulated the extraction. The step check below was run on the schematic comparator with the 2 ns
+window.
 
 Before this, the trim testbench ran every transient with a 4 ns maximum step. Its trip points were
 then off by up to about 0.5 mV, and the steps between neighbouring codes read from 0.05 mV to

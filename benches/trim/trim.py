@@ -35,7 +35,7 @@ TAP_TOLERANCE_V = 20e-6
 # each rising CLK edge until the decision is latched, and at
 # STEPS[mode][1] elsewhere. The fine mode is the step check's reference.
 WINDOW_BEFORE_NS = 0.1
-WINDOW_AFTER_NS = 2.0
+WINDOW_AFTER_NS = 4.5
 STEPS = {"bench": (0.02, 1.0), "fine": (0.005, 0.02)}
 STEP_MODE_VARIABLE = "TRIM_STEP"
 DECISIONS_FILE = "decisions.txt"

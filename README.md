@@ -34,6 +34,16 @@ that draws about 40 nA, with a pfet challenge switch to the array output. The ne
 the entropy source. A challenge connects the selected cells of both arrays, and each output
 settles where the selected diodes together carry the selected tails' current.
 
+The comparator (tk_comparator) is a StrongARM latch with a 6/0.5 nfet input pair and an auxiliary
+2/1 trim pair on its own clocked tail. It is the drawn core of the macro: layout/tk_comparator.py
+draws it with both pairs as common-centroid cross-quads, and every testbench simulates its
+capacitance-only extraction. The trim DAC (tk_dac) hangs a 64-segment res_high_po window of about
+121 kOhm from a replica of the array's common mode (25 of the unit cell's pfet diodes) and sinks
+1 uA through 25 of the unit cell's cascoded tails. The trim pair therefore sits within 120 mV below
+the input pair's common mode at every corner, so the trim gain is set by geometry, and the step
+is a current times a segment rather than a fraction of VDDA. TRIMP takes tap CODE and TRIMN tap
+63 - CODE through low-threshold pfet trees, held on 1 pF MIM capacitors.
+
 ## 2. Pins
 
 The macro has the pins below. VDDA and VDDD are held at the same voltage.
@@ -69,9 +79,10 @@ sequence is given in the table below, in cycles of 80 ns.
 | Response    | 4 or 64, then 7  | applies CHALLENGE, waits 4 cycles for 8 or more set bits and 64 for fewer, and RESPONSE is 1 for 4 or more ones of 7 fires |
 
 An all-zero challenge leaves the array outputs floating, so it is refused with ERR and no response.
-START and RECAL are ignored while BUSY is high. The trim DAC runs from VDDA, so a held code drifts
-with the supply, and the macro must be recalibrated (RECAL) after the supply or temperature has
-moved.
+START and RECAL are ignored while BUSY is high. A held code no longer scales with VDDA, but the
+comparator's own offset moves with supply and temperature, so the macro must be recalibrated
+(RECAL) after the supply or temperature has moved. The trim testbench prints the offset of a code
+found at 1.8 V and 27 C and held at each corner (``vos_held_mv``).
 
 ## 4. Results
 
