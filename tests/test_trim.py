@@ -92,9 +92,10 @@ def test_window_source_caps_each_window():
     times = [float(word[:-1]) for word in text.replace("+", " ").split() if word.endswith("n")]
     first = [t for t in times if t < 60]
     second = [t for t in times if t > 60]
-    assert min(first) == pytest.approx(19.9) and max(first) == pytest.approx(22.0)
-    assert min(second) == pytest.approx(99.9) and max(second) == pytest.approx(102.0)
-    assert np.max(np.diff(first)) == pytest.approx(0.02)
+    close = 20.0 + trim.WINDOW_AFTER_NS
+    assert min(first) == pytest.approx(19.9) and max(first) == pytest.approx(close)
+    assert min(second) == pytest.approx(99.9) and max(second) == pytest.approx(close + 80.0)
+    assert np.max(np.diff(first)) == pytest.approx(trim.STEPS["bench"][0])
 
 
 def test_step_mode_refuses_an_unknown_mode(monkeypatch):

@@ -26,9 +26,13 @@ RESET_CYCLES = 5
 FIRST_REQUEST_CYCLE = 190
 MARGIN_MV = 3.0
 IREF_STEP = 1.1
-STEP_CAP_NS = 0.02
+# Decision windows. The latch grows by e every 27 ps at ff_hot, 31 ps at tt
+# and 76 ps at ss_cold, and the drawn comparator decides 3.7 ns after the
+# clock at ss_cold, so the slow process takes a longer window at a wider cap.
+SLOW_PROCESS = os.environ.get("SIGNOFF_PROCESS", "") == "ss"
+STEP_CAP_NS = 0.04 if SLOW_PROCESS else 0.02
 WINDOW_OPEN_NS = 40.5
-WINDOW_NS = 4.0
+WINDOW_NS = 4.5 if SLOW_PROCESS else 2.5
 STANDARD_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2",
                   "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkbuf_4"]
 

@@ -34,9 +34,13 @@ TAP_TOLERANCE_V = 20e-6
 # picoseconds, so the step is capped at STEPS[mode][0] from just before
 # each rising CLK edge until the decision is latched, and at
 # STEPS[mode][1] elsewhere. The fine mode is the step check's reference.
+# The drawn comparator decides 3.7 ns after the clock at ss_cold, where the
+# latch grows by e every 76 ps, so the slow process takes a longer window
+# at a wider cap.
+SLOW_PROCESS = os.environ.get("SIGNOFF_PROCESS", "") == "ss"
 WINDOW_BEFORE_NS = 0.1
-WINDOW_AFTER_NS = 4.5
-STEPS = {"bench": (0.02, 1.0), "fine": (0.005, 0.02)}
+WINDOW_AFTER_NS = 4.5 if SLOW_PROCESS else 2.5
+STEPS = {"bench": (0.04 if SLOW_PROCESS else 0.02, 1.0), "fine": (0.005, 0.02)}
 STEP_MODE_VARIABLE = "TRIM_STEP"
 DECISIONS_FILE = "decisions.txt"
 
