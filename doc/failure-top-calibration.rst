@@ -1,17 +1,17 @@
 .. ------------------------------------------------------------------------
-.. failure-top-calibration.rst  Whole-macro calibration against the trim bench
+.. failure-top-calibration.rst  Whole-macro calibration inverted at ff_hot
 .. ------------------------------------------------------------------------
 
-===============================================
-Whole-macro calibration against the trim bench
-===============================================
+==========================================
+Whole-macro calibration inverted at ff_hot
+==========================================
 
 1. Failure
 ==========
 
-With the comparator's 200 fF input capacitors in place, the top testbench (calibration and eight
-voted responses, two seeds a corner) gave the results below. Each bit is compared with the model's
-differential where the model's margin exceeds 3 mV.
+The top testbench (calibration and eight voted responses, two seeds a corner) ran its transient at
+reltol 1e-3 with xtrtol 7, against the configuration's reltol 1e-4. Each bit is compared with the
+model's differential where the model's margin exceeds 3 mV. The results at that setting are below.
 
 .. list-table::
    :header-rows: 1
@@ -36,31 +36,36 @@ differential where the model's margin exceeds 3 mV.
      - 0, 0
      - 0, 1
      - 1, 1
-     - CAL_RAIL on both seeds, while the responses follow the arrays
+     - CAL_RAIL on both seeds
 
-The trim testbench, which drives both comparator inputs from equal 30 kOhm and 200 fF sources and
-holds the DAC's own levels behind its output resistance, finds codes from 20 to 49 at ff_hot over 20
-seeds and a trimmed offset below 0.8 mV at tt. The whole macro therefore sees an offset in
-calibration, with both inputs on OUTA, that it does not see in operation, with each input on its
-own array.
+The trim testbench finds codes from 20 to 49 at ff_hot over 20 seeds, so the calibration at ff_hot
+did not follow the trim at all.
 
 2. Cause
 ========
 
-The calibration of ff_hot seed 1 was rerun with the comparator inputs, the trim levels and Q saved
-(the top testbench's own deck, cut at 15.2 us). From code 32 down to code 0 the trim difference
-TRIMP - TRIMN went from +2.3 mV to -146 mV, while INP - INN stayed within 0.1 mV, and Q was high in
-136 of 140 sampled fires. The decision in calibration therefore does not follow the trim at all
-there, although the trim testbench measures a trim gain of 0.185 at ff_hot. The cause is not yet
-found. The kickback note shows that the offset depends on how the kick of each fire settles
-through the multiplexer switches, and the arrays are not the trim testbench's linear sources. In
-calibration both kicks land on OUTA and its 60 selected cells, while in operation each array takes
-one. The real DAC, with its switch trees and hold capacitors clocked by the comparator, is the other
-difference between the two testbenches.
+The transient was too loose to follow the comparator's regeneration, and the comparator answered
+against its input. A rerun of the ff_hot calibration of seed 1 with the comparator inputs, the trim
+levels and Q saved (the testbench's own deck at reltol 1e-3, cut at 15.2 us) showed the trim
+difference TRIMP - TRIMN falling from +2.3 mV at code 32 to -146 mV at code 0, while INP - INN stayed
+within 0.1 mV, and Q high in 136 of 140 sampled fires. The trim difference is what the DAC must give,
+(2 code - 63) x 2.36 mV at 1.98 V, so the DAC and the multiplexer worked. Q high at a trim difference
+of -146 mV is the comparator deciding against its input, which every step of the search then
+followed down to code 0.
 
-3. Next steps
-=============
+The transient's steps across each decision were 0.16 ns to 0.28 ns, ten to twenty times the
+regeneration time constant of about 14 ps at ff_hot. With a step that long the integrator reverses
+the sign of the growing LP - LN at each step (timestep.rst, section 1), and the latch resolves to
+whichever sign it holds when it leaves its linear region. The first version of this note blamed the
+kick of each fire through the multiplexer switches. That was wrong, since the same netlist with only
+the tolerance line removed calibrates normally.
 
-Run the trim search with the real arrays and the real DAC at ff_hot for one seed and record the
-decisions of each step, then reduce the kick that reaches the multiplexer, for example with a
-smaller tail swing or a larger input capacitor, and rerun the top testbench at every corner.
+3. Fix
+======
+
+The testbench no longer sets a tolerance or xtrtol of its own and runs at the configuration's reltol
+1e-4. It also caps the time step at 20 ps over every decision that the controller counts, with a
+dummy PWL source whose corners are breakpoints (timestep.rst, section 2), and ``make timestep``
+shows that the decisions with the cap are those without it.
+
+RESULTS

@@ -167,7 +167,9 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         raise BenchError(f"environment variable {missing} is not set")
-    (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    # wrdata prints numdgt digits, and six would round the time to 10 ps past 10 us
+    (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+                                        "set numdgt=12\n")
     os.environ["SPICE_USERINIT_DIR"] = str(workdir)
     header = workdir / f"header_seed{SEED}.spice"
     header.write_text(mismatch_header(header_path.read_text(), SEED))
