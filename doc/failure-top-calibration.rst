@@ -68,4 +68,40 @@ The testbench no longer sets a tolerance or xtrtol of its own and runs at the co
 dummy PWL source whose corners are breakpoints (timestep.rst, section 2), and ``make timestep``
 shows that the decisions with the cap are those without it.
 
-RESULTS
+4. Results
+==========
+
+The table gives the top testbench's figures at the configuration's tolerance, each seed's trim code
+first. CAL_RAIL was low and all eight challenges were answered in every run listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 12 14 38
+
+   * - Corner
+     - Trim codes
+     - Model misses
+     - Flipped bits
+     - Response words
+     - Run
+   * - tt
+     - 36, 30
+     - 0, 0
+     - 0, 0
+     - 118, 7
+     - ``signoff sim signoff/trait_key.toml top --corner tt --samples 2 -j 2``, before the step cap
+   * - TT_CAPPED
+   * - ff_hot
+     - 38, 32
+     - 0, 0
+     - not run
+     - 116, 7
+     - ``signoff sim signoff/trait_key.toml top --corner ff_hot --samples 2 -j 2``, with the cap
+   * - SS_COLD
+
+The ff_hot run reached the testbench's 90 minute time-out in its second transient, at 1.8 V and 27 C,
+on a machine shared with other simulations (failure-top-runtime.rst). Its figures above were read
+from the logs of the first transient and the characterisation by the testbench's own functions, so
+the flipped-bit count at ff_hot is still to be run. The time-step record (timestep.rst, section 3)
+calibrates mismatch seed 1 to code 38 at ff_hot and code 32 at ss_cold, with and without the cap,
+and every search fire follows the trim.

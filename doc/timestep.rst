@@ -21,9 +21,9 @@ trapezoidal rule gives v(n+1) = v(n) (1 + h/2tau) / (1 - h/2tau) and backward Eu
 v(n+1) = v(n) / (1 - h/tau). Once h exceeds 2 tau (tau for backward Euler) the factor is negative, so
 each step reverses the sign of the difference while the true solution keeps its sign. When the
 latch later leaves its linear region, the sign that it holds at that moment wins, which depends on
-the number of steps taken and not on the input. ngspice's truncation-error control does not stop this, because
-the error of each node is judged against reltol times the node voltage (about 1 V), while the
-differential mode that goes wrong is millivolts in size at that point.
+the number of steps taken and not on the input. ngspice's truncation-error control does not stop
+this, because the error of each node is judged against reltol times the node voltage (about 1 V),
+while the differential mode that goes wrong is millivolts in size at that point.
 
 The whole-macro testbench once ran its transient at reltol 1e-3 with xtrtol 7. Its steps across the
 decision were 0.16 ns to 0.28 ns, up to fifteen growth times at ff_hot, which puts the trapezoidal

@@ -125,7 +125,8 @@ Verilog, Verilator, the OpenROAD flow scripts at $FLOW_HOME, the sky130A PDK at 
 Python 3 with numpy, scipy, matplotlib and pytest.
 
 Two commands do the set-up and the work. The main job runs the whole macro at typical on two
-mismatch seeds, and prints each seed's calibration code and responses:
+mismatch seeds, prints each seed's calibration code and responses, and then names any row that was
+missed. It exits non-zero only when a row is missed or a seed printed no code:
 
     make main
 
@@ -134,8 +135,10 @@ exactly this:
 
     make test
 
-The top testbench takes about 13 minutes a transient on one core, and the whole of CI about 30
-minutes on 8 cores.
+The top testbench runs at the configuration's tolerance and caps its time step over each counted
+comparator decision (doc/timestep.rst). One transient takes about half an hour of CPU, and a run at
+ff_hot or ss_cold holds two. `make timestep` records, outside CI, that the decisions at ff_hot and
+ss_cold are the same with and without the cap.
 
 ## 6. Files
 
@@ -150,4 +153,5 @@ The project is laid out as shown below.
 | flow/       | OpenROAD flow configuration and script for the controller              |
 | signoff/    | Sign-off configuration, locked limits and pending list                 |
 | tests/      | Python tests, planted faults and test inputs                           |
+| scripts/    | Main job, crossing record and plots                                    |
 | doc/        | Design review and notes on design failures                             |
