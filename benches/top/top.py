@@ -25,9 +25,14 @@ RESET_CYCLES = 5
 FIRST_REQUEST_CYCLE = 190
 MARGIN_MV = 3.0
 IREF_STEP = 1.1
+
+# Step cap over each counted decision. The clock input rises at 40 ns of the
+# cycle, and by 42.5 ns the latch has resolved at every corner unless its
+# input is within a trim step of balance.
 STEP_CAP_NS = 0.02
 WINDOW_OPEN_NS = 40.5
 WINDOW_NS = 2.0
+
 STANDARD_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2",
                   "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkbuf_4"]
 
