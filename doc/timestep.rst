@@ -58,7 +58,7 @@ decisions are those of a finer step. The testbenches stand as follows.
      - Operating points and .noise only
 
 The cap is a bench-only PWL source on a node of its own (VSTEP to a 1 kOhm resistor to ground),
-constant at 0 V, with a corner every 20 ps from 40.5 ns to 42.5 ns of each cycle whose decision the
+constant at 0 V, with a corner every 20 ps from 40.5 ns to 43.0 ns of each cycle whose decision the
 controller counts. Every corner of a PWL source is a breakpoint that the transient must land on, so
 no step inside the window exceeds 20 ps. ngspice also cuts the step after each breakpoint to a tenth
 of the spacing and lets it double from there, so the steps in a window are 10.7 ps at most, with about
@@ -150,9 +150,19 @@ phase are 14 times longer, gives the same Q. In both runs LP - LN of these fires
 41.6 ns and changes sign before it grows, which is the input pair's own transient and not a step
 artefact.
 
-4. Comparator testbench
-=======================
+4. Windows on the drawn comparator
+==================================
 
-The comparator testbench (benches/comparator.sp) decides on the same latch with a 0.5 ns maximum
-step, and the trim search (benches/trim/trim.py) with a 4 ns one. The same source, with corners every
-20 ps over 2 ns from each rising CLK edge, caps their steps in the same way.
+The record of section 3 was made on the schematic comparator and the first trim DAC, with a 2 ns
+window. Once every testbench simulated the comparator's extraction, its decision slowed to 1.59 ns at
+tt, 1.08 ns at ff_hot and 3.66 ns at ss_cold (CLK to Q, comparator testbench on the extraction). The
+windows were therefore set by process. The top and trim testbenches cap the step at 20 ps over 2.5 ns
+after each rising edge at the tt and ff processes, and at 40 ps over 4.5 ns at the ss process, where
+the latch grows by e every 76 ps or more. The comparator testbench keeps 20 ps over 4.6 ns at every
+corner, since it is short. The record was not repeated on the extraction in this release.
+
+5. Comparator and trim testbenches
+==================================
+
+The trim and comparator testbenches use the same kind of source. Their step check and its results are
+in the note on the time step of the trim and comparator testbenches.

@@ -55,7 +55,7 @@ for corner in ff_hot_low ss_cold_high ss_res_low ff_res_high; do
     samples=0
     [ "$bench" = spread ] && samples=40
     echo "== $bench at $corner" | tee -a "$out/summary.txt"
-    signoff sim "$config" "$bench" --corner "$corner" --samples "$samples" -j 2 \
+    signoff sim "$config" "$bench" --corner "$corner" --samples "$samples" -j "${CORES:-2}" \
       > "$out/$bench.$corner.log" 2>&1 || status=1
     tee -a "$out/summary.txt" < "$out/$bench.$corner.log"
   done
