@@ -95,9 +95,10 @@ wrong.
        to 0.28 ns across the decision flipped the sign of the latch's growing difference, so the
        calibration railed at code 0. The notes had blamed the multiplexer kick.
      - serious
-     - No testbench loosens the configuration's numerical settings. The top testbench caps the
-       time step at 20 ps over every decision window with a breakpoint source, and every testbench
-       that decides on the comparator was rerun with a finer step over a fixed set of fires.
+     - No testbench loosens the configuration's numerical settings. The top, trim and comparator
+       testbenches cap the time step over every decision window with a breakpoint source (20 ps,
+       and 40 ps at the slow process, where the latch grows by e every 76 ps), and each was rerun
+       with a finer step over a fixed set of fires at ff_hot and ss_cold.
      - ``function_typical`` and ``function_corners`` at every corner, and the time-step record
        (``make timestep``, ``make timestep-trim``).
    * - R12
