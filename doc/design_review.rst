@@ -58,8 +58,8 @@ wrong.
        of offset.
      - serious
      - Calibration at every reset and on RECAL. The drift of a held code is recorded.
-     - logic bench's RECAL sequence. The trim bench does not yet record the drift of a held
-       code, which stands on the pending list.
+     - logic bench's RECAL sequence, and the trim bench's ``vos_held_mv`` (the offset at each
+       corner of the code found at 1.8 V and 27 C).
    * - R6
      - A noise-free search with both inputs on OUTA yields only a code, so a trimmed-offset
        figure in millivolts could never fail.
