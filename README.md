@@ -156,10 +156,21 @@ exactly this:
 
     make test
 
-The top testbench runs at the configuration's tolerance and caps its time step over each counted
-comparator decision (doc/timestep.rst). One transient takes about half an hour of CPU, and a run at
-ff_hot or ss_cold holds two. `make timestep` records, outside CI, that the decisions at ff_hot and
-ss_cold are the same with and without the cap.
+The top, trim and comparator testbenches run at the configuration's tolerance and cap their time
+step over each comparator decision (20 ps over 2.5 ns at the tt and ff processes, 40 ps over 4.5 ns
+at the ss process). A top transient takes about half an hour of CPU, and a run at ff_hot or ss_cold
+holds two, run side by side. CI therefore takes well over its 30-minute aim, about an hour and a half
+on 8 cores by estimate from the runs in section 4, within the 120-minute limit of a landing.
+
+The records below run outside CI and are written up in doc/.
+
+| Target                | Record                                                                 |
+|-----------------------|------------------------------------------------------------------------|
+| `make layout`         | builds the comparator's GDS (also part of `make test`)                 |
+| `make timestep`       | top testbench decisions with and without the step cap (doc/timestep.rst) |
+| `make timestep-trim`  | trim and comparator decisions at a finer step (doc/timestep-trim.rst)  |
+| `make standin`        | trim testbench against the real arrays and DAC (doc/standin-check.rst) |
+| `make crossings`      | shortest testbench of each block at the crossings (doc/crossings.rst)  |
 
 ## 6. Files
 
