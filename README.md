@@ -130,7 +130,12 @@ The drawn comparator core is shown below (doc/tk_comparator_layout.rst gives its
 
 ### 4.1 Whole macro
 
-WHOLE_MACRO
+The whole macro (run C) calibrates and answers the eight challenges of the top testbench, a
+one-bit challenge first and an all-zero request fourth, on mismatch seeds 1 and 2 at each corner. Its
+figures are those of the CI log of this release. Before the drawn comparator and the replica DAC were
+merged, the top testbench at the configuration's tolerance gave codes 36 and 30 at tt with no model
+miss and no flipped bit (responses 118 and 7), and codes 38 and 32 at ff_hot with no model miss and
+no CAL_RAIL (doc/failure-top-calibration.rst).
 
 ## 5. Verification
 
