@@ -163,9 +163,11 @@ exactly this:
 
 The top, trim and comparator testbenches run at the configuration's tolerance and cap their time
 step over each comparator decision (20 ps over 2.5 ns at the tt and ff processes, 40 ps over 4.5 ns
-at the ss process). A top transient takes about half an hour of CPU, and a run at ff_hot or ss_cold
-holds two, run side by side. CI therefore takes well over its 30-minute aim, about an hour and a half
-on 8 cores by estimate from the runs in section 4, within the 120-minute limit of a landing.
+at the ss process). A top transient on the drawn comparator and the replica DAC took more than 52
+minutes of CPU on a machine running ten of them at once, and a run at ff_hot or ss_cold holds two,
+run side by side. CI therefore takes far over its 30-minute aim, about 100 minutes on 8 cores by
+estimate, close to the 120-minute limit of a landing. Cutting the top testbench's CPU is the first
+open item of the next release.
 
 The records below run outside CI and are written up in doc/.
 
