@@ -60,10 +60,11 @@ XTP5  d5t  d5b VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 + AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
 
 * common-mode replica
-* 25 copies of the unit cell's pfet diode, each at the cell's current,
+* 38 copies of the unit cell's pfet diode, each at the cell's current,
 * put the top of the string at the array's common mode at every corner.
 * The taps then sit within the window's drop below the input pair's
-* common mode, so the trim gain is set by the two pairs' geometry.
+* common mode at every corner. The trim pair loses some overdrive at the
+* low taps, most at ss_cold, where the gain falls by about a seventh.
 XMR0   ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMR1   ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMR2   ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
@@ -89,13 +90,27 @@ XMR21  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 
 XMR22  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMR23  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMR24  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMR25  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMR26  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMR27  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMR28  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMR29  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMR30  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMR31  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMR32  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMR33  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMR34  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMR35  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMR36  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMR37  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 * string
 * 64 segments of about 1.9 kOhm (121 kOhm in all) between the replica
-* and the sink, so the window is about 120 mV below the array common
-* mode. The step is the sink current times one segment and no longer
-* scales with VDDA. The string only spans the window, so at 0.9 MOhm it
-* would carry 130 nA and leave about 1 MOhm behind each hold capacitor.
+* and the sink, so the window reaches about 185 mV below the array
+* common mode at tt. The step is the sink current times one segment and
+* no longer scales with VDDA. The string only spans the window, so at
+* 0.9 MOhm it would carry 200 nA and leave about 1 MOhm behind each hold
+* capacitor.
 XRS63  ntop n63  VSSA sky130_fd_pr__res_high_po_1p41 l=7
 XRS62  n63  n62  VSSA sky130_fd_pr__res_high_po_1p41 l=7
 XRS61  n62  n61  VSSA sky130_fd_pr__res_high_po_1p41 l=7
@@ -162,9 +177,10 @@ XRS1   n2   n1   VSSA sky130_fd_pr__res_high_po_1p41 l=7
 XRS0   n1   n0   VSSA sky130_fd_pr__res_high_po_1p41 l=7
 
 * current sink
-* 25 copies of the unit cell's cascode and tail on VB and VC, about
-* 1 uA, so every replica diode carries a cell's current. Tap 0 is about
-* 0.8 V at ss_cold, which leaves the cascode 0.2 V above its source.
+* 38 copies of the unit cell's cascode and tail on VB and VC, about
+* 1.5 uA, so every replica diode carries a cell's current and the trim
+* spans about +-23 mV at the input at tt. Tap 0 is about 0.72 V at
+* ss_cold, above the 0.58 V at which the sink loses 1 % of its current.
 XMC0   n0   VC  sm0   VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMT0   sm0   VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMC1   n0   VC  sm1   VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
@@ -215,11 +231,37 @@ XMC23  n0   VC  sm23  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 A
 XMT23  sm23  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMC24  n0   VC  sm24  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMT24  sm24  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMC25  n0   VC  sm25  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMT25  sm25  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMC26  n0   VC  sm26  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMT26  sm26  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMC27  n0   VC  sm27  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMT27  sm27  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMC28  n0   VC  sm28  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMT28  sm28  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMC29  n0   VC  sm29  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMT29  sm29  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMC30  n0   VC  sm30  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMT30  sm30  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMC31  n0   VC  sm31  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMT31  sm31  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMC32  n0   VC  sm32  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMT32  sm32  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMC33  n0   VC  sm33  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMT33  sm33  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMC34  n0   VC  sm34  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMT34  sm34  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMC35  n0   VC  sm35  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMT35  sm35  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMC36  n0   VC  sm36  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMT36  sm36  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMC37  n0   VC  sm37  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMT37  sm37  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
 * switch trees
-* Low-threshold pfets 4/0.35, because the taps sit near 0.8 V at ss_cold
-* where a standard 0.42/0.15 pfet passes with about 1 MOhm. Six in series
-* add about 90 kOhm there, so tap 0 settles through about 260 kOhm.
+* Low-threshold pfets 4/0.35, because the taps sit near 0.75 V at ss_cold
+* where a standard 0.42/0.15 pfet passes with about 1 MOhm. With six in
+* series the outputs settle through about 310 kOhm there.
 
 * TRIMP tree
 XP0_0  n0     d0t p1_0   VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1
@@ -731,7 +773,9 @@ XQ5_1  q5_1   d5b TRIMN  VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1
 
 * hold capacitors
 * About 1 pF each, against the trim pair's kick at every fire. The
-* largest search step settles to 0.1 mV in 13 cycles at ss_cold.
+* largest search step settles to 0.1 mV at the outputs in 17 cycles at
+* ss_cold, where the 0.13 mV left at the first counted fire is 0.02 mV
+* at the comparator input.
 XCP   TRIMP VSSA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCN   TRIMN VSSA sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 

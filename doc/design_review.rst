@@ -151,21 +151,27 @@ read the 20-seed trim logs at ss_cold. The findings are listed below.
      - Test or run
    * - R17
      - The step is the sink current times one segment, so it follows the absolute res_high_po value and
-       its temperature coefficient. With no mismatch the trip points at codes 0 and 63 are
+       its temperature coefficient. With no mismatch the trip points at codes 0 and 63 were
        +-14.7 mV (ss devices, res low, 1.62 V, 0 C) and +-15.3 mV (ff_hot), against the
-       specification's +-24 mV. At 5 mV of raw offset sigma about 0.3 % of dies end the search at
-       code 0 or 63 (CAL_RAIL).
+       specification's +-24 mV. At 5 mV of raw offset sigma about 0.3 % of dies would end the search
+       at code 0 or 63 (CAL_RAIL).
      - serious
-     - None in this release. A sink current set across a res_high_po resistor, which makes the step
-       a resistor ratio, or a seventh code bit, would restore the span. The item stands on the
-       pending list (``trim-span``).
-     - The trim testbench's step (``trim_step_mv``) and the DAC testbench's step at every corner.
+     - Partly fixed. The sink and the replica went from 25 to 38 unit copies (1.5 uA), which raises
+       the DAC's span by 1.52 and keeps its window hanging from the array's common mode. At tt the
+       step is 0.74 mV at the input (trim gain 0.129 times the DAC's 5.74 mV differential step, no
+       mismatch) and the span about +-22.5 mV to +-23.3 mV, still short of +-24 mV, because the trim
+       pair loses gain at the low taps. More sink units would push the step at the res-high crossings
+       past 1.0 mV (section 3). A step set by a resistor ratio, or a wider trim pair, is left to the
+       next release, and the item stands on the pending list (``trim-span``).
+     - The trim testbench's ``trim_step_mv`` and ``trim_gain`` at every corner (20 seeds), and the
+       DAC testbench's ``dac_span_mv`` and ``dac_step_mid_mv`` at every corner and crossing.
    * - R18
-     - The step carries the mismatch of the 25 sink units against the bias, about 10 % sigma
-       (``dac_step_mv`` 3.64 mV to 5.25 mV over 20 seeds at ss_cold), so the span of a low die
-       shrinks to about +-12 mV and a high die at ff with res high reaches about 0.9 mV a step.
+     - The step carries the mismatch of the sink units against the bias, about 10 % sigma
+       (``dac_step_mv`` 3.64 mV to 5.25 mV over 20 seeds at ss_cold with the first sink), so the span
+       of a low die shrinks by about a fifth and a high die has a larger step.
      - minor
-     - Larger sink units, with the same fix as R17.
+     - None in this release. The step's spread is inside the 1.0 mV bound at every corner with the
+       38-unit sink (see R17).
      - ``offset_trimmed`` (20 seeds at every corner), whose step stays at or below 1.0 mV.
    * - R19
      - The trim testbench takes 125 s to 140 s a sample with its step capped over every decision
@@ -176,12 +182,67 @@ read the 20-seed trim logs at ss_cold. The findings are listed below.
    * - R20
      - The plan's DAC description (about 0.9 MOhm, 2 uA, a step that scales with VDDA) is stale.
      - minor
-     - The string is 121 kOhm at 1.0 uA, because a 0.9 MOhm window would leave about 1 MOhm behind
+     - The string is 121 kOhm at 1.5 uA, because a 0.9 MOhm window would leave about 1 MOhm behind
        each hold capacitor. The README states the DAC as built.
      - README, section 1.
 
-The reviewer found sound: the sink's headroom at tap 0 (0.79 V at ss_cold against a 1 % point of
-0.59 V), the settling of the largest search step (13 cycles at ss_cold against the 16-cycle wait), the
-leakage of the low-threshold switches at ff_hot (about 1 pA), the replica's tracking of the array common
-mode (within 0.05 mV), the power (1.0 uA in the string) and the kick on the hold capacitors (about 0.2 mV
-at the input, the same in both modes).
+With the first 1.0 uA sink the reviewer found sound: the sink's headroom at tap 0 (0.79 V at ss_cold
+against a 1 % point of 0.59 V), the settling of the largest search step (13 cycles at ss_cold against
+the 16-cycle wait), the leakage of the low-threshold switches at ff_hot (about 1 pA), the replica's
+tracking of the array common mode (within 0.05 mV), the power (1.0 uA in the string) and the kick on
+the hold capacitors (about 0.2 mV at the input, the same in both modes).
+
+3. Review of the 38-unit sink
+=============================
+
+The change of the sink and the replica from 25 to 38 unit copies was read by a reviewer with no part in
+it. The reviewer ran the DAC testbench at the four crossings (one core), a sweep of the sink's drain at
+seven corners for its 1 % point, a DC model of the comparator's two pairs for the change of trim gain
+with the window, and the DAC testbench at ss_cold with IREF at 1.25 uA for a die with 25 % more sink
+current. The trim testbench was not run by the reviewer. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R21
+     - The span at tt stays short of +-24 mV. The DAC's differential span of 361.9 mV needs a trim
+       gain of 0.1326 for +-24 mV, and the gain falls by about 3 % as the trim pair's common mode
+       drops with the deeper window, so the span is about +-22.3 mV to +-22.8 mV by the reviewer's
+       estimate.
+     - serious
+     - None in this release (R17, ``trim-span``).
+     - The trim testbench's ``trim_gain`` and ``trim_step_mv`` at tt.
+   * - R22
+     - At ss_cold tap 0 sits 205 mV below the common mode, at 720 mV, where the trim pair has little
+       overdrive. The DC model gives a gain 14 % lower than with the first sink, and an end step 17 %
+       below the middle one, so the span at ss_cold grows by only 1.25.
+     - minor
+     - None in this release. The step stays at or below 1.0 mV at every corner, and the search only
+       needs the codes near the trip point.
+     - The trim testbench at ss_cold (20 seeds).
+   * - R23
+     - The res-high crossings give the largest differential steps of the DAC (6.58 mV at ff with res
+       high, 6.40 mV at ss, 1.98 V, 0 C). Scaled from the first sink's worst seeds, the input step
+       there could reach 0.92 mV to 1.04 mV.
+     - minor
+     - Recorded at the crossings (the note on short testbenches at the corner crossings).
+     - ``make crossings``.
+   * - R24
+     - The README and the DAC's comments still gave 25 diodes, 1 uA and a window within 120 mV, and
+       claimed +-24 mV at tt.
+     - minor
+     - Both now give the 38 units, 1.5 uA, a window of up to about 210 mV and about +-23 mV.
+     - README, section 1.
+
+The reviewer found sound: the sink's headroom (tap 0 at 720 mV at ss_cold against a 1 % point of
+0.58 V, and 656 mV with 25 % more sink current), the settling of the largest search step (17 cycles to
+0.1 mV at ss_cold, where the 0.13 mV left at the first counted fire is 0.017 mV at the input, and
+0.047 mV for the die with 25 % more current), the switch trees, which conduct at every code (313 kOhm
+at tap 0 at ss_cold), the replica's match to the sink, the kick on the hold capacitors (1.15 mV peak to
+peak at the outputs at ss_cold, about 0.15 mV at the input) and the power (0.52 uA more, 0.94 uW at tt).

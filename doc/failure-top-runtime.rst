@@ -9,46 +9,61 @@ Whole-macro testbench run time
 1. Failure
 ==========
 
-The whole macro at transistor level holds about 1,100 transistors. The first top testbench ran at
-about 1 us of circuit time a minute, so the 34 us sequence of calibration and nine requests would
-have taken over half an hour for each seed and condition. The sequence left 6 to 10 idle cycles after
-each request. The testbench then bought back its run time with a looser transient (reltol 1e-3 and
-xtrtol 7), which inverted the comparator at ff_hot (failure-top-calibration.rst), so that setting is
-gone.
+The whole macro at transistor level holds about 1,400 transistors, with the controller's 60 select
+drivers. The first top testbench ran at about 1 us of circuit time a minute, so the 31 us sequence of
+calibration and nine requests took over half an hour for each seed and condition. It then bought back
+its run time with a looser transient (reltol 1e-3 and xtrtol 7), which inverted the comparator at
+ff_hot (see the note on the whole-macro calibration inverted at ff_hot), so that setting went. At the
+configuration's reltol 1e-4 with the step capped over every counted decision, one transient on the
+drawn comparator took 57 minutes of CPU at tt, and a run at ff_hot or ss_cold holds two.
 
-2. Fix
+2. Cause
+========
+
+Two settings of ngspice, neither of them a tolerance, cost most of that time. The Sparse solver is
+ngspice's default, and the KLU solver factors the same matrices faster on a netlist of this size. The
+XSPICE bridges of the controller's co-simulation lower the truncation factor trtol from ngspice's 7
+to 1, which triples the time points between decisions, where nothing is judged.
+
+3. Fix
 ======
 
 Requests are packed to 16 cycles (4 for the all-zero request and 78 for the one-bit request), and the
 transient saves only the nodes that it measures. It runs at the configuration's reltol 1e-4 with the
-20 ps step cap over the 97 counted decisions (timestep.rst), which adds about 380 time points a
-decision. At ff_hot and ss_cold a run holds two transients in sequence, one at the corner and one at
-1.8 V and 27 C for the flipped-bit count.
+step capped over the 97 counted decisions, and it sets ``.options klu xtrtol=7``. The note on the time
+step across the comparator's decisions (sections 2 and 3) gives the measured effect of both options on
+the first 7 us, 0.53 of the CPU time with the same decisions, and the record that compares the
+result with a finer run at ff_hot and ss_cold.
 
-3. Run time
+4. Run time
 ===========
 
-The runs below shared the machine (8 cores) with 4 to 12 other simulations, so their times are high
-and vary from run to run. The table gives the CPU time of one transient.
+The runs below shared the machine (8 cores) with other simulations, so their times are high and vary
+from run to run. The table gives the CPU time of one transient, which the testbench prints.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 34 14 52
 
    * - Run
      - CPU a transient
-     - Command
-   * - tt, configuration tolerance, no cap
+     - Command and design
+   * - tt, no cap, Sparse, trtol 1
      - 31 min
-     - ``signoff sim signoff/trait_key.toml top --corner tt --samples 2 -j 2``, before the cap
-   * - ff_hot, with the cap, at the corner
-     - 31 min
-     - ``signoff sim signoff/trait_key.toml top --corner ff_hot --samples 2 -j 2``
-   * - ff_hot, with the cap, at 1.8 V and 27 C
-     - over 41 min
+     - ``signoff sim signoff/trait_key.toml top --corner tt --samples 2 -j 2``, schematic comparator
+       and first DAC
+   * - ff_hot, 20 ps cap, Sparse, trtol 1
+     - 31 min, and over 41 min at 1.8 V and 27 C
+     - ``signoff sim signoff/trait_key.toml top --corner ff_hot --samples 2 -j 2``, same design. Both
+       seeds reached the testbench's 90 minute time-out in their second transient
+   * - tt, 20 ps cap, Sparse, trtol 1
+     - 57 min
+     - ``signoff sim signoff/trait_key.toml top --corner tt -j 2``, drawn comparator and the replica
+       DAC with its 1.0 uA sink, with 11 to 13 other simulations on the machine
+   * - ss_cold, 40 ps cap, KLU, xtrtol 7
+     - 26 min
+     - ``signoff sim signoff/trait_key.toml top --corner ss_cold,ff_hot -j 4``, drawn comparator and
+       the 1.5 uA sink, with 12 to 18 other simulations on the machine
+   * - ff_hot, 20 ps cap, KLU, xtrtol 7
+     - 28 min
      - the same run
-   * - RUNTIME_TT
-
-In the ff_hot run both seeds reached the testbench's 90 minute time-out during their second
-transient, so the run gave no figure and its first transients were read from their logs
-(failure-top-calibration.rst).

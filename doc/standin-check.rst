@@ -2,63 +2,98 @@
 .. standin-check.rst  Trim testbench stand-ins against the real blocks
 .. ------------------------------------------------------------------------
 
-==============================================
+================================================
 Trim testbench stand-ins against the real blocks
-==============================================
+================================================
 
 1. Method
 =========
 
 The trim testbench replaces the arrays by two linear sources (30 kOhm and 200 fF at the array common
 mode) and the DAC by its own tap levels behind its output resistance and hold capacitors. The check
-``make standin`` (scripts/standin.sh, benches/trim/standin.py) measures the same figure with the real
+``make standin`` (scripts/standin.sh, benches/trim/standin.py) measures the same figures with the real
 blocks on the same corner and mismatch seed. It first runs the trim testbench, then rewrites that
 testbench's own core deck: the stand-ins are removed, the two stand-in hold capacitors are parked on
 spare nodes, and the bias, both arrays with every cell selected, the DAC with its bit drivers and a
 bench current source into OUTA are appended after the comparator. ngspice draws mismatch in netlist
-order, so the multiplexer, comparator and latch keep exactly the draw of the trim testbench, while the
-arrays and the DAC take fresh draws of the same seed.
+order, so the multiplexer, comparator and latch keep exactly the draw of the trim testbench.
 
-The search then runs with CAL high, both inputs on array A, following the trim testbench's own wait,
-fires and step cap. The trip point is taken with CAL low, each input on its own array, by bisecting the
-current into OUTA, which moves OUTA through the array's own output impedance, and it is quoted as
-V(OUTA) - V(OUTB) at the deciding edge. It is taken at the real search's code and at the trim
-testbench's code. ``standin_gap_mv`` is the difference of the two trip points at the testbench's code,
-and the stand-ins hold if it stays within 0.3 mV.
+The arrays and the DAC of that real deck are drawn after the comparator, so they are other dies than
+the ones that the trim testbench's level deck drew. The check therefore takes the real deck's own
+array common mode and DAC taps from an operating point of the real deck, and feeds them to the trim
+testbench's stand-ins. With those levels the stand-in deck runs the trim testbench's search and trip
+points (``vos_standin_mv`` at code ``trim_code_standin``). The real deck then runs the search with CAL
+high, both inputs on array A and every cell selected, following the testbench's wait, fires and step
+cap. Its trip points are taken with CAL low and each input on its own array, by bisecting the current
+into OUTA, which moves OUTA through the array's own output impedance. Each is quoted as
+V(OUTA) - V(OUTB) at the deciding edge. The trip point is taken at the stand-in deck's code, and at
+the real search's code where that differs. ``standin_gap_mv`` is the difference of the two trip
+points at the stand-in deck's code, and the stand-ins hold if it stays within 0.3 mV. The real deck
+runs with the KLU solver, which factors the same matrices as Sparse.
 
 2. Results
 ==========
 
-The table below gives the one run that completed, ``CORNERS=tt SAMPLES=2 CORES=2 scripts/standin.sh``,
-made on the first DAC (taps near 0.78 VDDA) and the schematic comparator, before the DAC was
-redesigned.
+STANDIN_RESULTS
+
+3. First method
+===============
+
+The first version of the check compared the real deck's trip point with the trim testbench's own,
+at the trim testbench's code, so the two sides held different DAC dies. Its run on the final design
+(``CORNERS=tt,ss_cold,ff_hot SAMPLES=4 CORES=5 scripts/standin.sh``, stopped after five samples, on
+the DAC with its first 1.0 uA sink) gave the gaps below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 8 14 14 16 16 14
+   :widths: 12 8 16 16 18 18 12
 
    * - Corner
      - Seed
      - Code, testbench
      - Code, real
      - Trip, testbench (mV)
-     - Trip, real (mV)
+     - Trip, real, at the testbench's code (mV)
      - Gap (mV)
    * - tt
-     - 1 and 2
-     - 36 and 39
-     - 36 and 39
-     - 0.098 to 0.137
-     - 0.112 to 0.159
-     - 0.025 to 0.061
+     - 1
+     - 27
+     - 25
+     - +0.516
+     - -0.296
+     - 0.81
+   * - tt
+     - 2
+     - 20
+     - 18
+     - +0.078
+     - -0.626
+     - 0.70
+   * - tt
+     - 3
+     - 34
+     - 34
+     - +0.016
+     - -0.218
+     - 0.23
+   * - tt
+     - 4
+     - 28
+     - 28
+     - +0.172
+     - +0.603
+     - 0.43
+   * - ss_cold
+     - 1
+     - 28
+     - 27
+     - +0.703
+     - +0.064
+     - 0.64
 
-Both seeds found the same code with the real blocks as with the stand-ins, and the gap stayed below
-0.07 mV against the 0.3 mV allowed.
-
-3. Open
-=======
-
-The check on the final design, four seeds at each of tt, ss_cold and ff_hot, was started and stopped
-before it finished, because a real-block sample takes about half an hour of CPU at tt and the
-machine was needed for the whole-macro runs. It is not recorded in this release and stands on the
-pending list (``standin-corners``).
+The gaps take both signs and reach about one and a half steps. The DAC's step carries about 10 % of
+mismatch (design review R18), and at codes 20 to 28 the two outputs lie 7 to 23 taps apart, so two DAC
+dies differ there by one to two taps, a few millivolts at the DAC and several tenths of a millivolt at
+the comparator input. The first method therefore measured the spread between DAC dies as much as the
+stand-ins, and the method of section 1 replaced it. DAC_DRAW The earliest run of the first method, at tt on
+two seeds before the DAC was redesigned, had happened to give gaps of 0.025 mV and 0.061 mV.

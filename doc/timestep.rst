@@ -11,7 +11,7 @@ Time step across the comparator's decisions
 
 After the rising CLK edge the StrongARM's cross-coupled pair (LP, LN) amplifies the small difference
 left by the input pair, and while both sides still conduct the difference grows exponentially. In
-the capped runs of the record of section 3 (mismatch seed 1), LP - LN grows by a factor of e every
+the capped runs of the earlier record of section 4 (mismatch seed 1), LP - LN grows by a factor of e every
 18 ps to 49 ps at ff_hot and every 18 ps to 76 ps at ss_cold, fitted from 3 mV to 60 mV in each fire
 of the first 10 us. It grows from millivolts to the rail between 40.8 ns and 41.2 ns of the cycle at
 ff_hot and between 41.6 ns and 42.6 ns at ss_cold. The clock input starts to rise at 40 ns.
@@ -28,15 +28,16 @@ while the differential mode that goes wrong is millivolts in size at that point.
 The whole-macro testbench once ran its transient at reltol 1e-3 with xtrtol 7. Its steps across the
 decision were 0.16 ns to 0.28 ns, up to fifteen growth times at ff_hot, which puts the trapezoidal
 factor near -1.5. The calibration at ff_hot then inverted the comparator: every search step
-answered against the trim and the code railed at 0 (failure-top-calibration.rst).
+answered against the trim and the code railed at 0 (see the note on the whole-macro calibration
+inverted at ff_hot).
 
 2. Rules for the testbenches
 ============================
 
-No testbench sets a tolerance looser than the configuration's [spice] options (reltol 1e-4), sets
-xtrtol, or gives the transient a maximum step that can cross a comparator decision. A testbench that
-decides on the latch caps the time step over each decision window, and a record shows that the
-decisions are those of a finer step. The testbenches stand as follows.
+No testbench sets a tolerance looser than the configuration's [spice] options (reltol 1e-4) or gives
+the transient a maximum step that can cross a comparator decision. A testbench that decides on the
+latch caps the time step over each decision window, and a record shows that the decisions are those
+of a finer step. The testbenches stand as follows.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +46,9 @@ decisions are those of a finer step. The testbenches stand as follows.
    * - Testbench
      - Time step across decisions
    * - benches/top/top.py
-     - Configuration tolerance. Step capped by breakpoints every 20 ps over each of the 97 counted
-       decisions (48 search fires and 7 votes for each of 7 challenges)
+     - Configuration tolerance. Step capped by breakpoints every 20 ps over 2.5 ns at the tt and ff
+       processes, and every 40 ps over 4.5 ns at the ss process, at each of the 97 counted decisions
+       (48 search fires and 7 votes for each of 7 challenges). KLU solver and xtrtol 7
    * - benches/top/timestep.py
      - The record of section 3
    * - benches/power.sp
@@ -58,12 +60,13 @@ decisions are those of a finer step. The testbenches stand as follows.
      - Operating points and .noise only
 
 The cap is a bench-only PWL source on a node of its own (VSTEP to a 1 kOhm resistor to ground),
-constant at 0 V, with a corner every 20 ps from 40.5 ns to 43.0 ns of each cycle whose decision the
+constant at 0 V, with a corner at every cap interval from 40.5 ns of each cycle whose decision the
 controller counts. Every corner of a PWL source is a breakpoint that the transient must land on, so
-no step inside the window exceeds 20 ps. ngspice also cuts the step after each breakpoint to a tenth
-of the spacing and lets it double from there, so the steps in a window are 10.7 ps at most, with about
-450 time points a window against 50 to 80 without the cap. The rest of each cycle runs at the
-configuration's own tolerance.
+no step inside the window exceeds the cap. ngspice also cuts the step after each breakpoint to a
+tenth of the spacing and lets it double from there, so the steps in a 20 ps window are 10.6 ps at
+most. The clock input starts to rise at 40 ns, and the drawn comparator decides 1.59 ns after it at
+tt, 1.08 ns at ff_hot and 3.66 ns at ss_cold (CLK to Q, comparator testbench on the extraction),
+which sets the window's length by process.
 
 The windows follow the controller's timing constants, which the testbench reads from rtl/tk_ctrl.sv.
 Reset is released on the second falling edge after RST_N rises, and the falling edge that closes
@@ -72,94 +75,92 @@ the last cycles 175 to 182, and a heavy challenge started in cycle c counts cycl
 (c + 65 to c + 71 for a light one). tests/test_top.py runs the RTL in Icarus with the testbench's
 schedule and checks that the cycles in which the sequencer counts are exactly these.
 
-3. Record
-=========
+The top testbench sets two options of its own. KLU replaces the Sparse solver. It factors the same
+matrices, and on the same deck it took the same 20,839 time points and 69,711 iterations over the
+first 7 us and gave the same 16 decisions, in 0.69 of Sparse's CPU time. The XSPICE bridges of the
+controller's co-simulation lower ngspice's truncation factor trtol from 7 to 1, and xtrtol sets the
+7 back. That cut the time points of the same 7 us from 29,527 to 20,839 with the same decisions.
+Every counted decision still lies under the cap, which does not depend on trtol, and the record of
+section 3 compares the result with a run that is finer inside the windows and outside them. The
+first 7 us comparison was run by hand on the top testbench's tt deck of mismatch seed 1, cut to two
+search steps, on a machine running about ten other simulations.
+
+3. Record on the drawn comparator
+=================================
 
 ``make timestep`` runs benches/top/timestep.py at ff_hot and ss_cold on mismatch seed 1, the draw of
 the top testbench's sample 1 (the record switches mismatch on in its header, as no row runs it). It
 simulates the calibration and the first three heavy challenges of the top testbench, back to back
-from cycle 190 (69 counted fires, 19 us), twice: at the configuration's tolerance alone, and with the
-20 ps cap. For each fire it takes Q 1 ns before the sampling edge, LP - LN at the end of the window
-and the time points in the window, and it checks that LP and LN are still precharged at the window's
-start and more than VDD/2 apart at its end.
+from cycle 190 (69 counted fires, 19 us), twice and side by side. The bench run has exactly the top
+testbench's settings. The fine run halves the cap (10 ps at ff, 20 ps at ss) and leaves trtol at the
+XSPICE value of 1, so it is finer inside every window and outside them. For each fire the record
+takes Q 1 ns before the sampling edge, LP - LN at the end of the window and the time points in the
+window, and it checks that LP and LN are still precharged at the window's start.
 
-The record was run at both corners with ``signoff sim signoff/trait_key.toml timestep --corner
-ff_hot -j 1 --out build/timestep_ff`` and the same with ``--corner ss_cold``, which is what ``make
-timestep`` runs. The ff_hot run printed its waves with ngspice's default six digits, which round the
-time to 10 ps past 10 us, and stopped at its own check of the time column. Its decisions and point
-counts were read from those waves by the record's own functions after the repeated time points were
-dropped, and its step figures come from the windows before 10 us. The record now prints twelve
-digits. Both runs shared the machine with up to twelve other simulations, so their CPU times are
-only a guide.
+The record below was made with ``signoff sim signoff/trait_key.toml timestep --corner ff_hot,ss_cold
+-j 2 --out build/timestep`` on the drawn comparator's extraction and the replica DAC with its first
+1.0 uA sink, before the sink was raised to 1.5 uA. The machine ran about ten other simulations, so
+the elapsed times are only a guide.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 12 10 14 14 14 14 10
+   :widths: 12 10 10 14 14 14 14 12
 
    * - Corner
      - Run
      - Trim code
-     - Fires unlike the free run
+     - Fires unlike the fine run
      - Points a window
      - Largest step in a window
-     - Largest step while LP - LN grows
-     - CPU (min)
+     - Time points
+     - Elapsed (min)
    * - ff_hot
-     - free
-     - 38
+     - fine
+     - 26
      -
-     - 72 to 82
-     - 235 ps
-     - 25.4 ps
-     - 17
+     - 1,094 and more
+     - 5.3 ps
+     - 115,530
+     - 53
    * - ff_hot
-     - 20 ps cap
-     - 38
+     - bench
+     - 26
      - 0 of 69
-     - 447 to 457
+     - 548 and more
      - 10.6 ps
-     - 10.5 ps
+     - 61,997
      - 33
    * - ss_cold
-     - free
-     - 32
+     - fine
+     - 35
      -
-     - 49 and more
-     - 159 ps
-     - 154 ps
-     - 26
+     - 986 and more
+     - 10.6 ps
+     - 108,090
+     - 52
    * - ss_cold
-     - 20 ps cap
-     - 32
+     - bench
+     - 35
      - 0 of 69
-     - 441 and more
-     - 10.7 ps
-     - 10.7 ps
-     - 43
+     - 501 and more
+     - 21.3 ps
+     - 58,123
+     - 33
 
-Every one of the 69 fires gave the same Q and the same sign of LP - LN with the cap as without it, at
-both corners. The growth of LP - LN is counted from 1 mV to VDD/2. At ss_cold the free run crosses
-it in steps of up to 154 ps, two to eight growth times, and still decides as the capped run does.
-The whole transient has 43,914 time points free and 70,019 capped at ff_hot, and 42,774 and 69,544
-at ss_cold, so the cap adds about 380 points a window and 60 % to the points of this schedule.
+Every one of the 69 fires gave the same Q and the same sign of LP - LN in both runs, at both corners.
+At ss_cold the eight fires of the last search step (code 35, one step from the trip point) end their
+4.5 ns window at +0.534 V of LP - LN in the fine run and +0.536 V in the bench run, below the VDD/2
+that the record counts as resolved, and both give Q = 0. The two runs follow the same slow
+regeneration there, which is the input pair's small input and not a step artefact.
 
-At ss_cold the eight fires of the last search step (code 33, one step from the trip point) are still
-at -0.27 V of LP - LN at the window's close, so the record counts them as unresolved there. They
-reach the rail by 42.8 ns at the configuration's tolerance, and the free run, whose steps in that
-phase are 14 times longer, gives the same Q. In both runs LP - LN of these fires is +0.8 mV at
-41.6 ns and changes sign before it grows, which is the input pair's own transient and not a step
-artefact.
+4. Earlier record
+=================
 
-4. Windows on the drawn comparator
-==================================
-
-The record of section 3 was made on the schematic comparator and the first trim DAC, with a 2 ns
-window. Once every testbench simulated the comparator's extraction, its decision slowed to 1.59 ns at
-tt, 1.08 ns at ff_hot and 3.66 ns at ss_cold (CLK to Q, comparator testbench on the extraction). The
-windows were therefore set by process. The top and trim testbenches cap the step at 20 ps over 2.5 ns
-after each rising edge at the tt and ff processes, and at 40 ps over 4.5 ns at the ss process, where
-the latch grows by e every 76 ps or more. The comparator testbench keeps 20 ps over 4.6 ns at every
-corner, since it is short. The record was not repeated on the extraction in this release.
+The first record was made on the schematic comparator and the first trim DAC, with 2 ns windows, at
+the Sparse solver and trtol 1. It compared a run with no cap at all (free) with the 20 ps cap. Every
+one of the same 69 fires agreed at both corners. The free run crossed the decision at ff_hot in steps
+of up to 25.4 ps while LP - LN grew, and at ss_cold in steps of up to 154 ps, and the cap added about
+380 points a window. Its trim codes were 38 at ff_hot and 32 at ss_cold.
 
 5. Comparator and trim testbenches
 ==================================

@@ -60,4 +60,12 @@ for corner in ff_hot_low ss_cold_high ss_res_low ff_res_high; do
     tee -a "$out/summary.txt" < "$out/$bench.$corner.log"
   done
 done
+
+# trim step where the DAC's step is largest
+for corner in ss_cold_high ff_res_high; do
+  echo "== trim at $corner" | tee -a "$out/summary.txt"
+  signoff sim "$config" trim --corner "$corner" --samples "${TRIM_SAMPLES:-8}" -j "${CORES:-2}" \
+    > "$out/trim.$corner.log" 2>&1 || status=1
+  tee -a "$out/summary.txt" < "$out/trim.$corner.log"
+done
 exit $status

@@ -81,7 +81,7 @@ def test_deck_without_control_fails():
 
 def log(code="37", trips="0.12 0.04 -0.08 0.05"):
     values = trips.split()
-    names = ["trip_real", "span_real", "trip_bench", "span_bench"]
+    names = ["trip_real", "span_real", "trip_standin", "span_standin"]
     return "\n".join(["section search", f"code = {code}", "section trips",
                       *[f"{name} = {value}" for name, value in zip(names, values)]])
 
@@ -101,3 +101,21 @@ def test_uncrossed_bisection_fails(trips):
 def test_garbled_log_fails(text):
     with pytest.raises(SimulationError):
         standin.read_real(text)
+
+
+def levels_log(taps):
+    names = standin.trim.tap_names()
+    rows = [f"{name} = {value}" for name, value in zip(names, taps)]
+    return "\n".join(["section common", "v(outa) = 1.25", "section taps", *rows])
+
+
+def test_known_levels():
+    common, taps = standin.read_levels(levels_log([1.0 + 0.004 * k for k in range(64)]))
+    assert common == pytest.approx(1.25)
+    assert taps[10, 0] == pytest.approx(1.04) and taps[10, 1] == pytest.approx(1.0 + 0.004 * 53)
+    assert standin.differential_mv(taps, 40) == pytest.approx(4.0 * (40 - 23))
+
+
+def test_levels_that_do_not_rise_fail():
+    with pytest.raises(SimulationError):
+        standin.read_levels(levels_log([1.0] * 64))

@@ -79,6 +79,19 @@ endmodule
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+def test_transient_keeps_the_tolerance():
+    options = top.TRANSIENT_OPTIONS.split()
+    assert options[0] == ".options"
+    assert not any(option.startswith(("reltol", "abstol", "vntol", "chgtol")) for option in options)
+
+
+def test_record_reference_is_finer():
+    (fine, fine_cap, fine_options), (bench, bench_cap, bench_options) = timestep.RUNS
+    assert bench_cap == top.STEP_CAP_NS and bench_options == top.TRANSIENT_OPTIONS
+    assert fine_cap < bench_cap
+    assert "xtrtol" not in fine_options
+
+
 def test_windows_follow_the_controller(tmp_path):
     requests, end_cycle = top.schedule(top.challenges())
     lines, now = [], top.RESET_CYCLES * top.PERIOD_NS + top.EDGE_NS

@@ -4,8 +4,9 @@
 # ------------------------------------------------------------------------
 import os
 import re
-import resource
+import time
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,12 +14,15 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import top  # noqa: E402
-from top import (FIRST_REQUEST_CYCLE, PERIOD_NS, WINDOW_NS, WINDOW_OPEN_NS,  # noqa: E402
-                 BenchError, SimulationError)
+from top import (FIRST_REQUEST_CYCLE, PERIOD_NS, STEP_CAP_NS, TRANSIENT_OPTIONS,  # noqa: E402
+                 WINDOW_NS, WINDOW_OPEN_NS, BenchError, SimulationError)
 
 SEED = 1
 HEAVY_REQUESTS = 3
-CAPS_NS = [None, 0.02]
+# The reference halves the bench's cap and leaves trtol at the 1 that the
+# XSPICE bridges set, so it is finer inside the windows and outside them.
+RUNS = [("fine", STEP_CAP_NS / 2, ".options klu"),
+        ("bench", STEP_CAP_NS, TRANSIENT_OPTIONS)]
 PROBES = ["v(xcore.xcmp.lp)", "v(xcore.xcmp.ln)", "v(q)"]
 GROWTH_FROM_V = 1e-3
 
@@ -131,11 +135,11 @@ def compare(reference, other):
 # Running
 # ========================================================================
 
-def record_deck(header, netlist, requests, end_cycle, vdd, wrapper, cap_ns):
+def record_deck(header, netlist, requests, end_cycle, vdd, wrapper, cap_ns, options):
     stop_ns = end_cycle * PERIOD_NS + 10
     return "\n".join([
         "trait-key timestep: whole-macro decisions under a time-step cap",
-        top.transient_circuit(header, netlist, requests, vdd, wrapper, cap_ns),
+        top.transient_circuit(header, netlist, requests, vdd, wrapper, cap_ns, options),
         ".control",
         top.wrap(["save", "xcore.xcmp.lp", "xcore.xcmp.ln", "q"]),
         "esave none",
@@ -146,15 +150,15 @@ def record_deck(header, netlist, requests, end_cycle, vdd, wrapper, cap_ns):
     ]) + "\n"
 
 
-def run_one(header, netlist, requests, end_cycle, vdd, wrapper, cap_ns, labelled, workdir):
-    name = "free" if cap_ns is None else f"cap{round(cap_ns * 1e3)}ps"
+def run_one(header, netlist, requests, end_cycle, vdd, wrapper, run, labelled, workdir):
+    name, cap_ns, options = run
     folder = workdir / name
     folder.mkdir(exist_ok=True)
     (folder / ".spiceinit").write_text((workdir / ".spiceinit").read_text())
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    top.run(record_deck(header, netlist, requests, end_cycle, vdd, wrapper, cap_ns), folder, "record")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    started = time.monotonic()
+    top.run(record_deck(header, netlist, requests, end_cycle, vdd, wrapper, cap_ns, options),
+            folder, "record")
+    seconds = time.monotonic() - started
     time_ns, values = read_waves(folder / "waves.txt")
     return name, decisions(time_ns, values, labelled, vdd), seconds, len(time_ns)
 
@@ -179,8 +183,10 @@ def main():
     requests, end_cycle = record_schedule(top.challenges(), timing)
     labelled = fires(requests, timing)
 
-    runs = [run_one(header, netlist, requests, end_cycle, vdd, wrapper, cap, labelled, workdir)
-            for cap in CAPS_NS]
+    # the two runs are independent, so they run side by side
+    with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
+        runs = list(pool.map(lambda run: run_one(header, netlist, requests, end_cycle, vdd, wrapper,
+                                                 run, labelled, workdir), RUNS))
 
     # fire by fire
     reference = runs[0][1]
@@ -200,12 +206,12 @@ def main():
         print(f"{name}_max_step_ps = {max(fire['max_step_ps'] for fire in found):.1f}")
         print(f"{name}_growth_step_ps = {max(fire['growth_step_ps'] for fire in found):.1f}")
         print(f"{name}_time_points = {points}")
-        print(f"{name}_cpu_s = {seconds:.0f}")
+        print(f"{name}_elapsed_s = {seconds:.0f}")
     for name, found, _, _ in runs[1:]:
         differing = compare(reference, found)
         print(f"{name}_differing = {len(differing)}")
         if differing:
-            print(f"# {name} differs from free at {', '.join(differing)}")
+            print(f"# {name} differs from {runs[0][0]} at {', '.join(differing)}")
 
 
 if __name__ == "__main__":

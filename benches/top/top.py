@@ -33,6 +33,11 @@ SLOW_PROCESS = os.environ.get("SIGNOFF_PROCESS", "") == "ss"
 STEP_CAP_NS = 0.04 if SLOW_PROCESS else 0.02
 WINDOW_OPEN_NS = 40.5
 WINDOW_NS = 4.5 if SLOW_PROCESS else 2.5
+# KLU solves the same matrices as Sparse, about 1.5 times faster on this
+# netlist. The XSPICE bridges lower trtol to 1, and xtrtol sets ngspice's
+# own 7 back. That is safe at reltol 1e-4 with every counted decision under
+# the cap, and the time-step record compares it with a finer run.
+TRANSIENT_OPTIONS = ".options klu xtrtol=7"
 STANDARD_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2",
                   "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkbuf_4"]
 
@@ -251,7 +256,8 @@ def pwl(name, node, events, vdd):
     return f"{name} {node} 0 PWL({text})"
 
 
-def transient_circuit(header, netlist, requests, vdd, wrapper, cap_ns=STEP_CAP_NS):
+def transient_circuit(header, netlist, requests, vdd, wrapper, cap_ns=STEP_CAP_NS,
+                      options=TRANSIENT_OPTIONS):
     """The macro, its controller and the stimulus; cap_ns None leaves the step free."""
     stimulus = [pwl("Vrstn", "rst_n", [(0, 0), (RESET_CYCLES, 1)], vdd),
                 pwl("Vrecal", "recal", [(0, 0)], vdd)]
@@ -280,7 +286,8 @@ def transient_circuit(header, netlist, requests, vdd, wrapper, cap_ns=STEP_CAP_N
              f"Vclkin clkin 0 PULSE(0 {vdd:g} 40n 1n 1n 39n {PERIOD_NS:g}n)",
              "Xclk clkin 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4",
              *stimulus,
-             control]
+             control,
+             options]
     if cap_ns:
         search, votes = decision_cycles(requests, controller_timing())
         lines.append(step_cap_source(search + sum(votes, []), cap_ns))

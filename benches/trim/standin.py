@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "model"))
@@ -19,7 +21,7 @@ from tkmodel.characterise import SimulationError  # noqa: E402
 
 CELLS = 60
 BITS = 6
-INJECT_SPAN_NA = 4000.0
+INJECT_SPAN_NA = 1000.0
 INJECT_RESOLUTION_NA = 2.0
 
 # Elements of the trim bench's core deck that stand in for the arrays and
@@ -169,7 +171,7 @@ def bisection_lines(label, code_expression, vdd):
     ]
 
 
-def control(vdd, bench_code):
+def control(vdd, standin_code):
     fires = trim.SEARCH_WAIT_FIRES + trim.SEARCH_FIRES
     return [
         "* working vectors, in the constant plot",
@@ -177,7 +179,7 @@ def control(vdd, bench_code):
         f"let half = {vdd / 2:g}",
         *[f"let {name} = 0" for name in ("code", "trial", "ones", "b", "j", "jcode", "lo", "hi", "mid",
                                          "amps", "level", "tsample", "dvlo", "dvhi",
-                                         "trip_real", "span_real", "trip_bench", "span_bench")],
+                                         "trip_real", "span_real", "trip_standin", "span_standin")],
         "save v(qin) v(outa) v(outb)",
         "",
         "* search, both inputs on OUTA with every cell selected",
@@ -208,10 +210,15 @@ def control(vdd, bench_code):
         "* trip points, each input on its own array",
         "alter vcal dc = 0",
         f"alter vcaln dc = {vdd:g}",
-        *bisection_lines("real", "code", vdd),
-        *bisection_lines("bench", str(bench_code), vdd),
+        *bisection_lines("standin", str(standin_code), vdd),
+        f"if code = {standin_code}",
+        "  let trip_real = trip_standin",
+        "  let span_real = span_standin",
+        "else",
+        *["  " + line for line in bisection_lines("real", "code", vdd)],
+        "end",
         f"echo {characterise.MARKER} trips",
-        "print trip_real span_real trip_bench span_bench",
+        "print trip_real span_real trip_standin span_standin",
     ]
 
 
@@ -223,32 +230,80 @@ def read_real(log):
     found = characterise.sections(log)
     code = characterise.pick(characterise.section(found, "search"), ["code"], "search")[0]
     trips = characterise.pick(characterise.section(found, "trips"),
-                              ["trip_real", "span_real", "trip_bench", "span_bench"], "trips")
+                              ["trip_real", "span_real", "trip_standin", "span_standin"], "trips")
     if not 0 <= code < 2 ** BITS:
         raise SimulationError(f"the real search gave no valid code ({code})")
-    for label, trip, span in (("real", trips[0], trips[1]), ("bench", trips[2], trips[3])):
+    for label, trip, span in (("real", trips[0], trips[1]), ("standin", trips[2], trips[3])):
         if abs(trip) > 1e6 or not 0 <= span < 1.0:
             raise SimulationError(f"the {label} bisection never crossed its trip point "
                                   f"(trip {trip:g} mV, span {span:g} mV)")
     return int(code), float(trips[0]), float(trips[2])
 
 
+def levels_control():
+    """Array common mode and DAC taps of the real blocks, from one operating point."""
+    names = trim.tap_names()
+    return ["op", f"echo {characterise.MARKER} common", "print v(outa)",
+            f"echo {characterise.MARKER} taps",
+            *["print " + " ".join(names[k:k + 8]) for k in range(0, len(names), 8)]]
+
+
+def read_levels(log):
+    found = characterise.sections(log)
+    common = characterise.pick(characterise.section(found, "common"), ["v(outa)"], "common")[0]
+    nodes = characterise.pick(characterise.section(found, "taps"), trim.tap_names(), "taps")
+    if not 0.5 < common < 2.0 or np.any(np.diff(nodes) <= 0):
+        raise SimulationError("the real blocks gave no credible common mode or taps")
+    return common, np.column_stack([nodes, nodes[::-1]])
+
+
+def differential_mv(taps, code):
+    return 1e3 * (taps[code, 0] - taps[code, 1])
+
+
 def main():
     setting = characterise.setting()
+    mode = trim.step_mode()
     bench_code, bench_trip = bench_figures(setting.folder)
-
     trim_deck = (setting.folder / "trim.sp").read_text()
-    deck = characterise.deck("trait-key trim stand-ins: search and trip points with the real blocks",
-                             setting.header, setting.netlist, real_body(trim_deck),
-                             control(setting.vdd, bench_code))
-    real_code, real_trip, trip_at_bench_code = read_real(characterise.run(deck, setting.folder, "real"))
+    _, bench_taps, ohms = trim.read_levels((setting.folder / "levels.log").read_text())
+
+    # KLU solves the same matrices as Sparse, several times faster on the two full arrays
+    def real_deck(title, control_lines):
+        deck = characterise.deck(title, setting.header, setting.netlist, real_body(trim_deck),
+                                 control_lines)
+        return deck.replace("\n.control\n", "\n.options klu\n.control\n", 1)
+
+    # levels of the real blocks
+    # The real deck draws the arrays and the DAC after the comparator, so they
+    # are other dies than the trim bench's levels deck drew. The stand-ins are
+    # therefore fed with the real blocks' own levels, and the search and trip
+    # point are taken with them, so that only the stand-ins differ.
+    common, taps = read_levels(characterise.run(
+        real_deck("trait-key trim stand-ins: levels of the real blocks", levels_control()),
+        setting.folder, "real_levels"))
+    body, tap_common = trim.core_body(common, taps, ohms, mode)
+    deck = characterise.deck("trait-key trim stand-ins: search and trip points on the real levels",
+                             setting.header, setting.netlist, body,
+                             trim.core_control(setting.vdd, taps, tap_common, mode))
+    standin_code, standin_trips = trim.read_trim(characterise.run(deck, setting.folder, "standin"))
+    standin_trip = standin_trips["found"]
+
+    # search and trip points with the real blocks
+    real_code, real_trip, real_trip_at_standin_code = read_real(characterise.run(
+        real_deck("trait-key trim stand-ins: search and trip points with the real blocks",
+                  control(setting.vdd, int(standin_code))),
+        setting.folder, "real"))
 
     print(f"trim_code_bench = {bench_code}")
+    print(f"trim_code_standin = {int(standin_code)}")
     print(f"trim_code_real = {real_code}")
     print(f"vos_bench_mv = {bench_trip:.4f}")
+    print(f"vos_standin_mv = {standin_trip:.4f}")
     print(f"vos_real_mv = {real_trip:.4f}")
-    print(f"vos_real_at_bench_code_mv = {trip_at_bench_code:.4f}")
-    print(f"standin_gap_mv = {abs(trip_at_bench_code - bench_trip):.4f}")
+    print(f"vos_real_at_standin_code_mv = {real_trip_at_standin_code:.4f}")
+    print(f"dac_draw_mv = {differential_mv(taps, bench_code) - differential_mv(bench_taps, bench_code):.4f}")
+    print(f"standin_gap_mv = {abs(standin_trip - real_trip_at_standin_code):.4f}")
 
 
 if __name__ == "__main__":

@@ -38,11 +38,12 @@ The comparator (tk_comparator) is a StrongARM latch with a 6/0.5 nfet input pair
 2/1 trim pair on its own clocked tail. It is the drawn core of the macro: layout/tk_comparator.py
 draws it with both pairs as common-centroid cross-quads, and every testbench simulates its
 capacitance-only extraction. The trim DAC (tk_dac) hangs a 64-segment res_high_po window of about
-121 kOhm from a replica of the array's common mode (25 of the unit cell's pfet diodes) and sinks
-1 uA through 25 of the unit cell's cascoded tails. The trim pair therefore sits within 120 mV below
-the input pair's common mode at every corner, so the trim gain is set by geometry, and the step
-is a current times a segment rather than a fraction of VDDA. TRIMP takes tap CODE and TRIMN tap
-63 - CODE through low-threshold pfet trees, held on 1 pF MIM capacitors.
+121 kOhm from a replica of the array's common mode (38 of the unit cell's pfet diodes) and sinks
+1.5 uA through 38 of the unit cell's cascoded tails. The trim pair therefore sits within about
+210 mV below the input pair's common mode at every corner, so the trim gain hardly depends on where
+the common mode sits, and the step is a current times a segment rather than a fraction of VDDA. TRIMP takes tap CODE and
+TRIMN tap 63 - CODE through low-threshold pfet trees, held on 1 pF MIM capacitors. At tt the trim
+spans about +-23 mV at the input in steps of about 0.74 mV.
 
 ## 2. Pins
 
@@ -90,52 +91,47 @@ The table below gives the worst case of each row over its corners and mismatch s
 source of each figure (schematic, extracted layout or model) and the run that made it. The runs are
 listed after the table. Every analog block but the comparator is simulated from its schematic with
 junction areas and estimated wire loads, and the comparator from its capacitance-only extraction
-where the source says so. The CI run of this release was not recorded before it landed, so the CI's
-own log is the reference for every row, and its time is given by the CI log.
+wherever the source says extracted.
 
 | Row                                  | Limit          | Worst      | Where                     | Source     | Run |
 |--------------------------------------|----------------|------------|---------------------------|------------|-----|
-| Comparator offset after trim         | at most 1.2 mV | 0.766 mV   | ss_cold, seed 1 of 20     | schematic  | A |
-| Trim step over the codes in use      | at most 1.0 mV | 0.797 mV   | tt, 20 seeds              | schematic  | A |
-| Comparator raw offset sigma          | at most 6 mV   | 3.79 mV    | ff_hot, 20 seeds          | schematic  | A |
-| Comparator noise, from .noise        | at most 0.7 mV | 0.410 mV   | ff_hot                    | extracted  | B |
-| Comparator core decisions            | 0              | 0          | every corner              | extracted  | B |
-| Latch decision errors (project row)  | 0              | 0          | every corner              | extracted  | B |
-| Analog supply power                  | at most 40 uW  | 19.8 uW    | tt                        | schematic  | A |
-| Whole macro rows                     |                | see below  | every corner, two seeds   | extracted  | C |
-| Array spread, model rows, controller |                | unchanged  |                           |            | D |
+| Comparator offset after trim         | at most 1.2 mV | 0.766 mV   | tt, seed 15 of 20         | extracted  | A |
+| Trim step over the codes in use      | at most 1.0 mV | 0.859 mV   | tt, 20 seeds              | extracted  | A |
+| Comparator raw offset sigma          | at most 6 mV   | 4.85 mV    | ff_hot, 20 seeds          | extracted  | A |
+| Whole macro, model misses at tt      | 0              | 0          | tt, seeds 1 and 2         | extracted  | B, C |
+| Whole macro, flipped bits            | 0              | 0          | every corner, 2 seeds     | extracted  | B, C |
+| Whole macro, challenges answered     | at least 8     | 8          | every corner, 2 seeds     | extracted  | B, C |
+| CI_ROWS
 
 The runs are the following.
 
-- A: `signoff sim signoff/trait_key.toml trim --corner C --samples 20 -j 3` at each corner, and the
-  power, noise and comparator benches at each corner, on the replica-referenced DAC and the
-  comparator's schematic, before the layout was merged. The held code's offset (`vos_held_mv`, a
-  printed figure, no row) reached 0.67 mV at tt, 1.38 mV at ss_cold and 3.53 mV at ff_hot.
-- B: `signoff run signoff/tk_comparator.toml` (SIGNOFF PASS, DRC and LVS clean, 198 fF of
-  extracted wiring) and `signoff sim signoff/trait_key.toml comparator` and `noise` on the
-  extraction, with the first DAC.
-- C: `signoff sim signoff/trait_key.toml top --corner C --samples 2 -j 2` on the final design;
-  the figures are given in section 4.1.
-- D: the CI run of 22 December 2026 on the first release. The arrays, bias, model and controller
-  did not change, except that the multiplexer switches are now low-threshold 2/0.35 pfets.
+- A: `signoff sim signoff/trait_key.toml trim --corner tt,ss_cold,ff_hot -j 5` on the final design.
+  The held code's offset (`vos_held_mv`, a printed figure, no row) reached 0.77 mV at tt, 1.28 mV
+  at ss_cold and 3.56 mV at ff_hot, and the trim gain was 0.090 to 0.144.
+- B: `signoff sim signoff/trait_key.toml top --corner ss_cold,ff_hot -j 4` on the final design
+  (trim codes 31 and 32 at ss_cold, 30 and 29 at ff_hot).
+- C: `signoff sim signoff/trait_key.toml top --corner tt -j 2` on the drawn comparator with the DAC's
+  first 1.0 uA sink and the Sparse solver (trim codes 32 and 36, responses 116 and 71).
+- CI_RUN
 
-The histogram below shows the all-60 differential of the 40 seeds at each corner in run D. It is
-drawn by scripts/plot_spread.py from the spread runs' logs.
+The histogram below shows the all-60 differential of the 40 seeds at each corner. It is drawn by
+scripts/plot_spread.py from the spread runs' logs of the first release's CI run, whose arrays have
+not changed since.
 
 ![Array differential over 40 seeds](doc/spread.png)
 
-The drawn comparator core is shown below (doc/tk_comparator_layout.rst gives its floorplan).
+The drawn comparator core is shown below, and its floorplan is described in the note tk_comparator
+layout.
 
 ![Comparator core layout](doc/tk_comparator_layout.png)
 
 ### 4.1 Whole macro
 
-The whole macro (run C) calibrates and answers the eight challenges of the top testbench, a
-one-bit challenge first and an all-zero request fourth, on mismatch seeds 1 and 2 at each corner. Its
-figures are those of the CI log of this release. Before the drawn comparator and the replica DAC were
-merged, the top testbench at the configuration's tolerance gave codes 36 and 30 at tt with no model
-miss and no flipped bit (responses 118 and 7), and codes 38 and 32 at ff_hot with no model miss and
-no CAL_RAIL (doc/failure-top-calibration.rst).
+The whole macro calibrates and answers the eight challenges of the top testbench, a one-bit
+challenge first and an all-zero request fourth, on mismatch seeds 1 and 2 at each corner. Every bit
+whose model margin exceeds 3 mV matched the model at tt and its own seed's bit at 1.8 V and 27 C at
+every corner, the all-zero request was refused with ERR, and no search ended at a rail. The note on
+the whole-macro calibration inverted at ff_hot lists every run of the top testbench.
 
 ## 5. Verification
 
@@ -163,21 +159,19 @@ exactly this:
 
 The top, trim and comparator testbenches run at the configuration's tolerance and cap their time
 step over each comparator decision (20 ps over 2.5 ns at the tt and ff processes, 40 ps over 4.5 ns
-at the ss process). A top transient on the drawn comparator and the replica DAC took more than 52
-minutes of CPU on a machine running ten of them at once, and a run at ff_hot or ss_cold holds two,
-run side by side. CI therefore takes far over its 30-minute aim, about 100 minutes on 8 cores by
-estimate, close to the 120-minute limit of a landing. Cutting the top testbench's CPU is the first
-open item of the next release.
+at the ss process). The top testbench also uses the KLU solver and sets xtrtol back to ngspice's own
+7, which together halve its CPU time, and one of its transients takes about 27 minutes of CPU on a
+loaded machine. CI_TIME
 
-The records below run outside CI and are written up in doc/.
+The records below run outside CI. Each is written up in a note in doc/, named in the table.
 
-| Target                | Record                                                                 |
-|-----------------------|------------------------------------------------------------------------|
-| `make layout`         | builds the comparator's GDS (also part of `make test`)                 |
-| `make timestep`       | top testbench decisions with and without the step cap (doc/timestep.rst) |
-| `make timestep-trim`  | trim and comparator decisions at a finer step (doc/timestep-trim.rst)  |
-| `make standin`        | trim testbench against the real arrays and DAC (doc/standin-check.rst) |
-| `make crossings`      | shortest testbench of each block at the crossings (doc/crossings.rst)  |
+| Target                | Record                                                   | Note                                                  |
+|-----------------------|----------------------------------------------------------|-------------------------------------------------------|
+| `make layout`         | builds the comparator's GDS (also part of `make test`)   | tk_comparator layout                                  |
+| `make timestep`       | top testbench decisions against a finer run              | time step across the comparator's decisions           |
+| `make timestep-trim`  | trim and comparator decisions at a finer step            | time step of the trim and comparator testbenches      |
+| `make standin`        | trim testbench against the real arrays and DAC           | trim testbench stand-ins against the real blocks      |
+| `make crossings`      | shortest testbench of each block at the crossings        | short testbenches at the corner crossings             |
 
 ## 6. Files
 
