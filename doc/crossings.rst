@@ -2,16 +2,18 @@
 .. crossings.rst  Short testbenches at the corner crossings
 .. ------------------------------------------------------------------------
 
-=====================================
+=========================================
 Short testbenches at the corner crossings
-=====================================
+=========================================
 
 1. Crossings
 ============
 
 The specification's ranges allow four crossings beyond the three sign-off corners. ``make crossings``
 (scripts/crossings.sh) runs the shortest testbench of each block at each of them: spread (40 seeds),
-power, dac, comparator and noise. The crossings are listed below.
+power, dac, comparator and noise. It then runs the trim testbench on 8 seeds at the two crossings
+where the DAC's step is largest, ss_cold_high and ff_res_high (design review R23). The crossings are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -46,45 +48,58 @@ power, dac, comparator and noise. The crossings are listed below.
 2. Results
 ==========
 
-The run ``CORES=1 scripts/crossings.sh`` on the final design was stopped after its first crossing,
-because the machine was needed for the whole-macro runs. Its completed figures are given below,
-together with the DAC testbench at all four crossings from the design review of the replica DAC
-(``signoff sim`` of the dac testbench at each crossing, one core).
+The figures below come from one run, ``CORES=3 TRIM_SAMPLES=8 nice -n 5 scripts/crossings.sh``, on the
+final design (drawn comparator, DAC with its 1.5 uA sink). The rows named are the sign-off corners'
+own limits, applied here as a check.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 14 40 28
+   :widths: 22 19 19 19 19
 
-   * - Crossing
-     - Testbench
-     - Figure
-     - Result
-   * - ff_hot_low
-     - spread
-     - sigma of the all-60 differential, 40 seeds
-     - 5.80 mV, above the 4 mV row
-   * - ff_hot_low
-     - power
-     - analog supply power
-     - 21.0 uW, below 40 uW
-   * - ff_hot_low
-     - dac
-     - tap step, largest step settled, ripple
-     - 3.33 mV, 4 cycles, 0.90 mV
-   * - ss_cold_high
-     - dac
-     - tap step, largest step settled
-     - 4.21 mV, 9 cycles
-   * - ff_res_high
-     - dac
-     - tap step
-     - 4.43 mV (about 0.70 mV at the input at the largest trim gain seen)
-   * - ss_res_low
-     - dac
-     - tap step, trip points at codes 0 and 63 with no mismatch
-     - 3.17 mV, +-14.7 mV
+   * - Testbench and figure
+     - ss_cold_high
+     - ff_hot_low
+     - ss_res_low
+     - ff_res_high
+   * - spread, sigma of the all-60 differential (at least 4 mV)
+     - 5.96 mV
+     - 5.80 mV
+     - 5.91 mV
+     - 5.91 mV
+   * - power, analog supply (at most 40 uW)
+     - 28.9 uW
+     - 21.6 uW
+     - 23.8 uW
+     - 25.8 uW
+   * - dac, differential step
+     - 6.40 mV
+     - 5.06 mV
+     - 4.87 mV
+     - 6.58 mV
+   * - dac, cycles to settle within 0.1 mV, and the error at the first counted fire
+     - 15, 0.062 mV
+     - 7, 0.010 mV
+     - 8, 0.011 mV
+     - 15, 0.064 mV
+   * - comparator, decision errors (0) and CLK to Q
+     - 0, 1.61 ns
+     - 0, 1.63 ns
+     - 0, 1.95 ns
+     - 0, 1.36 ns
+   * - noise, input-referred (at most 0.7 mV)
+     - 0.301 mV
+     - 0.369 mV
+     - 0.320 mV
+     - 0.334 mV
+   * - trim, offset after trim (at most 1.2 mV), 8 seeds
+     - TRIM_SCH_OFF
+     - not run
+     - not run
+     - TRIM_FRH_OFF
+   * - trim, step over the codes in use (at most 1.0 mV), 8 seeds
+     - TRIM_SCH_STEP
+     - not run
+     - not run
+     - TRIM_FRH_STEP
 
-No block stopped working where it was run. The DAC's span at ss_res_low is the smallest seen, which is
-design review finding R17. The comparator and noise testbenches at every crossing, and the spread and
-power testbenches at the three other crossings, were not run in this release, so the crossings stay
-on the pending list (``crossings``).
+CROSSINGS_SUMMARY

@@ -54,11 +54,11 @@ of -146 mV is the comparator deciding against its input, which every step of the
 followed down to code 0.
 
 The transient's steps across each decision were 0.16 ns to 0.28 ns, ten to twenty times the
-regeneration time constant of about 14 ps at ff_hot. With a step that long the integrator reverses
-the sign of the growing LP - LN at each step (the note on the time step, section 1), and the latch resolves to
-whichever sign it holds when it leaves its linear region. The first version of this note blamed the
-kick of each fire through the multiplexer switches. That was wrong, since the same netlist with only
-the tolerance line removed calibrates normally.
+regeneration time constant of about 14 ps at ff_hot. With a step that long the integrator reverses the
+sign of the growing LP - LN at each step (the note on the time step, section 1), and the latch
+resolves to whichever sign it holds when it leaves its linear region. The first version of this note
+blamed the kick of each fire through the multiplexer switches. That was wrong, since the same netlist
+with only the tolerance line removed calibrates normally.
 
 3. Fix
 ======

@@ -31,7 +31,8 @@ a trip-point trial decides on inputs within 0.05 mV of its trip point and resolv
 comparator's extracted wiring slows its decision to 3.66 ns at ss_cold (CLK to Q, comparator testbench
 at ss_cold on the extraction), so both windows were widened from 2 ns to 4.5 ns once the testbenches
 simulated the extraction. The step check below was run on the schematic comparator with the 2 ns
-window.
+window. A rerun on the extraction and the final DAC was started in this release and stopped before
+it gave a figure, because the machine was needed for CI, so it is not recorded.
 
 Before this, the trim testbench ran every transient with a 4 ns maximum step. Its trip points were
 then off by up to about 0.5 mV, and the steps between neighbouring codes read from 0.05 mV to

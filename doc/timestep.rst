@@ -10,8 +10,8 @@ Time step across the comparator's decisions
 ==================================
 
 After the rising CLK edge the StrongARM's cross-coupled pair (LP, LN) amplifies the small difference
-left by the input pair, and while both sides still conduct the difference grows exponentially. In
-the capped runs of the earlier record of section 4 (mismatch seed 1), LP - LN grows by a factor of e every
+left by the input pair, and while both sides still conduct the difference grows exponentially. In the
+capped runs of the earlier record of section 4 (mismatch seed 1), LP - LN grows by a factor of e every
 18 ps to 49 ps at ff_hot and every 18 ps to 76 ps at ss_cold, fitted from 3 mV to 60 mV in each fire
 of the first 10 us. It grows from millivolts to the rail between 40.8 ns and 41.2 ns of the cycle at
 ff_hot and between 41.6 ns and 42.6 ns at ss_cold. The clock input starts to rise at 40 ns.

@@ -56,7 +56,7 @@ for corner in ff_hot_low ss_cold_high ss_res_low ff_res_high; do
     [ "$bench" = spread ] && samples=40
     echo "== $bench at $corner" | tee -a "$out/summary.txt"
     signoff sim "$config" "$bench" --corner "$corner" --samples "$samples" -j "${CORES:-2}" \
-      > "$out/$bench.$corner.log" 2>&1 || status=1
+      --out "$out/run.$bench.$corner" > "$out/$bench.$corner.log" 2>&1 || status=1
     tee -a "$out/summary.txt" < "$out/$bench.$corner.log"
   done
 done
@@ -65,7 +65,7 @@ done
 for corner in ss_cold_high ff_res_high; do
   echo "== trim at $corner" | tee -a "$out/summary.txt"
   signoff sim "$config" trim --corner "$corner" --samples "${TRIM_SAMPLES:-8}" -j "${CORES:-2}" \
-    > "$out/trim.$corner.log" 2>&1 || status=1
+    --out "$out/run.trim.$corner" > "$out/trim.$corner.log" 2>&1 || status=1
   tee -a "$out/summary.txt" < "$out/trim.$corner.log"
 done
 exit $status

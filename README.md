@@ -93,26 +93,38 @@ listed after the table. Every analog block but the comparator is simulated from 
 junction areas and estimated wire loads, and the comparator from its capacitance-only extraction
 wherever the source says extracted.
 
-| Row                                  | Limit          | Worst      | Where                     | Source     | Run |
-|--------------------------------------|----------------|------------|---------------------------|------------|-----|
-| Comparator offset after trim         | at most 1.2 mV | 0.766 mV   | tt, seed 15 of 20         | extracted  | A |
-| Trim step over the codes in use      | at most 1.0 mV | 0.859 mV   | tt, 20 seeds              | extracted  | A |
-| Comparator raw offset sigma          | at most 6 mV   | 4.85 mV    | ff_hot, 20 seeds          | extracted  | A |
-| Whole macro, model misses at tt      | 0              | 0          | tt, seeds 1 and 2         | extracted  | B, C |
-| Whole macro, flipped bits            | 0              | 0          | every corner, 2 seeds     | extracted  | B, C |
-| Whole macro, challenges answered     | at least 8     | 8          | every corner, 2 seeds     | extracted  | B, C |
-| CI_ROWS
+| Row                                  | Limit          | Worst      | Where                     | Source     | Run  |
+|--------------------------------------|----------------|------------|---------------------------|------------|------|
+| Comparator offset after trim         | at most 1.2 mV | 0.766 mV   | tt, seed 15 of 20         | extracted  | A, D |
+| Trim step over the codes in use      | at most 1.0 mV | 0.859 mV   | tt, 20 seeds              | extracted  | A    |
+| Comparator raw offset sigma          | at most 6 mV   | 4.85 mV    | ff_hot, 20 seeds          | extracted  | A, D |
+| Comparator noise, from .noise        | at most 0.7 mV | 0.410 mV   | ff_hot                    | extracted  | D    |
+| Comparator core decisions            | 0              | 0          | every corner              | extracted  | D    |
+| Latch decision errors (project row)  | 0              | 0          | every corner              | extracted  | D    |
+| Analog supply power                  | at most 40 uW  | 24.7 uW    | tt                        | extracted  | D    |
+| Array spread sigma, 40 seeds         | at least 4 mV  | 5.80 mV    | ff_hot                    | schematic  | D    |
+| Whole macro, model misses            | 0              | 0          | tt, seeds 1 and 2         | extracted  | D    |
+| Whole macro, flipped bits            | 0              | 0          | every corner, 2 seeds     | extracted  | B, D |
+| Whole macro, challenges answered     | at least 8     | 8          | every corner, 2 seeds     | extracted  | B, D |
+| Whole macro, seeds differ (sigma)    | at least 0.5   | 9.19       | ss_cold                   | extracted  | B, D |
+| Model against transistors, rms       | at most 1.0 mV | 0.263 mV   | ss_cold, seed 2           | model      | D    |
+| Bit-error rate over supply and temp. | at most 15 %   | 5.37 %     | ss process, 1.98 V, 70 C  | model      | D    |
+| Inter-die distance                   | 0.45 to 0.55   | 0.485      | tt                        | model      | D    |
+| Controller bench and reset test      | 0 errors       | 0          |                           | RTL        | D    |
+| Controller flow, setup and hold slack| at least 0     | 12.2 ns, 0.094 ns | worse of slow and fast | flow  | D    |
 
-The runs are the following.
+The runs are the following. Runs A to C were made on a machine shared with other simulations, and D
+is the CI run of this release.
 
 - A: `signoff sim signoff/trait_key.toml trim --corner tt,ss_cold,ff_hot -j 5` on the final design.
   The held code's offset (`vos_held_mv`, a printed figure, no row) reached 0.77 mV at tt, 1.28 mV
-  at ss_cold and 3.56 mV at ff_hot, and the trim gain was 0.090 to 0.144.
+  at ss_cold and 3.56 mV at ff_hot, and the trim gain was 0.090 to 0.144. Its offsets are those of D.
 - B: `signoff sim signoff/trait_key.toml top --corner ss_cold,ff_hot -j 4` on the final design
   (trim codes 31 and 32 at ss_cold, 30 and 29 at ff_hot).
 - C: `signoff sim signoff/trait_key.toml top --corner tt -j 2` on the drawn comparator with the DAC's
   first 1.0 uA sink and the Sparse solver (trim codes 32 and 36, responses 116 and 71).
-- CI_RUN
+- D: `.ci/run` on a clean clone of main with an empty HOME, 23 December 2026: SIGNOFF PASS for
+  tk_comparator and for trait_key, every row met, in 70 minutes on 8 cores.
 
 The histogram below shows the all-60 differential of the 40 seeds at each corner. It is drawn by
 scripts/plot_spread.py from the spread runs' logs of the first release's CI run, whose arrays have
@@ -161,7 +173,10 @@ The top, trim and comparator testbenches run at the configuration's tolerance an
 step over each comparator decision (20 ps over 2.5 ns at the tt and ff processes, 40 ps over 4.5 ns
 at the ss process). The top testbench also uses the KLU solver and sets xtrtol back to ngspice's own
 7, which together halve its CPU time, and one of its transients takes about 27 minutes of CPU on a
-loaded machine. CI_TIME
+loaded machine. The CI run D took 70 minutes of wall time and 462 minutes of CPU on 8 cores, while
+other simulations ran at low priority beside it, so CI stays inside the 120-minute limit of a landing
+but above its 30-minute aim. The top testbench's 10 transients, run side by side for about 48
+minutes, and the trim testbench's 60 samples take most of it.
 
 The records below run outside CI. Each is written up in a note in doc/, named in the table.
 
