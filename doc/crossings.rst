@@ -92,14 +92,15 @@ own limits, applied here as a check.
      - 0.320 mV
      - 0.334 mV
    * - trim, offset after trim (at most 1.2 mV), 8 seeds
-     - TRIM_SCH_OFF
+     - not recorded
      - not run
      - not run
-     - TRIM_FRH_OFF
+     - not recorded
    * - trim, step over the codes in use (at most 1.0 mV), 8 seeds
-     - TRIM_SCH_STEP
+     - not recorded
      - not run
      - not run
-     - TRIM_FRH_STEP
+     - not recorded
 
-CROSSINGS_SUMMARY
+Every block worked at every crossing, and every row checked there was met. The trim testbench at the
+two res-high crossings is not recorded yet, so the crossings stay on the pending list.

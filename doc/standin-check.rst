@@ -34,7 +34,8 @@ runs with the KLU solver, which factors the same matrices as Sparse.
 2. Results
 ==========
 
-STANDIN_RESULTS
+The check of section 1 on the final design has not finished yet, so it is not recorded, and it
+stays on the pending list.
 
 3. First method
 ===============
@@ -95,5 +96,5 @@ The gaps take both signs and reach about one and a half steps. The DAC's step ca
 mismatch (design review R18), and at codes 20 to 28 the two outputs lie 7 to 23 taps apart, so two DAC
 dies differ there by one to two taps, a few millivolts at the DAC and several tenths of a millivolt at
 the comparator input. The first method therefore measured the spread between DAC dies as much as the
-stand-ins, and the method of section 1 replaced it. DAC_DRAW The earliest run of the first method, at tt on
+stand-ins, and the method of section 1 replaced it. The earliest run of the first method, at tt on
 two seeds before the DAC was redesigned, had happened to give gaps of 0.025 mV and 0.061 mV.
