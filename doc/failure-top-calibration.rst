@@ -112,7 +112,14 @@ are counted against the same seed at 1.8 V and 27 C on the same process.
      - 0, 0
      - 116, 7
      - the same run, 20 ps cap
+   * - tt
+     - 31, 31
+     - 0, 0
+     - 0, 0
+     - 84, 7
+     - ``.ci/run`` on a clean clone, final design; its ss_cold and ff_hot figures are those of the
+       run above
 
 Seed 1 at ff_hot answers 0 at the corner and 1 at 1.8 V and 27 C for challenge ad9b0d441680402, whose
 model margin is 0.29 mV, far inside the 3 mV that the rows leave out. The whole macro at every corner
-on the final design is also in the CI log, since CI runs the top testbench at all three corners.
+on the final design is in the CI log, since CI runs the top testbench at all three corners.

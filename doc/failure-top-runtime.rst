@@ -67,3 +67,7 @@ from run to run. The table gives the CPU time of one transient, which the testbe
    * - ff_hot, 20 ps cap, KLU, xtrtol 7
      - 28 min
      - the same run
+   * - tt, ss_cold and ff_hot, final design
+     - 30 min at tt, 28 to 29 min at ss_cold and ff_hot
+     - ``.ci/run`` on a clean clone, with the other testbenches of CI and low-priority records on the
+       machine

@@ -31,8 +31,11 @@ a trip-point trial decides on inputs within 0.05 mV of its trip point and resolv
 comparator's extracted wiring slows its decision to 3.66 ns at ss_cold (CLK to Q, comparator testbench
 at ss_cold on the extraction), so both windows were widened from 2 ns to 4.5 ns once the testbenches
 simulated the extraction. The step check below was run on the schematic comparator with the 2 ns
-window. A rerun on the extraction and the final DAC was started in this release and stopped before
-it gave a figure, because the machine was needed for CI, so it is not recorded.
+window. On the extraction and the final DAC, the comparator testbench's part of the check was run
+again at ff_hot and ss_cold (the check's own comparator functions, called from a short script), and
+its 16 fires gave ``q_word`` 61680 with the finer step and without it at both corners. The trim
+testbench's part was started on the extraction and stopped before it gave a figure, because the
+machine was needed for CI, so it is not recorded for the extraction.
 
 Before this, the trim testbench ran every transient with a 4 ns maximum step. Its trip points were
 then off by up to about 0.5 mV, and the steps between neighbouring codes read from 0.05 mV to

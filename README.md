@@ -172,7 +172,7 @@ exactly this:
 The top, trim and comparator testbenches run at the configuration's tolerance and cap their time
 step over each comparator decision (20 ps over 2.5 ns at the tt and ff processes, 40 ps over 4.5 ns
 at the ss process). The top testbench also uses the KLU solver and sets xtrtol back to ngspice's own
-7, which together halve its CPU time, and one of its transients takes about 27 minutes of CPU on a
+7, which together halve its CPU time, and one of its transients takes 28 to 30 minutes of CPU on a
 loaded machine. The CI run D took 70 minutes of wall time and 462 minutes of CPU on 8 cores, while
 other simulations ran at low priority beside it, so CI stays inside the 120-minute limit of a landing
 but above its 30-minute aim. The top testbench's 10 transients, run side by side for about 48
