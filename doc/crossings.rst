@@ -49,8 +49,11 @@ listed below.
 ==========
 
 The figures below come from one run, ``CORES=3 TRIM_SAMPLES=8 nice -n 5 scripts/crossings.sh``, on the
-final design (drawn comparator, DAC with its 1.5 uA sink). The rows named are the sign-off corners'
-own limits, applied here as a check.
+final design (drawn comparator, DAC with its 1.5 uA sink), at low priority beside CI. In that run three
+of the eight trim samples at ss_cold_high reached the testbench's 30-minute time-out, and the next
+trim run then reused their folder, so the trim at ss_cold_high was run again on its own (the same
+``signoff sim`` command as in the script, with ``-j 3`` and its own ``--out``). The script now gives
+every run its own folder. The limits named are the sign-off corners' own, applied here as a check.
 
 .. list-table::
    :header-rows: 1
@@ -92,15 +95,20 @@ own limits, applied here as a check.
      - 0.320 mV
      - 0.334 mV
    * - trim, offset after trim (at most 1.2 mV), 8 seeds
-     - not recorded
+     - 0.828 mV
      - not run
      - not run
-     - not recorded
+     - 0.609 mV
    * - trim, step over the codes in use (at most 1.0 mV), 8 seeds
-     - not recorded
+     - 0.734 mV to 0.922 mV
      - not run
      - not run
-     - not recorded
+     - 0.828 mV to 1.047 mV
 
-Every block worked at every crossing, and every row checked there was met. The trim testbench at the
-two res-high crossings is not recorded yet, so the crossings stay on the pending list.
+Every block worked at every crossing, and every row checked there was met. The trim step at
+ff_res_high reached 1.047 mV on one seed of eight (seed 2), over the 1.0 mV that design review R7
+allows at the sign-off corners, while its offset after trim stayed at 0.609 mV or less. The res-high
+DAC step (6.58 mV) meets the largest trim gain of the ff process there, as finding R23 estimated. The
+case is listed on the pending list (``crossings``), and its fix is that of ``trim-span``, a step set
+by a resistor ratio rather than by the absolute res_high_po value. The DAC at ss_cold_high and
+ff_res_high settles in 15 cycles, one cycle inside the controller's 16-cycle wait.

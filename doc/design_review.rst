@@ -231,8 +231,9 @@ current. The trim testbench was not run by the reviewer. The findings are listed
        high, 6.40 mV at ss, 1.98 V, 0 C). Scaled from the first sink's worst seeds, the input step
        there could reach 0.92 mV to 1.04 mV.
      - minor
-     - Recorded at the crossings (the note on short testbenches at the corner crossings).
-     - ``make crossings``.
+     - Confirmed at ff_res_high, where the step reached 1.047 mV on one seed of eight (offset after
+       trim 0.609 mV). Listed on the pending list (``crossings``) with the fix of R17.
+     - ``make crossings`` (trim testbench, 8 seeds at ss_cold_high and ff_res_high).
    * - R24
      - The README and the DAC's comments still gave 25 diodes, 1 uA and a window within 120 mV, and
        claimed +-24 mV at tt.

@@ -34,8 +34,79 @@ runs with the KLU solver, which factors the same matrices as Sparse.
 2. Results
 ==========
 
-The check of section 1 on the final design has not finished yet, so it is not recorded, and it
-stays on the pending list.
+The table below gives the run ``CORNERS=tt,ss_cold,ff_hot SAMPLES=2 CORES=6 scripts/standin.sh`` on the
+final design (drawn comparator, DAC with its 1.5 uA sink), with two seeds a corner. A run of four seeds a
+corner was started first, at low priority beside CI, and every sample reached the check's 120-minute
+time-out, so seeds 3 and 4 are not recorded. The code of the trim testbench is given for comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 6 12 12 10 14 14 10
+
+   * - Corner
+     - Seed
+     - Code, testbench
+     - Code, stand-ins on real levels
+     - Code, real
+     - Trip, stand-ins (mV)
+     - Trip, real (mV)
+     - Gap (mV)
+   * - tt
+     - 1
+     - 28
+     - 27
+     - 27
+     - +0.547
+     - +0.573
+     - 0.026
+   * - tt
+     - 2
+     - 23
+     - 22
+     - 22
+     - +0.172
+     - +0.257
+     - 0.085
+   * - ss_cold
+     - 1
+     - 29
+     - 28
+     - 28
+     - +0.734
+     - +0.712
+     - 0.022
+   * - ss_cold
+     - 2
+     - 22
+     - 22
+     - 22
+     - -0.047
+     - +0.259
+     - 0.306
+   * - ff_hot
+     - 1
+     - 25
+     - 24
+     - 24
+     - +0.391
+     - +0.371
+     - 0.020
+   * - ff_hot
+     - 2
+     - 22
+     - 21
+     - 21
+     - -0.047
+     - -0.038
+     - 0.009
+
+In every sample the real search found the same code as the stand-ins fed with the real levels, and in
+five of six the two trip points lie within 0.09 mV. Seed 2 at ss_cold lies 0.306 mV apart, just over
+the 0.3 mV allowed by less than the brackets on which the two bisections end (0.044 mV for the real
+arrays and 0.031 mV for the stand-ins). Its cause was not found in this release. The
+stand-ins' output resistance of the DAC is still taken from the trim testbench's own DAC die, and the
+real arrays' kick and impedance at ss_cold are the first suspects. The item stays on the pending list
+with this seed and the seeds not run.
 
 3. First method
 ===============
@@ -96,5 +167,8 @@ The gaps take both signs and reach about one and a half steps. The DAC's step ca
 mismatch (design review R18), and at codes 20 to 28 the two outputs lie 7 to 23 taps apart, so two DAC
 dies differ there by one to two taps, a few millivolts at the DAC and several tenths of a millivolt at
 the comparator input. The first method therefore measured the spread between DAC dies as much as the
-stand-ins, and the method of section 1 replaced it. The earliest run of the first method, at tt on
-two seeds before the DAC was redesigned, had happened to give gaps of 0.025 mV and 0.061 mV.
+stand-ins, and the method of section 1 replaced it. In the run of section 2 the real deck's DAC
+differs from the trim testbench's DAC at its code by 2.9 mV to 15.6 mV at the DAC outputs
+(``dac_draw_mv``), and the codes of the two differ by one in five of six samples. The earliest run of
+the first method, at tt on two seeds before the DAC was redesigned, had happened to give gaps of 0.025
+mV and 0.061 mV.

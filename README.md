@@ -145,6 +145,17 @@ whose model margin exceeds 3 mV matched the model at tt and its own seed's bit a
 every corner, the all-zero request was refused with ERR, and no search ended at a rail. The note on
 the whole-macro calibration inverted at ff_hot lists every run of the top testbench.
 
+### 4.2 Open items
+
+The items below are not met in this release. They stand on the pending list, signoff/pending, which
+CI prints, and none of them is a locked row.
+
+| Item            | State                                                                                   |
+|-----------------|-----------------------------------------------------------------------------------------|
+| trim-span       | the trim spans about +-22.5 mV to +-23.3 mV at tt against the specification's +-24 mV  |
+| standin-corners | stand-in check gap 0.306 mV on one of six samples against 0.3 mV; seeds 3 and 4 not run |
+| crossings       | trim step 1.047 mV on one of eight seeds at ff with res high against the 1.0 mV bound  |
+
 ## 5. Verification
 
 Sign-off is made by the `signoff` command, which the project needs on the path
