@@ -33,9 +33,11 @@ at ss_cold on the extraction), so both windows were widened from 2 ns to 4.5 ns 
 simulated the extraction. The step check below was run on the schematic comparator with the 2 ns
 window. On the extraction and the final DAC, the comparator testbench's part of the check was run
 again at ff_hot and ss_cold (the check's own comparator functions, called from a short script), and
-its 16 fires gave ``q_word`` 61680 with the finer step and without it at both corners. The trim
-testbench's part was started on the extraction and stopped before it gave a figure, because the
-machine was needed for CI, so it is not recorded for the extraction.
+its 16 fires gave ``q_word`` 61680 with the finer step and without it at both corners. The whole
+check, ``python3 benches/trim/timestep.py --corners ff_hot ss_cold --samples 2 -j 2``, was then run
+on the extraction and printed "same decisions with the finer step": seeds 1 and 2 at ff_hot and the
+comparator at both corners differed nowhere, and at ss_cold three bisections of seeds 1 and 2 parted
+at trials 0.016 mV from their trip points, which moved those trip points by 0.031 mV at most.
 
 Before this, the trim testbench ran every transient with a 4 ns maximum step. Its trip points were
 then off by up to about 0.5 mV, and the steps between neighbouring codes read from 0.05 mV to
