@@ -16,6 +16,8 @@ WORK = ROOT / "build" / "flow"
 PLATFORM = "sky130hd"
 DESIGN = "tk_ctrl"
 CORES = "2"
+CORNERS = ("slow", "fast")
+UNCONSTRAINED_NS = 1e6
 
 
 # ========================================================================
@@ -32,14 +34,27 @@ def derate_percent(sdc_text):
 
 
 def corner_slacks(sta_log):
-    """Worst setup and hold slack over the corners printed by final_sta.tcl."""
+    """Setup and hold slack at each corner printed by final_sta.tcl, in ns."""
     rows = re.findall(r"^sta (\w+) (setup|hold)\s+(\S+)$", sta_log, re.MULTILINE)
     found = {(corner, check) for corner, check, _ in rows}
-    wanted = {(corner, check) for corner in ("slow", "fast") for check in ("setup", "hold")}
+    wanted = {(corner, check) for corner in CORNERS for check in ("setup", "hold")}
     if found != wanted or len(rows) != len(wanted):
         raise ValueError(f"slack found for {sorted(found)}, expected setup and hold at slow and fast")
-    setup = min(float(value) for _, check, value in rows if check == "setup")
-    hold = min(float(value) for _, check, value in rows if check == "hold")
+    slacks = {}
+    for corner, check, value in rows:
+        if not re.fullmatch(r"-?\d+\.\d+", value):
+            raise ValueError(f"{corner} {check} slack is not a number: {value!r}")
+        # OpenSTA reports about 1e30 where no path is constrained.
+        if abs(float(value)) >= UNCONSTRAINED_NS:
+            raise ValueError(f"{corner} {check} slack {value} ns: no constrained path")
+        slacks[corner, check] = float(value)
+    return slacks
+
+
+def worst_slacks(slacks):
+    """Worst setup and hold slack over the corners."""
+    setup = min(value for (_, check), value in slacks.items() if check == "setup")
+    hold = min(value for (_, check), value in slacks.items() if check == "hold")
     return setup, hold
 
 
@@ -98,13 +113,17 @@ def main():
     if sta.returncode != 0:
         sys.exit(f"timing failed, see {WORK / 'final_sta.log'}")
 
-    setup, hold = corner_slacks(sta.stdout)
+    slacks = corner_slacks(sta.stdout)
+    setup, hold = worst_slacks(slacks)
     derate = derate_percent((ROOT / "flow" / "constraint.sdc").read_text())
     metrics = WORK / "logs" / PLATFORM / DESIGN / "base" / "5_2_route.json"
     violations = route_violations(metrics.read_text())
 
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
+    for corner in CORNERS:
+        for check in ("setup", "hold"):
+            print(f"{corner}_{check}_slack_ns = {slacks[corner, check]:.3f}")
     print(f"derate_pct = {derate:.1f}")
     print(f"route_violations = {violations}")
 

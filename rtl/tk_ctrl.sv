@@ -184,6 +184,8 @@ module tk_ctrl (
 
                 // wait for a request
                 IDLE: begin
+                    // RESPONSE and VALID are kept through a recalibration,
+                    // because VALID may only fall on the next START.
                     if (recal) begin
                         state       <= STARTUP;
                         calibrating <= 1'b1;
@@ -191,8 +193,6 @@ module tk_ctrl (
                         ticks       <= '0;
                         cal         <= 1'b1;
                         trim        <= 6'd32;
-                        response    <= 1'b0;
-                        valid       <= 1'b0;
                         busy        <= 1'b1;
                         cal_done    <= 1'b0;
                         cal_rail    <= 1'b0;

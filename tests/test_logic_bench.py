@@ -70,26 +70,44 @@ def test_derate_missing_fails():
         flow.derate_percent("set_timing_derate -late 1.05\n")
 
 
+def test_slack_read_at_each_corner():
+    text = ("sta slow setup 12.2031\nsta slow hold  0.4150\n"
+            "sta fast setup 41.0090\nsta fast hold  0.0940\n"
+            "Endpoint  Slack\n")
+    assert flow.corner_slacks(text) == {("slow", "setup"): pytest.approx(12.2031),
+                                        ("slow", "hold"): pytest.approx(0.415),
+                                        ("fast", "setup"): pytest.approx(41.009),
+                                        ("fast", "hold"): pytest.approx(0.094)}
+
+
 def test_worst_slack_in_both_orders():
     slow_worse = ("sta slow setup 1.5000\nsta slow hold  0.3000\n"
                   "sta fast setup 9.0000\nsta fast hold  -0.0200\n")
-    assert flow.corner_slacks(slow_worse) == pytest.approx((1.5, -0.02))
+    assert flow.worst_slacks(flow.corner_slacks(slow_worse)) == pytest.approx((1.5, -0.02))
     fast_worse = ("sta slow setup 9.0000\nsta slow hold  -0.0200\n"
                   "sta fast setup 1.5000\nsta fast hold  0.3000\n")
-    assert flow.corner_slacks(fast_worse) == pytest.approx((1.5, -0.02))
+    assert flow.worst_slacks(flow.corner_slacks(fast_worse)) == pytest.approx((1.5, -0.02))
 
 
 @pytest.mark.parametrize("text", ["", "sta slow setup 1.0\nsta slow hold  1.0\n",
-                                  "sta slow setup 1.0\nsta slow hold  1.0\nsta fast setup 1.0\n"])
+                                  "sta slow setup 1.0\nsta slow hold  1.0\nsta fast setup 1.0\n",
+                                  "sta slow setup 1.0\nsta slow hold  1.0\nsta fast setup 1.0\n"
+                                  "sta fast hold  1.0\nsta fast hold  2.0\n"])
 def test_missing_corner_fails(text):
     with pytest.raises(ValueError):
         flow.corner_slacks(text)
 
 
-def test_garbled_slack_fails():
-    text = "sta slow setup 1.0\nsta slow hold  INF?\nsta fast setup 1.0\nsta fast hold  1.0\n"
+@pytest.mark.parametrize("value", ["INF?", "nan", "inf", "1e+30", "1000000000000000019884624838656.0000"])
+def test_garbled_slack_fails(value):
+    text = f"sta slow setup 1.0\nsta slow hold  {value}\nsta fast setup 1.0\nsta fast hold  1.0\n"
     with pytest.raises(ValueError):
         flow.corner_slacks(text)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        flow.worst_slacks({})
 
 
 def test_route_violations_read():

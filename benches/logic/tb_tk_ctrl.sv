@@ -6,24 +6,37 @@
 module tb_tk_ctrl;
 
     // ====================================================================
-    // Model constants
+    // Constants
     // ====================================================================
 
-    localparam real PERIOD_NS    = 80.0;
-    localparam real STEP_MV      = 0.75;
-    localparam real CELL_MV      = 30.0;
-    localparam int  CAL_CYCLES   = 176;
-    localparam int  SYNC_CYCLES  = 2;
-    localparam int  HEAVY_CYCLES = 11;
-    localparam int  LIGHT_CYCLES = 71;
-    localparam int  TIMEOUT      = 400;
+    // analog model
+    localparam real PERIOD_NS = 80.0;
+    localparam real STEP_MV   = 0.75;
+    localparam real CELL_MV   = 30.0;
+
+    // specified sequence, in cycles
+    localparam int SYNC_CYCLES    = 2;
+    localparam int STARTUP_CYCLES = 32;
+    localparam int STEP_WAIT      = 16;
+    localparam int STEP_FIRES     = 8;
+    localparam int STEP_ONES      = 5;
+    localparam int HEAVY_BITS     = 8;
+    localparam int HEAVY_WAIT     = 4;
+    localparam int LIGHT_WAIT     = 64;
+    localparam int VOTE_FIRES     = 7;
+    localparam int VOTE_ONES      = 4;
+    localparam int STEP_CYCLES    = STEP_WAIT + STEP_FIRES;
+    localparam int CAL_CYCLES     = STARTUP_CYCLES + 6 * STEP_CYCLES;
+    localparam int HEAVY_CYCLES   = HEAVY_WAIT + VOTE_FIRES;
+    localparam int LIGHT_CYCLES   = LIGHT_WAIT + VOTE_FIRES;
+    localparam int TIMEOUT        = 400;
 
     // ====================================================================
     // Controller
     // ====================================================================
 
     logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
+    logic        rst_n = 1'b1;
     logic        recal = 1'b0;
     logic        start = 1'b0;
     logic [59:0] challenge = '0;
@@ -105,98 +118,178 @@ module tb_tk_ctrl;
 
     int failures = 0;
 
+    initial $timeformat(-9, 0, " ns", 0);
+
     task automatic check(input bit ok, input string what);
         if (!ok) begin
             failures++;
-            $display("FAIL %0t ns: %s", $time, what);
+            $display("FAIL %0t: %s", $realtime, what);
         end
     endtask
 
     // ====================================================================
-    // Window monitor
+    // Reference model
     // ====================================================================
 
-    // Every window is checked against the fires that the controller saw:
-    // the last 8 samples before a calibration decision, the last 7 before
-    // a response.
+    // The model steps through the specified sequence on the requests and Q
+    // that the controller samples at each falling edge, and every output is
+    // compared with it 1 ns later. It also holds the two edges of the reset
+    // synchroniser and the cycle with CAL and CALN both high at each change
+    // of input.
+    typedef enum {SYNC, CALIBRATE, IDLE, RESPOND} phase_t;
+
+    phase_t      phase;
+    int          phase_edges;
+    int          wait_cycles;
     logic [7:0]  samples = '0;
-    logic [5:0]  trim_before;
-    logic        cal_before = 1'b1;
-    logic        caln_before = 1'b1;
-    logic        valid_before = 1'b0;
-    logic        busy_before = 1'b1;
-    logic [59:0] seln_before = '0;
-    logic        requested;
-    logic        reset_seen = 1'b1;
-    int          edges = 0;
-    int          decision_edge = 0;
+    logic [59:0] model_seln;
+    logic        model_cal;
+    logic        model_caln;
+    logic [5:0]  model_trim;
+    logic        model_response;
+    logic        model_valid;
+    logic        model_busy;
+    logic        model_cal_done;
+    logic        model_cal_rail;
+    logic        model_err;
     int          cal_seen [9];
     int          vote_seen [8];
 
+    function automatic int ones_of(input logic [7:0] bits, input int n);
+        int count = 0;
+        for (int i = 0; i < n; i++) count += bits[i];
+        return count;
+    endfunction
+
+    task automatic model_reset();
+        phase          = SYNC;
+        phase_edges    = 0;
+        model_seln     = '0;
+        model_cal      = 1'b1;
+        model_caln     = 1'b1;
+        model_trim     = 6'd32;
+        model_response = 1'b0;
+        model_valid    = 1'b0;
+        model_busy     = 1'b1;
+        model_cal_done = 1'b0;
+        model_cal_rail = 1'b0;
+        model_err      = 1'b0;
+    endtask
+
+    task automatic model_edge(input logic take_recal, input logic take_start,
+                              input logic [59:0] word);
+        int step, bit_index, ones;
+
+        // break before make on the comparator input
+        if (phase != SYNC && model_cal && model_caln) begin
+            if (phase == CALIBRATE) model_caln = 1'b0;
+            else                    model_cal  = 1'b0;
+        end
+
+        phase_edges++;
+        case (phase)
+
+            SYNC:
+                if (phase_edges == SYNC_CYCLES) begin
+                    phase       = CALIBRATE;
+                    phase_edges = 0;
+                end
+
+            CALIBRATE: begin
+                step = phase_edges - STARTUP_CYCLES;
+                if (step > 0 && step % STEP_CYCLES == 0) begin
+                    bit_index = 6 - step / STEP_CYCLES;
+                    ones      = ones_of(samples, STEP_FIRES);
+                    cal_seen[ones]++;
+                    if (ones >= STEP_ONES) model_trim[bit_index] = 1'b0;
+                    if (bit_index > 0) begin
+                        model_trim[bit_index - 1] = 1'b1;
+                    end else begin
+                        phase          = IDLE;
+                        model_caln     = 1'b1;
+                        model_busy     = 1'b0;
+                        model_cal_done = 1'b1;
+                        model_cal_rail = model_trim == 6'd0 || model_trim == 6'd63;
+                    end
+                end
+            end
+
+            IDLE:
+                if (take_recal) begin
+                    phase          = CALIBRATE;
+                    phase_edges    = 0;
+                    model_cal      = 1'b1;
+                    model_trim     = 6'd32;
+                    model_busy     = 1'b1;
+                    model_cal_done = 1'b0;
+                    model_cal_rail = 1'b0;
+                    model_err      = 1'b0;
+                end else if (take_start) begin
+                    model_response = 1'b0;
+                    model_valid    = 1'b0;
+                    model_err      = word == '0;
+                    if (word != '0) begin
+                        phase       = RESPOND;
+                        phase_edges = 0;
+                        wait_cycles = set_bits(word) >= HEAVY_BITS ? HEAVY_WAIT : LIGHT_WAIT;
+                        model_seln  = ~word;
+                        model_busy  = 1'b1;
+                    end
+                end
+
+            RESPOND:
+                if (phase_edges == wait_cycles + VOTE_FIRES) begin
+                    ones = ones_of(samples, VOTE_FIRES);
+                    vote_seen[ones]++;
+                    phase          = IDLE;
+                    model_seln     = '0;
+                    model_response = ones >= VOTE_ONES;
+                    model_valid    = 1'b1;
+                    model_busy     = 1'b0;
+                end
+
+        endcase
+    endtask
+
+    task automatic compare(input string name, input logic [59:0] seen, input logic [59:0] expected);
+        if (seen !== expected)
+            check(0, $sformatf("%s is %0h, expected %0h (%s, edge %0d)",
+                               name, seen, expected, phase.name(), phase_edges));
+    endtask
+
     initial begin
+        model_reset();
         foreach (cal_seen[i]) cal_seen[i] = 0;
         foreach (vote_seen[i]) vote_seen[i] = 0;
     end
 
-    always @(negedge rst_n) reset_seen = 1'b1;
+    always @(negedge rst_n) model_reset();
 
-    function automatic int ones_of(input logic [7:0] bits, input int n);
-        int c = 0;
-        for (int i = 0; i < n; i++) c += bits[i];
-        return c;
-    endfunction
-
-    function automatic int lowest_set(input logic [5:0] code);
-        for (int i = 0; i < 6; i++) if (code[i]) return i;
-        return -1;
-    endfunction
-
-    always @(negedge clk) begin : monitor
-        int ones, b;
-        samples   = {samples[6:0], q};
-        requested = start || recal;
-        edges++;
+    always @(negedge clk) begin : sampling_edge
+        samples = {samples[6:0], q};
+        if (rst_n === 1'b1) model_edge(recal, start, challenge);
         #1;
+        compare("seln",     seln,          model_seln);
+        compare("cal",      60'(cal),      60'(model_cal));
+        compare("caln",     60'(caln),     60'(model_caln));
+        compare("trim",     60'(trim),     60'(model_trim));
+        compare("response", 60'(response), 60'(model_response));
+        compare("valid",    60'(valid),    60'(model_valid));
+        compare("busy",     60'(busy),     60'(model_busy));
+        compare("cal_done", 60'(cal_done), 60'(model_cal_done));
+        compare("cal_rail", 60'(cal_rail), 60'(model_cal_rail));
+        compare("err",      60'(err),      60'(model_err));
         count_unknown();
-        if (reset_seen) begin
-            reset_seen    = 1'b0;
-            decision_edge = 0;
-        end else begin
-            check(cal === 1'b1 || caln === 1'b1, "cal and caln never both low");
-            if (cal && caln && cal_before && caln_before)
-                check(busy === 1'b1 && cal_done === 1'b0 && trim === 6'd32,
-                      "cal and caln both high for one cycle outside start-up");
-            if (cal_before && !caln_before && (trim !== trim_before || caln)) begin
-                ones = ones_of(samples, 8);
-                b = lowest_set(trim_before);
-                cal_seen[ones]++;
-                check(b >= 0, "a step tests a set bit");
-                if (b >= 0) begin
-                    check(trim[b] === (ones < 5), $sformatf("bit %0d decided on %0d ones of 8", b, ones));
-                    if (b > 0) check(trim[b-1] === 1'b1, "next bit set");
-                    check((trim >> b) === ((trim_before >> b) & ~6'b1 | 6'(ones < 5)),
-                          "upper bits kept");
-                end
-                if (decision_edge != 0)
-                    check(edges - decision_edge == 24, $sformatf("step of %0d cycles", edges - decision_edge));
-                decision_edge = caln ? 0 : edges;
-                check(seln === '0, "every cell selected in calibration");
-            end
-            check(!busy || busy_before || requested, "busy only on a request");
-            check(!(busy && busy_before) || seln === seln_before, "challenge held while busy");
-            if (valid && !valid_before) begin
-                ones = ones_of(samples, 7);
-                vote_seen[ones]++;
-                check(response === (ones >= 4), $sformatf("vote on %0d ones of 7", ones));
-            end
-        end
-        trim_before  = trim;
-        cal_before   = cal;
-        caln_before  = caln;
-        valid_before = valid;
-        busy_before  = busy;
-        seln_before  = seln;
     end
+
+    // CAL and CALN are watched at every change from the first reset on, not
+    // only after the edges.
+    bit powered = 1'b0;
+
+    always @(negedge rst_n) powered = 1'b1;
+
+    always @(cal or caln)
+        if (powered && cal === 1'b0 && caln === 1'b0) check(0, "cal and caln both low");
 
     // ====================================================================
     // Helpers
@@ -246,14 +339,17 @@ module tb_tk_ctrl;
     task automatic calibrate(input real offset, input real noise, input bit quiet);
         int taken;
         logic [5:0] expect_code;
-        offset_mv = offset;
-        noise_mv  = noise;
+        logic kept_valid, kept_response;
+        offset_mv     = offset;
+        noise_mv      = noise;
+        kept_valid    = valid;
+        kept_response = response;
         pulse_recal();
         @(negedge clk);
         #2;
-        check(cal === 1'b1 && busy === 1'b1 && cal_done === 1'b0 && valid === 1'b0,
-              "recal starts a calibration");
+        check(cal === 1'b1 && busy === 1'b1 && cal_done === 1'b0, "recal starts a calibration");
         wait_idle(taken);
+        check(valid === kept_valid && response === kept_response, "recal keeps valid and response");
         check(taken == CAL_CYCLES - 1, $sformatf("calibration took %0d cycles", taken + 1));
         check(cal === 1'b1 && caln === 1'b1 && cal_done === 1'b1, "calibration done, input released");
         @(negedge clk);
@@ -284,7 +380,7 @@ module tb_tk_ctrl;
         #1;
         check(busy === 1'b1 && valid === 1'b0 && seln === ~word, "start applies the challenge");
         wait_idle(taken);
-        check(taken == (set_bits(word) >= 8 ? HEAVY_CYCLES : LIGHT_CYCLES),
+        check(taken == (set_bits(word) >= HEAVY_BITS ? HEAVY_CYCLES : LIGHT_CYCLES),
               $sformatf("%0d-bit challenge answered after %0d cycles", set_bits(word), taken));
         check(valid === 1'b1 && err === 1'b0, "valid after the response");
         check(seln === '0, "every cell selected between challenges");
@@ -344,6 +440,9 @@ module tb_tk_ctrl;
         for (int i = 0; i < 60; i++) cell_mv[i] = CELL_MV * $dist_normal(seed, 0, 1000) / 1000.0;
 
         // power-up reset
+        // RST_N falls at 1 ns rather than starting low, because Verilator
+        // starts every register at 0 and only an edge applies the reset.
+        #1 rst_n = 1'b0;
         cycles(3);
         #1;
         check_reset_state("at power-up");
@@ -422,23 +521,72 @@ module tb_tk_ctrl;
         wait_idle(taken);
         check(valid === 1'b1 && response === (array_mv(word) + residual_mv(trim) > 0.0),
               "busy response unaffected");
+        pulse_start(random_word(2));
+        cycles(10);
+        pulse_start('0);
+        #1;
+        check(err === 1'b0 && busy === 1'b1, "empty challenge ignored while busy");
+        wait_idle(taken);
+        check(valid === 1'b1 && err === 1'b0, "response after an ignored empty challenge");
+
+        // requests while calibrating
         pulse_recal();
-        cycles(40);
+        cycles(10);
+        pulse_recal();
         pulse_start(random_word(40));
         cycles(1);
-        check(seln === '0 && cal === 1'b1, "start ignored in calibration");
+        check(seln === '0 && cal === 1'b1 && trim === 6'd32, "start and recal ignored in start-up");
+        cycles(60);
+        pulse_recal();
+        pulse_start(random_word(40));
+        cycles(1);
+        check(seln === '0 && cal === 1'b1, "start and recal ignored in a search step");
+        wait_idle(taken);
+        check(trim === reference_code(offset_mv), "search unaffected by requests");
+
+        // start and recal together
+        @(posedge clk);
+        challenge = random_word(20);
+        start = 1'b1;
+        recal = 1'b1;
+        @(posedge clk);
+        start = 1'b0;
+        recal = 1'b0;
+        check(cal === 1'b1 && busy === 1'b1 && seln === '0, "recal taken over start");
         wait_idle(taken);
 
-        // recal follows a new offset
+        // start held high
+        word = random_word(12);
+        @(posedge clk);
+        challenge = word;
+        start = 1'b1;
+        @(negedge clk);
+        #2;
+        wait_idle(taken);
+        check(valid === 1'b1 && taken == HEAVY_CYCLES, "first response under a held start");
+        @(negedge clk);
+        #2;
+        check(busy === 1'b1 && valid === 1'b0 && seln === ~word, "held start taken again");
+        @(posedge clk);
+        start = 1'b0;
+        wait_idle(taken);
+        check(valid === 1'b1 && taken == HEAVY_CYCLES, "second response under a held start");
+
+        // valid kept through a recal
+        respond(random_word(25), 1);
         calibrate(12.4, 0.0, 0);
         check(trim === reference_code(12.4), "recal tracks a changed offset");
-        respond(random_word(60), 1);
+        check(valid === 1'b1, "valid kept through a recal");
+        pulse_start(random_word(60));
+        #1;
+        check(valid === 1'b0 && busy === 1'b1, "start clears valid");
+        wait_idle(taken);
 
         // reset during a response and during calibration
         pulse_start(random_word(5));
         cycles(20);
         #7 rst_n = 1'b0;
-        #1 check_reset_state("during a response");
+        #1 check_reset_state("in a response wait");
         cycles(2);
         #3 rst_n = 1'b1;
         offset_mv = -7.7;
@@ -448,8 +596,27 @@ module tb_tk_ctrl;
         cycles(1);
         #5 rst_n = 1'b1;
         wait_idle(taken);
+        check(taken == SYNC_CYCLES + CAL_CYCLES, $sformatf("calibration after reset took %0d cycles", taken));
         check(trim === reference_code(-7.7), "calibration after reset");
+        pulse_start(random_word(30));
+        cycles(HEAVY_WAIT + 3);
+        #9 rst_n = 1'b0;
+        #1 check_reset_state("in a vote window");
+        cycles(1);
+        #4 rst_n = 1'b1;
+        cycles(12);
+        #6 rst_n = 1'b0;
+        #1 check_reset_state("in start-up");
+        #10 rst_n = 1'b1;
+        wait_idle(taken);
+        check(taken == SYNC_CYCLES + CAL_CYCLES, $sformatf("calibration after a short reset took %0d cycles",
+                                                           taken));
         respond(random_word(9), 1);
+        #7 rst_n = 1'b0;
+        #1 check_reset_state("while valid");
+        #30 rst_n = 1'b1;
+        wait_idle(taken);
+        respond(random_word(1), 1);
 
         // every count of a window seen
         missing = 0;

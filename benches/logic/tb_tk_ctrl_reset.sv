@@ -101,7 +101,22 @@ module tb_tk_ctrl_reset;
         start     = 1'b0;
         challenge = '0;
         rst_n     = 1'b1;
-        repeat (200) @(posedge clk);
+
+        // reset in the middle of the calibration that follows
+        repeat (60) @(posedge clk);
+        #21;
+        rst_n     = 1'b0;
+        recal     = 1'bx;
+        start     = 1'bx;
+        challenge = 'x;
+        #1 sample();
+        repeat (2) @(posedge clk);
+        recal     = 1'b0;
+        start     = 1'b0;
+        challenge = '0;
+        rst_n     = 1'b1;
+        wait (busy === 1'b0);
+        repeat (2) @(posedge clk);
 
         $display("checks = %0d", checks);
         $display("reset_unknown_outputs = %0d", count_ones(ever_unknown));
