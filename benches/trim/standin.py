@@ -240,12 +240,29 @@ def read_real(log):
     return int(code), float(trips[0]), float(trips[2])
 
 
-def levels_control():
-    """Array common mode and DAC taps of the real blocks, from one operating point."""
+def levels_control(vdd, mode):
+    """Array common mode and DAC taps of the real blocks, then their clocked levels.
+
+    The clocked levels are taken as the trim bench takes them, at the DAC's
+    PROBE_CODE: OUTA's with both inputs on OUTA, then OUTB's with INN on
+    OUTB. The bench current moves OUTA onto OUTB at the trip point, so the
+    real trip is taken at OUTB's level, and the stand-ins are set there.
+    """
     names = trim.tap_names()
-    return ["op", f"echo {characterise.MARKER} common", "print v(outa)",
-            f"echo {characterise.MARKER} taps",
-            *["print " + " ".join(names[k:k + 8]) for k in range(0, len(names), 8)]]
+    sample = trim.sample_ns(trim.CLOCKED_FIRES)
+    lines = ["op", f"echo {characterise.MARKER} common", "print v(outa)",
+             f"echo {characterise.MARKER} taps",
+             *["print " + " ".join(names[k:k + 8]) for k in range(0, len(names), 8)],
+             "save v(outa) v(outb) v(qin)", f"let pcode = {trim.PROBE_CODE}", *code_lines("pcode", vdd),
+             trim.tran_line(mode, trim.fall_ns(trim.CLOCKED_FIRES - 1) + 2),
+             f"meas tran clocked_cal find v(outa) at={sample:g}n",
+             f"echo {characterise.MARKER} clocked_cal", "print clocked_cal",
+             "alter vcal dc = 0", f"alter vcaln dc = {vdd:g}",
+             trim.tran_line(mode, trim.fall_ns(trim.CLOCKED_FIRES - 1) + 2),
+             f"meas tran clocked_op find v(outb) at={sample:g}n",
+             f"meas tran clocked_op_a find v(outa) at={sample:g}n",
+             f"echo {characterise.MARKER} clocked_op", "print clocked_op", "print clocked_op_a"]
+    return lines
 
 
 def read_levels(log):
@@ -279,13 +296,14 @@ def main():
     # are other dies than the trim bench's levels deck drew. The stand-ins are
     # therefore fed with the real blocks' own levels, and the search and trip
     # point are taken with them, so that only the stand-ins differ.
-    common, taps = read_levels(characterise.run(
-        real_deck("trait-key trim stand-ins: levels of the real blocks", levels_control()),
-        setting.folder, "real_levels"))
+    log = characterise.run(real_deck("trait-key trim stand-ins: levels of the real blocks",
+                                     levels_control(setting.vdd, mode)), setting.folder, "real_levels")
+    common, taps = read_levels(log)
+    clocked = (common, *trim.read_clocked(log))
     body, tap_common = trim.core_body(common, taps, ohms, mode)
     deck = characterise.deck("trait-key trim stand-ins: search and trip points on the real levels",
                              setting.header, setting.netlist, body,
-                             trim.core_control(setting.vdd, taps, tap_common, mode))
+                             trim.core_control(setting.vdd, taps, tap_common, mode, clocked))
     standin_code, standin_trips = trim.read_trim(characterise.run(deck, setting.folder, "standin"))
     standin_trip = standin_trips["found"]
 
@@ -295,6 +313,9 @@ def main():
                   control(setting.vdd, int(standin_code))),
         setting.folder, "real"))
 
+    print(f"vcm_real_mv = {common * 1e3:.2f}")
+    print(f"vcm_clocked_cal_mv = {clocked[1] * 1e3:.2f}")
+    print(f"vcm_clocked_op_mv = {clocked[2] * 1e3:.2f}")
     print(f"trim_code_bench = {bench_code}")
     print(f"trim_code_standin = {int(standin_code)}")
     print(f"trim_code_real = {real_code}")

@@ -29,6 +29,9 @@ PROBE_AMPS = 10e-9
 PROBE_CODE = 32
 RAW_CODES = (31, 32)
 TAP_TOLERANCE_V = 20e-6
+# The clocked level of the real array settles within 0.1 mV by the third
+# fire at ss_cold, so its deck stops after the fourth.
+CLOCKED_FIRES = 4
 
 # Time step. A StrongARM regenerates with a time constant of tens of
 # picoseconds, so the step is capped at STEPS[mode][0] from just before
@@ -148,6 +151,22 @@ def read_levels(log):
     return common, taps, ohms
 
 
+def read_clocked(log):
+    """Level of OUTA just before a rising CLK edge while the comparator fires, in both modes.
+
+    Each fire kicks OUTA through the mux, and the array's output rectifies
+    the kick, so the clocked level sits below its operating point by some
+    millivolts at ss_cold. The stand-ins are set to these levels.
+    """
+    found = characterise.sections(log)
+    levels = {mode: characterise.pick(characterise.section(found, f"clocked_{mode}"), [f"clocked_{mode}"],
+                                      f"clocked_{mode}")[0] for mode in ("cal", "op")}
+    for mode, level in levels.items():
+        if not 0.5 < level < 2.0:
+            raise SimulationError(f"clocked level of OUTA in {mode} mode ({level:.3f} V) is out of range")
+    return levels["cal"], levels["op"]
+
+
 def read_search(log):
     """The code that a search-only run found."""
     found = characterise.sections(log)
@@ -207,6 +226,45 @@ def tap_names():
     return [f"v(xdac.n{k})" for k in range(CODES)]
 
 
+def sample_ns(fires):
+    """Just before the rising CLK edge of the last of fires."""
+    return FIRST_RISE_NS + PERIOD_NS * (fires - 1) - 1.0
+
+
+def clocked_lines():
+    """Mux, comparator and latch on OUTA, with OUTB held by an array-like source.
+
+    The comparator takes the DAC's outputs at PROBE_CODE. OUTB's source is
+    set to the operating point of OUTA before the transients.
+    """
+    return [
+        "Vcmb   cmb   0     0.9",
+        f"Rsbx   cmb   outb  {SOURCE_OHMS:g}", f"Csbx   outb  0     {SOURCE_FARADS:g}",
+        "Vcal   calin   0  {vdd}", "Vcaln  calnin  0  0",
+        "Xdcal  calin  0 0 vddd vddd cal   sky130_fd_sc_hd__buf_1",
+        "Xdcaln calnin 0 0 vddd vddd caln  sky130_fd_sc_hd__buf_1",
+        "Xmux   vdda 0 outa outb cal caln inp inn  tk_inmux",
+        f"Vclk   clkin  0  PULSE(0 {{vdd}} {FIRST_RISE_NS:g}n 0.2n 0.2n {PERIOD_NS / 2 - 0.2:g}n {PERIOD_NS:g}n)",
+        "Xdclk  clkin 0 0 vddd vddd clk  sky130_fd_sc_hd__buf_1",
+        window_source(step_mode(), CLOCKED_FIRES),
+        "Xcmp   vdda 0 clk inp inn trimp trimn outp_n outn_n  tk_comparator",
+        "Xlat   vdda 0 outp_n outn_n q qn  tk_latch",
+        "Xdq    q  0 0 vddd vddd qin  sky130_fd_sc_hd__buf_1", ""]
+
+
+def clocked_control(vdd, mode):
+    """Level of OUTA before the last fire, both inputs on OUTA and then INN on OUTB."""
+    sample = sample_ns(CLOCKED_FIRES)
+    lines = ["let vop = v(outa)", "alter vcmb dc = $&vop"]
+    for name, cal in (("cal", True), ("op", False)):
+        if not cal:
+            lines += ["alter vcal dc = 0", f"alter vcaln dc = {vdd:g}"]
+        lines += [tran_line(mode, fall_ns(CLOCKED_FIRES - 1) + 2),
+                  f"meas tran clocked_{name} find v(outa) at={sample:g}n",
+                  f"echo {characterise.MARKER} clocked_{name}", f"print clocked_{name}"]
+    return lines
+
+
 def levels_deck(setting, header, vdd):
     """Bias and one array with every bit set, and the DAC's taps.
 
@@ -223,7 +281,11 @@ def levels_deck(setting, header, vdd):
         *[f"Vc{j}    k{j}  0  {vdd * (PROBE_CODE >> j & 1):g}" for j in range(BITS)],
         *[f"Xd{j}    k{j}  0 0 vddd vddd d{j}  sky130_fd_sc_hd__buf_1" for j in range(BITS)],
         "Xdac   vdda 0 vb vc d0 d1 d2 d3 d4 d5 trimp trimn  tk_dac",
-        "Iprp   0  trimp  0", "Iprn   0  trimn  0", ""])
+        "Iprp   0  trimp  0", "Iprn   0  trimn  0", "",
+        "* clocked comparator on the array, last so that the draws above stay",
+        *clocked_lines(),
+        "* KLU solves the same matrices as Sparse, faster on the full array",
+        ".options klu", ""])
     control = ["op", f"echo {characterise.MARKER} common", "print v(outa)",
                f"echo {characterise.MARKER} outputs", "print v(trimp) v(trimn)",
                f"echo {characterise.MARKER} taps"]
@@ -231,7 +293,8 @@ def levels_deck(setting, header, vdd):
     control += ["print " + " ".join(names[k:k + 8]) for k in range(0, CODES, 8)]
     control += [f"alter iprp dc = {PROBE_AMPS:g}", "op", f"echo {characterise.MARKER} probep", "print v(trimp)",
                 "alter iprp dc = 0", f"alter iprn dc = {PROBE_AMPS:g}", "op",
-                f"echo {characterise.MARKER} proben", "print v(trimn)"]
+                f"echo {characterise.MARKER} proben", "print v(trimn)", "alter iprn dc = 0"]
+    control += clocked_control(vdd, step_mode())
     return characterise.deck("trait-key trim: array common mode and DAC levels", header,
                              setting.netlist, body, control)
 
@@ -352,8 +415,30 @@ def bisection_lines(job, code_expression, mode):
     ]
 
 
-def core_control(vdd, taps, tap_common, mode, held_code=None, search_only=False):
-    """Search with both inputs on OUTA, then the trip point of every job with INN on OUTB."""
+def align_lines(target, mode):
+    """Move the stand-ins' common level so that OUTA sits at the clocked array's level.
+
+    One transient at code PROBE_CODE and zero input reads the stand-in's own
+    level before the last fire of a trial, and the source moves by the
+    difference.
+    """
+    return [
+        *set_code_lines(str(PROBE_CODE)),
+        "alter vda dc = 0", "alter vdb dc = 0",
+        tran_line(mode, fall_ns(TRIAL_FIRES - 1) + 2),
+        f"meas tran v_standin find v(outa) at={sample_ns(TRIAL_FIRES):g}n",
+        f"let vcmset = vcmset + {target:.9g} - v_standin",
+        "alter vcm dc = $&vcmset",
+    ]
+
+
+def core_control(vdd, taps, tap_common, mode, clocked, held_code=None, search_only=False):
+    """Search with both inputs on OUTA, then the trip point of every job with INN on OUTB.
+
+    clocked holds the stand-ins' operating level and the clocked array's
+    level of OUTA in calibration and in operation, in volts.
+    """
+    common, level_cal, level_op = clocked
     # the control language takes no continuation lines, so one element a line
     deltas = taps - tap_common
     table = [f"let tapp = vector({CODES})", f"let tapn = vector({CODES})"]
@@ -369,10 +454,14 @@ def core_control(vdd, taps, tap_common, mode, held_code=None, search_only=False)
         f"let half = {vdd / 2:g}",
         "let code = 0", "let trial = 0", "let ones = 0", "let word = 0", "let b = 0", "let j = 0",
         "let tpd = 0", "let tnd = 0", "let jcode = 0", "let lo = 0", "let hi = 0",
-        "let mid = 0", "let halfin = 0", "let tsample = 0",
+        "let mid = 0", "let halfin = 0", "let tsample = 0", f"let vcmset = {common:.9g}", "let vcm_cal = 0", "let vcm_op = 0",
         *[f"let trip_{job.name} = 0" for job in jobs],
         *[f"let word_{job.name} = 0" for job in jobs],
-        "save v(qin)",
+        "save v(qin) v(outa)",
+        "",
+        "* stand-in level, both inputs on OUTA",
+        *align_lines(level_cal, mode),
+        "let vcm_cal = vcmset",
         "",
         "* search, both inputs on OUTA",
         "* each step fires through the controller's wait before its counted fires",
@@ -405,12 +494,13 @@ def core_control(vdd, taps, tap_common, mode, held_code=None, search_only=False)
         *[f"let word_b{b} = words[{b}]" for b in range(BITS - 1, -1, -1)],
         f"echo {characterise.MARKER} search",
         # one vector a print, or ngspice prefixes each name with its plot
-        "print code", *[f"print word_b{b}" for b in range(BITS - 1, -1, -1)],
+        "print code", "print vcm_cal", *[f"print word_b{b}" for b in range(BITS - 1, -1, -1)],
         "",
     ]
     if not jobs:
         return lines
-    lines += ["* trip points, INN on OUTB", "alter vcal dc = 0", f"alter vcaln dc = {vdd:g}"]
+    lines += ["* trip points, INN on OUTB", "alter vcal dc = 0", f"alter vcaln dc = {vdd:g}",
+              *align_lines(level_op, mode), "let vcm_op = vcmset"]
     above = f"code + 1 - 2*floor(code/{CODES - 1})"
     below = "code - 1 + 2*floor(1/(code + 1))"
     codes = {"found": "code", "above": above, "below": below, "low": str(RAW_CODES[0]),
@@ -418,7 +508,8 @@ def core_control(vdd, taps, tap_common, mode, held_code=None, search_only=False)
     for job in jobs:
         lines += bisection_lines(job, codes[job.name], mode)
     lines += [f"echo {characterise.MARKER} trips",
-              *[f"print trip_{job.name}" for job in jobs], *[f"print word_{job.name}" for job in jobs]]
+              *[f"print trip_{job.name}" for job in jobs], *[f"print word_{job.name}" for job in jobs],
+              "print vcm_op"]
     return lines
 
 
@@ -432,11 +523,12 @@ def nominal_code(setting, mode):
     nominal.write_text(characterise.header_at(setting.header.read_text(), characterise.NOMINAL_VDD,
                                               characterise.NOMINAL_TEMP))
     vdd = characterise.NOMINAL_VDD
-    common, taps, ohms = read_levels(characterise.run(levels_deck(setting, nominal, vdd), setting.folder,
-                                                      "levels_nominal"))
+    log = characterise.run(levels_deck(setting, nominal, vdd), setting.folder, "levels_nominal")
+    common, taps, ohms = read_levels(log)
     body, tap_common = core_body(common, taps, ohms, mode)
     deck = characterise.deck("trait-key trim: search at the nominal condition", nominal, setting.netlist,
-                             body, core_control(vdd, taps, tap_common, mode, search_only=True))
+                             body, core_control(vdd, taps, tap_common, mode, (common, *read_clocked(log)),
+                                                search_only=True))
     log = characterise.run(deck, setting.folder, "search_nominal")
     return read_search(log), read_decisions(log)
 
@@ -450,13 +542,14 @@ def main():
     held_code, held_decisions = (None, {}) if at_nominal else nominal_code(setting, mode)
 
     # array common mode and DAC levels at this corner and seed
-    common, taps, ohms = read_levels(characterise.run(levels_deck(setting, setting.header, setting.vdd),
-                                                      setting.folder, "levels"))
+    log = characterise.run(levels_deck(setting, setting.header, setting.vdd), setting.folder, "levels")
+    common, taps, ohms = read_levels(log)
+    clocked = (common, *read_clocked(log))
 
     # search and trip points in one session
     body, tap_common = core_body(common, taps, ohms, mode)
     deck = characterise.deck("trait-key trim: search and trip points", setting.header, setting.netlist,
-                             body, core_control(setting.vdd, taps, tap_common, mode, held_code))
+                             body, core_control(setting.vdd, taps, tap_common, mode, clocked, held_code))
     log = characterise.run(deck, setting.folder, "trim")
     code, trips = read_trim(log, held_code)
 
@@ -473,6 +566,8 @@ def main():
     print(f"held_code = {code if held_code is None else held_code}")
     print(f"trim_gain = {trim_gain(int(code), trips, taps):.4f}")
     print(f"vcm_mv = {common * 1e3:.2f}")
+    print(f"vcm_clocked_cal_mv = {clocked[1] * 1e3:.2f}")
+    print(f"vcm_clocked_op_mv = {clocked[2] * 1e3:.2f}")
     print(f"dac_step_mv = {dac_step_mv:.4f}")
     print(f"dac_ohms_k = {max(ohms) / 1e3:.1f}")
 
