@@ -56,7 +56,7 @@ of a finer step. The testbenches stand as follows.
        current
    * - benches/ctrl_smoke.sp
      - No comparator. Q comes from a source
-   * - benches/spread.sp, benches/model/, model/tkmodel/characterise.py
+   * - benches/spread.sp, benches/model/, benches/harness/characterise.py
      - Operating points and .noise only
 
 The cap is a bench-only PWL source on a node of its own (VSTEP to a 1 kOhm resistor to ground),

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tkmodel import characterise
+from harness import characterise
 
 CASES = Path(__file__).parent / "cases"
 HEADER = """* tt

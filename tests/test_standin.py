@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from tkmodel.characterise import SimulationError
+from harness.characterise import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "trim"))

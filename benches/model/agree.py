@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 
-from tkmodel import characterise  # noqa: E402
+from harness import characterise  # noqa: E402
 
 CHALLENGE_SEED = 64
 LIGHT_WEIGHTS = [1, 1, 2, 3, 5, 8, 60]

@@ -9,8 +9,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 
-from tkmodel import characterise, reliability  # noqa: E402
+from harness import characterise  # noqa: E402
+from tkmodel import reliability  # noqa: E402
 
 CHALLENGE_SEED = 30
 COUNT = 1024

@@ -8,8 +8,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 
-from tkmodel import characterise, metrics  # noqa: E402
+from harness import characterise  # noqa: E402
+from tkmodel import metrics  # noqa: E402
 
 INSTANCES = 32
 CHALLENGE_SEED = 1024

@@ -14,8 +14,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from tkmodel.characterise import (NOMINAL_TEMP, NOMINAL_VDD, SimulationError,  # noqa: E402
+from harness.characterise import (NOMINAL_TEMP, NOMINAL_VDD, SimulationError,  # noqa: E402
                                   header_at, header_condition, run, wrap)
 from tkmodel.divider import output_voltage  # noqa: E402
 

@@ -12,12 +12,12 @@ import numpy as np
 
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "trim"))
 
 import trim  # noqa: E402
-from tkmodel import characterise  # noqa: E402
-from tkmodel.characterise import SimulationError  # noqa: E402
+from harness import characterise  # noqa: E402
+from harness.characterise import SimulationError  # noqa: E402
 
 CELLS = 60
 BITS = 6

@@ -10,10 +10,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from tkmodel import characterise  # noqa: E402
-from tkmodel.characterise import SimulationError  # noqa: E402
+from harness import characterise  # noqa: E402
+from harness.characterise import SimulationError  # noqa: E402
 
 BITS = 6
 CODES = 1 << BITS

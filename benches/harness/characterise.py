@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# characterise.py  One-hot array characterisation in ngspice
+# characterise.py  ngspice runs, log readers and array characterisation
 # ------------------------------------------------------------------------
 """Netlists, ngspice runs and readers for the model's per-cell parameters.
 
@@ -14,12 +14,17 @@ with every bit set gives each switch's on-resistance.
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import arraymodel
+MODEL = Path(__file__).resolve().parents[2] / "model"
+if str(MODEL) not in sys.path:
+    sys.path.insert(0, str(MODEL))
+
+from tkmodel import arraymodel  # noqa: E402
 
 CELLS = 60
 IREF_AMPS = 1e-6

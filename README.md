@@ -207,8 +207,8 @@ The project is laid out as shown below.
 |-------------|------------------------------------------------------------------------|
 | cells/      | SPICE subcircuits, one block a file                                    |
 | rtl/        | Controller RTL                                                         |
-| benches/    | ngspice decks and command testbenches                                  |
-| model/      | Python model of the arrays and the comparator, and the measurements    |
+| benches/    | ngspice decks, command testbenches and their ngspice harness           |
+| model/      | Python model of the arrays and the comparator, and the metrics         |
 | flow/       | OpenROAD flow configuration and script for the controller              |
 | layout/     | klayout.db script that draws the comparator core                       |
 | signoff/    | Sign-off configuration, locked limits and pending list                 |
