@@ -3,14 +3,19 @@
 # ber.py  Voted bit-error rate against the typical response
 # ------------------------------------------------------------------------
 import re
+import resource
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
-sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "trim"))
 
+import trim  # noqa: E402
 from harness import characterise  # noqa: E402
 from tkmodel import reliability  # noqa: E402
 
@@ -19,13 +24,70 @@ COUNT = 1024
 WEIGHT = 30
 NOISE_SEED = 7
 
-ROOT = Path(__file__).resolve().parents[2]
 
-# Declared comparator parameters. The noise comes from the comparator's own
-# .noise deck at the point. The trim step is the nominal one, since the trim
-# search costs a minute a run, and the raw offset is drawn at the limit.
-STEP_VOLTS = 0.75e-3
-RAW_OFFSET_SIGMA = 6e-3
+@dataclass(frozen=True)
+class Comparator:
+    """Simulated comparator at one condition, with offsets in the model's sense."""
+    code: int
+    raw_offset_volts: float
+    step_volts: float
+    residual_volts: float
+    held_residual_volts: float
+
+
+# ========================================================================
+# Comparator from the trim bench
+# ========================================================================
+
+def comparator_figures(code, trips):
+    """Comparator of one trim session from its found code and trip points in mV.
+
+    Q rises when V(OUTA) - V(OUTB) is above the trip point, while a model
+    fire decides 1 when the input plus its offset is above zero, so a trip
+    point of +x mV is an offset of -x mV. The model's trim raises the
+    offset with the code, so code 32 must trip below code 31.
+    """
+    figures = trim.figures(code, trips)
+    if not trips["high"] < trips["low"]:
+        raise characterise.SimulationError(
+            f"code {trim.RAW_CODES[1]} trips at {trips['high']:.3f} mV, not below code "
+            f"{trim.RAW_CODES[0]} at {trips['low']:.3f} mV, so the trim runs against the model")
+    return Comparator(code=figures["trim_code"],
+                      raw_offset_volts=-figures["vos_raw_mv"] * 1e-3,
+                      step_volts=figures["trim_step_mv"] * 1e-3,
+                      residual_volts=-trips["found"] * 1e-3,
+                      held_residual_volts=-trips["held"] * 1e-3)
+
+
+def read_comparator(log, held_code=None):
+    return comparator_figures(*trim.read_trim(log, held_code))
+
+
+def trim_session(setting, header, vdd, name, held_code=None):
+    """DAC levels, then the search and every bisection of the trim bench in one ngspice run."""
+    mode = trim.step_mode()
+    levels = characterise.run(trim.levels_deck(setting, header, vdd), setting.folder, f"levels_{name}")
+    common, taps, ohms = trim.read_levels(levels)
+    body, tap_common = trim.core_body(common, taps, ohms, mode)
+    deck = characterise.deck(f"trait-key model: comparator trim at the {name} condition", header,
+                             setting.netlist, body, trim.core_control(vdd, taps, tap_common, mode, held_code))
+    return read_comparator(characterise.run(deck, setting.folder, f"trim_{name}"), held_code)
+
+
+# ========================================================================
+# Noise and array
+# ========================================================================
+
+def read_noise(log):
+    """Input-referred comparator noise in volts from the noise deck's log."""
+    # ngspice may print the vector with its plot's name in front
+    found = re.findall(r"(?m)^(?:\w+\.)?vn_rms_mv\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise ValueError("the noise deck printed no single vn_rms_mv")
+    value = float(found[0]) * 1e-3
+    if not 0 < value < 0.01:
+        raise ValueError(f"comparator noise of {value * 1e3:g} mV is not credible")
+    return value
 
 
 def comparator_noise(setting, header, name):
@@ -37,15 +99,7 @@ def comparator_noise(setting, header, name):
         raise ValueError("the noise deck no longer includes tk_array as expected")
     text = "\n".join([title, f".include {header}", f".include {setting.netlist}",
                       f".include {characterise.array_file()}", body])
-    log = characterise.run(text, setting.folder, name)
-    # ngspice may print the vector with its plot's name in front
-    found = re.findall(r"(?m)^(?:\w+\.)?vn_rms_mv\s*=\s*(\S+)", log)
-    if len(found) != 1:
-        raise ValueError("the noise deck printed no single vn_rms_mv")
-    value = float(found[0]) * 1e-3
-    if not 0 < value < 0.01:
-        raise ValueError(f"comparator noise of {value * 1e3:g} mV is not credible")
-    return value
+    return read_noise(characterise.run(text, setting.folder, name))
 
 
 def differentials(setting, header, vdd, name):
@@ -55,8 +109,36 @@ def differentials(setting, header, vdd, name):
     return characterise.model_differentials(instance, rows)
 
 
+# ========================================================================
+# Error rates
+# ========================================================================
+
+def fresh_error_rate(typical, point, at_typical, at_point, noise_volts, generator):
+    """Worst rate with a modelled calibration after every reset, from each condition's comparator."""
+    return reliability.worst_error_rate(typical, point,
+                                        (at_typical.raw_offset_volts, at_typical.step_volts),
+                                        (at_point.raw_offset_volts, at_point.step_volts),
+                                        noise_volts, generator)
+
+
+def held_error_rate(typical, point, at_typical, at_point, noise_volts, generator):
+    """Worst rate with the code found at 1.8 V and 27 C kept at the point."""
+    return reliability.held_error_rate(typical, point, at_typical.residual_volts,
+                                       at_point.held_residual_volts, noise_volts, generator)
+
+
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
+
+
+# ========================================================================
+# Main
+# ========================================================================
+
 def main():
     setting = characterise.setting()
+    at_nominal = (setting.vdd, setting.temp) == (characterise.NOMINAL_VDD, characterise.NOMINAL_TEMP)
 
     # the point and the typical condition, same process and seed
     typical_header = setting.folder / "typical_header.spice"
@@ -65,19 +147,34 @@ def main():
     point = differentials(setting, setting.header, setting.vdd, "point")
     typical = differentials(setting, typical_header, characterise.NOMINAL_VDD, "typical")
 
+    # comparator at both, the point holding the code found at typical
+    at_typical = trim_session(setting, typical_header, characterise.NOMINAL_VDD, "typical")
+    at_point = at_typical if at_nominal else trim_session(setting, setting.header, setting.vdd, "point",
+                                                          at_typical.code)
+    noise = comparator_noise(setting, setting.header, "noise_point")
+
     # calibrate and vote at both, as the macro does after reset
     generator = np.random.default_rng([NOISE_SEED, setting.seed])
-    raw_offset = generator.normal(0.0, RAW_OFFSET_SIGMA)
-    noise = comparator_noise(setting, setting.header, "noise_point")
-    worst = reliability.worst_error_rate(typical, point, raw_offset, noise, STEP_VOLTS, generator)
+    fresh = fresh_error_rate(typical, point, at_typical, at_point, noise, generator)
+    held = held_error_rate(typical, point, at_typical, at_point, noise, generator)
 
-    print("comparator noise from the noise deck at the point; trim step declared at 0.75 mV")
-    print(f"ber_pct = {worst * 100:.3f}")
+    logs = "trim_typical.log" if at_nominal else "trim_typical.log and trim_point.log"
+    print(f"comparator from the trim bench's search and bisections at this corner and seed ({logs}), "
+          "noise from the noise deck at the point")
+    print("offsets are given in the model's sense, where a trip point of +x mV is an offset of -x mV")
+    print(f"ber_pct = {fresh * 100:.3f}")
+    print(f"ber_held_pct = {held * 100:.3f}")
     print(f"ber_noise_free_pct = {np.mean((typical > 0) != (point > 0)) * 100:.3f}")
     print(f"drift_rms_mv = {np.sqrt(np.mean((point - typical) ** 2)) * 1e3:.3f}")
     print(f"dv_sigma_mv = {np.std(point) * 1e3:.3f}")
     print(f"noise_mv = {noise * 1e3:.3f}")
-    print(f"step_mv = {STEP_VOLTS * 1e3:.3f}")
+    for name, figures in (("typical", at_typical), ("point", at_point)):
+        print(f"trim_code_{name} = {figures.code}")
+        print(f"vos_raw_{name}_mv = {figures.raw_offset_volts * 1e3:.4f}")
+        print(f"trim_step_{name}_mv = {figures.step_volts * 1e3:.4f}")
+        print(f"vos_trimmed_{name}_mv = {figures.residual_volts * 1e3:.4f}")
+        print(f"vos_held_{name}_mv = {figures.held_residual_volts * 1e3:.4f}")
+    print(f"# ngspice runs took {cpu_minutes():.1f} min of CPU")
 
 
 if __name__ == "__main__":

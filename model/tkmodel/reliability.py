@@ -14,20 +14,40 @@ def responses(differentials, raw_offset_volts, noise_volts, step_volts, generato
     return comparator.vote(differentials, residual, noise_volts, generator)
 
 
-def worst_error_rate(typical, point, raw_offset_volts, noise_volts, step_volts,
-                     generator, resets=RESETS):
-    """Worst share of bits at the point that differ from the typical response.
-
-    The typical response is enrolled once at 1.8 V and 27 C. The point is
-    observed after each of several resets, each with its own calibration,
-    and the worst observation counts.
-    """
+def _pair(typical, point, resets):
     typical, point = np.asarray(typical, dtype=float), np.asarray(point, dtype=float)
     if typical.ndim != 1 or typical.shape != point.shape or typical.size == 0:
         raise ValueError("typical and point differentials must be equal, non-empty vectors")
     if resets < 1:
         raise ValueError("at least one observation is needed")
-    reference = responses(typical, raw_offset_volts, noise_volts, step_volts, generator)
-    observations = [responses(point, raw_offset_volts, noise_volts, step_volts, generator)
+    return typical, point
+
+
+def worst_error_rate(typical, point, typical_trim, point_trim, noise_volts, generator, resets=RESETS):
+    """Worst share of bits at the point that differ from the typical response.
+
+    typical_trim and point_trim are (raw offset, trim step) in volts, each
+    at its own condition. The typical response is enrolled once at 1.8 V and
+    27 C. The point is observed after each of several resets, each with its
+    own calibration, and the worst observation counts.
+    """
+    typical, point = _pair(typical, point, resets)
+    (typical_raw, typical_step), (point_raw, point_step) = typical_trim, point_trim
+    reference = responses(typical, typical_raw, noise_volts, typical_step, generator)
+    observations = [responses(point, point_raw, noise_volts, point_step, generator) for _ in range(resets)]
+    return metrics.worst_bit_error_rate(reference, observations)
+
+
+def held_error_rate(typical, point, typical_residual_volts, point_residual_volts, noise_volts,
+                    generator, resets=RESETS):
+    """Worst share of bits that differ when the code found at 1.8 V and 27 C is kept.
+
+    Each residual is the offset of that one code at its own condition. The
+    observations at the point differ only in their noise.
+    """
+    typical, point = _pair(typical, point, resets)
+    reference = comparator.vote(typical, typical_residual_volts, noise_volts, generator)
+    observations = [comparator.vote(point, point_residual_volts, noise_volts, generator)
                     for _ in range(resets)]
     return metrics.worst_bit_error_rate(reference, observations)
+
