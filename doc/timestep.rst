@@ -56,7 +56,11 @@ of a finer step. The testbenches stand as follows.
        current
    * - benches/ctrl_smoke.sp
      - No comparator. Q comes from a source
-   * - benches/spread.sp, benches/model/, benches/harness/characterise.py
+   * - benches/model/ber.py
+     - The trim testbench's decks at 1.8 V and 27 C and at the point, with the trim testbench's step
+       cap (see the note on the time step of the trim and comparator testbenches)
+   * - benches/spread.sp, benches/model/agree.py, benches/model/hd.py,
+       benches/harness/characterise.py
      - Operating points and .noise only
 
 The cap is a bench-only PWL source on a node of its own (VSTEP to a 1 kOhm resistor to ground),

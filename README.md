@@ -83,7 +83,10 @@ An all-zero challenge leaves the array outputs floating, so it is refused with E
 START and RECAL are ignored while BUSY is high. A held code no longer scales with VDDA, but the
 comparator's own offset moves with supply and temperature, so the macro must be recalibrated
 (RECAL) after the supply or temperature has moved. The trim testbench prints the offset of a code
-found at 1.8 V and 27 C and held at each corner (``vos_held_mv``).
+found at 1.8 V and 27 C and held at each corner (``vos_held_mv``). The model testbench runs the trim
+testbench's decks at its own corner and seed, at 1.8 V and 27 C and at its point, and takes the raw
+offset, trim step and residual offset from them. Beside the row's rate with a fresh calibration
+(``ber_pct``) it prints the rate with the code found at 1.8 V and 27 C held (``ber_held_pct``).
 
 ## 4. Results
 
