@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------
 import importlib.util
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -98,6 +99,45 @@ def test_comparator_read_from_the_trim_log():
 def test_garbled_trim_log_fails(old, new):
     with pytest.raises(SimulationError):
         ber.read_comparator(TRIM_LOG.replace(old, new), held_code=29)
+
+
+def levels_log():
+    nodes = [1.33 + 0.002 * k for k in range(64)]
+    lines = ["section common", "v(outa) = 1.2575", "section outputs", f"v(trimp) = {nodes[32]}",
+             f"v(trimn) = {nodes[31]}", "section taps", *[f"v(xdac.n{k}) = {value}" for k, value in enumerate(nodes)],
+             "section probep", f"v(trimp) = {nodes[32] + 0.0039}", "section proben", f"v(trimn) = {nodes[31] + 0.0038}",
+             "section clocked_cal", "clocked_cal = 1.2512", "section clocked_op", "clocked_op = 1.2498"]
+    return "\n".join(lines) + "\n"
+
+
+# the session's decks are built by the trim bench's own functions, with the held code asked for
+def test_trim_session_reads_both_runs(monkeypatch, tmp_path):
+    decks = {}
+
+    def run(text, folder, name):
+        decks[name] = text
+        return levels_log() if name.startswith("levels_") else TRIM_LOG
+
+    monkeypatch.setattr(ber.characterise, "run", run)
+    setting = SimpleNamespace(netlist=tmp_path / "cells.spice", folder=tmp_path)
+    figures = ber.trim_session(setting, tmp_path / "header.spice", 1.62, "point", held_code=29)
+    assert sorted(decks) == ["levels_point", "trim_point"]
+    assert "let jcode = 29" in decks["trim_point"]
+    assert "1.2498" in decks["trim_point"]
+    assert figures.held_residual_volts == pytest.approx(0.9 * MV)
+    decks.clear()
+    ber.trim_session(setting, tmp_path / "header.spice", 1.8, "typical")
+    assert "trip_held" not in decks["trim_typical"]
+
+
+def test_trim_session_without_clocked_levels_fails(monkeypatch, tmp_path):
+    def run(text, folder, name):
+        return levels_log().split("section clocked_op")[0] if name.startswith("levels_") else TRIM_LOG
+
+    monkeypatch.setattr(ber.characterise, "run", run)
+    setting = SimpleNamespace(netlist=tmp_path / "cells.spice", folder=tmp_path)
+    with pytest.raises(SimulationError, match="clocked_op"):
+        ber.trim_session(setting, tmp_path / "header.spice", 1.8, "typical")
 
 
 # ========================================================================

@@ -68,9 +68,11 @@ def trim_session(setting, header, vdd, name, held_code=None):
     mode = trim.step_mode()
     levels = characterise.run(trim.levels_deck(setting, header, vdd), setting.folder, f"levels_{name}")
     common, taps, ohms = trim.read_levels(levels)
+    clocked = (common, *trim.read_clocked(levels))
     body, tap_common = trim.core_body(common, taps, ohms, mode)
+    control = trim.core_control(vdd, taps, tap_common, mode, clocked, held_code)
     deck = characterise.deck(f"trait-key model: comparator trim at the {name} condition", header,
-                             setting.netlist, body, trim.core_control(vdd, taps, tap_common, mode, held_code))
+                             setting.netlist, body, control)
     return read_comparator(characterise.run(deck, setting.folder, f"trim_{name}"), held_code)
 
 
