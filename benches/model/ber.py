@@ -64,7 +64,7 @@ def read_comparator(log, held_code=None):
 
 
 def trim_session(setting, header, vdd, name, held_code=None):
-    """DAC levels, then the search and every bisection of the trim bench in one ngspice run."""
+    """One run for the DAC and array levels, then one for the search and every bisection."""
     mode = trim.step_mode()
     levels = characterise.run(trim.levels_deck(setting, header, vdd), setting.folder, f"levels_{name}")
     common, taps, ohms = trim.read_levels(levels)
