@@ -144,3 +144,22 @@ def test_held_rate_is_the_worst_observation(flipped):
     rate = reliability.held_error_rate(point, point, 0.0, 0.0, NOISE, Scripted(votes(10, (0, *flipped))),
                                        resets=2)
     assert rate == pytest.approx(0.5)
+
+
+def test_noise_pair_applies_each_sigma_to_its_own_condition():
+    typical = np.linspace(-3e-3, 3e-3, 64)
+    clean = reliability.worst_error_rate(typical, typical, (0.0, STEP), (0.0, STEP), (0.0, 0.0),
+                                         np.random.default_rng(1))
+    noisy_point = reliability.held_error_rate(typical, typical, 0.0, 0.0, (0.0, 20e-3),
+                                              np.random.default_rng(1))
+    noisy_typical = reliability.held_error_rate(typical, typical, 0.0, 0.0, (20e-3, 0.0),
+                                                np.random.default_rng(1))
+    assert clean == 0.0
+    assert noisy_point > 0.2
+    assert noisy_typical > 0.2
+
+
+def test_noise_of_three_values_fails():
+    typical = np.linspace(-3e-3, 3e-3, 8)
+    with pytest.raises(ValueError, match="noise"):
+        reliability.held_error_rate(typical, typical, 0.0, 0.0, (1e-4, 1e-4, 1e-4), np.random.default_rng(1))

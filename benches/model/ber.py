@@ -153,7 +153,9 @@ def main():
     at_typical = trim_session(setting, typical_header, characterise.NOMINAL_VDD, "typical")
     at_point = at_typical if at_nominal else trim_session(setting, setting.header, setting.vdd, "point",
                                                           at_typical.code)
-    noise = comparator_noise(setting, setting.header, "noise_point")
+    noise_typical = comparator_noise(setting, typical_header, "noise_typical")
+    noise_point = noise_typical if at_nominal else comparator_noise(setting, setting.header, "noise_point")
+    noise = (noise_typical, noise_point)
 
     # calibrate and vote at both, as the macro does after reset
     generator = np.random.default_rng([NOISE_SEED, setting.seed])
@@ -162,14 +164,15 @@ def main():
 
     logs = "trim_typical.log" if at_nominal else "trim_typical.log and trim_point.log"
     print(f"comparator from the trim bench's search and bisections at this corner and seed ({logs}), "
-          "noise from the noise deck at the point")
+          "noise from the noise deck at each condition")
     print("offsets are given in the model's sense, where a trip point of +x mV is an offset of -x mV")
     print(f"ber_pct = {fresh * 100:.3f}")
     print(f"ber_held_pct = {held * 100:.3f}")
     print(f"ber_noise_free_pct = {np.mean((typical > 0) != (point > 0)) * 100:.3f}")
     print(f"drift_rms_mv = {np.sqrt(np.mean((point - typical) ** 2)) * 1e3:.3f}")
     print(f"dv_sigma_mv = {np.std(point) * 1e3:.3f}")
-    print(f"noise_mv = {noise * 1e3:.3f}")
+    print(f"noise_typical_mv = {noise_typical * 1e3:.3f}")
+    print(f"noise_mv = {noise_point * 1e3:.3f}")
     for name, figures in (("typical", at_typical), ("point", at_point)):
         print(f"trim_code_{name} = {figures.code}")
         print(f"vos_raw_{name}_mv = {figures.raw_offset_volts * 1e3:.4f}")

@@ -23,18 +23,30 @@ def _pair(typical, point, resets):
     return typical, point
 
 
+def _noises(noise_volts):
+    """Noise sigma at the typical condition and at the point, from one value or a pair."""
+    pair = np.atleast_1d(np.asarray(noise_volts, dtype=float))
+    if pair.shape == (1,):
+        pair = np.repeat(pair, 2)
+    if pair.shape != (2,):
+        raise ValueError("the noise is one sigma or a (typical, point) pair")
+    return float(pair[0]), float(pair[1])
+
+
 def worst_error_rate(typical, point, typical_trim, point_trim, noise_volts, generator, resets=RESETS):
     """Worst share of bits at the point that differ from the typical response.
 
     typical_trim and point_trim are (raw offset, trim step) in volts, each
-    at its own condition. The typical response is enrolled once at 1.8 V and
+    at its own condition, and noise_volts one sigma or a (typical, point)
+    pair. The typical response is enrolled once at 1.8 V and
     27 C. The point is observed after each of several resets, each with its
     own calibration, and the worst observation counts.
     """
     typical, point = _pair(typical, point, resets)
     (typical_raw, typical_step), (point_raw, point_step) = typical_trim, point_trim
-    reference = responses(typical, typical_raw, noise_volts, typical_step, generator)
-    observations = [responses(point, point_raw, noise_volts, point_step, generator) for _ in range(resets)]
+    typical_noise, point_noise = _noises(noise_volts)
+    reference = responses(typical, typical_raw, typical_noise, typical_step, generator)
+    observations = [responses(point, point_raw, point_noise, point_step, generator) for _ in range(resets)]
     return metrics.worst_bit_error_rate(reference, observations)
 
 
@@ -46,8 +58,9 @@ def held_error_rate(typical, point, typical_residual_volts, point_residual_volts
     observations at the point differ only in their noise.
     """
     typical, point = _pair(typical, point, resets)
-    reference = comparator.vote(typical, typical_residual_volts, noise_volts, generator)
-    observations = [comparator.vote(point, point_residual_volts, noise_volts, generator)
+    typical_noise, point_noise = _noises(noise_volts)
+    reference = comparator.vote(typical, typical_residual_volts, typical_noise, generator)
+    observations = [comparator.vote(point, point_residual_volts, point_noise, generator)
                     for _ in range(resets)]
     return metrics.worst_bit_error_rate(reference, observations)
 
