@@ -8,7 +8,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD      := build
 COSIM_VVP  ?= $(BUILD)/cosim/tk_ctrl.vvp
 
-.PHONY: all setup main test layout pytest signoff cosim crossings standin timestep timestep-trim clean
+.PHONY: all setup main test layout pytest signoff cosim crossings standin timestep timestep-trim trimcurve clean
 
 all: test
 
@@ -70,6 +70,9 @@ timestep:
 
 timestep-trim:
 	$(PYTHON) benches/trim/timestep.py --corners ff_hot ss_cold --samples 2 -j 3 --out $(BUILD)/timestep-trim
+
+trimcurve:
+	signoff sim $(CONFIG) trimcurve --corner tt,ss_cold,ff_hot --samples 2 -j 3 --out $(BUILD)/trimcurve
 
 clean:
 	rm -rf $(BUILD)
