@@ -116,16 +116,21 @@ def corner_order(corner):
 
 def plot_trim_curve(curves, output):
     figure, axis = plt.subplots(figsize=FIGURE_INCHES, dpi=DPI)
-    several = len({sample for _, sample in curves}) > 1
+    corners = sorted({corner for corner, _ in curves}, key=corner_order)
+    samples = sorted({sample for _, sample in curves})
+    colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    styles = ["-", "--", ":", "-."]
     for corner, sample in sorted(curves, key=lambda key: (corner_order(key[0]), key[1])):
         trips = curves[(corner, sample)]
-        label = f"{corner} sample {sample}" if several else corner
-        axis.plot(list(trips), list(trips.values()), marker="o", markersize=3, linewidth=1.2, label=label)
+        label = f"{corner}, sample {sample}" if len(samples) > 1 else corner
+        axis.plot(list(trips), list(trips.values()), marker="o", markersize=3, linewidth=1.2, label=label,
+                  color=colours[corners.index(corner) % len(colours)],
+                  linestyle=styles[samples.index(sample) % len(styles)])
     axis.axhline(0, color="0.6", linewidth=0.6)
     axis.set_xlabel("trim code")
     axis.set_ylabel("trip point, V(OUTA) - V(OUTB) (mV)")
     axis.set_xlim(-2, 65)
-    axis.legend(frameon=False, fontsize=8)
+    axis.legend(frameon=False, fontsize=7)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
