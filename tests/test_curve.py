@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from tkmodel.characterise import SimulationError
+from harness.characterise import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("trim_curve", ROOT / "benches" / "trim" / "curve.py")

@@ -8,12 +8,12 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "trim"))
 
 import trim  # noqa: E402
-from tkmodel import characterise  # noqa: E402
-from tkmodel.characterise import SimulationError  # noqa: E402
+from harness import characterise  # noqa: E402
+from harness.characterise import SimulationError  # noqa: E402
 
 # Every fourth code and the last, with the two mid-scale codes of the
 # raw offset added.
