@@ -14,14 +14,14 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS       = ["tt", "ss_cold", "ff_hot"]
 FIGURE_INCHES = (5.5, 3.2)
-DPI = 100
-BER_ROW = "ber_worst"
+DPI           = 100
+BER_ROW       = "ber_worst"
 
-TRIP_LINE = re.compile(r"(?m)^trip_code_(\S*?)_mv\s*=\s*(.*?)\s*$")
+TRIP_LINE  = re.compile(r"(?m)^trip_code_(\S*?)_mv\s*=\s*(.*?)\s*$")
 RUN_FOLDER = re.compile(r"^(?P<corner>.+?)_sample_(?P<sample>\d+)$")
-WHERE = re.compile(r"^(?P<corner>\S+)(?P<conditions>(?:\s+\w+=\S+)+)\s+sample\s+(?P<sample>\d+)$")
+WHERE      = re.compile(r"^(?P<corner>\S+)(?P<conditions>(?:\s+\w+=\S+)+)\s+sample\s+(?P<sample>\d+)$")
 
 
 # ========================================================================

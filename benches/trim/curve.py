@@ -17,15 +17,14 @@ from harness.characterise import SimulationError  # noqa: E402
 
 # Every fourth code and the last, with the two mid-scale codes of the
 # raw offset added.
-CURVE_CODES = tuple(sorted({*range(0, trim.CODES, 4), trim.CODES - 1, *trim.RAW_CODES}))
+CURVE_CODES   = tuple(sorted({*range(0, trim.CODES, 4), trim.CODES - 1, *trim.RAW_CODES}))
 RESOLUTION_MV = 0.05
+SECTION       = "curve"
 
 # Every code is bracketed about zero. The span is about +-23 mV at tt and
 # a seed adds its raw offset of some millivolts, so +-50 mV holds every
 # trip with margin, and 11 trials reach the resolution.
 WIDTH_MV = 100.0
-
-SECTION = "curve"
 
 
 def jobs():
