@@ -143,6 +143,7 @@ def plot_ber(points, output):
     styles = ["-", "--", ":", "-."]
     markers = ["o", "s", "^", "D"]
     colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    several = len({point[3] for point in points}) > 1
     for c, corner in enumerate(corners):
         for t, temp in enumerate(temps):
             chosen = [point for point in points if point[0] == corner and point[2] == temp]
@@ -157,7 +158,7 @@ def plot_ber(points, output):
             supplies = sorted({point[1] for point in chosen})
             worst = [max(point[4] for point in chosen if point[1] == vdd) for vdd in supplies]
             axis.plot(supplies, worst, linestyle=styles[t % len(styles)], marker=marker, markersize=4,
-                      color=colour, label=f"{corner}, {temp:g} C")
+                      color=colour, label=f"{corner}, {temp:g} C" + (", worst sample" if several else ""))
     axis.plot([], [], linestyle="none", marker="o", markersize=4, markerfacecolor="none", color="0.4",
               label="each sample")
     supplies = sorted({point[1] for point in points})
