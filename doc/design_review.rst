@@ -129,6 +129,32 @@ wrong.
      - The main job prints each seed's calibration code and responses first, then names any
        missed row, and exits non-zero only then.
      - ``make main`` on a fresh clone.
+   * - R16
+     - The bit-error model declared its comparator: a trim step of 0.75 mV and a raw offset drawn
+       at the specification's 6 mV limit, instead of the comparator simulated at the corner.
+     - serious (model)
+     - The model bench runs the trim testbench's own decks at its corner, seed, supply and
+       temperature, and at 1.8 V and 27 C on the same die, and takes the raw offset, the step next
+       to the found code and the residual from them. The noise comes from the noise deck at each
+       of the two conditions.
+     - ``ber_worst`` at every point, with the figures that the model used printed in its log, and
+       the tests of the model bench.
+   * - R25
+     - The bit-error rate assumed a fresh calibration at every point, while the specification's
+       rate is against each instance's typical response over supply and temperature, which a
+       code held from 1.8 V and 27 C would also meet.
+     - minor
+     - ``ber_worst`` stays the rate with a fresh calibration after every reset, as the macro
+       calibrates at every reset and on RECAL. The model bench also prints ``ber_held_pct``, the
+       rate with the code found at 1.8 V and 27 C held at the point, as a figure that gates nothing.
+     - ``ber_held_pct`` in the model bench's log, and its test with a known answer.
+   * - R26
+     - The controller's hold slack after routing was 0.094 ns at the worse of the slow and fast
+       corners, close to the flow's 0.1 ns hold-repair margin.
+     - minor
+     - None needed, since the slack is positive with the 5 % derate. The flow prints the setup and
+       hold slack at each corner, and the datasheet gives them.
+     - the flow rows, and ``slow_hold_slack_ns`` and ``fast_hold_slack_ns`` in the flow's log.
 
 2. Review of the replica-referenced trim DAC
 ============================================
