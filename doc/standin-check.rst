@@ -9,8 +9,10 @@ Trim testbench stand-ins against the real blocks
 1. Method
 =========
 
-The trim testbench replaces the arrays by two linear sources (30 kOhm and 200 fF at the array common
-mode) and the DAC by its own tap levels behind its output resistance and hold capacitors. The check
+The trim testbench replaces the arrays by two linear sources (30 kOhm and 200 fF) and the DAC by its
+own tap levels behind its output resistance and hold capacitors. The sources sit at the level that
+the real array takes while the comparator fires, read just before a rising CLK edge, once with both
+inputs on OUTA (calibration) and once with INN on OUTB (operation). The check
 ``make standin`` (scripts/standin.sh, benches/trim/standin.py) measures the same figures with the real
 blocks on the same corner and mismatch seed. It first runs the trim testbench, then rewrites that
 testbench's own core deck: the stand-ins are removed, the two stand-in hold capacitors are parked on
@@ -20,8 +22,10 @@ order, so the multiplexer, comparator and latch keep exactly the draw of the tri
 
 The arrays and the DAC of that real deck are drawn after the comparator, so they are other dies than
 the ones that the trim testbench's level deck drew. The check therefore takes the real deck's own
-array common mode and DAC taps from an operating point of the real deck, and feeds them to the trim
-testbench's stand-ins. With those levels the stand-in deck runs the trim testbench's search and trip
+array common mode and DAC taps from an operating point of the real deck, and its clocked levels from
+two short transients of the real deck at code 32, and feeds them to the trim testbench's stand-ins.
+Its level in operation is OUTB's, because the bench current moves OUTA onto OUTB at the real trip
+point. With those levels the stand-in deck runs the trim testbench's search and trip
 points (``vos_standin_mv`` at code ``trim_code_standin``). The real deck then runs the search with CAL
 high, both inputs on array A and every cell selected, following the testbench's wait, fires and step
 cap. Its trip points are taken with CAL low and each input on its own array, by bisecting the current
