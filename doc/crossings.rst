@@ -112,3 +112,8 @@ DAC step (6.58 mV) meets the largest trim gain of the ff process there, as findi
 case is listed on the pending list (``crossings``), and its fix is that of ``trim-span``, a step set
 by a resistor ratio rather than by the absolute res_high_po value. The DAC at ss_cold_high and
 ff_res_high settles in 15 cycles, one cycle inside the controller's 16-cycle wait.
+
+These trim runs were made before the trim testbench's stand-ins followed the array's clocked level
+(note on the stand-in level against the clocked arrays). That change moves the stand-ins' common
+level by a few millivolts, which moved the stand-in trip points of the stand-in check by up to
+0.31 mV (ss_cold seed 2), and the crossings were not run again with it.

@@ -2,9 +2,9 @@
 .. design_review.rst  Design review findings and their coverage
 .. ------------------------------------------------------------------------
 
-=====================
+=======================
 trait-key design review
-=====================
+=======================
 
 1. Findings
 ===========

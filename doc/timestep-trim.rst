@@ -110,3 +110,8 @@ whatever the step, and then moves that bisection's result by one resolution step
 such a bisection as near its trip when the two trip points lie within two resolution steps, and
 fails on any other difference, including any search fire and any comparator fire. With the 4 ns
 step of the earlier testbench, trip points moved by up to 0.5 mV.
+
+The records above were made before the trim testbench's stand-ins followed the array's clocked level
+(note on the stand-in level against the clocked arrays). That change adds one trial at a fixed code
+before the search and one before the trip points, whose level is read and not decided, and it moves
+the stand-ins' common level by a few millivolts. The step check was not run again with it.

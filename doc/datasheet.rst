@@ -1,0 +1,669 @@
+.. ------------------------------------------------------------------------
+.. datasheet.rst  trait-key PUF macro datasheet
+.. ------------------------------------------------------------------------
+
+==================================================
+trait-key: strong PUF macro for SKY130, datasheet
+==================================================
+
+1. Description
+==============
+
+trait-key is a strong physical unclonable function for the secure-boot and device-identity block of
+a SKY130 IoT SoC. Each 60-bit challenge gives one response bit. Two arrays of 60 subthreshold voltage
+dividers turn threshold-voltage mismatch into a differential voltage, and a StrongARM comparator with
+an auxiliary trim pair resolves it. A synthesisable SystemVerilog controller trims the comparator's
+offset by a binary search at every reset and on request, and forms each response bit as the majority
+of 7 fires. The macro runs from 1.62 V to 1.98 V over 0 C to 70 C, with a 12.5 MHz clock and a 1 uA
+reference current from the SoC.
+
+Each unit cell (tk_unit) is a 0.42/0.15 pfet_01v8 diode over a cascoded 0.42/0.5 nfet_01v8 tail of
+about 40 nA, with a pfet challenge switch to the array output. A challenge connects the selected cells
+of both arrays, and each output settles where the selected diodes together carry the selected tails'
+current, so the difference of the two outputs carries the mismatch of the selected diodes.
+
+The trim DAC (tk_dac) hangs a 64-segment res_high_po window from a replica of the array's common mode
+and sinks 1.5 uA through 38 copies of the unit cell's tail. The trim pair therefore sits within about
+210 mV below the input pair's common mode at every corner, and its gain hardly depends on where that
+common mode lies. TRIMP takes tap CODE and TRIMN tap 63 - CODE.
+
+2. Block diagram
+================
+
+The analog core (cells/tk_core.spice) is drawn below with the controller beside it.
+
+.. code-block:: text
+
+               IREF
+                 |
+             +--------+ VB,VC  +-----------+ OUTA  +----------+ INP  +---------------+ OUTP_N +----------+
+             |tk_bias |------->| tk_array A|------>|          |----->|               |------->|          |  Q
+             +--------+   |    +-----------+       | tk_inmux |      | tk_comparator |        | tk_latch |----+
+                          |    +-----------+ OUTB  |          | INN  | StrongARM and |------->| NAND SR  |    |
+                          +--->| tk_array B|------>|          |----->| trim pair     | OUTN_N |          |    |
+                               +-----------+       +----------+      +---------------+        +----------+    |
+                                     ^ SELN[59:0]       ^ CAL, CALN    ^ TRIMP, TRIMN ^ CLK                    |
+                                     |                  |          +--------+                                  |
+                                     |                  |          | tk_dac |<- TRIM[5:0]                      |
+                                     |                  |          +--------+                                  |
+                         +-----------+------------------+----------------+--------------------------+          |
+                         |                      tk_ctrl (rtl/tk_ctrl.sv)                             |<---------+
+                         +-------------------------------------------------------------------------+
+                  CLK  RST_N  RECAL  START  CHALLENGE[59:0]  ->  RESPONSE  VALID  BUSY  CAL_DONE  CAL_RAIL  ERR
+
+3. Pins
+=======
+
+The macro has the pins below. VDDA and VDDD are held at the same voltage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDDA, VSSA
+     - supply
+     - Analog supply, 1.62 V to 1.98 V
+   * - VDDD, VSSD
+     - supply
+     - Controller and its output drivers, same voltage as VDDA
+   * - IREF
+     - input
+     - Reference current, 1 uA into the pin
+   * - CLK
+     - input
+     - 12.5 MHz comparator and controller clock
+   * - RST_N
+     - input
+     - Asynchronous reset, active low. Its release starts calibration.
+   * - RECAL
+     - input
+     - Requests a new calibration, taken while BUSY is low
+   * - START
+     - input
+     - Requests one response for CHALLENGE, taken while BUSY is low
+   * - CHALLENGE[59:0]
+     - input
+     - Bit i set connects unit cell i of both arrays
+   * - RESPONSE
+     - output
+     - Voted response bit, valid while VALID is high
+   * - VALID
+     - output
+     - High from the end of a response until the next START
+   * - BUSY
+     - output
+     - High during calibration and while a response is formed
+   * - CAL_DONE
+     - output
+     - High once a trim code has been found
+   * - CAL_RAIL
+     - output
+     - High when the search ended at code 0 or 63, so the offset may exceed the trim range
+   * - ERR
+     - output
+     - High when the last request had an all-zero CHALLENGE
+
+4. Operation and timing
+=======================
+
+4.1 Sequence
+------------
+
+The comparator evaluates while CLK is high, and the SR latch holds its decision through the low
+phase. The controller (rtl/tk_ctrl.sv) samples Q, RECAL, START and CHALLENGE on the falling edge of
+CLK and changes every output on that edge. RST_N is asserted asynchronously, and its release passes
+through a two-stage synchroniser, so start-up begins on the third falling edge after RST_N rises. One
+4-bit counter, cleared at the start of each window, counts the ones of Q.
+
+The sequence is given in the table below, in cycles of 80 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 70
+
+   * - Phase
+     - Cycles
+     - Action
+   * - Start-up
+     - 32
+     - Every cell selected (SELN low), CAL high, code 32, while the bias and the DAC settle
+   * - Calibration
+     - 6 x (16 + 8)
+     - For each code bit from the MSB, the bit is set, 16 cycles are waited and the ones of 8 fires
+       are counted. A count of 5 or more clears the bit, and 4 or fewer keeps it.
+   * - Idle
+     -
+     - CAL low, CAL_DONE high, every cell selected, waiting for START or RECAL
+   * - Response
+     - 4 or 64, then 7
+     - SELN takes the inverse of CHALLENGE. After a wait of 4 cycles for 8 or more set bits, or 64
+       cycles for 1 to 7, the ones of 7 fires are counted, and RESPONSE is 1 for 4 or more.
+
+BUSY falls 178 falling edges after RST_N rises (2 + 32 + 6 x 24). A recalibration also passes through
+the start-up and takes 176 cycles from the edge that takes RECAL. A response takes 11 cycles with 8 or
+more set bits and 71 cycles with 1 to 7, from the edge that takes START to the edge that raises VALID.
+At the end of every response SELN returns to every cell selected, so every challenge starts from the
+same state. The waits follow the arrays' settling: a one-bit challenge drives OUTA from a single cell,
+whose output resistance and the 200 fF of the output need about 45 cycles to settle a 50 mV step to
+0.1 mV, while 8 or more cells settle within 4 cycles. Each trim step waits 16 cycles because the DAC's
+outputs see up to about 250 kOhm into their 1 pF hold capacitors.
+
+4.2 Requests and flags
+----------------------
+
+RECAL and START are levels, taken on a falling edge only while BUSY is low. Both are ignored while
+BUSY is high. When both are high on the same edge, RECAL is taken. CHALLENGE is captured on the edge
+that takes START. An all-zero CHALLENGE would leave the array outputs floating, so such a START is
+refused: ERR is raised, BUSY stays low and no response is formed.
+
+The flags are set and cleared as listed below. A reset clears all of them and raises BUSY.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Flag
+     - Raised
+     - Cleared
+   * - BUSY
+     - on an accepted RECAL or non-zero START, and at reset
+     - at the end of calibration or of the response
+   * - CAL_DONE
+     - at the end of calibration
+     - on an accepted RECAL
+   * - CAL_RAIL
+     - at the end of calibration, when the code is 0 or 63
+     - on an accepted RECAL
+   * - VALID
+     - at the end of a response
+     - on the next accepted START
+   * - ERR
+     - on an accepted START with an all-zero CHALLENGE
+     - on the next accepted START or RECAL
+
+RESPONSE holds the last voted bit while VALID is high, and both are kept through a recalibration.
+CAL and CALN drive the pfet switches of the input multiplexer: CAL high connects INN to OUTA for
+calibration, and CAL low connects it to OUTB for operation. Both low would short the two arrays, so
+the two change one cycle apart, with INN released for that cycle.
+
+4.3 Calibration and supply changes
+----------------------------------
+
+The code is found at the supply and temperature of the last reset or RECAL. The DAC window no longer
+scales with VDDA, but the comparator's own offset moves with supply and temperature, so a code found
+at one condition leaves a larger offset at another (section 6.3). The macro must therefore be
+recalibrated with RECAL after the supply or the temperature has moved. The bit-error rate of section
+7 is given for both uses.
+
+5. Electrical characteristics
+=============================
+
+The figures of this section come from one CI run (run E, section 12) unless another run is named.
+The corners are the sign-off corners below. Every analog block but the comparator is simulated from
+its schematic with junction areas and estimated wire loads, and the comparator from its
+capacitance-only extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 12 12 48
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - 0 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 70 C
+     - low
+
+The characteristics at each corner are given in the table below. A range is the lowest to the highest
+over the mismatch seeds, and a worst figure is the one that the limit judges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Source
+   * - Array output, every cell selected, 20 seeds
+     - 1245.7 to 1273.9 mV
+     - 912.7 to 940.9 mV
+     - 1622.0 to 1649.9 mV
+     - 
+     - schematic
+   * - Array differential sigma, every cell selected, 40 seeds
+     - 5.96 mV
+     - 5.85 mV
+     - 5.80 mV
+     - at least 4 mV
+     - schematic
+   * - Comparator raw offset sigma, 20 seeds
+     - 3.51 mV
+     - 3.02 mV
+     - 4.86 mV
+     - at most 6 mV
+     - extracted
+   * - Offset after trim, worst of 20 seeds
+     - 0.766 mV
+     - 0.703 mV
+     - 0.641 mV
+     - at most 1.2 mV
+     - extracted
+   * - Trim step next to the found code, 20 seeds
+     - 0.641 to 0.859 mV
+     - 0.641 to 0.797 mV
+     - 0.547 to 0.703 mV
+     - at most 1.0 mV
+     - extracted
+   * - Trim gain, input over TRIMP - TRIMN, 20 seeds
+     - 0.119 to 0.140
+     - 0.092 to 0.122
+     - 0.107 to 0.137
+     - 
+     - extracted
+   * - DAC step at code 32, TRIMP - TRIMN, 20 seeds
+     - 4.84 to 6.85 mV
+     - 5.34 to 7.72 mV
+     - 4.33 to 5.93 mV
+     - 
+     - schematic
+   * - DAC output resistance, 20 seeds
+     - 112 to 127 kOhm
+     - 158 to 170 kOhm
+     - 104 to 119 kOhm
+     - 
+     - schematic
+   * - Offset of the code found at 1.8 V and 27 C, held, worst of 20 seeds
+     - 0.766 mV
+     - 1.281 mV
+     - 3.625 mV
+     - none (printed)
+     - extracted
+   * - Comparator input noise, estimated from .noise
+     - 0.328 mV rms
+     - 0.249 mV rms
+     - 0.410 mV rms
+     - at most 0.7 mV rms
+     - extracted
+   * - Fires with Q against the input, comparator testbench
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Analog supply power
+     - 24.7 uW
+     - 
+     - 
+     - at most 40 uW
+     - extracted
+
+The array outputs and the trim figures come from the trim testbench (bench ``trim``), the array
+differential from the spread testbench, the noise from the noise testbench, the decisions from the
+comparator testbench at the array's common mode and the power from the power testbench. At tt the
+raw offset of seed 14 is 9.3 mV and at ff_hot 13.2 mV, and both are trimmed to within the limit at
+codes 44 and 54. The held code's offset is a figure that gates nothing (section 4.3). The power is
+bounded at tt only, and its run at the other corners was not made.
+
+6. PUF figures
+==============
+
+The PUF figures come from the Python model (model/tkmodel), which takes each unit cell's diode voltage,
+current and slope from one-hot runs of the real arrays at the corner and seed, and the comparator's raw
+offset, trim step, residual and noise from the trim and noise testbenches at the same corner, seed,
+supply and temperature. The model agrees with the transistors on the array's differential output
+within the figure below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Model against transistors, rms over 64 challenges, 2 seeds
+     - 0.103 mV
+     - 0.263 mV
+     - 0.093 mV
+     - at most 1.0 mV
+   * - Mean inter-die Hamming distance, 32 instances, 1,024 challenges
+     - 0.485
+     - 
+     - 
+     - 0.45 to 0.55
+   * - Bit-error rate, freshly calibrated, worst over 1.62 V to 1.98 V and 0 C to 70 C, 2 seeds
+     - 6.06 %
+     - 4.59 %
+     - 3.81 %
+     - at most 15 % (11 % stretch)
+   * - Bit-error rate, code held from 1.8 V and 27 C, same points
+     - 2.34 %
+     - 8.50 %
+     - 4.20 %
+     - none (printed)
+   * - Bit-error rate without noise, same points
+     - 1.17 %
+     - 1.95 %
+     - 0.59 %
+     - 
+   * - Comparator noise at the points
+     - 0.28 to 0.39 mV
+     - 0.25 to 0.37 mV
+     - 0.30 to 0.42 mV
+     - 
+
+The inter-die distance is taken at the typical corner on 1,024 challenges, as the specification
+defines it. The worst freshly calibrated rate, 6.06 %, is that of seed 2 at tt, 1.98 V and 70 C. The
+worst held rate, 8.50 %, is that of seed 2 at ss_cold, 1.62 V and 0 C, where the held code leaves
+1.28 mV of offset against 0.11 mV at 1.8 V and 27 C.
+
+The bit-error rate is the worst share of 1,024 response bits (challenges of 30 set bits) that differ
+from the instance's typical response, enrolled at 1.8 V and 27 C with its own process and seed, over
+four resets at the point. Freshly calibrated, every reset runs a modelled search from the simulated raw
+offset and step at its own condition, as the macro does at every reset and on RECAL, and this is the
+case that the specification's 15 % row covers. Held, the code found at 1.8 V and 27 C is kept at the
+point, and its simulated offset there is used. The held rate gates nothing.
+
+.. image:: ber.png
+   :width: 550
+
+The plot is drawn by ``scripts/plot_datasheet.py --ber`` from run E's values of the bit-error row.
+
+The histogram below shows the all-60 differential of the 40 seeds at each corner. It is drawn by
+scripts/plot_spread.py from the spread runs' logs of the first release's CI run, whose arrays have not
+changed since.
+
+.. image:: spread.png
+   :width: 550
+
+7. Trim and noise
+=================
+
+The trim pair adds (TRIMP - TRIMN) times the trim gain to the comparator's input. The controller's
+search without redundancy leaves up to one full step, so the step must stay at or below 1.0 mV over
+the codes in use. The step and the offset left after the search are given per corner in section 5.
+
+The trip point against code is shown below for two seeds at each corner. The run (run F, section 12)
+bisects the trip point to 0.05 mV at every fourth code, at codes 31, 32 and 63, with the trim
+testbench's stand-ins, step cap and INN on OUTB. The trip falls as the code rises.
+
+.. image:: trim_curve.png
+   :width: 550
+
+The plot is drawn by ``scripts/plot_datasheet.py --trim-curve`` from run F. Its figures are given in
+the table below. The half-span is half the difference of the trips at codes 0 and 63, and the gain
+is the least-squares slope over every code bisected.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 16 16 12 12 12 12
+
+   * - Corner
+     - Seed
+     - Gain (mV a code)
+     - Half-span (mV)
+     - Trip, code 0 (mV)
+     - Trip, code 31 (mV)
+     - Trip, code 32 (mV)
+     - Trip, code 63 (mV)
+   * - tt
+     - 1
+     - 0.678
+     - 21.07
+     - +19.12
+     - -1.68
+     - -2.42
+     - -23.02
+   * - tt
+     - 2
+     - 0.818
+     - 25.32
+     - +18.82
+     - -6.08
+     - -6.96
+     - -31.81
+   * - ss_cold
+     - 1
+     - 0.684
+     - 20.97
+     - +19.70
+     - -1.05
+     - -1.78
+     - -22.24
+   * - ss_cold
+     - 2
+     - 0.671
+     - 20.56
+     - +13.89
+     - -6.32
+     - -7.06
+     - -27.22
+   * - ff_hot
+     - 1
+     - 0.548
+     - 17.07
+     - +13.94
+     - -2.91
+     - -3.44
+     - -20.19
+   * - ff_hot
+     - 2
+     - 0.690
+     - 21.44
+     - +15.31
+     - -5.79
+     - -6.52
+     - -27.56
+
+The half-span lies between 17.1 mV and 25.3 mV against the specification's +-24 mV, and the gain
+varies by about 20 % between seeds, because the trim pair's own mismatch and the DAC's segment
+mismatch scale it. The trim covers at least 3.5 sigma of the worst raw offset sigma of section 5 at
+every corner. A die whose offset lies beyond the range ends its search at code 0 or 63 and raises
+CAL_RAIL.
+
+ngspice's devices are silent in transient, so the comparator's noise is an estimate from a .noise
+analysis (benches/noise.sp). A second comparator is held in its integration phase at the array's
+common mode, taken from a tk_array with every cell selected, and the difference of the currents
+integrated on its two nodes, referred to INP, gives the input noise density S(f). The rms noise is
+the integral of S(f) sinc^2(pi f Tint) over frequency, which is S / (2 Tint) for white noise, where the
+integration time Tint runs from the CLK edge until the latch pair turns on, read from a transient of
+a third instance. The reset noise sampled on the integrating nodes is left out. The estimate gives
+the noise figures of section 5.
+
+8. Power
+========
+
+The analog supply power is taken at the typical corner, where the specification bounds it, from
+VDDA's average current over eight cycles, with the whole core clocked at 12.5 MHz, code 32 and every
+second cell selected (benches/power.sp). VDDA carries the reference current too. Run E gave 24.7 uW
+against the limit of 40 uW, on the extracted comparator. The power at ss_cold and ff_hot was not
+simulated. The controller runs from VDDD and is not included.
+
+9. Whole macro
+==============
+
+The whole macro runs at transistor level in ngspice with the controller in d_cosim (benches/top/
+top.py): it calibrates, then answers eight challenges with voting, a one-bit challenge first and an
+all-zero request fourth, on mismatch seeds 1 and 2 at each corner and at 1.8 V and 27 C on the same
+seeds. The results of run E are given in the table below. A model miss is a bit at tt that differs
+from the model where the model's margin exceeds 3 mV, and a flipped bit one that differs from the
+seed's own bit at 1.8 V and 27 C where the margin exceeds 3 mV. Every all-zero request was refused
+with ERR, and the two seeds' responses differ at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 12 10 10 12 12 12
+
+   * - Corner
+     - Seed
+     - Trim code
+     - CAL_RAIL
+     - Answered
+     - Model misses
+     - Flipped bits
+     - Response word
+   * - tt
+     - 1
+     - 31
+     - 0
+     - 8
+     - 0
+     - 0
+     - 84
+   * - tt
+     - 2
+     - 31
+     - 0
+     - 8
+     - 0
+     - 0
+     - 7
+   * - ss_cold
+     - 1
+     - 31
+     - 0
+     - 8
+     - 0
+     - 0
+     - 84
+   * - ss_cold
+     - 2
+     - 32
+     - 0
+     - 8
+     - 0
+     - 0
+     - 71
+   * - ff_hot
+     - 1
+     - 30
+     - 0
+     - 8
+     - 0
+     - 0
+     - 116
+   * - ff_hot
+     - 2
+     - 29
+     - 0
+     - 8
+     - 0
+     - 0
+     - 7
+
+10. Controller timing
+=====================
+
+The controller is placed and routed by the PDK's stock OpenROAD flow for sky130hd (flow/run_flow.py)
+and timed after routing, with parasitics, at two Liberty corners: slow (ss, 1.60 V, 100 C) and fast
+(ff, 1.95 V, -40 C). The constraints (flow/constraint.sdc) set an 80 ns clock with 0.25 ns of
+uncertainty, input and output delays of 16 ns, a 0.02 pF load on every output and a 5 % derate (0.95
+early, 1.05 late) at both corners. The slack at each corner is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20
+
+   * - Corner
+     - Setup slack
+     - Hold slack
+   * - slow
+     - 12.728 ns
+     - 0.819 ns
+   * - fast
+     - 20.935 ns
+     - 0.099 ns
+
+The routed controller has no detailed-route violation. The figures are those of run E. The logic
+testbench (Icarus and Verilator, around a comparator model with noise and settling) compares every
+output with a reference model of the sequence after every falling edge and reported 0 failures, and
+the Icarus reset test reported 0 unknown outputs.
+
+The flow's hold repair works to a margin of 0.1 ns, and the fast corner's hold slack ends close to it.
+It is positive with the derate, so the limit is met.
+
+11. Comparator core layout
+==========================
+
+The comparator with its trim pair is the drawn core of the macro. layout/tk_comparator.py draws it with
+klayout.db, and the note on the tk_comparator layout describes its floorplan. The input pair and the
+trim pair are common-centroid cross-quads with dummies at the row ends, the latch pairs are placed
+symmetrically, and the kickback and integrating capacitors are MIM capacitors.
+
+.. image:: tk_comparator_layout.png
+   :width: 550
+
+The results of the drawn core in run E are given in the table below. The analog configuration
+(signoff/tk_comparator.toml) runs DRC, LVS and the capacitance-only extraction, and its core
+testbench fires the extracted comparator at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 56
+
+   * - Check or figure
+     - Result
+   * - Area
+     - 2438.6 um2 (51.60 um by 47.26 um)
+   * - DRC, the PDK's KLayout deck and Magic
+     - no violation (density and antenna rules not run)
+   * - LVS, Magic and netgen
+     - match
+   * - Fires with Q against the input's sign, 1 mV a side, every corner
+     - 0
+   * - Trip point without mismatch (stretch row, +-0.5 mV)
+     - -0.062 mV to -0.226 mV over the corners, -0.226 mV at ff_hot
+   * - Planted layout fault (the dp integrating capacitor taken to the dn trunk)
+     - caught by LVS
+
+12. Not met, and the runs
+=========================
+
+The items below are not met in this release. They stand on the project's pending list, which CI
+prints, and neither is a locked row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Item
+     - State
+   * - Trim span
+     - The trim spans a half-span of 17.1 mV to 25.3 mV over the seeds of run F against the
+       specification's +-24 mV. Three DAC designs were tried (a window scaled with VDDA, the replica
+       window with a 1.0 uA sink and with the present 1.5 uA sink). More sink current would push the
+       step past 1.0 mV where the resistors are high, so a step set by a resistor ratio or a wider
+       trim pair is needed.
+   * - Crossings
+     - At ff with res_high_po and MIM high, 1.8 V and 27 C, the trim step reached 1.047 mV on one
+       seed of eight against the 1.0 mV bound, with 0.609 mV of offset after trim. The fix is that of
+       the trim span. The record was made before the stand-ins followed the array's clocked level.
+
+The figures of this datasheet come from the runs below.
+
+- E: ``.ci/run`` on a clean clone of commit 7bcca4d with an empty HOME, 23 December 2026: SIGNOFF
+  PASS for tk_comparator and for trait_key, every one of the 19 rows met, in 81 minutes on 8 cores.
+- F: ``make trimcurve`` (``signoff sim signoff/trait_key.toml trimcurve --corner tt,ss_cold,ff_hot
+  --samples 2 -j 3``) on commit 8db5179, whose trim-curve testbench differs from the committed one
+  only in the alignment of its constants.

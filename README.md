@@ -6,6 +6,10 @@ subthreshold voltage dividers turn threshold-voltage mismatch into a differentia
 trimmed StrongARM comparator resolves it. A SystemVerilog controller calibrates the comparator's
 offset at every reset and forms each response as the majority of 7 fires.
 
+The datasheet, doc/datasheet.rst, gives the pins, the operation and timing, the electrical
+characteristics at each corner, the PUF figures, the trim and noise, the power, the controller's
+timing and the layout of the comparator core, each figure with its source and the run that made it.
+
 ## 1. Block diagram
 
 The analog core (cells/tk_core.spice) is drawn below with the controller beside it.
@@ -43,123 +47,69 @@ capacitance-only extraction. The trim DAC (tk_dac) hangs a 64-segment res_high_p
 210 mV below the input pair's common mode at every corner, so the trim gain hardly depends on where
 the common mode sits, and the step is a current times a segment rather than a fraction of VDDA. TRIMP takes tap CODE and
 TRIMN tap 63 - CODE through low-threshold pfet trees, held on 1 pF MIM capacitors. At tt the trim
-spans about +-23 mV at the input in steps of about 0.74 mV.
+spans 21 mV to 25 mV either side of zero at the input, in steps of 0.64 mV to 0.86 mV (datasheet,
+section 7).
 
-## 2. Pins
+## 2. Pins and operation
 
-The macro has the pins below. VDDA and VDDD are held at the same voltage.
+The pins, the calibration and response sequence, the requests and the flags are given in the
+datasheet's sections 3 and 4. The controller calibrates at every reset and on RECAL, and the macro
+must be recalibrated after the supply or the temperature has moved.
 
-| Pin             | Direction | Description                                                          |
-|-----------------|-----------|----------------------------------------------------------------------|
-| VDDA, VSSA      | supply    | Analog supply, 1.62 V to 1.98 V                                      |
-| VDDD, VSSD      | supply    | Controller and its output drivers, same voltage as VDDA              |
-| IREF            | input     | Reference current, 1 uA into the pin                                 |
-| CLK             | input     | 12.5 MHz comparator and controller clock                             |
-| RST_N           | input     | Asynchronous reset, active low; its release starts calibration      |
-| RECAL           | input     | Requests a new calibration; taken when BUSY is low                   |
-| START           | input     | Requests one response for CHALLENGE; taken when BUSY is low          |
-| CHALLENGE[59:0] | input     | Bit i set connects unit cell i of both arrays                        |
-| RESPONSE        | output    | Voted response bit, valid while VALID is high                        |
-| VALID           | output    | High from the end of a response until the next START                 |
-| BUSY            | output    | High during calibration and while a response is formed               |
-| CAL_DONE        | output    | High once a trim code is found                                       |
-| CAL_RAIL        | output    | High when the search ended at code 0 or 63                           |
-| ERR             | output    | High when the last request had an all-zero challenge                 |
-
-## 3. Operation
-
-The comparator evaluates while CLK is high and the SR latch holds its decision through the low
-phase, so the controller samples Q and changes every output on the falling edge of CLK. The
-sequence is given in the table below, in cycles of 80 ns.
-
-| Phase       | Cycles           | Action                                                                   |
-|-------------|------------------|--------------------------------------------------------------------------|
-| Start-up    | 34               | all cells selected, CAL high, code 32, while bias and DAC settle         |
-| Calibration | 6 x (16 + 8)     | for each code bit from the MSB, set it, wait, count the ones of 8 fires; 4 or fewer keeps the bit |
-| Idle        |                  | CAL low, CAL_DONE high, all cells selected; waits for START or RECAL     |
-| Response    | 4 or 64, then 7  | applies CHALLENGE, waits 4 cycles for 8 or more set bits and 64 for fewer, and RESPONSE is 1 for 4 or more ones of 7 fires |
-
-An all-zero challenge leaves the array outputs floating, so it is refused with ERR and no response.
-START and RECAL are ignored while BUSY is high. A held code no longer scales with VDDA, but the
-comparator's own offset moves with supply and temperature, so the macro must be recalibrated
-(RECAL) after the supply or temperature has moved. The trim testbench prints the offset of a code
-found at 1.8 V and 27 C and held at each corner (``vos_held_mv``). The model testbench runs the trim
-testbench's decks at its own corner and seed, at 1.8 V and 27 C and at its point, and takes the raw
-offset, trim step and residual offset from them. Beside the row's rate with a fresh calibration
-(``ber_pct``) it prints the rate with the code found at 1.8 V and 27 C held (``ber_held_pct``).
-
-## 4. Results
+## 3. Results
 
 The table below gives the worst case of each row over its corners and mismatch seeds, with the
-source of each figure (schematic, extracted layout or model) and the run that made it. The runs are
-listed after the table. Every analog block but the comparator is simulated from its schematic with
-junction areas and estimated wire loads, and the comparator from its capacitance-only extraction
-wherever the source says extracted.
+source of each figure (schematic, extracted layout or model). Every figure comes from run E, the CI
+run of this release: `.ci/run` on a clean clone of commit 7bcca4d with an empty HOME, 23 December
+2026, which gave SIGNOFF PASS for tk_comparator and for trait_key with all 19 rows met. Every analog
+block but the comparator is simulated from its schematic with junction areas and estimated wire
+loads, and the comparator from its capacitance-only extraction wherever the source says extracted.
+The datasheet gives each figure at every corner.
 
-| Row                                  | Limit          | Worst      | Where                     | Source     | Run  |
-|--------------------------------------|----------------|------------|---------------------------|------------|------|
-| Comparator offset after trim         | at most 1.2 mV | 0.766 mV   | tt, seed 15 of 20         | extracted  | A, D |
-| Trim step over the codes in use      | at most 1.0 mV | 0.859 mV   | tt, 20 seeds              | extracted  | A    |
-| Comparator raw offset sigma          | at most 6 mV   | 4.85 mV    | ff_hot, 20 seeds          | extracted  | A, D |
-| Comparator noise, from .noise        | at most 0.7 mV | 0.410 mV   | ff_hot                    | extracted  | D    |
-| Comparator core decisions            | 0              | 0          | every corner              | extracted  | D    |
-| Latch decision errors (project row)  | 0              | 0          | every corner              | extracted  | D    |
-| Analog supply power                  | at most 40 uW  | 24.7 uW    | tt                        | extracted  | D    |
-| Array spread sigma, 40 seeds         | at least 4 mV  | 5.80 mV    | ff_hot                    | schematic  | D    |
-| Whole macro, model misses            | 0              | 0          | tt, seeds 1 and 2         | extracted  | D    |
-| Whole macro, flipped bits            | 0              | 0          | every corner, 2 seeds     | extracted  | B, D |
-| Whole macro, challenges answered     | at least 8     | 8          | every corner, 2 seeds     | extracted  | B, D |
-| Whole macro, seeds differ (sigma)    | at least 0.5   | 9.19       | ss_cold                   | extracted  | B, D |
-| Model against transistors, rms       | at most 1.0 mV | 0.263 mV   | ss_cold, seed 2           | model      | D    |
-| Bit-error rate over supply and temp. | at most 15 %   | 5.37 %     | ss process, 1.98 V, 70 C  | model      | D    |
-| Inter-die distance                   | 0.45 to 0.55   | 0.485      | tt                        | model      | D    |
-| Controller bench and reset test      | 0 errors       | 0          |                           | RTL        | D    |
-| Controller flow, setup and hold slack| at least 0     | 12.2 ns, 0.094 ns | worse of slow and fast | flow  | D    |
+| Row                                  | Limit          | Worst      | Where                     | Source     |
+|--------------------------------------|----------------|------------|---------------------------|------------|
+| Comparator offset after trim         | at most 1.2 mV | 0.766 mV   | tt, seed 15 of 20         | extracted  |
+| Trim step over the codes in use      | at most 1.0 mV | 0.859 mV   | tt, seed 2 of 20          | extracted  |
+| Comparator raw offset sigma          | at most 6 mV   | 4.86 mV    | ff_hot, 20 seeds          | extracted  |
+| Comparator noise, from .noise        | at most 0.7 mV | 0.410 mV   | ff_hot                    | extracted  |
+| Comparator core decisions            | 0              | 0          | every corner              | extracted  |
+| Latch decision errors (project row)  | 0              | 0          | every corner              | extracted  |
+| Analog supply power                  | at most 40 uW  | 24.7 uW    | tt                        | extracted  |
+| Array spread sigma, 40 seeds         | at least 4 mV  | 5.80 mV    | ff_hot                    | schematic  |
+| Whole macro, model misses            | 0              | 0          | tt, seeds 1 and 2         | extracted  |
+| Whole macro, flipped bits            | 0              | 0          | every corner, 2 seeds     | extracted  |
+| Whole macro, challenges answered     | at least 8     | 8          | every corner, 2 seeds     | extracted  |
+| Whole macro, seeds differ (sigma)    | at least 0.5   | 9.19       | ss_cold                   | extracted  |
+| Model against transistors, rms       | at most 1.0 mV | 0.263 mV   | ss_cold, seed 2           | model      |
+| Bit-error rate over supply and temp. | at most 15 %   | 6.06 %     | tt, 1.98 V, 70 C, seed 2  | model      |
+| Inter-die distance                   | 0.45 to 0.55   | 0.485      | tt                        | model      |
+| Controller bench and reset test      | 0 errors       | 0          |                           | RTL        |
+| Controller flow, setup and hold slack| at least 0     | 12.728 ns, 0.099 ns | slow, fast       | flow       |
 
-The runs are the following. Runs A to C were made on a machine shared with other simulations, and D
-is the CI run of this release.
+The bit-error rate is that of a fresh calibration after every reset, with the comparator's raw
+offset, trim step and noise simulated at the same corner, seed, supply and temperature. With the
+code found at 1.8 V and 27 C held instead, the model's rate reached 8.50 % (ss_cold, 1.62 V, 0 C,
+seed 2), a printed figure that gates nothing.
 
-- A: `signoff sim signoff/trait_key.toml trim --corner tt,ss_cold,ff_hot -j 5` on the final design.
-  The held code's offset (`vos_held_mv`, a printed figure, no row) reached 0.77 mV at tt, 1.28 mV
-  at ss_cold and 3.56 mV at ff_hot, and the trim gain was 0.090 to 0.144. Its offsets are those of D.
-- B: `signoff sim signoff/trait_key.toml top --corner ss_cold,ff_hot -j 4` on the final design
-  (trim codes 31 and 32 at ss_cold, 30 and 29 at ff_hot).
-- C: `signoff sim signoff/trait_key.toml top --corner tt -j 2` on the drawn comparator with the DAC's
-  first 1.0 uA sink and the Sparse solver (trim codes 32 and 36, responses 116 and 71).
-- D: `.ci/run` on a clean clone of main with an empty HOME, 23 December 2026: SIGNOFF PASS for
-  tk_comparator and for trait_key, every row met, in 70 minutes on 8 cores.
-
-The histogram below shows the all-60 differential of the 40 seeds at each corner. It is drawn by
-scripts/plot_spread.py from the spread runs' logs of the first release's CI run, whose arrays have
-not changed since.
-
-![Array differential over 40 seeds](doc/spread.png)
-
-The drawn comparator core is shown below, and its floorplan is described in the note tk_comparator
-layout.
-
-![Comparator core layout](doc/tk_comparator_layout.png)
-
-### 4.1 Whole macro
+### 3.1 Whole macro
 
 The whole macro calibrates and answers the eight challenges of the top testbench, a one-bit
-challenge first and an all-zero request fourth, on mismatch seeds 1 and 2 at each corner. Every bit
-whose model margin exceeds 3 mV matched the model at tt and its own seed's bit at 1.8 V and 27 C at
-every corner, the all-zero request was refused with ERR, and no search ended at a rail. The note on
-the whole-macro calibration inverted at ff_hot lists every run of the top testbench.
+challenge first and an all-zero request fourth, on mismatch seeds 1 and 2 at each corner. In run E
+every bit whose model margin exceeds 3 mV matched the model at tt and its own seed's bit at 1.8 V and
+27 C at every corner, the all-zero request was refused with ERR, and every search ended on a code
+from 29 to 32, none at a rail.
 
-### 4.2 Open items
+### 3.2 Open items
 
 The items below are not met in this release. They stand on the pending list, signoff/pending, which
-CI prints, and none of them is a locked row.
+CI prints, and neither is a locked row.
 
 | Item            | State                                                                                   |
 |-----------------|-----------------------------------------------------------------------------------------|
-| trim-span       | the trim spans about +-22.5 mV to +-23.3 mV at tt against the specification's +-24 mV  |
-| standin-corners | stand-in check gap 0.306 mV on one of six samples against 0.3 mV; seeds 3 and 4 not run |
+| trim-span       | the trim's half-span is 17.1 mV to 25.3 mV over six dies against the specification's +-24 mV |
 | crossings       | trim step 1.047 mV on one of eight seeds at ff with res high against the 1.0 mV bound  |
 
-## 5. Verification
+## 4. Verification
 
 Sign-off is made by the `signoff` command, which the project needs on the path
 (`signoff help` describes it). It reads signoff/trait_key.toml, which includes the locked limits in
@@ -187,10 +137,10 @@ The top, trim and comparator testbenches run at the configuration's tolerance an
 step over each comparator decision (20 ps over 2.5 ns at the tt and ff processes, 40 ps over 4.5 ns
 at the ss process). The top testbench also uses the KLU solver and sets xtrtol back to ngspice's own
 7, which together halve its CPU time, and one of its transients takes 28 to 30 minutes of CPU on a
-loaded machine. The CI run D took 70 minutes of wall time and 462 minutes of CPU on 8 cores, while
-other simulations ran at low priority beside it, so CI stays inside the 120-minute limit of a landing
-but above its 30-minute aim. The top testbench's 10 transients, run side by side for about 48
-minutes, and the trim testbench's 60 samples take most of it.
+loaded machine. The CI run E took 81 minutes of wall time on 8 cores, with no other simulation beside
+it, so CI stays inside the 120-minute limit of a landing but well above its 30-minute aim. The top
+testbench's transients, the trim testbench's 60 samples and the model bench's 24 runs take most of
+it. Each model run simulates two trim sessions and two noise runs, about 5 minutes of CPU.
 
 The records below run outside CI. Each is written up in a note in doc/, named in the table.
 
@@ -201,8 +151,9 @@ The records below run outside CI. Each is written up in a note in doc/, named in
 | `make timestep-trim`  | trim and comparator decisions at a finer step            | time step of the trim and comparator testbenches      |
 | `make standin`        | trim testbench against the real arrays and DAC           | trim testbench stand-ins against the real blocks      |
 | `make crossings`      | shortest testbench of each block at the crossings        | short testbenches at the corner crossings             |
+| `make trimcurve`      | trip point against trim code at each corner              | datasheet, section 7                                  |
 
-## 6. Files
+## 5. Files
 
 The project is laid out as shown below.
 
@@ -211,10 +162,10 @@ The project is laid out as shown below.
 | cells/      | SPICE subcircuits, one block a file                                    |
 | rtl/        | Controller RTL                                                         |
 | benches/    | ngspice decks, command testbenches and their ngspice harness           |
-| model/      | Python model of the arrays and the comparator, and the metrics         |
+| model/      | Python model: divider, array, comparator, reliability and metrics      |
 | flow/       | OpenROAD flow configuration and script for the controller              |
 | layout/     | klayout.db script that draws the comparator core                       |
 | signoff/    | Sign-off configuration, locked limits and pending list                 |
 | tests/      | Python tests, planted faults and test inputs                           |
 | scripts/    | Main job, crossing record and plots                                    |
-| doc/        | Design review and notes on design failures                             |
+| doc/        | Datasheet, design review, records and notes on design failures         |
