@@ -114,6 +114,9 @@ by a resistor ratio rather than by the absolute res_high_po value. The DAC at ss
 ff_res_high settles in 15 cycles, one cycle inside the controller's 16-cycle wait.
 
 These trim runs were made before the trim testbench's stand-ins followed the array's clocked level
-(note on the stand-in level against the clocked arrays). That change moves the stand-ins' common
-level by a few millivolts, which moved the stand-in trip points of the stand-in check by up to
-0.31 mV (ss_cold seed 2), and the crossings were not run again with it.
+(note on the stand-in level against the clocked arrays). The trim testbench was therefore run again at
+the two crossings with the clocked levels, on commit 7630af2, with the crossings' configuration of
+scripts/crossings.sh and ``signoff sim build/xtrim/crossings.toml trim --corner CORNER --samples 8 -j 4``.
+At ss_cold_high the offset after trim was 0.078 mV to 0.828 mV and the step 0.734 mV to 0.922 mV. At
+ff_res_high the offset after trim was 0.109 mV to 0.609 mV and the step 0.828 mV to 1.016 mV, again
+on seed 2, so the step still exceeds the 1.0 mV of design review R7 there, by 0.016 mV.

@@ -656,9 +656,9 @@ prints, and neither is a locked row.
        step past 1.0 mV where the resistors are high, so a step set by a resistor ratio or a wider
        trim pair is needed.
    * - Crossings
-     - At ff with res_high_po and MIM high, 1.8 V and 27 C, the trim step reached 1.047 mV on one
+     - At ff with res_high_po and MIM high, 1.8 V and 27 C, the trim step reached 1.016 mV on one
        seed of eight against the 1.0 mV bound, with 0.609 mV of offset after trim. The fix is that of
-       the trim span. The record was made before the stand-ins followed the array's clocked level.
+       the trim span. The figures are from the run named in the note on the corner crossings.
 
 The figures of this datasheet come from the runs below.
 

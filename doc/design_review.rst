@@ -258,7 +258,8 @@ current. The trim testbench was not run by the reviewer. The findings are listed
        there could reach 0.92 mV to 1.04 mV.
      - minor
      - Confirmed at ff_res_high, where the step reached 1.047 mV on one seed of eight (offset after
-       trim 0.609 mV). Listed on the pending list (``crossings``) with the fix of R17.
+       trim 0.609 mV), and 1.016 mV once the stand-ins followed the array's clocked level. Listed on
+       the pending list (``crossings``) with the fix of R17.
      - ``make crossings`` (trim testbench, 8 seeds at ss_cold_high and ff_res_high).
    * - R24
      - The README and the DAC's comments still gave 25 diodes, 1 uA and a window within 120 mV, and

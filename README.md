@@ -107,7 +107,7 @@ CI prints, and neither is a locked row.
 | Item            | State                                                                                   |
 |-----------------|-----------------------------------------------------------------------------------------|
 | trim-span       | the trim's half-span is 17.1 mV to 25.3 mV over six dies against the specification's +-24 mV |
-| crossings       | trim step 1.047 mV on one of eight seeds at ff with res high against the 1.0 mV bound  |
+| crossings       | trim step 1.016 mV on one of eight seeds at ff with res high against the 1.0 mV bound  |
 
 ## 4. Verification
 
