@@ -248,7 +248,7 @@ over the mismatch seeds, and a worst figure is the one that the limit judges.
      - 1245.7 to 1273.9 mV
      - 912.7 to 940.9 mV
      - 1622.0 to 1649.9 mV
-     - 
+     -
      - schematic
    * - Array differential sigma, every cell selected, 40 seeds
      - 5.96 mV
@@ -278,19 +278,19 @@ over the mismatch seeds, and a worst figure is the one that the limit judges.
      - 0.119 to 0.140
      - 0.092 to 0.122
      - 0.107 to 0.137
-     - 
+     -
      - extracted
    * - DAC step at code 32, TRIMP - TRIMN, 20 seeds
      - 4.84 to 6.85 mV
      - 5.34 to 7.72 mV
      - 4.33 to 5.93 mV
-     - 
+     -
      - schematic
    * - DAC output resistance, 20 seeds
      - 112 to 127 kOhm
      - 158 to 170 kOhm
      - 104 to 119 kOhm
-     - 
+     -
      - schematic
    * - Offset of the code found at 1.8 V and 27 C, held, worst of 20 seeds
      - 0.766 mV
@@ -312,8 +312,8 @@ over the mismatch seeds, and a worst figure is the one that the limit judges.
      - extracted
    * - Analog supply power
      - 24.7 uW
-     - 
-     - 
+     -
+     -
      - at most 40 uW
      - extracted
 
@@ -349,8 +349,8 @@ within the figure below.
      - at most 1.0 mV
    * - Mean inter-die Hamming distance, 32 instances, 1,024 challenges
      - 0.485
-     - 
-     - 
+     -
+     -
      - 0.45 to 0.55
    * - Bit-error rate, freshly calibrated, worst over 1.62 V to 1.98 V and 0 C to 70 C, 2 seeds
      - 6.06 %
@@ -366,12 +366,12 @@ within the figure below.
      - 1.17 %
      - 1.95 %
      - 0.59 %
-     - 
+     -
    * - Comparator noise at the points
      - 0.28 to 0.39 mV
      - 0.25 to 0.37 mV
      - 0.30 to 0.42 mV
-     - 
+     -
 
 The inter-die distance is taken at the typical corner on 1,024 challenges, as the specification
 defines it. The worst freshly calibrated rate, 6.06 %, is that of seed 2 at tt, 1.98 V and 70 C. The
