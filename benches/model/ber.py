@@ -66,13 +66,10 @@ def read_comparator(log, held_code=None):
 def trim_session(setting, header, vdd, name, held_code=None):
     """One run for the DAC and array levels, then one for the search and every bisection."""
     mode = trim.step_mode()
-    levels = characterise.run(trim.levels_deck(setting, header, vdd), setting.folder, f"levels_{name}")
-    common, taps, ohms = trim.read_levels(levels)
-    clocked = (common, *trim.read_clocked(levels))
-    body, tap_common = trim.core_body(common, taps, ohms, mode)
-    control = trim.core_control(vdd, taps, tap_common, mode, clocked, held_code)
+    core = trim.standins(setting, header, vdd, f"levels_{name}", mode)
+    control = trim.core_control(vdd, core.taps, core.tap_common, mode, core.clocked, held_code)
     deck = characterise.deck(f"trait-key model: comparator trim at the {name} condition", header,
-                             setting.netlist, body, control)
+                             setting.netlist, core.body, control)
     return read_comparator(characterise.run(deck, setting.folder, f"trim_{name}"), held_code)
 
 

@@ -104,14 +104,12 @@ def main():
     mode = trim.step_mode()
 
     # array common mode, DAC levels and clocked levels at this corner and seed
-    log = characterise.run(trim.levels_deck(setting, setting.header, setting.vdd), setting.folder, "levels")
-    common, taps, ohms = trim.read_levels(log)
-    clocked = (common, *trim.read_clocked(log))
+    core = trim.standins(setting, setting.header, setting.vdd, "levels", mode)
 
     # every curve code in one session
-    body, tap_common = trim.core_body(common, taps, ohms, mode)
     deck = characterise.deck("trait-key trim: trip point against code", setting.header, setting.netlist,
-                             body, curve_control(setting.vdd, taps, tap_common, mode, clocked))
+                             core.body, curve_control(setting.vdd, core.taps, core.tap_common, mode,
+                                                      core.clocked))
     trips = read_curve(characterise.run(deck, setting.folder, "curve"))
 
     gain, span = fit(trips)
@@ -119,7 +117,7 @@ def main():
         print(f"trip_code_{code}_mv = {trip_mv:.4f}")
     print(f"curve_gain = {gain:.4f}")
     print(f"curve_span_mv = {span:.4f}")
-    print(f"vcm_clocked_op_mv = {clocked[2] * 1e3:.2f}")
+    print(f"vcm_clocked_op_mv = {core.clocked[2] * 1e3:.2f}")
 
 
 if __name__ == "__main__":

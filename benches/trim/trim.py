@@ -517,18 +517,34 @@ def core_control(vdd, taps, tap_common, mode, clocked, held_code=None, search_on
 # Main
 # ========================================================================
 
+@dataclass(frozen=True)
+class Standins:
+    """Core deck body with its stand-ins, and the levels that set them."""
+    body: str
+    taps: np.ndarray
+    ohms: np.ndarray
+    tap_common: float
+    clocked: tuple
+
+
+def standins(setting, header, vdd, name, mode):
+    """Levels deck at one condition, then the core deck's body with its stand-ins at those levels."""
+    log = characterise.run(levels_deck(setting, header, vdd), setting.folder, name)
+    common, taps, ohms = read_levels(log)
+    body, tap_common = core_body(common, taps, ohms, mode)
+    return Standins(body, taps, ohms, tap_common, (common, *read_clocked(log)))
+
+
 def nominal_code(setting, mode):
     """The code that the search finds at 1.8 V and 27 C, with this run's process and seed."""
     nominal = setting.folder / "header_nominal.spice"
     nominal.write_text(characterise.header_at(setting.header.read_text(), characterise.NOMINAL_VDD,
                                               characterise.NOMINAL_TEMP))
     vdd = characterise.NOMINAL_VDD
-    log = characterise.run(levels_deck(setting, nominal, vdd), setting.folder, "levels_nominal")
-    common, taps, ohms = read_levels(log)
-    body, tap_common = core_body(common, taps, ohms, mode)
+    core = standins(setting, nominal, vdd, "levels_nominal", mode)
     deck = characterise.deck("trait-key trim: search at the nominal condition", nominal, setting.netlist,
-                             body, core_control(vdd, taps, tap_common, mode, (common, *read_clocked(log)),
-                                                search_only=True))
+                             core.body, core_control(vdd, core.taps, core.tap_common, mode, core.clocked,
+                                                     search_only=True))
     log = characterise.run(deck, setting.folder, "search_nominal")
     return read_search(log), read_decisions(log)
 
@@ -542,14 +558,13 @@ def main():
     held_code, held_decisions = (None, {}) if at_nominal else nominal_code(setting, mode)
 
     # array common mode and DAC levels at this corner and seed
-    log = characterise.run(levels_deck(setting, setting.header, setting.vdd), setting.folder, "levels")
-    common, taps, ohms = read_levels(log)
-    clocked = (common, *read_clocked(log))
+    core = standins(setting, setting.header, setting.vdd, "levels", mode)
+    taps, clocked = core.taps, core.clocked
 
     # search and trip points in one session
-    body, tap_common = core_body(common, taps, ohms, mode)
     deck = characterise.deck("trait-key trim: search and trip points", setting.header, setting.netlist,
-                             body, core_control(setting.vdd, taps, tap_common, mode, clocked, held_code))
+                             core.body, core_control(setting.vdd, taps, core.tap_common, mode, clocked,
+                                                     held_code))
     log = characterise.run(deck, setting.folder, "trim")
     code, trips = read_trim(log, held_code)
 
@@ -565,11 +580,11 @@ def main():
         print(f"{name} = {value}" if name == "trim_code" else f"{name} = {value:.4f}")
     print(f"held_code = {code if held_code is None else held_code}")
     print(f"trim_gain = {trim_gain(int(code), trips, taps):.4f}")
-    print(f"vcm_mv = {common * 1e3:.2f}")
+    print(f"vcm_mv = {clocked[0] * 1e3:.2f}")
     print(f"vcm_clocked_cal_mv = {clocked[1] * 1e3:.2f}")
     print(f"vcm_clocked_op_mv = {clocked[2] * 1e3:.2f}")
     print(f"dac_step_mv = {dac_step_mv:.4f}")
-    print(f"dac_ohms_k = {max(ohms) / 1e3:.1f}")
+    print(f"dac_ohms_k = {max(core.ohms) / 1e3:.1f}")
 
 
 if __name__ == "__main__":
