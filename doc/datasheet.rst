@@ -664,6 +664,9 @@ The figures of this datasheet come from the runs below.
 
 - E: ``.ci/run`` on a clean clone of commit 7bcca4d with an empty HOME, 23 December 2026: SIGNOFF
   PASS for tk_comparator and for trait_key, every one of the 19 rows met, in 81 minutes on 8 cores.
+- H: ``.ci/run`` on a clean clone of commit 4d03f10 with an empty HOME, 23 December 2026, on another
+  machine of 8 cores: SIGNOFF PASS for both configurations, with the worst figure of every row as in
+  run E, in 108 minutes.
 - F: ``make trimcurve`` (``signoff sim signoff/trait_key.toml trimcurve --corner tt,ss_cold,ff_hot
   --samples 2 -j 3``) on commit 8db5179, whose trim-curve testbench differs from the committed one
   only in the alignment of its constants.

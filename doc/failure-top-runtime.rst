@@ -71,3 +71,7 @@ from run to run. The table gives the CPU time of one transient, which the testbe
      - 30 min at tt, 28 to 29 min at ss_cold and ff_hot
      - ``.ci/run`` on a clean clone, with the other testbenches of CI and low-priority records on the
        machine
+   * - tt, ss_cold and ff_hot, final design, another machine
+     - 40 to 41 min at tt, 37 to 39 min at ss_cold and ff_hot
+     - run H of the datasheet: ``.ci/run`` on a clean clone of commit 4d03f10, with only the other
+       testbenches of CI on the machine (load average 12 on 8 cores while the top testbench ran)

@@ -136,9 +136,12 @@ exactly this:
 The top, trim and comparator testbenches run at the configuration's tolerance and cap their time
 step over each comparator decision (20 ps over 2.5 ns at the tt and ff processes, 40 ps over 4.5 ns
 at the ss process). The top testbench also uses the KLU solver and sets xtrtol back to ngspice's own
-7, which together halve its CPU time, and one of its transients takes 28 to 30 minutes of CPU on a
-loaded machine. The CI run E took 81 minutes of wall time on 8 cores, with no other simulation beside
-it, so CI stays inside the 120-minute limit of a landing but well above its 30-minute aim. The top
+7, which together halve its CPU time, and one of its transients took 28 to 30 minutes of CPU in run
+E and 37 to 41 minutes in run H. The CI run E took 81 minutes of wall time on 8 cores, with no other
+simulation beside it. Run H, the same command on a clean clone of commit 4d03f10 on another machine of
+8 cores, 23 December 2026, again gave SIGNOFF PASS for both configurations with every figure of the
+table above unchanged, but took 108 minutes. CI therefore stays inside the 120-minute limit of a
+landing, with a thin margin on a slower machine, and well above its 30-minute aim. The top
 testbench's transients, the trim testbench's 60 samples and the model bench's 24 runs take most of
 it. Each model run simulates two trim sessions and two noise runs, about 5 minutes of CPU.
 
