@@ -8,7 +8,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD      := build
 COSIM_VVP  ?= $(BUILD)/cosim/tk_ctrl.vvp
 
-.PHONY: all setup main test layout pytest signoff cosim crossings standin timestep timestep-trim trimcurve clean
+.PHONY: all setup main test layout pytest signoff cosim crossings standin timestep timestep-trim trimcurve held clean
 
 all: test
 
@@ -73,6 +73,9 @@ timestep-trim:
 
 trimcurve:
 	signoff sim $(CONFIG) trimcurve --corner tt,ss_cold,ff_hot --samples 2 -j 3 --out $(BUILD)/trimcurve
+
+held:
+	TRIM_HELD=1 signoff sim $(CONFIG) trim model --corner ss_cold,ff_hot --samples 2 -j 4 --out $(BUILD)/held
 
 clean:
 	rm -rf $(BUILD)

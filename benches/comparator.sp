@@ -29,7 +29,7 @@ Xd2    lo 0 0 vddd vddd d2  sky130_fd_sc_hd__buf_1
 Xd3    lo 0 0 vddd vddd d3  sky130_fd_sc_hd__buf_1
 Xd4    lo 0 0 vddd vddd d4  sky130_fd_sc_hd__buf_1
 Xd5    hi 0 0 vddd vddd d5  sky130_fd_sc_hd__buf_1
-Xdac   vdda 0 vb vc d0 d1 d2 d3 d4 d5 dacp dacn  tk_dac
+Xdac   vdda 0 vb vc d0 d1 d2 d3 d4 d5 d0 d1 d2 d3 d4 d5 dacp dacn  tk_dac
 
 * trim inputs
 * Both at the mean of taps 31 and 32, behind the DAC's output resistance

@@ -3,16 +3,18 @@ trait-key comparator core: decisions of the drawn comparator alone
 * comparator_core.sp  Extracted comparator decisions at the array's mode
 * ------------------------------------------------------------------------
 * The common mode {vcm} is the array output that the macro's comparator
-* bench reads at each corner; the configuration gives it per corner.
+* bench reads at each corner. The trim inputs take {vtrim} and {rtrim},
+* the DAC's level and output resistance at code 32 from
+* scripts/comparator_levels.py. The configuration gives all three per corner.
 
 * supplies
 Vdda   vdda  0  {vdd}
 
-* trim inputs, both at the DAC's middle tap behind its output impedance
-Vtp    tp  0  {0.777*vdd}
-Vtn    tn  0  {0.777*vdd}
-Rtp    tp  trimp  190k
-Rtn    tn  trimn  190k
+* trim inputs, both at the DAC's level at code 32 behind its output resistance
+Vtp    tp  0  {vtrim}
+Vtn    tn  0  {vtrim}
+Rtp    tp  trimp  {rtrim}
+Rtn    tn  trimn  {rtrim}
 XCtp   trimp 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCtn   trimn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 

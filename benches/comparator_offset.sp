@@ -9,11 +9,11 @@ trait-key comparator core: systematic offset of the drawn comparator
 * supplies
 Vdda   vdda  0  {vdd}
 
-* trim inputs, both at the DAC's middle tap behind its output impedance
-Vtp    tp  0  {0.777*vdd}
-Vtn    tn  0  {0.777*vdd}
-Rtp    tp  trimp  190k
-Rtn    tn  trimn  190k
+* trim inputs, both at the DAC's level at code 32 behind its output resistance
+Vtp    tp  0  {vtrim}
+Vtn    tn  0  {vtrim}
+Rtp    tp  trimp  {rtrim}
+Rtn    tn  trimn  {rtrim}
 XCtp   trimp 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCtn   trimn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 

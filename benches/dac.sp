@@ -2,7 +2,7 @@ trait-key dac: trim DAC transfer, string current and settling
 * ------------------------------------------------------------------------
 * dac.sp  Trim DAC code sweep and search-step settling
 * ------------------------------------------------------------------------
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1 tstep=200n
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=1 n0=0 n1=0 n2=0 n3=0 n4=0 n5=1 tstep=200n
 
 * supplies
 Vdda   vdda  0  {vdd}
@@ -13,24 +13,39 @@ Iref   vdda  iref  1u
 Xbias  vdda 0 iref vb vc  tk_bias
 
 * code drivers
-* Static levels in the sweep. For the settling run D5 falls and D4 rises
-* at tstep, from code 32 to 16, the largest step of the search.
+* Bits bN set the code of DP and nN that of DN. Static levels in the
+* sweep, where both codes are equal. For the settling run bit 5 falls
+* and bit 4 rises on both sides at tstep, from code 32 to 16, the
+* largest step of the search.
 Vb0    c0  0  {vdd*b0}
 Vb1    c1  0  {vdd*b1}
 Vb2    c2  0  {vdd*b2}
 Vb3    c3  0  {vdd*b3}
 Vb4    c4  0  PWL(0 {vdd*b4} {tstep} {vdd*b4} {tstep+0.2n} {vdd*(1-b4)})
 Vb5    c5  0  PWL(0 {vdd*b5} {tstep} {vdd*b5} {tstep+0.2n} {vdd*(1-b5)})
-Xd0    c0  0 0 vddd vddd d0  sky130_fd_sc_hd__buf_1
-Xd1    c1  0 0 vddd vddd d1  sky130_fd_sc_hd__buf_1
-Xd2    c2  0 0 vddd vddd d2  sky130_fd_sc_hd__buf_1
-Xd3    c3  0 0 vddd vddd d3  sky130_fd_sc_hd__buf_1
-Xd4    c4  0 0 vddd vddd d4  sky130_fd_sc_hd__buf_1
-Xd5    c5  0 0 vddd vddd d5  sky130_fd_sc_hd__buf_1
+Vn0    e0  0  {vdd*n0}
+Vn1    e1  0  {vdd*n1}
+Vn2    e2  0  {vdd*n2}
+Vn3    e3  0  {vdd*n3}
+Vn4    e4  0  PWL(0 {vdd*n4} {tstep} {vdd*n4} {tstep+0.2n} {vdd*(1-n4)})
+Vn5    e5  0  PWL(0 {vdd*n5} {tstep} {vdd*n5} {tstep+0.2n} {vdd*(1-n5)})
+Xdp0   c0  0 0 vddd vddd dp0  sky130_fd_sc_hd__buf_1
+Xdp1   c1  0 0 vddd vddd dp1  sky130_fd_sc_hd__buf_1
+Xdp2   c2  0 0 vddd vddd dp2  sky130_fd_sc_hd__buf_1
+Xdp3   c3  0 0 vddd vddd dp3  sky130_fd_sc_hd__buf_1
+Xdp4   c4  0 0 vddd vddd dp4  sky130_fd_sc_hd__buf_1
+Xdp5   c5  0 0 vddd vddd dp5  sky130_fd_sc_hd__buf_1
+Xdn0   e0  0 0 vddd vddd dn0  sky130_fd_sc_hd__buf_1
+Xdn1   e1  0 0 vddd vddd dn1  sky130_fd_sc_hd__buf_1
+Xdn2   e2  0 0 vddd vddd dn2  sky130_fd_sc_hd__buf_1
+Xdn3   e3  0 0 vddd vddd dn3  sky130_fd_sc_hd__buf_1
+Xdn4   e4  0 0 vddd vddd dn4  sky130_fd_sc_hd__buf_1
+Xdn5   e5  0 0 vddd vddd dn5  sky130_fd_sc_hd__buf_1
 
 * DAC under test, with a probe current for the output resistance
 Vstr   vdda  vdac  0
-Xdac   vdac 0 vb vc d0 d1 d2 d3 d4 d5 trimp trimn  tk_dac
+Xdac   vdac 0 vb vc dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 trimp trimn
++ tk_dac
 Iprb   0  trimp  0
 
 * comparator load, clocked as in operation
@@ -56,6 +71,7 @@ let dac_step_max_mv = 0
 let dac_span_mv = 0
 let dac_step_mid_mv = 0
 let window_mv = 0
+let dac_centre_error_mv = 0
 
 * ========================================================================
 * code sweep
@@ -67,6 +83,7 @@ while k < 64
   while j < 6
     let v = bit - 2*floor(bit/2)
     alterparam b{$&j} = $&v
+    alterparam n{$&j} = $&v
     let bit = floor(bit/2)
     let j = j + 1
   end
@@ -89,10 +106,25 @@ let dac_span_mv = diff[63] - diff[0]
 let dac_step_mid_mv = diff[32] - diff[31]
 let window_mv = v_top_mv - v_tap0_mv
 
+* centring step between codes 31 and 32
+* DP at 32 and DN at 31, against the mean of the two codes' outputs
+alterparam b5 = 1
+let j = 0
+while j < 5
+  alterparam b{$&j} = 0
+  alterparam n{$&j} = 1
+  let j = j + 1
+end
+alterparam n5 = 0
+reset
+op
+let dac_centre_error_mv = (v(trimp) - v(trimn))*1000 - (diff[31] + diff[32])/2
+
 * output resistance at tap 0, the farthest from the replica
 let j = 0
 while j < 6
   alterparam b{$&j} = 0
+  alterparam n{$&j} = 0
   let j = j + 1
 end
 reset
@@ -101,11 +133,13 @@ op
 let tap_ohms_k = (v(trimp) - vprobe)/10n/1000
 alter iprb dc = 0
 print dac_span_mv dac_step_min_mv dac_step_max_mv dac_step_mid_mv i_string_ua v_top_mv window_mv tap_ohms_k
+print dac_centre_error_mv
 
 * ========================================================================
 * settling, code 32 to 16
 * ========================================================================
 alterparam b5 = 1
+alterparam n5 = 1
 reset
 alter vcm dc = $&vcm
 tran 1n 2u

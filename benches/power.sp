@@ -7,13 +7,13 @@ trait-key power: analog supply in operation
 
 * core
 * Instanced first, as in every bench of the whole core.
-Xcore vdda 0 iref clk cal caln d0 d1 d2 d3 d4 d5 seln0 seln1 seln2 seln3
-+ seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13 seln14
-+ seln15 seln16 seln17 seln18 seln19 seln20 seln21 seln22 seln23 seln24
-+ seln25 seln26 seln27 seln28 seln29 seln30 seln31 seln32 seln33 seln34
-+ seln35 seln36 seln37 seln38 seln39 seln40 seln41 seln42 seln43 seln44
-+ seln45 seln46 seln47 seln48 seln49 seln50 seln51 seln52 seln53 seln54
-+ seln55 seln56 seln57 seln58 seln59 q qn tk_core
+Xcore vdda 0 iref clk cal caln d0 d1 d2 d3 d4 d5 d0 d1 d2 d3 d4 d5 seln0
++ seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12
++ seln13 seln14 seln15 seln16 seln17 seln18 seln19 seln20 seln21 seln22
++ seln23 seln24 seln25 seln26 seln27 seln28 seln29 seln30 seln31 seln32
++ seln33 seln34 seln35 seln36 seln37 seln38 seln39 seln40 seln41 seln42
++ seln43 seln44 seln45 seln46 seln47 seln48 seln49 seln50 seln51 seln52
++ seln53 seln54 seln55 seln56 seln57 seln58 seln59 q qn tk_core
 
 * supplies
 * VDDA feeds the core and the reference current, VDDD the drivers alone.

@@ -1,13 +1,14 @@
 * ------------------------------------------------------------------------
 * tk_core.spice  Analog core of trait-key
 * ------------------------------------------------------------------------
-.subckt tk_core VDDA VSSA IREF CLK CAL CALN D0 D1 D2 D3 D4 D5 SELN0 SELN1
-+ SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8 SELN9 SELN10 SELN11 SELN12
-+ SELN13 SELN14 SELN15 SELN16 SELN17 SELN18 SELN19 SELN20 SELN21 SELN22
-+ SELN23 SELN24 SELN25 SELN26 SELN27 SELN28 SELN29 SELN30 SELN31 SELN32
-+ SELN33 SELN34 SELN35 SELN36 SELN37 SELN38 SELN39 SELN40 SELN41 SELN42
-+ SELN43 SELN44 SELN45 SELN46 SELN47 SELN48 SELN49 SELN50 SELN51 SELN52
-+ SELN53 SELN54 SELN55 SELN56 SELN57 SELN58 SELN59 Q QN
+.subckt tk_core VDDA VSSA IREF CLK CAL CALN DP0 DP1 DP2 DP3 DP4 DP5 DN0 DN1
++ DN2 DN3 DN4 DN5 SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8
++ SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 SELN16 SELN17 SELN18
++ SELN19 SELN20 SELN21 SELN22 SELN23 SELN24 SELN25 SELN26 SELN27 SELN28
++ SELN29 SELN30 SELN31 SELN32 SELN33 SELN34 SELN35 SELN36 SELN37 SELN38
++ SELN39 SELN40 SELN41 SELN42 SELN43 SELN44 SELN45 SELN46 SELN47 SELN48
++ SELN49 SELN50 SELN51 SELN52 SELN53 SELN54 SELN55 SELN56 SELN57 SELN58
++ SELN59 Q QN
 
 * arrays
 * Placed first, so a netlist that keeps this order draws the same
@@ -36,7 +37,8 @@ Xmux   VDDA VSSA outa outb CAL CALN inp inn  tk_inmux
 * trim DAC and comparator
 * The DAC's sink copies the cells' cascode and tail, so it takes the
 * arrays' VB and VC.
-Xdac   VDDA VSSA vb vc D0 D1 D2 D3 D4 D5 trimp trimn  tk_dac
+Xdac   VDDA VSSA vb vc DP0 DP1 DP2 DP3 DP4 DP5 DN0 DN1 DN2 DN3 DN4 DN5
++ trimp trimn  tk_dac
 Xcmp   VDDA VSSA CLK inp inn trimp trimn outp_n outn_n  tk_comparator
 
 * response latch

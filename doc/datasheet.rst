@@ -44,7 +44,7 @@ The analog core (cells/tk_core.spice) is drawn below with the controller beside 
                                +-----------+       +----------+      +---------------+        +----------+    |
                                      ^ SELN[59:0]       ^ CAL, CALN    ^ TRIMP, TRIMN ^ CLK                    |
                                      |                  |          +--------+                                  |
-                                     |                  |          | tk_dac |<- TRIM[5:0]                      |
+                                     |                  |          | tk_dac |<- TRIMP, TRIMN codes           |
                                      |                  |          +--------+                                  |
                          +-----------+------------------+----------------+--------------------------+          |
                          |                      tk_ctrl (rtl/tk_ctrl.sv)                             |<---------+
@@ -133,7 +133,14 @@ The sequence is given in the table below, in cycles of 80 ns.
    * - Calibration
      - 6 x (16 + 8)
      - For each code bit from the MSB, the bit is set, 16 cycles are waited and the ones of 8 fires
-       are counted. A count of 5 or more clears the bit, and 4 or fewer keeps it.
+       are counted. A count of 5 or more clears the bit, and 4 or fewer keeps it. Both DAC trees take
+       the same code.
+   * - Centring
+     - 16 + 8
+     - With the search's code c below 63, TRIMP's tree is set to c + 1 and TRIMN's to c, which puts
+       the trim half-way between the two codes. 16 cycles are waited and the ones of 8 fires are
+       counted. A count of 5 or more keeps c, and 4 or fewer takes c + 1, so the code nearer the
+       comparator's trip is kept. At c = 63 the step is skipped.
    * - Idle
      -
      - CAL low, CAL_DONE high, every cell selected, waiting for START or RECAL
@@ -142,8 +149,9 @@ The sequence is given in the table below, in cycles of 80 ns.
      - SELN takes the inverse of CHALLENGE. After a wait of 4 cycles for 8 or more set bits, or 64
        cycles for 1 to 7, the ones of 7 fires are counted, and RESPONSE is 1 for 4 or more.
 
-BUSY falls 178 falling edges after RST_N rises (2 + 32 + 6 x 24). A recalibration also passes through
-the start-up and takes 176 cycles from the edge that takes RECAL. A response takes 11 cycles with 8 or
+BUSY falls 202 falling edges after RST_N rises (2 + 32 + 7 x 24), or 178 when the search ends at
+code 63. A recalibration also passes through the start-up and takes 200 cycles (176) from the edge
+that takes RECAL. A response takes 11 cycles with 8 or
 more set bits and 71 cycles with 1 to 7, from the edge that takes START to the edge that raises VALID.
 At the end of every response SELN returns to every cell selected, so every challenge starts from the
 same state. The waits follow the arrays' settling: a one-bit challenge drives OUTA from a single cell,
@@ -175,7 +183,7 @@ The flags are set and cleared as listed below. A reset clears all of them and ra
      - at the end of calibration
      - on an accepted RECAL
    * - CAL_RAIL
-     - at the end of calibration, when the code is 0 or 63
+     - at the end of calibration, when the code kept after centring is 0 or 63
      - on an accepted RECAL
    * - VALID
      - at the end of a response

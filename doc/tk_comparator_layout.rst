@@ -97,7 +97,8 @@ Each port is labelled on metal in the top cell, as the table below gives.
 The drawn core is judged by signoff/tk_comparator.toml (kind analog) at the three corners of the
 macro's limits, and the macro's configuration simulates its extracted netlist wherever a testbench
 uses tk_comparator. The figures below come from ``make layout`` followed by
-``signoff run signoff/tk_comparator.toml -j 2`` (SIGNOFF PASS, 90 s), without mismatch.
+``signoff run signoff/tk_comparator.toml -j 2`` on 24 December 2026 (SIGNOFF PASS, 121 s of wall time),
+without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -122,18 +123,57 @@ uses tk_comparator. The figures below come from ``make layout`` followed by
      - 0 of 8 at each step
      - tt, ss_cold, ff_hot
    * - Trip point without mismatch (``systematic_offset``, stretch)
-     - -0.108 mV, -0.062 mV, -0.226 mV
+     - -0.085 mV, -0.026 mV, -0.231 mV
      - tt, ss_cold, ff_hot
    * - Planted fault ``cap_wrong_trunk``
      - caught by LVS
      -
 
 The core testbench (benches/comparator_core.sp) drives the comparator from array-like sources
-(30 kOhm, 200 fF) at 1 mV a side about the array's common mode at each corner (1.2575 V, 0.9248 V
-and 1.6342 V, read from the macro's comparator testbench), with the trim inputs at the DAC's middle
-tap and a NAND set-reset latch as the load. It runs its eight fires twice, the second time with the
-step held under 10 ps, and counts a fire as wrong in either run. The trip point is bisected by
-benches/comparator_offset.sp in the same set-up.
+(30 kOhm, 200 fF) at 1 mV a side about the array's common mode, with a NAND set-reset latch as the
+load. Both trim inputs sit at the trim DAC's level at code 32, the mean of taps 31 and 32, each
+behind the DAC's output resistance at that code and a 1 pF hold capacitor. The trim pair then sees
+the level and source that it has in the macro, with no trim difference. The testbench runs its
+eight fires twice, the second time with the step held under 10 ps, and counts a fire as wrong in
+either run. The trip point is bisected by benches/comparator_offset.sp in the same set-up.
+
+The configuration gives the levels of both testbenches per corner, as the table below lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 17 17 17 16
+
+   * - Corner
+     - Array common mode
+     - Taps 31 and 32
+     - Trim inputs
+     - TRIMP and TRIMN resistance
+     - Trim source resistance
+   * - tt
+     - 1.2575 V
+     - 1.1628 V, 1.1657 V
+     - 1.1642 V
+     - 117.0 kOhm, 119.0 kOhm
+     - 118.0 kOhm
+   * - ss_cold
+     - 0.9248 V
+     - 0.8194 V, 0.8226 V
+     - 0.8210 V
+     - 158.7 kOhm, 162.0 kOhm
+     - 160.4 kOhm
+   * - ff_hot
+     - 1.6342 V
+     - 1.5508 V, 1.5533 V
+     - 1.5521 V
+     - 109.7 kOhm, 111.4 kOhm
+     - 110.6 kOhm
+
+The common mode is read from the macro's comparator testbench. The trim levels come from
+``python3 scripts/comparator_levels.py`` on 24 December 2026, which simulates the bias and the DAC,
+with its common-mode replica, at code 32 without mismatch through ``signoff sim`` and probes each
+output alone with 10 nA. The inputs take the mean of the two taps and the mean of the two
+resistances. The script must be rerun, and the configuration updated, whenever the DAC or the bias
+changes.
 
 With the extracted comparator, ``signoff sim signoff/trait_key.toml comparator --corner CORNER`` gives
 ``q_errors = 0`` at tt, ss_cold and ff_hot, with decision delays of 1.59 ns, 3.16 ns and 1.08 ns (0.77

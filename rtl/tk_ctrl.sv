@@ -13,7 +13,8 @@ module tk_ctrl (
     output logic [59:0] seln,
     output logic        cal,
     output logic        caln,
-    output logic [5:0]  trim,
+    output logic [5:0]  trimp,
+    output logic [5:0]  trimn,
     output logic        response,
     output logic        valid,
     output logic        busy,
@@ -79,6 +80,7 @@ module tk_ctrl (
 
     logic [2:0] state;
     logic       calibrating;
+    logic       centring;
     logic       long_wait;
     logic [2:0] bit_index;
     logic [6:0] ticks;
@@ -86,6 +88,9 @@ module tk_ctrl (
     logic [3:0] total;
     logic [5:0] cleared;
     logic [5:0] kept;
+    logic [5:0] nearer;
+    logic [5:0] found;
+    logic       finished;
     logic       last_settle;
     logic       last_fire;
 
@@ -96,14 +101,24 @@ module tk_ctrl (
                                      : ticks == (long_wait ? 7'(LIGHT_WAIT - 1) : 7'(HEAVY_WAIT - 1));
     assign last_fire   = calibrating ? ticks == 7'(STEP_FIRES - 1) : ticks == 7'(VOTE_FIRES - 1);
     // A majority of ones means the trim pushes the decision high, so the
-    // bit under test is cleared.
-    assign cleared     = trim & ~(6'b1 << bit_index);
-    assign kept        = total >= 4'(STEP_ONES) ? cleared : trim;
+    // bit under test is cleared. Both trees hold the same code during the
+    // search.
+    assign cleared     = trimp & ~(6'b1 << bit_index);
+    assign kept        = total >= 4'(STEP_ONES) ? cleared : trimp;
+
+    // The centring step fires with TRIMP at code + 1 and TRIMN at code,
+    // half-way between the two codes. A majority of ones there puts the
+    // zero crossing below the half step, so the lower code is the nearer.
+    // Code 63 has no upper neighbour and ends the search without it.
+    assign nearer      = total >= 4'(STEP_ONES) ? trimn : trimp;
+    assign found       = centring ? nearer : kept;
+    assign finished    = centring || (bit_index == 3'd0 && kept == 6'd63);
 
     always_ff @(negedge clk or negedge run_n) begin
         if (!run_n) begin
             state       <= STARTUP;
             calibrating <= 1'b1;
+            centring    <= 1'b0;
             long_wait   <= 1'b0;
             bit_index   <= 3'd5;
             ticks       <= '0;
@@ -111,7 +126,8 @@ module tk_ctrl (
             seln        <= '0;
             cal         <= 1'b1;
             caln        <= 1'b1;
-            trim        <= 6'd32;
+            trimp       <= 6'd32;
+            trimn       <= 6'd32;
             response    <= 1'b0;
             valid       <= 1'b0;
             busy        <= 1'b1;
@@ -156,18 +172,27 @@ module tk_ctrl (
                     if (last_fire) begin
                         ticks <= '0;
                         if (calibrating) begin
-                            if (bit_index == 3'd0) begin
+                            if (finished) begin
                                 state       <= IDLE;
-                                trim        <= kept;
+                                trimp       <= found;
+                                trimn       <= found;
                                 calibrating <= 1'b0;
+                                centring    <= 1'b0;
                                 caln        <= 1'b1;
                                 busy        <= 1'b0;
                                 cal_done    <= 1'b1;
-                                cal_rail    <= kept == 6'd0 || kept == 6'd63;
+                                cal_rail    <= found == 6'd0 || found == 6'd63;
+                            end else if (bit_index == 3'd0) begin
+                                // centring step, half a step above the kept code
+                                state    <= SETTLE;
+                                centring <= 1'b1;
+                                trimp    <= kept + 6'd1;
+                                trimn    <= kept;
                             end else begin
                                 state     <= SETTLE;
                                 bit_index <= bit_index - 3'd1;
-                                trim      <= kept | (6'b1 << (bit_index - 3'd1));
+                                trimp     <= kept | (6'b1 << (bit_index - 3'd1));
+                                trimn     <= kept | (6'b1 << (bit_index - 3'd1));
                             end
                         end else begin
                             // Every cell is selected again between requests,
@@ -192,7 +217,8 @@ module tk_ctrl (
                         bit_index   <= 3'd5;
                         ticks       <= '0;
                         cal         <= 1'b1;
-                        trim        <= 6'd32;
+                        trimp       <= 6'd32;
+                        trimn       <= 6'd32;
                         busy        <= 1'b1;
                         cal_done    <= 1'b0;
                         cal_rail    <= 1'b0;

@@ -32,6 +32,7 @@ trip_below = 1.0000000000e+00
 trip_low = 2.0000000000e+00
 trip_high = 1.2000000000e+00
 trip_held = -9.000000000e-01
+step_worst = 1.5000000000e-11
 """
 
 
@@ -64,13 +65,13 @@ def test_step_is_the_larger_neighbour(above, below, step):
 
 def test_trim_against_the_model_fails():
     with pytest.raises(SimulationError, match="against the model"):
-        ber.comparator_figures(30, trips(low=1.2, high=2.0))
+        ber.comparator_figures(30, trips(low=1.2, high=1.5))
 
 
 def test_missing_or_bad_trip_fails():
     partial = trips()
-    del partial["held"]
-    with pytest.raises(SimulationError, match="held"):
+    del partial["above"]
+    with pytest.raises(SimulationError, match="above"):
         ber.comparator_figures(30, partial)
     with pytest.raises(SimulationError):
         ber.comparator_figures(30, trips(found=float("nan")))
@@ -86,7 +87,8 @@ def test_comparator_read_from_the_trim_log():
     assert figures.raw_offset_volts == pytest.approx(-1.6 * MV)
     assert figures.held_residual_volts == pytest.approx(0.9 * MV)
     nominal = ber.read_comparator(TRIM_LOG.replace("trip_held = -9.000000000e-01\n", ""))
-    assert nominal.held_residual_volts == nominal.residual_volts == pytest.approx(-0.3 * MV)
+    assert nominal.held_residual_volts is None
+    assert nominal.residual_volts == pytest.approx(-0.3 * MV)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -160,7 +162,7 @@ def test_bad_noise_log_fails(log):
 # Error rates
 # ========================================================================
 
-# typical raw offset 0 and point +0.25 mV, 1 mV steps: residuals -0.5 and -0.25 mV
+# typical raw offset 0 and point +0.25 mV, 1 mV steps: residuals +0.5 and -0.25 mV
 def test_fresh_rate_calibrates_from_each_condition():
     typical = ber.comparator_figures(31, trips(found=0.5, above=-0.5, below=1.5, low=0.5, high=-0.5, held=0.5))
     point = ber.comparator_figures(32, trips(found=-0.75, above=-1.75, below=0.25, low=0.25, high=-0.75,
@@ -168,17 +170,17 @@ def test_fresh_rate_calibrates_from_each_condition():
     assert point.raw_offset_volts == pytest.approx(0.25 * MV)
     forward = ber.fresh_error_rate(SPREAD, SPREAD, typical, point, 0.0, np.random.default_rng(1))
     backward = ber.fresh_error_rate(SPREAD, SPREAD, point, typical, 0.0, np.random.default_rng(1))
-    assert forward == pytest.approx(3 / 8)
-    assert backward == pytest.approx(3 / 8)
+    assert forward == pytest.approx(1 / 8)
+    assert backward == pytest.approx(1 / 8)
 
 
 # a held trip point of +0.5 mV turns exactly the bits between 0 and +0.5 mV to 0
 def test_held_rate_flips_the_bits_below_the_held_trip():
     typical = ber.comparator_figures(31, trips(found=0.0, above=-1.0, below=1.0, low=0.0, high=-1.0, held=0.0))
-    point = ber.comparator_figures(31, trips(found=-2.0, above=-3.0, below=-1.0, low=-2.0, high=-3.0, held=0.5))
+    point = ber.comparator_figures(31, trips(found=-1.5, above=-2.5, below=-0.5, low=-1.5, high=-2.5, held=0.5))
     held = ber.held_error_rate(SPREAD, SPREAD, typical, point, 0.0, np.random.default_rng(1))
     assert held == pytest.approx(4 / 8)
     flipped = (SPREAD > 0) != (SPREAD > 0.5 * MV)
     assert np.count_nonzero(flipped) == 4
-    reverse = ber.comparator_figures(31, trips(found=-2.0, above=-3.0, below=-1.0, low=-2.0, high=-3.0, held=-0.5))
+    reverse = ber.comparator_figures(31, trips(found=-1.5, above=-2.5, below=-0.5, low=-1.5, high=-2.5, held=-0.5))
     assert ber.held_error_rate(SPREAD, SPREAD, typical, reverse, 0.0, np.random.default_rng(1)) == 0.0

@@ -10,7 +10,8 @@ STEP = 0.75e-3
 NOISE = 0.7e-3
 MV = 1e-3
 
-# Noise-free with a 1 mV step, a raw offset of 0 calibrates to -0.5 mV.
+# Noise-free with a 1 mV step, a raw offset of 0 calibrates to +0.5 mV, since
+# the half step between codes 31 and 32 is exactly zero and decides 0.
 SPREAD = np.array([-1.0, 0.1, 0.3, 0.4, 0.45, 0.6, 0.7, 1.2]) * MV
 
 
@@ -62,9 +63,11 @@ def test_known_share_of_flipped_bits():
     assert inverted == 1.0
 
 
-# point at +0.25 mV calibrates to -0.25 mV, a 2 mV step to -1 mV
-@pytest.mark.parametrize("point_trim, rate", [((0.25 * MV, 1 * MV), 3 / 8), ((0.0, 2 * MV), 2 / 8),
-                                              ((-0.25 * MV, 1 * MV), 2 / 8), ((0.0, 1 * MV), 0.0)])
+# With 1 mV steps a point at +0.25 mV calibrates to -0.25 mV, +0.1 mV to
+# -0.4 mV and -0.25 mV to +0.25 mV; with a 2 mV step +0.2 mV calibrates to -0.8 mV.
+@pytest.mark.parametrize("point_trim, rate", [((0.25 * MV, 1 * MV), 1 / 8), ((0.1 * MV, 1 * MV), 3 / 8),
+                                              ((0.2 * MV, 2 * MV), 6 / 8), ((-0.25 * MV, 1 * MV), 0.0),
+                                              ((0.0, 1 * MV), 0.0)])
 def test_point_calibrates_from_its_own_trim(point_trim, rate):
     typical_trim = (0.0, 1 * MV)
     forward = reliability.worst_error_rate(SPREAD, SPREAD, typical_trim, point_trim, 0.0,

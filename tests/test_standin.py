@@ -65,6 +65,21 @@ def test_continuation_of_a_dropped_stand_in_goes_too():
     assert not any(line.strip() == "+ 1.25" for line in standin.core_lines(deck))
 
 
+def test_each_tree_has_its_own_code():
+    body = " ".join(standin.real_body(core_deck()).replace("\n+", " ").split())
+    assert "Xdac vdda 0 vb vc dp0 dp1 dp2 dp3 dp4 dp5 dn0 dn1 dn2 dn3 dn4 dn5 trimp trimn tk_dac" in body
+    lines = standin.code_lines("upper", 1.8, "code")
+    assert "alter vcodep0 dc = $&level" in lines and "alter vcoden5 dc = $&level" in lines
+    assert lines[0].startswith("let level = (floor(upper/1)") and lines[12].startswith("let level = (floor(code/1)")
+
+
+def test_real_search_ends_with_the_centring_step():
+    text = "\n".join(standin.control(1.8, 30))
+    search = text[:text.index("search\n")]
+    assert "let upper = code + 1" in search
+    assert search.index("let upper = code + 1") > search.rindex("let b = b - 1")
+
+
 def test_missing_stand_in_fails():
     with pytest.raises(SimulationError, match="rtn"):
         standin.core_lines(core_deck(STANDIN_LINES.replace("Rtn    tn  trimn  98000\n", "")))

@@ -45,9 +45,9 @@ def test_word_held_by_one_run_only_differs():
 
 
 def test_fires_counted():
-    # two search steps of 24 fires; found bisects 8 mV to 0.05 mV in 8
-    # trials and above 4 mV in 7
-    assert timestep.fires(timestep.read_decisions(DECISIONS)) == 2 * 24 + 8 + 7
+    # two search steps of 7 fires; found and above bisect 3.2 mV to
+    # 0.05 mV in 6 trials each
+    assert timestep.fires(timestep.read_decisions(DECISIONS)) == 2 * 7 + 6 + 6
     with pytest.raises(timestep.CheckError):
         timestep.fires({"unknown": 3})
 
@@ -88,12 +88,12 @@ def test_judge_without_trip_points_counts_as_changed():
 
 
 def test_divergence_known_answer():
-    # low bisects -40 to 40 mV in 10 trials; 0111011111 and 0111100000
-    # part at the fifth trial, whose input is 2.5 mV
-    assert timestep.divergence_mv("low", 0b0111011111, 0b0111100000, 0.0) == pytest.approx(2.5)
-    assert timestep.divergence_mv("low", 0b0111100000, 0b0111011111, 0.0) == pytest.approx(2.5)
-    # high is bracketed 3 mV about low's trip and parts at its last trial
-    assert timestep.divergence_mv("high", 0b100111, 0b100110, 1.0) == pytest.approx(0.34375)
+    # low bisects -6.4 to 6.4 mV in 7 trials; 0111011 and 0111100 part at
+    # the fifth trial, whose input is 0.4 mV
+    assert timestep.divergence_mv("low", 0b0111011, 0b0111100, 0.0) == pytest.approx(0.4)
+    assert timestep.divergence_mv("low", 0b0111100, 0b0111011, 0.0) == pytest.approx(0.4)
+    # high is bracketed 1.6 mV about its centre and parts at its last trial
+    assert timestep.divergence_mv("high", 0b10011, 0b10010, 1.0) == pytest.approx(0.7)
 
 
 def test_divergence_of_equal_words_fails():

@@ -23,11 +23,13 @@ TIMING = top.controller_timing()
 # Decision windows
 # ========================================================================
 
+# six search steps and the centring step
 def test_search_fires_known():
     search, votes = top.decision_cycles([], TIMING)
-    assert len(search) == 48
+    assert len(search) == 56
     assert search[:8] == list(range(55, 63))
-    assert search[-8:] == list(range(175, 183))
+    assert search[40:48] == list(range(175, 183))
+    assert search[-8:] == list(range(199, 207))
     assert votes == []
 
 
@@ -48,23 +50,41 @@ def test_missing_constant_fails(monkeypatch, tmp_path):
 
 
 def test_step_cap_corners():
-    text = top.step_cap_source([10, 12], 0.02)
-    times = [float(value) for value in re.findall(r"([\d.]+)n 0", text)]
+    text = top.step_cap_source([10, 12], 0.02, limiter=False)
+    times = [float(value) for value in re.findall(r"([\d.]+)n ", text)]
     corners = round(top.WINDOW_NS / 0.02) + 1
-    assert len(times) == 1 + 2 * corners
-    window = np.array(times[1:1 + corners])
+    assert len(times) == 2 * corners
+    window = np.array(times[:corners])
     assert window[0] == pytest.approx(10 * top.PERIOD_NS + top.WINDOW_OPEN_NS)
     assert np.allclose(np.diff(window), 0.02)
     assert np.all(np.diff(times) > 0)
-    assert "Rstep step 0" in text
+    assert "Rstep  tick  0" in text
 
 
+def test_step_limiter_gates_each_window():
+    text = top.step_cap_source([12, 10, 12], 0.02)
+    times = [float(value) for value in re.findall(r"([\d.]+)n ", text.split("Bsin")[0])]
+    opening = 10 * top.PERIOD_NS + top.WINDOW_OPEN_NS
+    assert len(times) == 8
+    assert times[0] == pytest.approx(opening - 0.2)
+    assert times[2] == pytest.approx(opening + top.WINDOW_NS)
+    assert times[4] == pytest.approx(opening + 2 * top.PERIOD_NS - 0.2)
+    assert "Bsin" in text and "Bcos" in text
+
+
+def test_longest_windowed_step_over_the_cap_fails():
+    assert top.STEP_CAP_NS in (0.02, 0.04)
+    with pytest.raises(ValueError, match="exceeds"):
+        top.stepcap.check_cap(top.STEP_CAP_NS * 1.2e-9, top.STEP_CAP_NS)
+
+
+# Q stays high, so the search ends at code 0 and the centring step runs.
 FIRES_BENCH = """`timescale 1ns/1ps
 module fires_tb;
-    logic clk = 0, rst_n = 0, recal = 0, start = 0, q = 0;
+    logic clk = 0, rst_n = 0, recal = 0, start = 0, q = 1;
     logic [59:0] challenge = '0;
     logic [59:0] seln;
-    logic [5:0] trim;
+    logic [5:0] trimp, trimn;
     logic cal, caln, response, valid, busy, cal_done, cal_rail, err;
     tk_ctrl dut (.*);
     always begin #40 clk = 1; #40 clk = 0; end
@@ -86,14 +106,15 @@ def test_transient_keeps_the_tolerance():
 
 
 def test_record_reference_is_finer():
-    (fine, fine_cap, fine_options), (bench, bench_cap, bench_options) = timestep.RUNS
+    (fine, fine_cap, fine_options, fine_limiter), (bench, bench_cap, bench_options, bench_limiter) = timestep.RUNS
     assert bench_cap == top.STEP_CAP_NS and bench_options == top.TRANSIENT_OPTIONS
     assert fine_cap < bench_cap
-    assert "xtrtol" not in fine_options
+    assert "xtrtol" not in fine_options and "bypass=0" in fine_options
+    assert bench_limiter and not fine_limiter
 
 
 def test_windows_follow_the_controller(tmp_path):
-    requests, end_cycle = top.schedule(top.challenges())
+    requests, end_cycle = top.schedule(top.challenges(), TIMING)
     lines, now = [], top.RESET_CYCLES * top.PERIOD_NS + top.EDGE_NS
     for cycle, _, word in requests:
         at = (cycle - 2) * top.PERIOD_NS + top.EDGE_NS
@@ -118,14 +139,22 @@ def test_windows_follow_the_controller(tmp_path):
 # Time-step record
 # ========================================================================
 
-def test_search_code_known():
-    answers = [1] * 8 + [0] * 8 + [1, 1, 1, 1, 1, 0, 0, 0] + [1, 1, 1, 1, 0, 0, 0, 0] + [0] * 16
-    assert timestep.search_code(answers, TIMING) == 0b010111
+# the search keeps 0b010111; five ones of eight at the half step keep it, four raise it
+@pytest.mark.parametrize("centring, code", [([1, 1, 1, 1, 1, 0, 0, 0], 0b010111),
+                                            ([1, 1, 1, 1, 0, 0, 0, 0], 0b011000)])
+def test_search_code_known(centring, code):
+    answers = [1] * 8 + [0] * 8 + [1, 1, 1, 1, 1, 0, 0, 0] + [1, 1, 1, 1, 0, 0, 0, 0] + [0] * 16 + centring
+    assert timestep.search_code(answers, TIMING) == code
+
+
+@pytest.mark.parametrize("centring", [[0] * 8, [1] * 8])
+def test_search_code_skips_centring_at_the_top(centring):
+    assert timestep.search_code([0] * 48 + centring, TIMING) == 63
 
 
 def test_search_code_short_fails():
     with pytest.raises(top.BenchError):
-        timestep.search_code([0] * 40, TIMING)
+        timestep.search_code([0] * 48, TIMING)
 
 
 def fire(label, q, difference):

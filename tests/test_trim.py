@@ -33,7 +33,7 @@ def test_known_figures():
 
 
 def test_raw_offset_keeps_its_sign():
-    result = trim.figures(33, trips(found=-0.3, above=-1.1, below=0.4, low=-2.0, high=-1.2))
+    result = trim.figures(33, trips(found=-0.3, above=-1.1, below=0.4, low=-1.2, high=-2.0))
     assert result["vos_raw_mv"] == pytest.approx(-1.6)
     assert result["vos_trimmed_mv"] == pytest.approx(0.3)
 
@@ -70,12 +70,41 @@ def test_invalid_code_fails(code):
 
 
 def test_trip_at_bracket_end_fails():
-    # found starts from -4 to 4 mV; a trip that never crossed ends at an end
+    # found starts from -1.6 to 1.6 mV; a trip that never crossed ends at an end
     with pytest.raises(SimulationError, match="end of its bracket"):
-        trim.figures(30, trips(found=3.98))
-    # above is bracketed about found, 2 mV either side
+        trim.figures(30, trips(found=1.58))
+    # above is bracketed about found, 1.6 mV either side
     with pytest.raises(SimulationError, match="end of its bracket"):
-        trim.figures(30, trips(found=0.3, above=-1.68))
+        trim.figures(30, trips(found=0.3, above=-1.28))
+
+
+def test_raw_codes_are_bracketed_from_the_found_code():
+    # mean step 0.75 mV, code 30 one below code 31
+    found = trips()
+    assert trim.centre_mv(trim.JOBS[3], found, 30) == pytest.approx(-0.45)
+    assert trim.centre_mv(trim.JOBS[4], found, 30) == pytest.approx(1.25)
+    assert trim.centre_mv(trim.JOBS[3], found, 40) == pytest.approx(7.05)
+    # a prediction that misses by more than the bracket fails the run
+    with pytest.raises(SimulationError, match="job low"):
+        trim.figures(30, trips(low=-7.0, high=-7.7))
+
+
+def test_raw_code_centres_match_the_control_language():
+    found = trips()
+    for job in trim.JOBS[3:]:
+        expression = trim.centre_expression(job).replace("abs", "np.abs")
+        names = {f"trip_{name}": value for name, value in found.items()}
+        assert eval(expression, {"np": np}, {**names, "code": 36}) == pytest.approx(trim.centre_mv(job, found, 36))
+
+
+def test_held_record_switch(monkeypatch):
+    monkeypatch.delenv(trim.HELD_VARIABLE, raising=False)
+    assert not trim.held_record()
+    monkeypatch.setenv(trim.HELD_VARIABLE, "1")
+    assert trim.held_record()
+    monkeypatch.setenv(trim.HELD_VARIABLE, "yes")
+    with pytest.raises(SimulationError, match="TRIM_HELD"):
+        trim.held_record()
 
 
 def test_trip_not_finite_fails():
@@ -88,7 +117,7 @@ def test_trip_not_finite_fails():
 # ========================================================================
 
 def test_window_source_caps_each_window():
-    text = trim.window_source("bench", 2)
+    text = trim.window_source("bench", 2, limiter=False)
     times = [float(word[:-1]) for word in text.replace("+", " ").split() if word.endswith("n")]
     first = [t for t in times if t < 60]
     second = [t for t in times if t > 60]
@@ -96,6 +125,27 @@ def test_window_source_caps_each_window():
     assert min(first) == pytest.approx(19.9) and max(first) == pytest.approx(close)
     assert min(second) == pytest.approx(99.9) and max(second) == pytest.approx(close + 80.0)
     assert np.max(np.diff(first)) == pytest.approx(trim.STEPS["bench"][0])
+
+
+def test_bench_mode_limits_and_fine_mode_uses_corners():
+    assert "Vgate" in trim.window_source("bench", 2) and "Vstep" not in trim.window_source("bench", 2)
+    assert "Vstep" in trim.window_source("fine", 2)
+    assert trim.solver_options("bench") == ".options bypass=1"
+    assert trim.solver_options("fine") == ".options bypass=0"
+    assert any("step_worst" in line for line in trim.transient_lines("bench", 100))
+    assert trim.transient_lines("fine", 100) == [trim.tran_line("fine", 100)]
+
+
+def test_longest_step_is_held_to_the_cap():
+    cap = trim.STEPS["bench"][0]
+    log = f"section search\nstep_worst = {cap * 0.5e-9}\nsection trips\nstep_worst = {cap * 0.7e-9}\n"
+    assert trim.check_steps(log, "bench") == pytest.approx(cap * 0.7e-9)
+    assert trim.check_steps(log.split("section trips")[0], "bench") == pytest.approx(cap * 0.5e-9)
+    assert trim.check_steps(log, "fine") is None
+    with pytest.raises(SimulationError, match="exceeds"):
+        trim.check_steps(log.replace(f"{cap * 0.7e-9}", f"{cap * 1.1e-9}"), "bench")
+    with pytest.raises(SimulationError, match="step_worst"):
+        trim.check_steps("section search\ncode = 3\n", "bench")
 
 
 def test_step_mode_refuses_an_unknown_mode(monkeypatch):
@@ -166,6 +216,7 @@ word_b3 = 3.1000000000e+01
 word_b2 = 2.5500000000e+02
 word_b1 = 2.5500000000e+02
 word_b0 = 1.5000000000e+01
+word_centre = 1.2700000000e+02
 section trips
 trip_found = 5.2734375000e-01
 trip_above = -2.929687500e-01
@@ -193,10 +244,11 @@ def test_trim_log_read():
     assert result["trim_step_mv"] == pytest.approx(0.8222656)
 
 
-def test_trim_log_at_nominal_holds_the_found_code():
+def test_trim_log_without_a_held_code_has_no_held_trip():
     text = TRIM_LOG.replace("trip_held = -1.113281250e+00\n", "").replace("word_held = 2.0000000000e+00\n", "")
     code, found = trim.read_trim(text)
-    assert found["held"] == found["found"]
+    assert "held" not in found
+    assert "vos_held_mv" not in trim.figures(code, found)
     assert "held" not in trim.read_decisions(text)
 
 
@@ -219,8 +271,9 @@ def test_trim_log_without_search_fails():
 def test_decisions_read():
     words = trim.read_decisions(TRIM_LOG)
     assert words["search_b5"] == 255 and words["search_b0"] == 15
+    assert words["search_centre"] == 127
     assert words["found"] == 120 and words["held"] == 2
-    assert len(words) == 12
+    assert len(words) == 13
 
 
 def test_decisions_missing_word_fails():

@@ -11,8 +11,8 @@
 + SELN27 SELN28 SELN29 SELN30 SELN31 SELN32 SELN33 SELN34 SELN35 SELN36 SELN37
 + SELN38 SELN39 SELN40 SELN41 SELN42 SELN43 SELN44 SELN45 SELN46 SELN47 SELN48
 + SELN49 SELN50 SELN51 SELN52 SELN53 SELN54 SELN55 SELN56 SELN57 SELN58 SELN59
-+ CAL CALN D0 D1 D2 D3 D4 D5 RESPONSE VALID BUSY CAL_DONE CAL_RAIL ERR
-+ supply=1.8
++ CAL CALN DP0 DP1 DP2 DP3 DP4 DP5 DN0 DN1 DN2 DN3 DN4 DN5 RESPONSE VALID BUSY
++ CAL_DONE CAL_RAIL ERR supply=1.8
 
 * compiled controller
 * The model's path is absolute. signoff replaces $ROOT when it reads the
@@ -126,8 +126,9 @@ Actrl [ clk_d rst_n_d recal_d start_d ch59_d ch58_d ch57_d ch56_d ch55_d
 + seln27_d seln26_d seln25_d seln24_d seln23_d seln22_d seln21_d seln20_d
 + seln19_d seln18_d seln17_d seln16_d seln15_d seln14_d seln13_d seln12_d
 + seln11_d seln10_d seln9_d seln8_d seln7_d seln6_d seln5_d seln4_d seln3_d
-+ seln2_d seln1_d seln0_d cal_d caln_inverse_d d5_d d4_d d3_d d2_d d1_d d0_d
-+ response_d valid_d busy_d cal_done_d cal_rail_d err_d ]
++ seln2_d seln1_d seln0_d cal_d caln_inverse_d dp5_d dp4_d dp3_d dp2_d dp1_d
++ dp0_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d response_d valid_d busy_d cal_done_d
++ cal_rail_d err_d ]
 + tk_ctrl_rtl
 
 * output bridges
@@ -138,8 +139,9 @@ Aout [ seln59_d seln58_d seln57_d seln56_d seln55_d seln54_d seln53_d seln52_d
 + seln27_d seln26_d seln25_d seln24_d seln23_d seln22_d seln21_d seln20_d
 + seln19_d seln18_d seln17_d seln16_d seln15_d seln14_d seln13_d seln12_d
 + seln11_d seln10_d seln9_d seln8_d seln7_d seln6_d seln5_d seln4_d seln3_d
-+ seln2_d seln1_d seln0_d cal_d caln_inverse_d d5_d d4_d d3_d d2_d d1_d d0_d
-+ response_d valid_d busy_d cal_done_d cal_rail_d err_d ]
++ seln2_d seln1_d seln0_d cal_d caln_inverse_d dp5_d dp4_d dp3_d dp2_d dp1_d
++ dp0_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d response_d valid_d busy_d cal_done_d
++ cal_rail_d err_d ]
 + [ seln59_a seln58_a seln57_a seln56_a seln55_a seln54_a seln53_a seln52_a
 + seln51_a seln50_a seln49_a seln48_a seln47_a seln46_a seln45_a seln44_a
 + seln43_a seln42_a seln41_a seln40_a seln39_a seln38_a seln37_a seln36_a
@@ -147,8 +149,9 @@ Aout [ seln59_d seln58_d seln57_d seln56_d seln55_d seln54_d seln53_d seln52_d
 + seln27_a seln26_a seln25_a seln24_a seln23_a seln22_a seln21_a seln20_a
 + seln19_a seln18_a seln17_a seln16_a seln15_a seln14_a seln13_a seln12_a
 + seln11_a seln10_a seln9_a seln8_a seln7_a seln6_a seln5_a seln4_a seln3_a
-+ seln2_a seln1_a seln0_a cal_a caln_inverse_a d5_a d4_a d3_a d2_a d1_a d0_a
-+ response_a valid_a busy_a cal_done_a cal_rail_a err_a ]
++ seln2_a seln1_a seln0_a cal_a caln_inverse_a dp5_a dp4_a dp3_a dp2_a dp1_a
++ dp0_a dn5_a dn4_a dn3_a dn2_a dn1_a dn0_a response_a valid_a busy_a cal_done_a
++ cal_rail_a err_a ]
 + tk_ctrl_out
 
 * output drivers
@@ -216,12 +219,18 @@ Xbuf_seln1     seln1_a     VSSD VSSD VDDD VDDD SELN1     sky130_fd_sc_hd__buf_2
 Xbuf_seln0     seln0_a     VSSD VSSD VDDD VDDD SELN0     sky130_fd_sc_hd__buf_2
 Xbuf_cal       cal_a       VSSD VSSD VDDD VDDD CAL       sky130_fd_sc_hd__buf_2
 Xinv_caln      caln_inverse_a VSSD VSSD VDDD VDDD CALN      sky130_fd_sc_hd__inv_2
-Xbuf_d5        d5_a        VSSD VSSD VDDD VDDD D5        sky130_fd_sc_hd__buf_2
-Xbuf_d4        d4_a        VSSD VSSD VDDD VDDD D4        sky130_fd_sc_hd__buf_2
-Xbuf_d3        d3_a        VSSD VSSD VDDD VDDD D3        sky130_fd_sc_hd__buf_2
-Xbuf_d2        d2_a        VSSD VSSD VDDD VDDD D2        sky130_fd_sc_hd__buf_2
-Xbuf_d1        d1_a        VSSD VSSD VDDD VDDD D1        sky130_fd_sc_hd__buf_2
-Xbuf_d0        d0_a        VSSD VSSD VDDD VDDD D0        sky130_fd_sc_hd__buf_2
+Xbuf_dp5       dp5_a       VSSD VSSD VDDD VDDD DP5       sky130_fd_sc_hd__buf_2
+Xbuf_dp4       dp4_a       VSSD VSSD VDDD VDDD DP4       sky130_fd_sc_hd__buf_2
+Xbuf_dp3       dp3_a       VSSD VSSD VDDD VDDD DP3       sky130_fd_sc_hd__buf_2
+Xbuf_dp2       dp2_a       VSSD VSSD VDDD VDDD DP2       sky130_fd_sc_hd__buf_2
+Xbuf_dp1       dp1_a       VSSD VSSD VDDD VDDD DP1       sky130_fd_sc_hd__buf_2
+Xbuf_dp0       dp0_a       VSSD VSSD VDDD VDDD DP0       sky130_fd_sc_hd__buf_2
+Xbuf_dn5       dn5_a       VSSD VSSD VDDD VDDD DN5       sky130_fd_sc_hd__buf_2
+Xbuf_dn4       dn4_a       VSSD VSSD VDDD VDDD DN4       sky130_fd_sc_hd__buf_2
+Xbuf_dn3       dn3_a       VSSD VSSD VDDD VDDD DN3       sky130_fd_sc_hd__buf_2
+Xbuf_dn2       dn2_a       VSSD VSSD VDDD VDDD DN2       sky130_fd_sc_hd__buf_2
+Xbuf_dn1       dn1_a       VSSD VSSD VDDD VDDD DN1       sky130_fd_sc_hd__buf_2
+Xbuf_dn0       dn0_a       VSSD VSSD VDDD VDDD DN0       sky130_fd_sc_hd__buf_2
 Xbuf_response  response_a  VSSD VSSD VDDD VDDD RESPONSE  sky130_fd_sc_hd__buf_2
 Xbuf_valid     valid_a     VSSD VSSD VDDD VDDD VALID     sky130_fd_sc_hd__buf_2
 Xbuf_busy      busy_a      VSSD VSSD VDDD VDDD BUSY      sky130_fd_sc_hd__buf_2
@@ -292,12 +301,18 @@ Cout_seln1     SELN1     VSSD  5f
 Cout_seln0     SELN0     VSSD  5f
 Cout_cal       CAL       VSSD  5f
 Cout_caln      CALN      VSSD  5f
-Cout_d5        D5        VSSD  5f
-Cout_d4        D4        VSSD  5f
-Cout_d3        D3        VSSD  5f
-Cout_d2        D2        VSSD  5f
-Cout_d1        D1        VSSD  5f
-Cout_d0        D0        VSSD  5f
+Cout_dp5       DP5       VSSD  5f
+Cout_dp4       DP4       VSSD  5f
+Cout_dp3       DP3       VSSD  5f
+Cout_dp2       DP2       VSSD  5f
+Cout_dp1       DP1       VSSD  5f
+Cout_dp0       DP0       VSSD  5f
+Cout_dn5       DN5       VSSD  5f
+Cout_dn4       DN4       VSSD  5f
+Cout_dn3       DN3       VSSD  5f
+Cout_dn2       DN2       VSSD  5f
+Cout_dn1       DN1       VSSD  5f
+Cout_dn0       DN0       VSSD  5f
 Cout_response  RESPONSE  VSSD  5f
 Cout_valid     VALID     VSSD  5f
 Cout_busy      BUSY      VSSD  5f

@@ -26,7 +26,7 @@ module tb_tk_ctrl;
     localparam int VOTE_FIRES     = 7;
     localparam int VOTE_ONES      = 4;
     localparam int STEP_CYCLES    = STEP_WAIT + STEP_FIRES;
-    localparam int CAL_CYCLES     = STARTUP_CYCLES + 6 * STEP_CYCLES;
+    localparam int SEARCH_CYCLES  = STARTUP_CYCLES + 6 * STEP_CYCLES;
     localparam int HEAVY_CYCLES   = HEAVY_WAIT + VOTE_FIRES;
     localparam int LIGHT_CYCLES   = LIGHT_WAIT + VOTE_FIRES;
     localparam int TIMEOUT        = 400;
@@ -43,7 +43,7 @@ module tb_tk_ctrl;
     logic        q = 1'b0;
     logic [59:0] seln;
     logic        cal, caln;
-    logic [5:0]  trim;
+    logic [5:0]  trimp, trimn;
     logic        response, valid, busy, cal_done, cal_rail, err;
 
     tk_ctrl dut (.*);
@@ -66,8 +66,14 @@ module tb_tk_ctrl;
     integer seed        = 20261;
     real    changed_ns  = 0.0;
 
-    function automatic real residual_mv(input logic [5:0] code);
-        return offset_mv + STEP_MV * (real'(code) - 31.5);
+    // TRIMP takes tap code_p and TRIMN tap 63 - code_n, so equal codes
+    // give the code's trim and codes one apart the mean of their two trims.
+    function automatic real residual_mv(input logic [5:0] code_p, input logic [5:0] code_n);
+        return offset_mv + STEP_MV * ((real'(code_p) + real'(code_n)) / 2.0 - 31.5);
+    endfunction
+
+    function automatic real code_mv(input logic [5:0] code);
+        return residual_mv(code, code);
     endfunction
 
     function automatic int set_bits(input logic [59:0] word);
@@ -93,7 +99,7 @@ module tb_tk_ctrl;
         return 45 * PERIOD_NS;
     endfunction
 
-    always @(seln or trim or cal) changed_ns = $realtime;
+    always @(seln or trimp or trimn or cal) changed_ns = $realtime;
 
     always @(posedge clk) begin : fire
         real settled, noisy;
@@ -101,8 +107,8 @@ module tb_tk_ctrl;
         #1;
         selected = ~seln;
         if (forcing)  settled = forced_mv;
-        else if (cal) settled = residual_mv(trim);
-        else          settled = array_mv(selected) + residual_mv(trim);
+        else if (cal) settled = residual_mv(trimp, trimn);
+        else          settled = array_mv(selected) + residual_mv(trimp, trimn);
         noisy = settled + noise_mv * $dist_normal(seed, 0, 1000) / 1000.0;
         if (!cal && selected == '0)
             q <= 1'($dist_uniform(seed, 0, 1));
@@ -135,7 +141,8 @@ module tb_tk_ctrl;
     // that the controller samples at each falling edge, and every output is
     // compared with it 1 ns later. It also holds the two edges of the reset
     // synchroniser and the cycle with CAL and CALN both high at each change
-    // of input.
+    // of input. The centring step follows the sixth search step unless the
+    // search ended at code 63.
     typedef enum {SYNC, CALIBRATE, IDLE, RESPOND} phase_t;
 
     phase_t      phase;
@@ -145,7 +152,9 @@ module tb_tk_ctrl;
     logic [59:0] model_seln;
     logic        model_cal;
     logic        model_caln;
-    logic [5:0]  model_trim;
+    logic [5:0]  model_trimp;
+    logic [5:0]  model_trimn;
+    logic [5:0]  model_searched;
     logic        model_response;
     logic        model_valid;
     logic        model_busy;
@@ -154,6 +163,9 @@ module tb_tk_ctrl;
     logic        model_err;
     int          cal_seen [9];
     int          vote_seen [8];
+    int          centring_seen [2];
+    int          skipped_seen = 0;
+    int          lowest_seen [2];
 
     function automatic int ones_of(input logic [7:0] bits, input int n);
         int count = 0;
@@ -167,7 +179,9 @@ module tb_tk_ctrl;
         model_seln     = '0;
         model_cal      = 1'b1;
         model_caln     = 1'b1;
-        model_trim     = 6'd32;
+        model_trimp    = 6'd32;
+        model_trimn    = 6'd32;
+        model_searched = 6'd32;
         model_response = 1'b0;
         model_valid    = 1'b0;
         model_busy     = 1'b1;
@@ -176,9 +190,20 @@ module tb_tk_ctrl;
         model_err      = 1'b0;
     endtask
 
+    task automatic model_finish(input logic [5:0] code);
+        phase          = IDLE;
+        model_trimp    = code;
+        model_trimn    = code;
+        model_caln     = 1'b1;
+        model_busy     = 1'b0;
+        model_cal_done = 1'b1;
+        model_cal_rail = code == 6'd0 || code == 6'd63;
+    endtask
+
     task automatic model_edge(input logic take_recal, input logic take_start,
                               input logic [59:0] word);
         int step, bit_index, ones;
+        bit centring_ones;
 
         // break before make on the comparator input
         if (phase != SYNC && model_cal && model_caln) begin
@@ -198,18 +223,31 @@ module tb_tk_ctrl;
             CALIBRATE: begin
                 step = phase_edges - STARTUP_CYCLES;
                 if (step > 0 && step % STEP_CYCLES == 0) begin
-                    bit_index = 6 - step / STEP_CYCLES;
-                    ones      = ones_of(samples, STEP_FIRES);
+                    ones = ones_of(samples, STEP_FIRES);
                     cal_seen[ones]++;
-                    if (ones >= STEP_ONES) model_trim[bit_index] = 1'b0;
-                    if (bit_index > 0) begin
-                        model_trim[bit_index - 1] = 1'b1;
+                    if (step / STEP_CYCLES <= 6) begin
+                        // search step
+                        bit_index = 6 - step / STEP_CYCLES;
+                        if (ones >= STEP_ONES) model_trimp[bit_index] = 1'b0;
+                        if (bit_index > 0) begin
+                            model_trimp[bit_index - 1] = 1'b1;
+                            model_trimn = model_trimp;
+                        end else begin
+                            model_searched = model_trimp;
+                            model_trimn    = model_trimp;
+                            if (model_searched == 6'd63) begin
+                                skipped_seen++;
+                                model_finish(model_searched);
+                            end else begin
+                                model_trimp = model_searched + 6'd1;
+                            end
+                        end
                     end else begin
-                        phase          = IDLE;
-                        model_caln     = 1'b1;
-                        model_busy     = 1'b0;
-                        model_cal_done = 1'b1;
-                        model_cal_rail = model_trim == 6'd0 || model_trim == 6'd63;
+                        // centring step
+                        centring_ones = ones >= STEP_ONES;
+                        centring_seen[centring_ones]++;
+                        if (model_searched == 6'd0) lowest_seen[centring_ones]++;
+                        model_finish(centring_ones ? model_trimn : model_trimp);
                     end
                 end
             end
@@ -219,7 +257,8 @@ module tb_tk_ctrl;
                     phase          = CALIBRATE;
                     phase_edges    = 0;
                     model_cal      = 1'b1;
-                    model_trim     = 6'd32;
+                    model_trimp    = 6'd32;
+                    model_trimn    = 6'd32;
                     model_busy     = 1'b1;
                     model_cal_done = 1'b0;
                     model_cal_rail = 1'b0;
@@ -261,6 +300,8 @@ module tb_tk_ctrl;
         model_reset();
         foreach (cal_seen[i]) cal_seen[i] = 0;
         foreach (vote_seen[i]) vote_seen[i] = 0;
+        foreach (centring_seen[i]) centring_seen[i] = 0;
+        foreach (lowest_seen[i]) lowest_seen[i] = 0;
     end
 
     always @(negedge rst_n) model_reset();
@@ -272,7 +313,8 @@ module tb_tk_ctrl;
         compare("seln",     seln,          model_seln);
         compare("cal",      60'(cal),      60'(model_cal));
         compare("caln",     60'(caln),     60'(model_caln));
-        compare("trim",     60'(trim),     60'(model_trim));
+        compare("trimp",    60'(trimp),    60'(model_trimp));
+        compare("trimn",    60'(trimn),    60'(model_trimn));
         compare("response", 60'(response), 60'(model_response));
         compare("valid",    60'(valid),    60'(model_valid));
         compare("busy",     60'(busy),     60'(model_busy));
@@ -326,14 +368,26 @@ module tb_tk_ctrl;
         if (busy !== 1'b0) check(0, "busy never fell");
     endtask
 
-    // Code that a noise-free search reaches
-    function automatic logic [5:0] reference_code(input real offset);
+    // Code that a noise-free search reaches before the centring step
+    function automatic logic [5:0] reference_search(input real offset);
         logic [5:0] code = 6'd32;
         for (int b = 5; b >= 0; b--) begin
             code[b] = 1'b1;
             if (offset + STEP_MV * (real'(code) - 31.5) > 0.0) code[b] = 1'b0;
         end
         return code;
+    endfunction
+
+    // Code that a noise-free calibration leaves
+    function automatic logic [5:0] reference_code(input real offset);
+        logic [5:0] code = reference_search(offset);
+        if (code != 6'd63 && !(offset + STEP_MV * (real'(code) + 0.5 - 31.5) > 0.0)) code++;
+        return code;
+    endfunction
+
+    // Cycles from the edge that takes RECAL to the edge that ends calibration
+    function automatic int calibration_cycles(input logic [5:0] searched);
+        return searched == 6'd63 ? SEARCH_CYCLES : SEARCH_CYCLES + STEP_CYCLES;
     endfunction
 
     task automatic calibrate(input real offset, input real noise, input bit quiet);
@@ -350,32 +404,37 @@ module tb_tk_ctrl;
         check(cal === 1'b1 && busy === 1'b1 && cal_done === 1'b0, "recal starts a calibration");
         wait_idle(taken);
         check(valid === kept_valid && response === kept_response, "recal keeps valid and response");
-        check(taken == CAL_CYCLES - 1, $sformatf("calibration took %0d cycles", taken + 1));
+        check(taken == calibration_cycles(model_searched) - 1,
+              $sformatf("calibration from code %0d took %0d cycles", model_searched, taken + 1));
         check(cal === 1'b1 && caln === 1'b1 && cal_done === 1'b1, "calibration done, input released");
         @(negedge clk);
         #2;
         check(cal === 1'b0 && caln === 1'b1, "operating input selected one cycle later");
-        check(cal_rail === (trim == 6'd0 || trim == 6'd63), "cal_rail follows the code");
+        check(trimp === trimn, $sformatf("codes %0d and %0d differ after calibration", trimp, trimn));
+        check(cal_rail === (trimp == 6'd0 || trimp == 6'd63), "cal_rail follows the code");
         expect_code = reference_code(offset);
         if (noise == 0.0) begin
-            check(trim === expect_code, $sformatf("offset %.2f mV: code %0d, expected %0d",
-                                                  offset, trim, expect_code));
-            if (trim != 6'd0 && trim != 6'd63)
-                check(residual_mv(trim) <= 0.0 && residual_mv(trim) > -STEP_MV,
-                      $sformatf("offset %.2f mV: residual %.3f mV", offset, residual_mv(trim)));
-        end else if (trim != 6'd0 && trim != 6'd63) begin
-            check(residual_mv(trim) <= 3 * noise && residual_mv(trim) > -STEP_MV - 3 * noise,
-                  $sformatf("noisy offset %.2f mV: residual %.3f mV", offset, residual_mv(trim)));
+            check(model_searched === reference_search(offset),
+                  $sformatf("offset %.2f mV: search ended at %0d, expected %0d",
+                            offset, model_searched, reference_search(offset)));
+            check(trimp === expect_code, $sformatf("offset %.2f mV: code %0d, expected %0d",
+                                                   offset, trimp, expect_code));
+            if (trimp != 6'd0 && trimp != 6'd63)
+                check(code_mv(trimp) <= STEP_MV / 2 && code_mv(trimp) > -STEP_MV / 2,
+                      $sformatf("offset %.2f mV: residual %.3f mV", offset, code_mv(trimp)));
+        end else if (trimp != 6'd0 && trimp != 6'd63) begin
+            check(code_mv(trimp) <= STEP_MV / 2 + 3 * noise && code_mv(trimp) > -STEP_MV / 2 - 3 * noise,
+                  $sformatf("noisy offset %.2f mV: residual %.3f mV", offset, code_mv(trimp)));
         end
         if (!quiet)
-            $display("offset %7.2f mV  noise %.2f mV  code %2d  residual %6.3f mV  rail %0d",
-                     offset, noise, trim, residual_mv(trim), cal_rail);
+            $display("offset %7.2f mV  noise %.2f mV  search %2d  code %2d  residual %6.3f mV  rail %0d",
+                     offset, noise, model_searched, trimp, code_mv(trimp), cal_rail);
     endtask
 
     task automatic respond(input logic [59:0] word, input bit check_sign);
         int  taken;
         real settled;
-        settled = (forcing ? forced_mv : array_mv(word) + residual_mv(trim));
+        settled = (forcing ? forced_mv : array_mv(word) + code_mv(trimp));
         pulse_start(word);
         #1;
         check(busy === 1'b1 && valid === 1'b0 && seln === ~word, "start applies the challenge");
@@ -410,7 +469,8 @@ module tb_tk_ctrl;
         n += (^seln === 1'bx);
         n += (^cal === 1'bx);
         n += (^caln === 1'bx);
-        n += (^trim === 1'bx);
+        n += (^trimp === 1'bx);
+        n += (^trimn === 1'bx);
         n += (^response === 1'bx);
         n += (^valid === 1'bx);
         n += (^busy === 1'bx);
@@ -422,9 +482,9 @@ module tb_tk_ctrl;
 
     task automatic check_reset_state(input string when);
         count_unknown();
-        check(seln === '0 && cal === 1'b1 && caln === 1'b1 && trim === 6'd32 && busy === 1'b1
-              && valid === 1'b0 && response === 1'b0 && cal_done === 1'b0 && cal_rail === 1'b0
-              && err === 1'b0, {"reset state ", when});
+        check(seln === '0 && cal === 1'b1 && caln === 1'b1 && trimp === 6'd32 && trimn === 6'd32
+              && busy === 1'b1 && valid === 1'b0 && response === 1'b0 && cal_done === 1'b0
+              && cal_rail === 1'b0 && err === 1'b0, {"reset state ", when});
     endtask
 
     // ====================================================================
@@ -435,6 +495,19 @@ module tb_tk_ctrl;
     logic [59:0] word;
     int          missing;
     real         offsets [10] = '{-23.0, -11.1, -4.2, -0.4, 0.0, 0.35, 2.6, 9.9, 17.7, 22.0};
+
+    // Offset whose zero crossing lies the given fraction of a step above code
+    function automatic real crossing_offset(input int code, input real fraction);
+        return -STEP_MV * (real'(code) + fraction - 31.5);
+    endfunction
+
+    task automatic centred(input int code, input real fraction, input logic [5:0] expected,
+                           input string what);
+        calibrate(crossing_offset(code, fraction), 0.0, 0);
+        check(model_searched === 6'(code) && trimp === expected,
+              $sformatf("%s: search %0d, code %0d, expected %0d and %0d",
+                        what, model_searched, trimp, code, expected));
+    endtask
 
     initial begin
         for (int i = 0; i < 60; i++) cell_mv[i] = CELL_MV * $dist_normal(seed, 0, 1000) / 1000.0;
@@ -451,18 +524,39 @@ module tb_tk_ctrl;
         offset_mv = 5.3;
         #20 rst_n = 1'b1;
         wait_idle(taken);
-        check(taken == SYNC_CYCLES + CAL_CYCLES, $sformatf("first calibration took %0d cycles", taken));
-        check(trim === reference_code(5.3), "first calibration code");
+        check(taken == SYNC_CYCLES + calibration_cycles(reference_search(5.3)),
+              $sformatf("first calibration took %0d cycles", taken));
+        check(trimp === reference_code(5.3) && trimn === trimp, "first calibration code");
         count_unknown();
 
         // noise-free search and range
         foreach (offsets[i]) calibrate(offsets[i], 0.0, 0);
         calibrate(30.0, 0.0, 0);
-        check(trim === 6'd0 && cal_rail === 1'b1, "positive offset beyond range rails at code 0");
+        check(trimp === 6'd0 && cal_rail === 1'b1, "positive offset beyond range rails at code 0");
         calibrate(-30.0, 0.0, 0);
-        check(trim === 6'd63 && cal_rail === 1'b1, "negative offset beyond range rails at code 63");
+        check(trimp === 6'd63 && cal_rail === 1'b1, "negative offset beyond range rails at code 63");
         calibrate(1.1, 0.0, 0);
         check(cal_rail === 1'b0, "recal clears cal_rail");
+
+        // centring step, crossing 0.3 and 0.7 of a step above the search's code
+        centred(40, 0.3, 6'd40, "crossing 0.3 above 40");
+        centred(40, 0.7, 6'd41, "crossing 0.7 above 40");
+        centred(17, 0.7, 6'd18, "crossing 0.7 above 17");
+        centred(17, 0.3, 6'd17, "crossing 0.3 above 17");
+        centred(31, 0.3, 6'd31, "crossing 0.3 above 31");
+        centred(31, 0.7, 6'd32, "crossing 0.7 above 31");
+
+        // centring step at the ends
+        centred(0, 0.7, 6'd1, "crossing 0.7 above 0");
+        check(cal_rail === 1'b0, "code 1 from the centring step is not a rail");
+        centred(0, 0.3, 6'd0, "crossing 0.3 above 0");
+        check(cal_rail === 1'b1, "code 0 kept by the centring step rails");
+        centred(62, 0.7, 6'd63, "crossing 0.7 above 62");
+        check(cal_rail === 1'b1, "code 63 from the centring step rails");
+        centred(62, 0.3, 6'd62, "crossing 0.3 above 62");
+        check(cal_rail === 1'b0, "code 62 kept by the centring step is not a rail");
+        centred(63, 0.3, 6'd63, "crossing 0.3 above 63, centring skipped");
+        check(cal_rail === 1'b1, "code 63 without the centring step rails");
 
         // noisy searches, every count of 8
         for (int i = 0; i < 40; i++)
@@ -519,7 +613,7 @@ module tb_tk_ctrl;
         recal = 1'b0;
         check(seln === ~word && cal === 1'b0, "start and recal ignored while busy");
         wait_idle(taken);
-        check(valid === 1'b1 && response === (array_mv(word) + residual_mv(trim) > 0.0),
+        check(valid === 1'b1 && response === (array_mv(word) + code_mv(trimp) > 0.0),
               "busy response unaffected");
         pulse_start(random_word(2));
         cycles(10);
@@ -535,14 +629,24 @@ module tb_tk_ctrl;
         pulse_recal();
         pulse_start(random_word(40));
         cycles(1);
-        check(seln === '0 && cal === 1'b1 && trim === 6'd32, "start and recal ignored in start-up");
+        check(seln === '0 && cal === 1'b1 && trimp === 6'd32 && trimn === 6'd32,
+              "start and recal ignored in start-up");
         cycles(60);
         pulse_recal();
         pulse_start(random_word(40));
         cycles(1);
         check(seln === '0 && cal === 1'b1, "start and recal ignored in a search step");
         wait_idle(taken);
-        check(trim === reference_code(offset_mv), "search unaffected by requests");
+        check(trimp === reference_code(offset_mv), "search unaffected by requests");
+        pulse_recal();
+        cycles(SEARCH_CYCLES + 4);
+        pulse_recal();
+        pulse_start(random_word(40));
+        cycles(1);
+        check(seln === '0 && cal === 1'b1 && busy === 1'b1 && trimp === trimn + 6'd1,
+              "start and recal ignored in the centring step");
+        wait_idle(taken);
+        check(trimp === reference_code(offset_mv) && trimn === trimp, "centring unaffected by requests");
 
         // start and recal together
         @(posedge clk);
@@ -575,7 +679,7 @@ module tb_tk_ctrl;
         // valid kept through a recal
         respond(random_word(25), 1);
         calibrate(12.4, 0.0, 0);
-        check(trim === reference_code(12.4), "recal tracks a changed offset");
+        check(trimp === reference_code(12.4), "recal tracks a changed offset");
         check(valid === 1'b1, "valid kept through a recal");
         pulse_start(random_word(60));
         #1;
@@ -596,8 +700,20 @@ module tb_tk_ctrl;
         cycles(1);
         #5 rst_n = 1'b1;
         wait_idle(taken);
-        check(taken == SYNC_CYCLES + CAL_CYCLES, $sformatf("calibration after reset took %0d cycles", taken));
-        check(trim === reference_code(-7.7), "calibration after reset");
+        check(taken == SYNC_CYCLES + calibration_cycles(reference_search(-7.7)),
+              $sformatf("calibration after reset took %0d cycles", taken));
+        check(trimp === reference_code(-7.7) && trimn === trimp, "calibration after reset");
+        pulse_recal();
+        cycles(SEARCH_CYCLES + 10);
+        check(busy === 1'b1 && trimp === trimn + 6'd1, "centring step under way before the reset");
+        #11 rst_n = 1'b0;
+        #1 check_reset_state("in the centring step");
+        cycles(1);
+        #5 rst_n = 1'b1;
+        wait_idle(taken);
+        check(taken == SYNC_CYCLES + calibration_cycles(reference_search(-7.7)),
+              $sformatf("calibration after a reset in the centring step took %0d cycles", taken));
+        check(trimp === reference_code(-7.7) && trimn === trimp, "calibration after a reset in the centring step");
         pulse_start(random_word(30));
         cycles(HEAVY_WAIT + 3);
         #9 rst_n = 1'b0;
@@ -609,8 +725,8 @@ module tb_tk_ctrl;
         #1 check_reset_state("in start-up");
         #10 rst_n = 1'b1;
         wait_idle(taken);
-        check(taken == SYNC_CYCLES + CAL_CYCLES, $sformatf("calibration after a short reset took %0d cycles",
-                                                           taken));
+        check(taken == SYNC_CYCLES + calibration_cycles(reference_search(-7.7)),
+              $sformatf("calibration after a short reset took %0d cycles", taken));
         respond(random_word(9), 1);
         #7 rst_n = 1'b0;
         #1 check_reset_state("while valid");
@@ -618,15 +734,21 @@ module tb_tk_ctrl;
         wait_idle(taken);
         respond(random_word(1), 1);
 
-        // every count of a window seen
+        // every count of a window and every end of the centring step seen
         missing = 0;
         foreach (cal_seen[i]) missing += (cal_seen[i] == 0);
         foreach (vote_seen[i]) missing += (vote_seen[i] == 0);
         check(missing == 0, $sformatf("%0d window counts never seen", missing));
+        missing = (skipped_seen == 0);
+        foreach (centring_seen[i]) missing += (centring_seen[i] == 0);
+        foreach (lowest_seen[i]) missing += (lowest_seen[i] == 0);
+        check(missing == 0, $sformatf("%0d outcomes of the centring step never seen", missing));
         $write("calibration windows by ones:");
         foreach (cal_seen[i]) $write(" %0d", cal_seen[i]);
         $write("\nvote windows by ones:");
         foreach (vote_seen[i]) $write(" %0d", vote_seen[i]);
+        $write("\ncentring steps kept %0d and raised %0d (from code 0: %0d and %0d), skipped at 63 %0d",
+               centring_seen[1], centring_seen[0], lowest_seen[1], lowest_seen[0], skipped_seen);
         $write("\n");
 
         check(unknown_outputs == 0, $sformatf("%0d outputs unknown at a sampling edge", unknown_outputs));

@@ -17,7 +17,7 @@ module tb_tk_ctrl_reset;
     logic        q;
     logic [59:0] seln;
     logic        cal, caln;
-    logic [5:0]  trim;
+    logic [5:0]  trimp, trimn;
     logic        response, valid, busy, cal_done, cal_rail, err;
     bit          running = 1'b0;
     integer      seed = 7;
@@ -33,13 +33,13 @@ module tb_tk_ctrl_reset;
     // Unknown monitor
     // ====================================================================
 
-    logic [9:0] ever_unknown = '0;
-    bit         armed = 1'b0;
-    int         checks = 0;
+    logic [10:0] ever_unknown = '0;
+    bit          armed = 1'b0;
+    int          checks = 0;
 
     task automatic sample();
-        logic [9:0] now;
-        now = {^seln === 1'bx, ^cal === 1'bx, ^caln === 1'bx, ^trim === 1'bx,
+        logic [10:0] now;
+        now = {^seln === 1'bx, ^cal === 1'bx, ^caln === 1'bx, ^trimp === 1'bx, ^trimn === 1'bx,
                ^response === 1'bx, ^valid === 1'bx, ^busy === 1'bx,
                ^cal_done === 1'bx, ^cal_rail === 1'bx, ^err === 1'bx};
         if (now != '0) $display("unknown outputs at %0t ns: %b", $time, now);
@@ -49,7 +49,7 @@ module tb_tk_ctrl_reset;
 
     always @(negedge clk) if (armed) #1 sample();
 
-    function automatic int count_ones(input logic [9:0] bits);
+    function automatic int count_ones(input logic [10:0] bits);
         int n = 0;
         foreach (bits[i]) n += bits[i];
         return n;

@@ -5,7 +5,7 @@
 import re
 import resource
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -32,7 +32,7 @@ class Comparator:
     raw_offset_volts: float
     step_volts: float
     residual_volts: float
-    held_residual_volts: float
+    held_residual_volts: float | None
 
 
 # ========================================================================
@@ -56,7 +56,7 @@ def comparator_figures(code, trips):
                       raw_offset_volts=-figures["vos_raw_mv"] * 1e-3,
                       step_volts=figures["trim_step_mv"] * 1e-3,
                       residual_volts=-trips["found"] * 1e-3,
-                      held_residual_volts=-trips["held"] * 1e-3)
+                      held_residual_volts=-trips["held"] * 1e-3 if "held" in trips else None)
 
 
 def read_comparator(log, held_code=None):
@@ -70,7 +70,9 @@ def trim_session(setting, header, vdd, name, held_code=None):
     control = trim.core_control(vdd, core.taps, core.tap_common, mode, core.clocked, held_code)
     deck = characterise.deck(f"trait-key model: comparator trim at the {name} condition", header,
                              setting.netlist, core.body, control)
-    return read_comparator(characterise.run(deck, setting.folder, f"trim_{name}"), held_code)
+    log = characterise.run(deck, setting.folder, f"trim_{name}")
+    trim.check_steps(log, mode)
+    return read_comparator(log, held_code)
 
 
 # ========================================================================
@@ -147,9 +149,13 @@ def main():
     typical = differentials(setting, typical_header, characterise.NOMINAL_VDD, "typical")
 
     # comparator at both, the point holding the code found at typical
+    # The held code's rate gates nothing, so only the held-code record runs it.
+    held = trim.held_record()
     at_typical = trim_session(setting, typical_header, characterise.NOMINAL_VDD, "typical")
+    if held:
+        at_typical = replace(at_typical, held_residual_volts=at_typical.residual_volts)
     at_point = at_typical if at_nominal else trim_session(setting, setting.header, setting.vdd, "point",
-                                                          at_typical.code)
+                                                          at_typical.code if held else None)
     noise_typical = comparator_noise(setting, typical_header, "noise_typical")
     noise_point = noise_typical if at_nominal else comparator_noise(setting, setting.header, "noise_point")
     noise = (noise_typical, noise_point)
@@ -157,14 +163,15 @@ def main():
     # calibrate and vote at both, as the macro does after reset
     generator = np.random.default_rng([NOISE_SEED, setting.seed])
     fresh = fresh_error_rate(typical, point, at_typical, at_point, noise, generator)
-    held = held_error_rate(typical, point, at_typical, at_point, noise, generator)
+    held_rate = held_error_rate(typical, point, at_typical, at_point, noise, generator) if held else None
 
     logs = "trim_typical.log" if at_nominal else "trim_typical.log and trim_point.log"
     print(f"comparator from the trim bench's search and bisections at this corner and seed ({logs}), "
           "noise from the noise deck at each condition")
     print("offsets are given in the model's sense, where a trip point of +x mV is an offset of -x mV")
     print(f"ber_pct = {fresh * 100:.3f}")
-    print(f"ber_held_pct = {held * 100:.3f}")
+    if held:
+        print(f"ber_held_pct = {held_rate * 100:.3f}")
     print(f"ber_noise_free_pct = {np.mean((typical > 0) != (point > 0)) * 100:.3f}")
     print(f"drift_rms_mv = {np.sqrt(np.mean((point - typical) ** 2)) * 1e3:.3f}")
     print(f"dv_sigma_mv = {np.std(point) * 1e3:.3f}")
@@ -175,7 +182,8 @@ def main():
         print(f"vos_raw_{name}_mv = {figures.raw_offset_volts * 1e3:.4f}")
         print(f"trim_step_{name}_mv = {figures.step_volts * 1e3:.4f}")
         print(f"vos_trimmed_{name}_mv = {figures.residual_volts * 1e3:.4f}")
-        print(f"vos_held_{name}_mv = {figures.held_residual_volts * 1e3:.4f}")
+        if held:
+            print(f"vos_held_{name}_mv = {figures.held_residual_volts * 1e3:.4f}")
     print(f"# ngspice runs took {cpu_minutes():.1f} min of CPU")
 
 

@@ -14,15 +14,16 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import top  # noqa: E402
-from top import (FIRST_REQUEST_CYCLE, PERIOD_NS, STEP_CAP_NS, TRANSIENT_OPTIONS,  # noqa: E402
-                 WINDOW_NS, WINDOW_OPEN_NS, BenchError, SimulationError)
+from top import (PERIOD_NS, STEP_CAP_NS, TRANSIENT_OPTIONS, WINDOW_NS, WINDOW_OPEN_NS,  # noqa: E402
+                 BenchError, SimulationError)
 
 SEED = 1
 HEAVY_REQUESTS = 3
-# The reference halves the bench's cap and leaves trtol at the 1 that the
-# XSPICE bridges set, so it is finer inside the windows and outside them.
-RUNS = [("fine", STEP_CAP_NS / 2, ".options klu"),
-        ("bench", STEP_CAP_NS, TRANSIENT_OPTIONS)]
+# The reference halves the bench's cap with a corner every step, leaves
+# trtol at the 1 that the XSPICE bridges set and evaluates every device at
+# every iteration, so it is finer inside the windows and outside them.
+RUNS = [("fine", STEP_CAP_NS / 2, ".options klu bypass=0", False),
+        ("bench", STEP_CAP_NS, TRANSIENT_OPTIONS, True)]
 PROBES = ["v(xcore.xcmp.lp)", "v(xcore.xcmp.ln)", "v(q)"]
 GROWTH_FROM_V = 1e-3
 
@@ -34,7 +35,7 @@ GROWTH_FROM_V = 1e-3
 def record_schedule(words, timing):
     """The first heavy challenges of the top bench, one after another after calibration."""
     heavy = [word for word in words if bin(word).count("1") >= timing["HEAVY_BITS"]]
-    requests, cycle = [], FIRST_REQUEST_CYCLE
+    requests, cycle = [], top.first_request_cycle(timing)
     for word in heavy[:HEAVY_REQUESTS]:
         slot = timing["HEAVY_WAIT"] + timing["VOTE_FIRES"] + 5
         requests.append((cycle, slot, word))
@@ -111,15 +112,20 @@ def decisions(time_ns, values, labelled, vdd):
 
 
 def search_code(answers, timing):
-    """Trim code that the controller's search keeps from the answers of its fires."""
+    """Trim code that the controller keeps from the answers of its search and centring fires."""
     fires_a_step = timing["STEP_FIRES"]
-    if len(answers) < 6 * fires_a_step:
-        raise BenchError("fewer answers than the search takes")
+    if len(answers) < 7 * fires_a_step:
+        raise BenchError("fewer answers than the search and its centring step take")
     code = 0
     for step in range(6):
         ones = sum(answers[step * fires_a_step:(step + 1) * fires_a_step])
         if ones < timing["STEP_ONES"]:
             code |= 1 << (5 - step)
+
+    # centring, skipped at code 63
+    ones = sum(answers[6 * fires_a_step:7 * fires_a_step])
+    if code < 63 and ones < timing["STEP_ONES"]:
+        code += 1
     return code
 
 
@@ -135,11 +141,11 @@ def compare(reference, other):
 # Running
 # ========================================================================
 
-def record_deck(header, netlist, requests, end_cycle, vdd, wrapper, cap_ns, options):
+def record_deck(header, netlist, requests, end_cycle, vdd, wrapper, cap_ns, options, limiter):
     stop_ns = end_cycle * PERIOD_NS + 10
     return "\n".join([
         "trait-key timestep: whole-macro decisions under a time-step cap",
-        top.transient_circuit(header, netlist, requests, vdd, wrapper, cap_ns, options),
+        top.transient_circuit(header, netlist, requests, vdd, wrapper, cap_ns, options, limiter),
         ".control",
         top.wrap(["save", "xcore.xcmp.lp", "xcore.xcmp.ln", "q"]),
         "esave none",
@@ -151,12 +157,12 @@ def record_deck(header, netlist, requests, end_cycle, vdd, wrapper, cap_ns, opti
 
 
 def run_one(header, netlist, requests, end_cycle, vdd, wrapper, run, labelled, workdir):
-    name, cap_ns, options = run
+    name, cap_ns, options, limiter = run
     folder = workdir / name
     folder.mkdir(exist_ok=True)
     (folder / ".spiceinit").write_text((workdir / ".spiceinit").read_text())
     started = time.monotonic()
-    top.run(record_deck(header, netlist, requests, end_cycle, vdd, wrapper, cap_ns, options),
+    top.run(record_deck(header, netlist, requests, end_cycle, vdd, wrapper, cap_ns, options, limiter),
             folder, "record")
     seconds = time.monotonic() - started
     time_ns, values = read_waves(folder / "waves.txt")
@@ -200,7 +206,8 @@ def main():
     # summary
     print(f"fires = {len(labelled)}")
     for name, found, seconds, points in runs:
-        print(f"{name}_trim_code = {search_code([fire['q'] for fire in found], timing)}")
+        searched = [fire["q"] for fire in found if fire["label"].startswith("search")]
+        print(f"{name}_trim_code = {search_code(searched, timing)}")
         print(f"{name}_unresolved = {sum(not fire['resolved'] for fire in found)}")
         print(f"{name}_window_points = {min(fire['points'] for fire in found)}")
         print(f"{name}_max_step_ps = {max(fire['max_step_ps'] for fire in found):.1f}")

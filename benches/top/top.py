@@ -18,13 +18,15 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from harness.characterise import (NOMINAL_TEMP, NOMINAL_VDD, SimulationError,  # noqa: E402
                                   header_at, header_condition, run, wrap)
+from harness import stepcap  # noqa: E402
 from tkmodel.divider import output_voltage  # noqa: E402
 
 CELLS = 60
 PERIOD_NS = 80.0
 EDGE_NS = 45.0
 RESET_CYCLES = 5
-FIRST_REQUEST_CYCLE = 190
+SEARCH_STEPS = 7
+REQUEST_GAP_CYCLES = 1
 MARGIN_MV = 3.0
 IREF_STEP = 1.1
 # Decision windows. The latch grows by e every 27 ps at ff_hot, 31 ps at tt
@@ -36,9 +38,12 @@ WINDOW_OPEN_NS = 40.5
 WINDOW_NS = 4.5 if SLOW_PROCESS else 2.5
 # KLU solves the same matrices as Sparse, about 1.5 times faster on this
 # netlist. The XSPICE bridges lower trtol to 1, and xtrtol sets ngspice's
-# own 7 back. That is safe at reltol 1e-4 with every counted decision under
-# the cap, and the time-step record compares it with a finer run.
-TRANSIENT_OPTIONS = ".options klu xtrtol=7"
+# own 7 back. Device bypass skips a device whose terminal voltages moved by
+# less than the convergence tolerance since its last evaluation, which
+# spares the arrays and the DAC's trees between their edges. Both are safe
+# at reltol 1e-4 with every counted decision under the cap, and the
+# time-step record compares them with a finer run that has neither.
+TRANSIENT_OPTIONS = ".options klu xtrtol=7 bypass=1"
 STANDARD_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2",
                   "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkbuf_4"]
 
@@ -62,14 +67,23 @@ def challenges():
     return words
 
 
-def schedule(words):
-    """Requests as (start cycle, slot cycles, challenge); the all-zero request sits fourth."""
+def first_request_cycle(timing):
+    """A few cycles after the calibration's last fire, when BUSY has fallen."""
+    calibration = timing["STARTUP_CYCLES"] + SEARCH_STEPS * (timing["STEP_WAIT"] + timing["STEP_FIRES"])
+    return RESET_CYCLES + 3 + calibration + REQUEST_GAP_CYCLES
+
+
+def schedule(words, timing):
+    """Requests as (start cycle, slot cycles, challenge); the all-zero request sits fourth.
+
+    A slot ends a few cycles after the vote's last fire, so VALID is read
+    and the next START is taken in IDLE.
+    """
     requests = []
-    cycle = FIRST_REQUEST_CYCLE
+    cycle = first_request_cycle(timing)
     order = words[:3] + [0] + words[3:]
     for word in order:
-        weight = bin(word).count("1")
-        slot = 4 if word == 0 else (78 if weight < 8 else 16)
+        slot = 4 if word == 0 else 2 + settle_cycles(word, timing) + timing["VOTE_FIRES"] + REQUEST_GAP_CYCLES
         requests.append((cycle, slot, word))
         cycle += slot
     return requests, cycle
@@ -105,8 +119,9 @@ def decision_cycles(requests, timing):
     samples the decision taken at the rising edge of cycle k.
     """
     first_edge = RESET_CYCLES + 3
+    # six search steps and the centring step, alike in timing
     search = []
-    for step in range(6):
+    for step in range(SEARCH_STEPS):
         count = (first_edge + timing["STARTUP_CYCLES"]
                  + step * (timing["STEP_WAIT"] + timing["STEP_FIRES"]) + timing["STEP_WAIT"])
         search += [count - 1 + fire for fire in range(timing["STEP_FIRES"])]
@@ -119,18 +134,18 @@ def decision_cycles(requests, timing):
     return search, votes
 
 
-def step_cap_source(cycles, cap_ns):
-    """Dummy PWL source whose corners bound the time step over each decision window.
+def step_cap_source(cycles, cap_ns, limiter=True):
+    """Circuit that bounds the time step over each decision window, tied to nothing else.
 
-    Every corner is a breakpoint, which the transient must land on, so no
-    step across a window exceeds cap_ns. The node is tied to nothing else.
+    The step limiter holds the step under cap_ns by the truncation error
+    of its own capacitors, and the transient measures the longest step it
+    took there. Without it a corner every cap_ns does the same by
+    breakpoints, at about three times the time points.
     """
-    corners = round(WINDOW_NS / cap_ns)
-    points = ["0n 0"]
-    for cycle in sorted(set(cycles)):
-        opening = cycle * PERIOD_NS + WINDOW_OPEN_NS
-        points += [f"{opening + index * cap_ns:.4f}n 0" for index in range(corners + 1)]
-    return "\n".join([wrap(["Vstep", "step", "0", "PWL(", *points, ")"]), "Rstep step 0 1k"])
+    windows = [(cycle * PERIOD_NS + WINDOW_OPEN_NS, cycle * PERIOD_NS + WINDOW_OPEN_NS + WINDOW_NS)
+               for cycle in sorted(set(cycles))]
+    lines = stepcap.limiter_lines(windows, cap_ns) if limiter else stepcap.corner_lines(windows, cap_ns)
+    return "\n".join(lines)
 
 
 # ========================================================================
@@ -153,7 +168,8 @@ def standard_cell_text():
 
 
 def core_instance():
-    ports = ["vdda", "0", "iref", "clk", "cal", "caln"] + [f"d{i}" for i in range(6)]
+    ports = ["vdda", "0", "iref", "clk", "cal", "caln"] + [f"dp{i}" for i in range(6)]
+    ports += [f"dn{i}" for i in range(6)]
     ports += [f"seln{i}" for i in range(CELLS)] + ["q", "qn", "tk_core"]
     return wrap(["Xcore"] + ports)
 
@@ -175,7 +191,8 @@ def preamble(header, netlist):
 def characterisation_deck(header, netlist, iref_ua):
     """Every cell unselected, so each diode node sits at its own one-hot voltage."""
     drivers = [f"Xs{i} hi 0 0 vddd vddd seln{i} sky130_fd_sc_hd__buf_1" for i in range(CELLS)]
-    drivers += [f"Xd{i} lo 0 0 vddd vddd d{i} sky130_fd_sc_hd__buf_1" for i in range(6)]
+    drivers += [f"Xdp{i} lo 0 0 vddd vddd dp{i} sky130_fd_sc_hd__buf_1" for i in range(6)]
+    drivers += [f"Xdn{i} lo 0 0 vddd vddd dn{i} sky130_fd_sc_hd__buf_1" for i in range(6)]
     probes = []
     for array in "ab":
         for i in range(CELLS):
@@ -258,7 +275,7 @@ def pwl(name, node, events, vdd):
 
 
 def transient_circuit(header, netlist, requests, vdd, wrapper, cap_ns=STEP_CAP_NS,
-                      options=TRANSIENT_OPTIONS):
+                      options=TRANSIENT_OPTIONS, limiter=True):
     """The macro, its controller and the stimulus; cap_ns None leaves the step free."""
     stimulus = [pwl("Vrstn", "rst_n", [(0, 0), (RESET_CYCLES, 1)], vdd),
                 pwl("Vrecal", "recal", [(0, 0)], vdd)]
@@ -274,7 +291,7 @@ def transient_circuit(header, netlist, requests, vdd, wrapper, cap_ns=STEP_CAP_N
     control = wrap(["Xctrl", "vddd", "0", "clk", "rst_n", "recal", "start"]
                    + [f"ch{i}" for i in range(CELLS)] + ["q"]
                    + [f"seln{i}" for i in range(CELLS)]
-                   + ["cal", "caln"] + [f"d{i}" for i in range(6)]
+                   + ["cal", "caln"] + [f"dp{i}" for i in range(6)] + [f"dn{i}" for i in range(6)]
                    + ["response", "valid", "busy", "cal_done", "cal_rail", "err",
                       "tk_ctrl_cosim", f"supply={vdd:g}"])
 
@@ -291,16 +308,17 @@ def transient_circuit(header, netlist, requests, vdd, wrapper, cap_ns=STEP_CAP_N
              options]
     if cap_ns:
         search, votes = decision_cycles(requests, controller_timing())
-        lines.append(step_cap_source(search + sum(votes, []), cap_ns))
+        lines.append(step_cap_source(search + sum(votes, []), cap_ns, limiter))
     return "\n".join(lines)
 
 
 def transient_deck(header, netlist, requests, end_cycle, vdd, wrapper):
     timing = controller_timing()
-    calibrated_ns = FIRST_REQUEST_CYCLE * PERIOD_NS
+    calibrated_ns = first_request_cycle(timing) * PERIOD_NS
     measures = [f"meas tran cal_done_v find v(cal_done) at={calibrated_ns:g}n",
                 f"meas tran cal_rail_v find v(cal_rail) at={calibrated_ns:g}n"]
-    measures += [f"meas tran code{i}_v find v(d{i}) at={calibrated_ns:g}n" for i in range(6)]
+    measures += [f"meas tran code{i}_v find v(dp{i}) at={calibrated_ns:g}n" for i in range(6)]
+    measures += [f"meas tran coden{i}_v find v(dn{i}) at={calibrated_ns:g}n" for i in range(6)]
     for index, (cycle, slot, word) in enumerate(requests):
         at = (cycle + slot) * PERIOD_NS
         for signal in ("valid", "response", "err"):
@@ -311,8 +329,8 @@ def transient_deck(header, netlist, requests, end_cycle, vdd, wrapper):
         measures.append(f"meas tran outa{index}_v find v(xcore.outa) at={firing:g}n")
         measures.append(f"meas tran outb{index}_v find v(xcore.outb) at={firing:g}n")
     stop_ns = end_cycle * PERIOD_NS + 10
-    saved = ["cal_done", "cal_rail", "valid", "response", "err", "xcore.outa", "xcore.outb"]
-    saved += [f"d{i}" for i in range(6)]
+    saved = ["cal_done", "cal_rail", "valid", "response", "err", "xcore.outa", "xcore.outb", "gate"]
+    saved += [f"dp{i}" for i in range(6)] + [f"dn{i}" for i in range(6)]
 
     return "\n".join([
         "trait-key top: calibration and voted responses",
@@ -320,7 +338,10 @@ def transient_deck(header, netlist, requests, end_cycle, vdd, wrapper):
         ".control",
         wrap(["save", *saved]),
         "esave none",
+        f"let {stepcap.WORST_VECTOR} = 0",
         f"tran 5n {stop_ns:g}n",
+        *stepcap.check_lines(),
+        f"print {stepcap.WORST_VECTOR}",
         *measures,
         ".endc",
         ".end",
@@ -338,14 +359,23 @@ def read_measures(log, names):
 
 
 def responses(log, requests, vdd):
-    names = ["cal_done_v", "cal_rail_v"] + [f"code{i}_v" for i in range(6)]
+    names = ["cal_done_v", "cal_rail_v", stepcap.WORST_VECTOR] + [f"code{i}_v" for i in range(6)]
+    names += [f"coden{i}_v" for i in range(6)]
     for index in range(len(requests)):
         names += [f"valid{index}_v", f"response{index}_v", f"err{index}_v",
                   f"outa{index}_v", f"outb{index}_v"]
     values = read_measures(log, names)
+    try:
+        stepcap.check_cap(values[stepcap.WORST_VECTOR], STEP_CAP_NS)
+    except ValueError as error:
+        raise BenchError(str(error)) from None
     level = lambda name: int(values[name] > vdd / 2)  # noqa: E731
     result = {"cal_done": level("cal_done_v"), "cal_rail": level("cal_rail_v"),
+              "step_max_ps": values[stepcap.WORST_VECTOR] * 1e12,
               "code": sum(level(f"code{i}_v") << i for i in range(6)), "requests": []}
+    # both trees hold the found code once the centring step is over
+    if result["code"] != sum(level(f"coden{i}_v") << i for i in range(6)):
+        raise BenchError("TRIMP and TRIMN hold different codes after calibration")
     for index, (_, _, word) in enumerate(requests):
         result["requests"].append({
             "word": word, "valid": level(f"valid{index}_v"),
@@ -394,7 +424,7 @@ def main():
     wrapper = build_controller(workdir)
 
     words = challenges()
-    requests, end_cycle = schedule(words)
+    requests, end_cycle = schedule(words, controller_timing())
 
     # point and typical condition, same process and seed
     # The two transients are independent, so they run side by side.
@@ -439,6 +469,7 @@ def main():
         print(f"# challenge {word:015x}: bit {bit}, typical {nominal['bit']}, "
               f"model {model_mv:+.2f} mV, transistors {request['dv_mv']:+.2f} mV")
 
+    print(f"step_max_ps = {max(one['step_max_ps'] for one in found.values()):.1f}")
     print(f"trim_code = {point['code']}")
     print(f"cal_done = {point['cal_done']}")
     print(f"cal_rail = {point['cal_rail']}")

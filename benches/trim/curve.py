@@ -51,7 +51,8 @@ def curve_control(vdd, taps, tap_common, mode, clocked):
         "let mid = 0", "let halfin = 0", f"let vcmset = {common:.9g}", "let vcm_op = 0",
         *[f"let trip_{job.name} = 0" for job in jobs()],
         *[f"let word_{job.name} = 0" for job in jobs()],
-        "save v(qin) v(outa)",
+        "save v(qin) v(outa)" + (" v(gate)" if trim.limited(mode) else ""),
+        f"let {trim.stepcap.WORST_VECTOR} = 0",
         "",
         "* stand-in level, INN on OUTB",
         "alter vcal dc = 0", f"alter vcaln dc = {vdd:g}",
@@ -63,7 +64,8 @@ def curve_control(vdd, taps, tap_common, mode, clocked):
         lines += trim.bisection_lines(job, str(code), mode)
     lines += [f"echo {characterise.MARKER} {SECTION}",
               # one vector a print, or ngspice prefixes each name with its plot
-              *[f"print trip_{job.name}" for job in jobs()], "print vcm_op"]
+              *[f"print trip_{job.name}" for job in jobs()], "print vcm_op",
+              f"print {trim.stepcap.WORST_VECTOR}"]
     return lines
 
 
@@ -110,7 +112,15 @@ def main():
     deck = characterise.deck("trait-key trim: trip point against code", setting.header, setting.netlist,
                              core.body, curve_control(setting.vdd, core.taps, core.tap_common, mode,
                                                       core.clocked))
-    trips = read_curve(characterise.run(deck, setting.folder, "curve"))
+    log = characterise.run(deck, setting.folder, "curve")
+    trips = read_curve(log)
+    if trim.limited(mode):
+        worst = characterise.pick(characterise.section(characterise.sections(log), SECTION),
+                                  [trim.stepcap.WORST_VECTOR], SECTION)[0]
+        try:
+            trim.stepcap.check_cap(worst, trim.STEPS[mode][0])
+        except ValueError as error:
+            raise SimulationError(str(error)) from None
 
     gain, span = fit(trips)
     for code, trip_mv in trips.items():

@@ -28,6 +28,9 @@ INJECT_RESOLUTION_NA = 2.0
 # the DAC. They are ideal, so dropping them moves no mismatch draw.
 STANDIN = ("vcm", "vda", "vdb", "rsa", "rsb", "csa", "csb",
            "vtc", "vtpd", "vtnd", "rtp", "rtn", "cwtp", "cwtn")
+# The trim bench caps its trials' seven fires; the real search here counts
+# fires 17 to 24, so its own corners replace that cap.
+STEP_CAP = ("vgate", "bsin", "bcos", "csin", "ccos", "vstep", "rstep")
 
 # The stand-in hold capacitors draw mismatch ahead of the comparator, so
 # they stay in the deck, parked on spare nodes, to keep its draw.
@@ -86,9 +89,10 @@ def core_lines(trim_deck):
                 kept.append(line)
             continue
         name = line.split()[0].lower() if line.strip() and not line.startswith("*") else ""
-        dropping = name in STANDIN
+        dropping = name in STANDIN or name in STEP_CAP
         if dropping:
-            seen.add(name)
+            if name in STANDIN:
+                seen.add(name)
             continue
         if name in PARKED:
             seen.add(name)
@@ -106,6 +110,8 @@ def real_body(trim_deck):
     array_nets = {f"SELN{i}": "seln" for i in range(CELLS)}
     return "\n".join([
         *core_lines(trim_deck), "",
+        "* step cap over every fire of a search step, counted or not",
+        trim.window_source(trim.step_mode(), trim.SEARCH_WAIT_FIRES + trim.SEARCH_FIRES, limiter=False), "",
         "* spare nodes of the parked hold capacitors",
         *[f"Rspare{k} {node} 0 1meg" for k, node in enumerate(PARKED.values())], "",
         "* real blocks",
@@ -116,8 +122,10 @@ def real_body(trim_deck):
         "Xdsel  selin 0 0 vddd vddd seln  sky130_fd_sc_hd__buf_1",
         wired("Xarra", "tk_array", {**array_nets, "OUT": "outa"}),
         wired("Xarrb", "tk_array", {**array_nets, "OUT": "outb"}),
-        *[f"Vcode{j} k{j} 0 0" for j in range(BITS)],
-        *[f"Xd{j}    k{j} 0 0 vddd vddd d{j}  sky130_fd_sc_hd__buf_1" for j in range(BITS)],
+        *[f"Vcodep{j} kp{j} 0 0" for j in range(BITS)],
+        *[f"Vcoden{j} kn{j} 0 0" for j in range(BITS)],
+        *[f"Xdp{j}   kp{j} 0 0 vddd vddd dp{j}  sky130_fd_sc_hd__buf_1" for j in range(BITS)],
+        *[f"Xdn{j}   kn{j} 0 0 vddd vddd dn{j}  sky130_fd_sc_hd__buf_1" for j in range(BITS)],
         wired("Xdac", "tk_dac"), "",
         "* bench current into OUTA, through the array's own output impedance",
         "Iinj   0  outa  0", ""])
@@ -127,12 +135,30 @@ def real_body(trim_deck):
 # Control
 # ========================================================================
 
-def code_lines(variable, vdd):
+def code_lines(variable, vdd, lower=None):
+    """DP at the code in variable, and DN at the code in lower, or at the same code."""
     lines = []
-    for j in range(BITS):
-        lines += [f"let level = (floor({variable}/{2 ** j}) - 2*floor({variable}/{2 ** (j + 1)}))*{vdd:g}",
-                  f"alter vcode{j} dc = $&level"]
+    for side, code in (("p", variable), ("n", lower or variable)):
+        for j in range(BITS):
+            lines += [f"let level = (floor({code}/{2 ** j}) - 2*floor({code}/{2 ** (j + 1)}))*{vdd:g}",
+                      f"alter vcode{side}{j} dc = $&level"]
     return lines
+
+
+def count_lines():
+    """Ones of the counted fires of the last search step."""
+    return [
+        "let ones = 0",
+        f"let j = {trim.SEARCH_WAIT_FIRES}",
+        f"while j < {trim.SEARCH_WAIT_FIRES + trim.SEARCH_FIRES}",
+        f"  let tsample = {trim.fall_ns(0):g}n + {trim.PERIOD_NS:g}n*j",
+        "  meas tran qs find v(qin) at=$&tsample",
+        "  if qs > half",
+        "    let ones = ones + 1",
+        "  end",
+        "  let j = j + 1",
+        "end",
+    ]
 
 
 def trial_lines(fires):
@@ -177,8 +203,8 @@ def control(vdd, standin_code):
         "* working vectors, in the constant plot",
         "compose weight values 1 2 4 8 16 32",
         f"let half = {vdd / 2:g}",
-        *[f"let {name} = 0" for name in ("code", "trial", "ones", "b", "j", "jcode", "lo", "hi", "mid",
-                                         "amps", "level", "tsample", "dvlo", "dvhi",
+        *[f"let {name} = 0" for name in ("code", "trial", "upper", "ones", "b", "j", "jcode", "lo", "hi",
+                                         "mid", "amps", "level", "tsample", "dvlo", "dvhi",
                                          "trip_real", "span_real", "trip_standin", "span_standin")],
         "save v(qin) v(outa) v(outb)",
         "",
@@ -189,20 +215,22 @@ def control(vdd, standin_code):
         "  let trial = code + weight[b]",
         *["  " + line for line in code_lines("trial", vdd)],
         f"  {trial_lines(fires)}",
-        "  let ones = 0",
-        f"  let j = {trim.SEARCH_WAIT_FIRES}",
-        f"  while j < {fires}",
-        f"    let tsample = {trim.fall_ns(0):g}n + {trim.PERIOD_NS:g}n*j",
-        "    meas tran qs find v(qin) at=$&tsample",
-        "    if qs > half",
-        "      let ones = ones + 1",
-        "    end",
-        "    let j = j + 1",
-        "  end",
+        *["  " + line for line in count_lines()],
         f"  if ones <= {trim.SEARCH_KEEP_AT_MOST}",
         "    let code = trial",
         "  end",
         "  let b = b - 1",
+        "end",
+        "",
+        "* centring, DP at code + 1 and DN at code",
+        f"if code < {2 ** BITS - 1}",
+        "  let upper = code + 1",
+        *["  " + line for line in code_lines("upper", vdd, "code")],
+        f"  {trial_lines(fires)}",
+        *["  " + line for line in count_lines()],
+        f"  if ones <= {trim.SEARCH_KEEP_AT_MOST}",
+        "    let code = upper",
+        "  end",
         "end",
         f"echo {characterise.MARKER} search",
         "print code",

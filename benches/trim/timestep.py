@@ -25,9 +25,9 @@ COMPARATOR_FIRES = 16
 _spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim" / "trim.py")
 trim = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(trim)
-SEARCH_STEP_FIRES = trim.SEARCH_WAIT_FIRES + trim.SEARCH_FIRES
-TRIALS = {job.name: math.ceil(math.log2(job.width_mv / job.resolution_mv)) for job in trim.JOBS}
-RESOLUTION_MV = {job.name: job.resolution_mv for job in trim.JOBS}
+SEARCH_STEP_FIRES = trim.TRIAL_FIRES
+TRIALS = {job.name: math.ceil(math.log2(job.width_mv / job.resolution_mv)) for job in trim.ALL_JOBS}
+RESOLUTION_MV = {job.name: job.resolution_mv for job in trim.ALL_JOBS}
 
 # A trial whose input lies within about one resolution step of the trip
 # point can go either way at reltol 1e-4, whatever the step. Such a trial
@@ -103,7 +103,7 @@ def divergence_mv(name, bench_word, fine_word, centre_mv):
     The trials follow trim.bisection_lines: the bracket is centre_mv plus
     or minus half the job's width, and a decision of 1 lowers its top.
     """
-    job = next(job for job in trim.JOBS if job.name == name)
+    job = next(job for job in trim.ALL_JOBS if job.name == name)
     count = TRIALS[name]
     low, high = centre_mv - job.width_mv / 2, centre_mv + job.width_mv / 2
     for trial in range(count):
@@ -167,6 +167,15 @@ def trim_trips(out, corner, seed):
     if not found:
         raise CheckError(f"{path} holds no trip points")
     return found
+
+
+def trim_code(out, corner, seed):
+    """The code that one sample's search found, from its trim log."""
+    path = out / "spec" / "trim" / f"{corner}_sample_{seed}" / "trim.log"
+    found = re.findall(r"(?m)^\s*code\s*=\s*(\S+)\s*$", path.read_text()) if path.exists() else []
+    if not found:
+        raise CheckError(f"{path} holds no found code")
+    return int(float(found[0]))
 
 
 def comparator_word(out, bench, corner):
@@ -236,7 +245,8 @@ def main():
             near, changed = judge(differing(bench, fine), bench_trips, trim_trips(folders["fine"], corner, seed))
             notes = []
             for name, gap in near.items():
-                centre = bench_trips[trim.BASE[name]] if name in trim.BASE else 0.0
+                job = next(job for job in trim.ALL_JOBS if job.name == name)
+                centre = trim.centre_mv(job, bench_trips, trim_code(folders["bench"], corner, seed))
                 input_mv = divergence_mv(name, bench[name], fine[name], centre)
                 notes.append(f"{name}: trips {gap:.3f} mV apart, parted at a trial "
                              f"{abs(input_mv - bench_trips[name]):.3f} mV from the trip")

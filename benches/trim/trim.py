@@ -12,13 +12,17 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from harness import characterise  # noqa: E402
+from harness import characterise, stepcap  # noqa: E402
 from harness.characterise import SimulationError  # noqa: E402
 
 BITS = 6
 CODES = 1 << BITS
 PERIOD_NS = 80.0
 FIRST_RISE_NS = 20.0
+# The controller waits 16 fires after each code change and counts 8. A
+# noiseless transient decides every settled fire alike, so the bench's
+# search step is a trial of TRIAL_FIRES fires that decides on its last.
+# The controller's counts stay for the stand-in check, which runs them.
 SEARCH_WAIT_FIRES = 16
 SEARCH_FIRES = 8
 SEARCH_KEEP_AT_MOST = 4
@@ -39,7 +43,9 @@ CLOCKED_FIRES = 4
 # STEPS[mode][1] elsewhere. The fine mode is the step check's reference.
 # The drawn comparator decides 3.7 ns after the clock at ss_cold, where the
 # latch grows by e every 76 ps, so the slow process takes a longer window
-# at a wider cap.
+# at a wider cap. The bench mode holds its cap with the step limiter and
+# device bypass, and the fine mode with a corner every 5 ps and every
+# device evaluated at every iteration.
 SLOW_PROCESS = os.environ.get("SIGNOFF_PROCESS", "") == "ss"
 WINDOW_BEFORE_NS = 0.1
 WINDOW_AFTER_NS = 4.5 if SLOW_PROCESS else 2.5
@@ -56,25 +62,55 @@ class Job:
     resolution_mv: float
 
 
-# Brackets: the found code and code 31 start about zero, the others about
-# the trip point of the job named in BASE. The held job bisects the code
-# that the search found at the nominal supply and temperature.
-JOBS = (Job("found", 8.0, 0.05), Job("above", 4.0, 0.05), Job("below", 4.0, 0.05),
-        Job("low", 80.0, 0.1), Job("high", 6.0, 0.1), Job("held", 16.0, 0.05))
-BASE = {"above": "found", "below": "found", "high": "low", "held": "found"}
+# Brackets. The centred search leaves the found code within half a step
+# of zero, and its neighbours a step either side. Code 31 is predicted
+# from the found code and the mean step of its neighbours, and code 32
+# one step below code 31. A trip point at an end of its bracket fails the
+# run. The held job bisects the code that the search found at the nominal
+# supply and temperature, and runs only in the held-code record.
+JOBS = (Job("found", 3.2, 0.05), Job("above", 3.2, 0.05), Job("below", 3.2, 0.05),
+        Job("low", 12.8, 0.1), Job("high", 3.2, 0.1))
+HELD_JOB = Job("held", 16.0, 0.05)
+ALL_JOBS = JOBS + (HELD_JOB,)
+BASE = {"above": "found", "below": "found", "low": "found", "high": "low", "held": "found"}
+HELD_VARIABLE = "TRIM_HELD"
 
 
-def bracket(job, trips):
+def step_estimate(trips):
+    """Mean trip-point step, in mV, between the found code and its neighbours."""
+    return (abs(trips["found"] - trips["above"]) + abs(trips["below"] - trips["found"])) / 2
+
+
+def centre_mv(job, trips, code):
+    """Centre of the bracket of job, from the trip points bisected before it."""
+    if job.name == "low":
+        return trips["found"] + (code - RAW_CODES[0]) * step_estimate(trips)
+    if job.name == "high":
+        return trips["low"] - (RAW_CODES[1] - RAW_CODES[0]) * step_estimate(trips)
+    return trips[BASE[job.name]] if job.name in BASE else 0.0
+
+
+def centre_expression(job):
+    """centre_mv in the control language, over the vectors of the session."""
+    step = "((abs(trip_found - trip_above) + abs(trip_below - trip_found))/2)"
+    if job.name == "low":
+        return f"trip_found + (code - {RAW_CODES[0]})*{step}"
+    if job.name == "high":
+        return f"trip_low - {RAW_CODES[1] - RAW_CODES[0]}*{step}"
+    return f"trip_{BASE[job.name]}" if job.name in BASE else "0"
+
+
+def bracket(job, trips, code):
     """(low, high) in mV that the bisection of job starts from."""
-    centre = trips[BASE[job.name]] if job.name in BASE else 0.0
+    centre = centre_mv(job, trips, code)
     return centre - job.width_mv / 2, centre + job.width_mv / 2
 
 
-def check_trip(job, trip_mv, trips):
+def check_trip(job, trip_mv, trips, code=None):
     """A trip point at an end of its bracket was never crossed, so it is refused."""
     if not np.isfinite(trip_mv):
         raise SimulationError(f"trip point of job {job.name} is not finite")
-    low, high = bracket(job, trips)
+    low, high = bracket(job, trips, code)
     if not low + job.resolution_mv < trip_mv < high - job.resolution_mv:
         raise SimulationError(f"trip point of job {job.name} ({trip_mv:.3f} mV) is at the end of "
                               f"its bracket {low:g} to {high:g} mV")
@@ -102,15 +138,18 @@ def figures(code, trips):
     missing = [job.name for job in JOBS if job.name not in trips]
     if missing:
         raise SimulationError(f"no trip point for {', '.join(missing)}")
-    for job in JOBS:
-        check_trip(job, trips[job.name], trips)
-    return {
+    jobs = ALL_JOBS if "held" in trips else JOBS
+    for job in jobs:
+        check_trip(job, trips[job.name], trips, code)
+    result = {
         "vos_raw_mv": (trips["low"] + trips["high"]) / 2,
         "vos_trimmed_mv": abs(trips["found"]),
         "trim_code": int(code),
         "trim_step_mv": max(abs(trips["above"] - trips["found"]), abs(trips["found"] - trips["below"])),
-        "vos_held_mv": abs(trips["held"]),
     }
+    if "held" in trips:
+        result["vos_held_mv"] = abs(trips["held"])
+    return result
 
 
 def trim_gain(code, trips, taps):
@@ -178,17 +217,34 @@ def read_search(log):
 def read_trim(log, held_code=None):
     """The found code and the trip point of every job, from the trim core's log.
 
-    Without a held code the run was at the nominal condition, where the
-    held code is the found code itself.
+    The held job is there only when a held code was asked for.
     """
     found = characterise.sections(log)
     code = characterise.pick(characterise.section(found, "search"), ["code"], "search")[0]
-    names = [job.name for job in JOBS if job.name != "held" or held_code is not None]
+    names = [job.name for job in session_jobs(held_code)]
     values = characterise.pick(characterise.section(found, "trips"), [f"trip_{name}" for name in names], "trips")
-    trips = dict(zip(names, values))
-    if held_code is None:
-        trips["held"] = trips["found"]
-    return code, trips
+    return code, dict(zip(names, values))
+
+
+def session_jobs(held_code):
+    return ALL_JOBS if held_code is not None else JOBS
+
+
+def check_steps(log, mode):
+    """In the bench mode, the longest step inside a decision window, in seconds, held to the cap.
+
+    The search section prints it after the search, and the trips section
+    again after every bisection, so the last section covers the session.
+    """
+    if not limited(mode):
+        return None
+    found = characterise.sections(log)
+    label = "trips" if "trips" in found else "search"
+    worst = characterise.pick(characterise.section(found, label), [stepcap.WORST_VECTOR], label)[0]
+    try:
+        return stepcap.check_cap(worst, STEPS[mode][0])
+    except ValueError as error:
+        raise SimulationError(str(error)) from None
 
 
 def read_decisions(log):
@@ -200,11 +256,11 @@ def read_decisions(log):
     found = characterise.sections(log)
     words = {}
     if "search" in found:
-        names = [f"word_b{b}" for b in range(BITS - 1, -1, -1)]
+        names = [f"word_b{b}" for b in range(BITS - 1, -1, -1)] + ["word_centre"]
         for name, value in zip(names, characterise.pick(found["search"], names, "search")):
             words[f"search_{name[5:]}"] = int(value)
     if "trips" in found:
-        jobs = [job.name for job in JOBS if job.name != "held" or "word_held" in found["trips"]]
+        jobs = [job.name for job in ALL_JOBS if job.name != "held" or "word_held" in found["trips"]]
         names = [f"word_{name}" for name in jobs]
         for name, value in zip(jobs, characterise.pick(found["trips"], names, "trips")):
             words[name] = int(value)
@@ -235,7 +291,9 @@ def clocked_lines():
     """Mux, comparator and latch on OUTA, with OUTB held by an array-like source.
 
     The comparator takes the DAC's outputs at PROBE_CODE. OUTB's source is
-    set to the operating point of OUTA before the transients.
+    set to the operating point of OUTA before the transients. These fires
+    are read for a level, not a decision, so their step is left to the
+    truncation error.
     """
     return [
         "Vcmb   cmb   0     0.9",
@@ -246,7 +304,6 @@ def clocked_lines():
         "Xmux   vdda 0 outa outb cal caln inp inn  tk_inmux",
         f"Vclk   clkin  0  PULSE(0 {{vdd}} {FIRST_RISE_NS:g}n 0.2n 0.2n {PERIOD_NS / 2 - 0.2:g}n {PERIOD_NS:g}n)",
         "Xdclk  clkin 0 0 vddd vddd clk  sky130_fd_sc_hd__buf_1",
-        window_source(step_mode(), CLOCKED_FIRES),
         "Xcmp   vdda 0 clk inp inn trimp trimn outp_n outn_n  tk_comparator",
         "Xlat   vdda 0 outp_n outn_n q qn  tk_latch",
         "Xdq    q  0 0 vddd vddd qin  sky130_fd_sc_hd__buf_1", ""]
@@ -280,12 +337,12 @@ def levels_deck(setting, header, vdd):
         f"* DAC at code {PROBE_CODE}, with a probe current into each output",
         *[f"Vc{j}    k{j}  0  {vdd * (PROBE_CODE >> j & 1):g}" for j in range(BITS)],
         *[f"Xd{j}    k{j}  0 0 vddd vddd d{j}  sky130_fd_sc_hd__buf_1" for j in range(BITS)],
-        "Xdac   vdda 0 vb vc d0 d1 d2 d3 d4 d5 trimp trimn  tk_dac",
+        "Xdac   vdda 0 vb vc d0 d1 d2 d3 d4 d5 d0 d1 d2 d3 d4 d5 trimp trimn  tk_dac",
         "Iprp   0  trimp  0", "Iprn   0  trimn  0", "",
         "* clocked comparator on the array, last so that the draws above stay",
         *clocked_lines(),
         "* KLU solves the same matrices as Sparse, faster on the full array",
-        ".options klu", ""])
+        ".options klu", solver_options(step_mode()), ""])
     control = ["op", f"echo {characterise.MARKER} common", "print v(outa)",
                f"echo {characterise.MARKER} outputs", "print v(trimp) v(trimn)",
                f"echo {characterise.MARKER} taps"]
@@ -310,25 +367,44 @@ def step_mode():
     return mode
 
 
-def window_source(mode, fires):
-    """A source on its own load whose corners cap the step over every decision window.
+def windows(fires):
+    """(open, close) in ns of the decision window of each fire."""
+    return [(FIRST_RISE_NS + PERIOD_NS * fire - WINDOW_BEFORE_NS, FIRST_RISE_NS + PERIOD_NS * fire + WINDOW_AFTER_NS)
+            for fire in range(fires)]
 
-    ngspice stops at every corner of a PWL source, so corners every
-    STEPS[mode][0] from just before each rising CLK edge until the latch
-    has resolved bound the step there.
+
+def limited(mode):
+    return mode == "bench"
+
+
+def window_source(mode, fires, limiter=None):
+    """Circuit that caps the step at STEPS[mode][0] over every decision window.
+
+    The bench mode uses the step limiter, whose cap the control script
+    measures after each transient; the fine mode, or limiter=False, uses
+    a corner every STEPS[mode][0].
     """
-    step_ns = STEPS[mode][0]
-    points, level = ["0 0"], 0
-    for fire in range(fires):
-        start = FIRST_RISE_NS + PERIOD_NS * fire - WINDOW_BEFORE_NS
-        for k in range(int(round((WINDOW_BEFORE_NS + WINDOW_AFTER_NS) / step_ns)) + 1):
-            points.append(f"{start + k * step_ns:.4f}n {level}")
-            level = 0.1 - level
-    return "\n".join([characterise.wrap(["Vstep", "tick", "0", "PWL(", *points, ")"]), "Rstep  tick  0  1k"])
+    use_limiter = limited(mode) if limiter is None else limiter
+    if use_limiter:
+        return "\n".join(stepcap.limiter_lines(windows(fires), STEPS[mode][0]))
+    return "\n".join(stepcap.corner_lines(windows(fires), STEPS[mode][0]))
+
+
+def solver_options(mode):
+    """Device bypass in the bench mode; the fine mode evaluates every device at every iteration."""
+    return ".options bypass=1" if limited(mode) else ".options bypass=0"
 
 
 def tran_line(mode, stop_ns):
     return f"tran 1n {stop_ns:g}n 0 {STEPS[mode][1]:g}n"
+
+
+def transient_lines(mode, stop_ns):
+    """A trial's transient, and in the bench mode the measurement of its longest windowed step."""
+    lines = [tran_line(mode, stop_ns)]
+    if limited(mode):
+        lines += stepcap.check_lines()
+    return lines
 
 
 def core_body(common, taps, ohms, mode):
@@ -361,7 +437,7 @@ def core_body(common, taps, ohms, mode):
         f"Vclk   clkin  0  PULSE(0 {{vdd}} {FIRST_RISE_NS:g}n 0.2n 0.2n {PERIOD_NS / 2 - 0.2:g}n {PERIOD_NS:g}n)",
         "Xdclk  clkin 0 0 vddd vddd clk  sky130_fd_sc_hd__buf_1", "",
         "* step cap over the decision windows",
-        window_source(mode, SEARCH_WAIT_FIRES + SEARCH_FIRES), "",
+        window_source(mode, TRIAL_FIRES), solver_options(mode), "",
         "* comparator, latch and the controller input",
         "Xcmp   vdda 0 clk inp inn trimp trimn outp_n outn_n  tk_comparator",
         "Xlat   vdda 0 outp_n outn_n q qn  tk_latch",
@@ -378,6 +454,23 @@ def set_code_lines(code_vector):
             "alter vtpd dc = $&tpd", "alter vtnd dc = $&tnd"]
 
 
+def fire_word_lines(word):
+    """Q of every fire of the last transient, packed first fire highest; qs keeps the last."""
+    return [
+        f"let {word} = 0",
+        "let j = 0",
+        f"while j < {TRIAL_FIRES}",
+        f"  let tsample = {fall_ns(0):g}n + {PERIOD_NS:g}n*j",
+        "  meas tran qs find v(qin) at=$&tsample",
+        f"  let {word} = 2*{word}",
+        "  if qs > half",
+        f"    let {word} = {word} + 1",
+        "  end",
+        "  let j = j + 1",
+        "end",
+    ]
+
+
 def bisection_lines(job, code_expression, mode):
     """Control lines of one bisection. Each trial starts from the operating
     point and reads Q after the last of TRIAL_FIRES fires.
@@ -387,7 +480,7 @@ def bisection_lines(job, code_expression, mode):
     decide on another offset than operation does.
     """
     last = fall_ns(TRIAL_FIRES - 1)
-    centre = f"trip_{BASE[job.name]}" if job.name in BASE else "0"
+    centre = centre_expression(job)
     word = f"word_{job.name}"
     return [
         f"* {job.name} code",
@@ -400,7 +493,7 @@ def bisection_lines(job, code_expression, mode):
         "  let halfin = mid/2000",
         "  alter vda dc = $&halfin",
         "  alter vdb dc = $&halfin",
-        f"  {tran_line(mode, last + 2)}",
+        *["  " + line for line in transient_lines(mode, last + 2)],
         f"  meas tran qs find v(qin) at={last:g}n",
         "  if qs > half",
         "    let hi = mid",
@@ -425,7 +518,7 @@ def align_lines(target, mode):
     return [
         *set_code_lines(str(PROBE_CODE)),
         "alter vda dc = 0", "alter vdb dc = 0",
-        tran_line(mode, fall_ns(TRIAL_FIRES - 1) + 2),
+        *transient_lines(mode, fall_ns(TRIAL_FIRES - 1) + 2),
         f"meas tran v_standin find v(outa) at={sample_ns(TRIAL_FIRES):g}n",
         f"let vcmset = vcmset + {target:.9g} - v_standin",
         "alter vcm dc = $&vcmset",
@@ -444,57 +537,61 @@ def core_control(vdd, taps, tap_common, mode, clocked, held_code=None, search_on
     table = [f"let tapp = vector({CODES})", f"let tapn = vector({CODES})"]
     for code in range(CODES):
         table += [f"let tapp[{code}] = {deltas[code, 0]:.7g}", f"let tapn[{code}] = {deltas[code, 1]:.7g}"]
-    jobs = [] if search_only else [job for job in JOBS if job.name != "held" or held_code is not None]
-    last = fall_ns(SEARCH_WAIT_FIRES + SEARCH_FIRES - 1)
+    jobs = [] if search_only else list(session_jobs(held_code))
+    last = fall_ns(TRIAL_FIRES - 1)
     lines = [
         "* working vectors, in the constant plot",
         *table,
         "compose weight values 1 2 4 8 16 32",
         f"let words = vector({BITS})",
         f"let half = {vdd / 2:g}",
-        "let code = 0", "let trial = 0", "let ones = 0", "let word = 0", "let b = 0", "let j = 0",
+        "let code = 0", "let trial = 0", "let word = 0", "let b = 0", "let j = 0",
         "let tpd = 0", "let tnd = 0", "let jcode = 0", "let lo = 0", "let hi = 0",
         "let mid = 0", "let halfin = 0", "let tsample = 0", f"let vcmset = {common:.9g}", "let vcm_cal = 0", "let vcm_op = 0",
+        "let qs = 0", "let cup = 0", "let word_centre = 0",
         *[f"let trip_{job.name} = 0" for job in jobs],
         *[f"let word_{job.name} = 0" for job in jobs],
-        "save v(qin) v(outa)",
+        "save v(qin) v(outa)" + (" v(gate)" if limited(mode) else ""),
+        f"let {stepcap.WORST_VECTOR} = 0",
         "",
         "* stand-in level, both inputs on OUTA",
         *align_lines(level_cal, mode),
         "let vcm_cal = vcmset",
         "",
         "* search, both inputs on OUTA",
-        "* each step fires through the controller's wait before its counted fires",
+        "* a settled fire low keeps the bit under test",
         f"let b = {BITS - 1}",
         "while b >= 0",
         "  let trial = code + weight[b]",
         *["  " + line for line in set_code_lines("trial")],
-        f"  {tran_line(mode, last + 2)}",
-        "  let ones = 0",
-        "  let word = 0",
-        "  let j = 0",
-        f"  while j < {SEARCH_WAIT_FIRES + SEARCH_FIRES}",
-        f"    let tsample = {fall_ns(0):g}n + {PERIOD_NS:g}n*j",
-        "    meas tran qs find v(qin) at=$&tsample",
-        "    let word = 2*word",
-        "    if qs > half",
-        "      let word = word + 1",
-        f"      if j > {SEARCH_WAIT_FIRES - 1}",
-        "        let ones = ones + 1",
-        "      end",
-        "    end",
-        "    let j = j + 1",
-        "  end",
+        *["  " + line for line in transient_lines(mode, last + 2)],
+        *["  " + line for line in fire_word_lines("word")],
         "  let words[b] = word",
-        f"  if ones <= {SEARCH_KEEP_AT_MOST}",
+        "  if qs <= half",
         "    let code = trial",
         "  end",
         "  let b = b - 1",
+        "end",
+        "",
+        "* centring at the half step between code and code + 1",
+        "* TRIMP at code + 1 and TRIMN at code. A fire high there puts the",
+        "* crossing below the half step, so code is the nearer.",
+        f"if code < {CODES - 1}",
+        "  let cup = code + 1",
+        "  let tpd = tapp[cup]", "  let tnd = tapn[code]",
+        "  alter vtpd dc = $&tpd", "  alter vtnd dc = $&tnd",
+        *["  " + line for line in transient_lines(mode, last + 2)],
+        *["  " + line for line in fire_word_lines("word_centre")],
+        "  if qs <= half",
+        "    let code = cup",
+        "  end",
         "end",
         *[f"let word_b{b} = words[{b}]" for b in range(BITS - 1, -1, -1)],
         f"echo {characterise.MARKER} search",
         # one vector a print, or ngspice prefixes each name with its plot
         "print code", "print vcm_cal", *[f"print word_b{b}" for b in range(BITS - 1, -1, -1)],
+        "print word_centre",
+        f"print {stepcap.WORST_VECTOR}",
         "",
     ]
     if not jobs:
@@ -509,7 +606,7 @@ def core_control(vdd, taps, tap_common, mode, clocked, held_code=None, search_on
         lines += bisection_lines(job, codes[job.name], mode)
     lines += [f"echo {characterise.MARKER} trips",
               *[f"print trip_{job.name}" for job in jobs], *[f"print word_{job.name}" for job in jobs],
-              "print vcm_op"]
+              "print vcm_op", f"print {stepcap.WORST_VECTOR}"]
     return lines
 
 
@@ -546,7 +643,16 @@ def nominal_code(setting, mode):
                              core.body, core_control(vdd, core.taps, core.tap_common, mode, core.clocked,
                                                      search_only=True))
     log = characterise.run(deck, setting.folder, "search_nominal")
+    check_steps(log, mode)
     return read_search(log), read_decisions(log)
+
+
+def held_record():
+    """True in the held-code record, which also searches at the nominal condition."""
+    value = os.environ.get(HELD_VARIABLE, "0")
+    if value not in ("0", "1"):
+        raise SimulationError(f"{HELD_VARIABLE} must be 0 or 1, not {value}")
+    return value == "1"
 
 
 def main():
@@ -554,8 +660,10 @@ def main():
     mode = step_mode()
     at_nominal = (setting.vdd, setting.temp) == (characterise.NOMINAL_VDD, characterise.NOMINAL_TEMP)
 
-    # code found at the nominal condition, for the held-code figure
-    held_code, held_decisions = (None, {}) if at_nominal else nominal_code(setting, mode)
+    # code found at the nominal condition, for the held-code record only
+    held_code, held_decisions = None, {}
+    if held_record() and not at_nominal:
+        held_code, held_decisions = nominal_code(setting, mode)
 
     # array common mode and DAC levels at this corner and seed
     core = standins(setting, setting.header, setting.vdd, "levels", mode)
@@ -566,7 +674,10 @@ def main():
                              core.body, core_control(setting.vdd, taps, core.tap_common, mode, clocked,
                                                      held_code))
     log = characterise.run(deck, setting.folder, "trim")
+    longest = check_steps(log, mode)
     code, trips = read_trim(log, held_code)
+    if held_record() and at_nominal:
+        trips["held"] = trips["found"]
 
     # every decision, for the step check
     decisions = {**{f"nominal_{name}": word for name, word in held_decisions.items()}, **read_decisions(log)}
@@ -578,13 +689,17 @@ def main():
                    + taps[PROBE_CODE - 1, 1]) * 1e3
     for name, value in result.items():
         print(f"{name} = {value}" if name == "trim_code" else f"{name} = {value:.4f}")
-    print(f"held_code = {code if held_code is None else held_code}")
+    if held_record():
+        print(f"held_code = {code if held_code is None else held_code}")
+    print(f"trim_centring = {result['vos_trimmed_mv'] / result['trim_step_mv']:.4f}")
     print(f"trim_gain = {trim_gain(int(code), trips, taps):.4f}")
     print(f"vcm_mv = {clocked[0] * 1e3:.2f}")
     print(f"vcm_clocked_cal_mv = {clocked[1] * 1e3:.2f}")
     print(f"vcm_clocked_op_mv = {clocked[2] * 1e3:.2f}")
     print(f"dac_step_mv = {dac_step_mv:.4f}")
     print(f"dac_ohms_k = {max(core.ohms) / 1e3:.1f}")
+    if longest is not None:
+        print(f"step_max_ps = {longest * 1e12:.1f}")
 
 
 if __name__ == "__main__":

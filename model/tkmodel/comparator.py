@@ -5,7 +5,9 @@
 
 A fire decides 1 when V(INP) - V(INN) plus the residual offset plus a
 Gaussian noise sample is above zero. The trim adds (code - 31.5) steps to
-the raw offset, so no code gives zero trim.
+the raw offset, so no code gives zero trim. In the centring step of the
+calibration TRIMP sits one code above TRIMN, which trims half a step
+more than the lower code.
 """
 
 import numpy as np
@@ -45,11 +47,15 @@ def fires(inputs, offset_volts, noise_volts, generator, count):
 
 def calibrate(raw_offset_volts, noise_volts, step_volts, generator,
               bits=TRIM_BITS, fires_per_step=CAL_FIRES, keep_at=CAL_KEEP):
-    """Binary search of the trim with both inputs on one array.
+    """Binary search of the trim with both inputs on one array, then centring.
 
     Each step sets the next code bit and fires; keep_at or more ones of
     fires_per_step say the residual is positive, and the bit is cleared.
-    The search has no redundancy, so it leaves up to one full step.
+    Without noise the search ends on the code c whose residual is not
+    above zero while that of c + 1 is. Unless c is the top code, one more
+    step fires at the half step between c and c + 1 and keeps c on
+    keep_at or more ones, or takes c + 1. The residual left without noise
+    then lies within half a step of zero, except beyond the trim range.
     Returns the code and its residual offset.
     """
     step_volts = _positive(step_volts, "the trim step")
@@ -60,6 +66,13 @@ def calibrate(raw_offset_volts, noise_volts, step_volts, generator,
         ones = fires(0.0, residual, noise_volts, generator, fires_per_step).sum()
         if ones < keep_at:
             code = trial
+
+    # centring
+    if code < (1 << bits) - 1:
+        half_step = raw_offset_volts + trim_volts(code, step_volts, bits) + step_volts / 2
+        ones = fires(0.0, half_step, noise_volts, generator, fires_per_step).sum()
+        if ones < keep_at:
+            code += 1
     return code, raw_offset_volts + trim_volts(code, step_volts, bits)
 
 

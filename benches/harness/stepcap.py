@@ -1,0 +1,103 @@
+# ------------------------------------------------------------------------
+# stepcap.py  Time-step cap over the comparator's decision windows
+# ------------------------------------------------------------------------
+"""Two ways to hold ngspice's time step under a cap over given windows.
+
+corners: a source with a corner every cap over each window. Every corner
+is a breakpoint, so no step across a window exceeds the cap, but ngspice
+restarts at first order with a tenth of the step after each one, which
+costs three to four time points a corner.
+
+limiter: a gate that is high over each window switches on two sines in
+quadrature, each across its own capacitor. The charge of those
+capacitors sets the truncation error, so ngspice's own step control
+keeps the step near a fixed fraction of the sine's period while the gate
+is high, and one sine is never at a turning point of the error when the
+other is. The cap then holds by measurement: after each transient the
+control script takes the longest step that starts and ends with the gate
+high, and the bench refuses a run whose longest step exceeds the cap.
+
+Neither circuit is tied to the netlist under test.
+"""
+
+import math
+
+# Angular frequency of the limiter's sines for each cap. At reltol 1e-4 and
+# trtol 7 a sine of 1.4e10 rad/s held the step to 28 ps in the trim
+# bench's 40 ps windows, and the step scales with the period.
+LIMITER_RAD_PER_S = {0.04: 1.4e10, 0.02: 2.8e10}
+GATE_LEAD_NS = 0.2
+GATE_EDGE_NS = 0.05
+WORST_VECTOR = "step_worst"
+
+
+def wrap(words, width=76):
+    lines, current = [], ""
+    for word in words:
+        if current and len(current) + 1 + len(word) > width:
+            lines.append(current)
+            current = "+"
+        current = f"{current} {word}" if current else word
+    lines.append(current)
+    return "\n".join(lines)
+
+
+def corner_lines(windows, cap_ns):
+    """A source with a corner every cap_ns over each (open, close) window, in ns."""
+    points, level = ["0 0"], 0.0
+    for opening, closing in windows:
+        count = round((closing - opening) / cap_ns)
+        for index in range(count + 1):
+            points.append(f"{opening + index * cap_ns:.4f}n {level:g}")
+            level = 0.1 - level
+    return [wrap(["Vstep", "tick", "0", "PWL(", *points, ")"]), "Rstep  tick  0  1k"]
+
+
+def limiter_omega(cap_ns):
+    try:
+        return LIMITER_RAD_PER_S[round(cap_ns, 4)]
+    except KeyError:
+        raise ValueError(f"no limiter is set for a cap of {cap_ns} ns") from None
+
+
+def limiter_lines(windows, cap_ns):
+    """Gate over each (open, close) window in ns, and the two sines it switches."""
+    omega = limiter_omega(cap_ns)
+    points = ["0 0"]
+    previous = -math.inf
+    for opening, closing in sorted(windows):
+        rise = opening - GATE_LEAD_NS
+        if rise <= previous + GATE_EDGE_NS:
+            raise ValueError("decision windows overlap or sit too close for one gate")
+        points += [f"{rise:.4f}n 0", f"{rise + GATE_EDGE_NS:.4f}n 1",
+                   f"{closing:.4f}n 1", f"{closing + GATE_EDGE_NS:.4f}n 0"]
+        previous = closing + GATE_EDGE_NS
+    return [wrap(["Vgate", "gate", "0", "PWL(", *points, ")"]),
+            f"Bsin   sin  0  V = v(gate)*sin({omega:g}*time)",
+            f"Bcos   cos  0  V = v(gate)*cos({omega:g}*time)",
+            "Csin   sin  0  1p",
+            "Ccos   cos  0  1p"]
+
+
+def check_lines():
+    """Control lines that raise step_worst to the longest step taken with the gate high."""
+    return [
+        "let step_count = length(time)",
+        "let step_gate = v(gate)",
+        "let step_sizes = time[1,step_count-1] - time[0,step_count-2]",
+        "let step_inside = (step_gate[1,step_count-1] gt 0.5)*(step_gate[0,step_count-2] gt 0.5)",
+        "let step_now = vecmax(step_sizes*step_inside)",
+        f"if step_now > {WORST_VECTOR}",
+        f"  let {WORST_VECTOR} = step_now",
+        "end",
+    ]
+
+
+def check_cap(worst_seconds, cap_ns):
+    """Refuse a run whose longest step inside a window exceeds the cap."""
+    if not math.isfinite(worst_seconds) or worst_seconds <= 0:
+        raise ValueError(f"the longest windowed step ({worst_seconds}) was not measured")
+    if worst_seconds > cap_ns * 1e-9 * (1 + 1e-6):
+        raise ValueError(f"a step of {worst_seconds * 1e12:.1f} ps inside a decision window "
+                         f"exceeds the {cap_ns * 1e3:.0f} ps cap")
+    return worst_seconds

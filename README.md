@@ -25,7 +25,7 @@ The analog core (cells/tk_core.spice) is drawn below with the controller beside 
                             +-----------+       +----------+      +---------------+        +----------+    |
                                   ^ SELN[59:0]       ^ CAL, CALN    ^ TRIMP, TRIMN ^ CLK                    |
                                   |                  |          +--------+                                  |
-                                  |                  |          | tk_dac |<- TRIM[5:0]                      |
+                                  |                  |          | tk_dac |<- TRIMP, TRIMN codes           |
                                   |                  |          +--------+                                  |
                       +-----------+------------------+----------------+--------------------------+          |
                       |                      tk_ctrl (rtl/tk_ctrl.sv)                             |<---------+
