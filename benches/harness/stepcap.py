@@ -22,6 +22,8 @@ Neither circuit is tied to the netlist under test.
 
 import math
 
+from harness.characterise import wrap
+
 # Angular frequency of the limiter's sines for each cap. At reltol 1e-4 and
 # trtol 7 a sine of 1.4e10 rad/s held the step to 28 ps in the trim
 # bench's 40 ps windows, and the step scales with the period.
@@ -29,17 +31,6 @@ LIMITER_RAD_PER_S = {0.04: 1.4e10, 0.02: 2.8e10}
 GATE_LEAD_NS = 0.2
 GATE_EDGE_NS = 0.05
 WORST_VECTOR = "step_worst"
-
-
-def wrap(words, width=76):
-    lines, current = [], ""
-    for word in words:
-        if current and len(current) + 1 + len(word) > width:
-            lines.append(current)
-            current = "+"
-        current = f"{current} {word}" if current else word
-    lines.append(current)
-    return "\n".join(lines)
 
 
 def corner_lines(windows, cap_ns):
