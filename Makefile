@@ -75,7 +75,9 @@ trimcurve:
 	signoff sim $(CONFIG) trimcurve --corner tt,ss_cold,ff_hot --samples 2 -j 3 --out $(BUILD)/trimcurve
 
 held:
-	TRIM_HELD=1 signoff sim $(CONFIG) trim model --corner ss_cold,ff_hot --samples 2 -j 4 --out $(BUILD)/held
+	TRIM_HELD=1 signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 20 -j 8 --out $(BUILD)/held-trim
+	TRIM_HELD=1 signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 2 \
+		--at vdd=1.62,1.98 --at temp=0,70 -j 8 --out $(BUILD)/held-model
 
 clean:
 	rm -rf $(BUILD)

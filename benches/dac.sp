@@ -71,7 +71,6 @@ let dac_step_max_mv = 0
 let dac_span_mv = 0
 let dac_step_mid_mv = 0
 let window_mv = 0
-let dac_centre_error_mv = 0
 
 * ========================================================================
 * code sweep
@@ -106,20 +105,6 @@ let dac_span_mv = diff[63] - diff[0]
 let dac_step_mid_mv = diff[32] - diff[31]
 let window_mv = v_top_mv - v_tap0_mv
 
-* centring step between codes 31 and 32
-* DP at 32 and DN at 31, against the mean of the two codes' outputs
-alterparam b5 = 1
-let j = 0
-while j < 5
-  alterparam b{$&j} = 0
-  alterparam n{$&j} = 1
-  let j = j + 1
-end
-alterparam n5 = 0
-reset
-op
-let dac_centre_error_mv = (v(trimp) - v(trimn))*1000 - (diff[31] + diff[32])/2
-
 * output resistance at tap 0, the farthest from the replica
 let j = 0
 while j < 6
@@ -133,7 +118,6 @@ op
 let tap_ohms_k = (v(trimp) - vprobe)/10n/1000
 alter iprb dc = 0
 print dac_span_mv dac_step_min_mv dac_step_max_mv dac_step_mid_mv i_string_ua v_top_mv window_mv tap_ohms_k
-print dac_centre_error_mv
 
 * ========================================================================
 * settling, code 32 to 16

@@ -408,9 +408,19 @@ changed since.
 7. Trim and noise
 =================
 
-The trim pair adds (TRIMP - TRIMN) times the trim gain to the comparator's input. The controller's
-search without redundancy leaves up to one full step, so the step must stay at or below 1.0 mV over
-the codes in use. The step and the offset left after the search are given per corner in section 5.
+The trim pair adds (TRIMP - TRIMN) times the trim gain to the comparator's input. The binary search
+alone leaves the found code between 0 and one full step from its trip point, so the controller ends
+with a centring step (section 4.1). TRIMP's tree then sits one tap above TRIMN's, which sets the DAC's
+differential exactly half-way between the two codes, and the code on the nearer side is kept. At the
+comparator the half step lies 0.45 to 0.54 of the way between the codes, because the trim pair's two
+sides differ in gm (trip points bisected to 0.004 mV at tt, seed 2, codes 5, 24 and 55). In operation
+INN moves to OUTB, whose clocked common mode is 4 mV to 12 mV lower than that of OUTA with both inputs
+on it, and the comparator's offset moves with its common mode, which shifted the crossing by -0.07 to
++0.17 of a step between calibration and operation on the dies measured. The residual in operation is
+therefore bounded by half a step plus those two errors (the note on the centred trim residual in
+operation). The model's calibration decides on the operating offset at the exact half step, so it
+leaves both errors out. The step must stay at or below 1.0 mV over the codes in use. The step, the offset left
+after the search and the found code's trip point in steps are given per corner in section 5.
 
 The trip point against code is shown below for two seeds at each corner. The run (run F, section 12)
 bisects the trip point to 0.05 mV at every fourth code, at codes 31, 32 and 63, with the trim

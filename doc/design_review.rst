@@ -274,3 +274,126 @@ The reviewer found sound: the sink's headroom (tap 0 at 720 mV at ss_cold agains
 0.047 mV for the die with 25 % more current), the switch trees, which conduct at every code (313 kOhm
 at tap 0 at ss_cold), the replica's match to the sink, the kick on the hold capacitors (1.15 mV peak to
 peak at the outputs at ss_cold, about 0.15 mV at the input) and the power (0.52 uA more, 0.94 uW at tt).
+
+4. Review of the release that met the specification
+===================================================
+
+The release that first met the specification was run on a clean clone, and its cells, layout script,
+controller and testbenches were read by a review and by one design reviewer with no part in the design.
+The findings are listed below. Sign-off time has no number of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Time
+     - The sign-off took 81 to 108 minutes on the release's own machines, and over three hours on
+       a slower one, where the top testbench's 115-minute time-out stopped its transients. The
+       landing refuses a run past 120 minutes.
+     - serious
+     - The work that decides nothing left CI, and the work that decides got cheaper, with no row,
+       corner, seed, sample, tolerance or decision-window cap reduced (the note on sign-off run
+       time): the trim search takes a trial's fires, the bisections start from predicted brackets,
+       the held-code figures moved to ``make held``, the clocked levels are read without a cap, the
+       decision windows are capped by the step limiter, the comparator testbenches use device bypass
+       and the top testbench packs its requests.
+     - The note on sign-off run time (CPU table and same-machine ratios), ``make timestep`` and
+       ``make timestep-trim`` on this release, and the CI time in the README.
+   * - R27
+     - The search cleared the bit under test on 5 or more ones of 8, so the found code always
+       tripped between 0 and +1 step, and the worst residual was a whole step.
+     - serious
+     - A centring step after the search fires with TRIMP's tree at c + 1 and TRIMN's at c, half-way
+       between the two codes, and keeps the nearer. The DAC takes a code for each tree. The
+       controller, its logic testbench and reference model, the trim testbench's search and the
+       model's calibration follow. The residual in operation is bounded by half a step plus the
+       difference between the calibration and operating offsets (``trim-centring``).
+     - The logic testbench (crossings at 0.3 and 0.7 of a step, codes 0, 62 and 63), the trim
+       testbench's ``trim_centring`` at every corner, and the top testbench's calibration.
+   * - R28
+     - The step is the sink current times one segment, and the sink is 1.52 times IREF, so an IREF
+       of +-20 % moves the step and the span with it.
+     - serious
+     - None in this release. A sink set by a voltage across a resistor of the string's kind, which
+       makes the step a ratio of resistors, stays open with the span (``trim-span``).
+     - The pending list.
+   * - R29
+     - The offset is trimmed and measured with every cell selected. One selected cell gives about
+       1 uS of output conductance against 66 uS, so a fire's kick settles over several periods.
+     - minor
+     - None in this release. The record of the trip point against the challenge's weight is not
+       made (``light-challenges``).
+     - The pending list, and the top testbench's one-bit challenge.
+   * - R30
+     - The drawn comparator's own testbenches held TRIMP and TRIMN at 0.777 VDD behind 190 kOhm,
+       0.3 V to 0.5 V above where the DAC holds them.
+     - minor
+     - Both testbenches take the DAC's mean of taps 31 and 32 and its output resistance at code 32
+       at each corner, which scripts/comparator_levels.py derives from the bias and the DAC.
+     - ``core_decisions`` and ``systematic_offset`` in signoff/tk_comparator.toml.
+
+5. Review of the centred search and the step limiter
+====================================================
+
+The centring step with its split DAC codes, and the step limiter with device bypass, were read by a
+reviewer with no part in them. The reviewer ran the logic testbench, the trim and DAC testbenches at
+tt, bisections of the half step and of the calibration and operating crossings at tt and ss_cold,
+the levels deck with and without bypass and cap, and small decks of the limiter, about 15 minutes of
+CPU on one core. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R36
+     - The half step is not the midpoint at the comparator (0.45 to 0.54 of a step at tt, seed 2),
+       and the crossing moves by -0.07 to +0.17 of a step between calibration and operation. A die
+       with its calibration crossing just above the half step and a negative shift keeps the farther
+       code, 0.537 of a step against 0.463 from the plain search. The model's calibration leaves both
+       errors out.
+     - minor
+     - Stated in the datasheet (section 7) and the note on the centred trim residual in operation,
+       with the item on the pending list (``trim-centring``). The trim testbench prints the found
+       code's trip point in steps.
+     - The trim testbench's ``trim_centring`` at every corner and seed.
+   * - R37
+     - CAL_RAIL was raised for code 63 taken by the centring step, whose offset is in range, and
+       for the search ending at 63 only through the code.
+     - minor
+     - CAL_RAIL is raised for code 0 kept by the centring step and for a search that ends at 63,
+       and for nothing else.
+     - The logic testbench (codes 0, 1, 62 and 63 from the centring step, and 63 without it).
+   * - R38
+     - The DAC testbench's half-step error at codes 31 and 32 was zero by construction, because both
+       outputs then sit on tap 32.
+     - minor
+     - The figure was removed. The half step is judged at the comparator (R36).
+     - The DAC testbench.
+   * - R39
+     - ``make held`` covered two corners at their own supply and temperature, while the datasheet
+       cites the held-code figures over 20 seeds at every corner and at the model's ``at`` points.
+     - minor
+     - The record runs the trim testbench on 20 seeds at every corner and the model testbench at its
+       ``at`` points. It was not run on this release, and the datasheet gives the held-code figures
+       as those of the previous release.
+     - ``make held``.
+
+The reviewer found sound: the controller's sequence, with reset, START and RECAL during the centring
+step; the DAC's decoding of every pair of codes; the settling of a one-tap move in the 16-cycle wait;
+the limiter's measured step (within a picosecond of a recomputation from written data, correct for a
+transient that ends inside a window, zero and refused for a transient with no window), the gate's
+corners at every window edge and the sines on nodes of their own; device bypass, which moved trip
+points by at most 7.8 uV at the same stepping and left the operating points unchanged; the clocked
+levels without a cap (within 0.02 mV); the 7-fire trial, whose crossing at ss_cold seed 1 agreed with
+the controller's count of fires 17 to 24 within 0.004 of a step; the predicted brackets (1.6 mV
+misses at codes 5 and 55 against a 6.4 mV half-width); and the packed requests.

@@ -181,7 +181,9 @@ module tk_ctrl (
                                 caln        <= 1'b1;
                                 busy        <= 1'b0;
                                 cal_done    <= 1'b1;
-                                cal_rail    <= found == 6'd0 || found == 6'd63;
+                                // Only code 0 kept by the centring step, or a search
+                                // that ended at 63, may leave the offset out of range.
+                                cal_rail    <= centring ? nearer == 6'd0 : 1'b1;
                             end else if (bit_index == 3'd0) begin
                                 // centring step, half a step above the kept code
                                 state    <= SETTLE;

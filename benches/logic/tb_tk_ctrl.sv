@@ -190,14 +190,14 @@ module tb_tk_ctrl;
         model_err      = 1'b0;
     endtask
 
-    task automatic model_finish(input logic [5:0] code);
+    task automatic model_finish(input logic [5:0] code, input logic centred);
         phase          = IDLE;
         model_trimp    = code;
         model_trimn    = code;
         model_caln     = 1'b1;
         model_busy     = 1'b0;
         model_cal_done = 1'b1;
-        model_cal_rail = code == 6'd0 || code == 6'd63;
+        model_cal_rail = centred ? code == 6'd0 : 1'b1;
     endtask
 
     task automatic model_edge(input logic take_recal, input logic take_start,
@@ -237,7 +237,7 @@ module tb_tk_ctrl;
                             model_trimn    = model_trimp;
                             if (model_searched == 6'd63) begin
                                 skipped_seen++;
-                                model_finish(model_searched);
+                                model_finish(model_searched, 1'b0);
                             end else begin
                                 model_trimp = model_searched + 6'd1;
                             end
@@ -247,7 +247,7 @@ module tb_tk_ctrl;
                         centring_ones = ones >= STEP_ONES;
                         centring_seen[centring_ones]++;
                         if (model_searched == 6'd0) lowest_seen[centring_ones]++;
-                        model_finish(centring_ones ? model_trimn : model_trimp);
+                        model_finish(centring_ones ? model_trimn : model_trimp, 1'b1);
                     end
                 end
             end
@@ -411,7 +411,7 @@ module tb_tk_ctrl;
         #2;
         check(cal === 1'b0 && caln === 1'b1, "operating input selected one cycle later");
         check(trimp === trimn, $sformatf("codes %0d and %0d differ after calibration", trimp, trimn));
-        check(cal_rail === (trimp == 6'd0 || trimp == 6'd63), "cal_rail follows the code");
+        check(cal_rail === (trimp == 6'd0 || model_searched == 6'd63), "cal_rail follows the code");
         expect_code = reference_code(offset);
         if (noise == 0.0) begin
             check(model_searched === reference_search(offset),
@@ -552,7 +552,7 @@ module tb_tk_ctrl;
         centred(0, 0.3, 6'd0, "crossing 0.3 above 0");
         check(cal_rail === 1'b1, "code 0 kept by the centring step rails");
         centred(62, 0.7, 6'd63, "crossing 0.7 above 62");
-        check(cal_rail === 1'b1, "code 63 from the centring step rails");
+        check(cal_rail === 1'b0, "code 63 from the centring step is not a rail");
         centred(62, 0.3, 6'd62, "crossing 0.3 above 62");
         check(cal_rail === 1'b0, "code 62 kept by the centring step is not a rail");
         centred(63, 0.3, 6'd63, "crossing 0.3 above 63, centring skipped");

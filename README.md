@@ -45,10 +45,12 @@ capacitance-only extraction. The trim DAC (tk_dac) hangs a 64-segment res_high_p
 121 kOhm from a replica of the array's common mode (38 of the unit cell's pfet diodes) and sinks
 1.5 uA through 38 of the unit cell's cascoded tails. The trim pair therefore sits within about
 210 mV below the input pair's common mode at every corner, so the trim gain hardly depends on where
-the common mode sits, and the step is a current times a segment rather than a fraction of VDDA. TRIMP takes tap CODE and
-TRIMN tap 63 - CODE through low-threshold pfet trees, held on 1 pF MIM capacitors. At tt the trim
-spans 21 mV to 25 mV either side of zero at the input, in steps of 0.64 mV to 0.86 mV (datasheet,
-section 7).
+the common mode sits, and the step is a current times a segment rather than a fraction of VDDA.
+TRIMP takes tap PCODE and TRIMN tap 63 - NCODE through low-threshold pfet trees, held on 1 pF MIM
+capacitors. Both trees take the same code in operation. After its binary search the controller
+fires once more with PCODE one above NCODE, which puts the trim half-way between two codes, and keeps
+the code nearer the comparator's trip. The trim spans about 21 mV to 25 mV either side of zero at
+the input at tt, in steps of about 0.7 mV to 0.9 mV (datasheet, section 7).
 
 ## 2. Pins and operation
 
