@@ -632,9 +632,12 @@ symmetrically, and the kickback and integrating capacitors are MIM capacitors.
 .. image:: tk_comparator_layout.png
    :width: 550
 
-The results of the drawn core in run E are given in the table below. The analog configuration
+The results of the drawn core in run J are given in the table below. The analog configuration
 (signoff/tk_comparator.toml) runs DRC, LVS and the capacitance-only extraction, and its core
-testbench fires the extracted comparator at each corner.
+testbench fires the extracted comparator at each corner. Both of its testbenches hold TRIMP and TRIMN
+at the DAC's mean of taps 31 and 32 behind the DAC's output resistance at code 32, at each corner
+(1.164 V and 118 kOhm at tt, 0.821 V and 160 kOhm at ss_cold, 1.552 V and 111 kOhm at ff_hot, from
+scripts/comparator_levels.py on the bias and the DAC without mismatch).
 
 .. list-table::
    :header-rows: 1
@@ -651,7 +654,8 @@ testbench fires the extracted comparator at each corner.
    * - Fires with Q against the input's sign, 1 mV a side, every corner
      - 0
    * - Trip point without mismatch (stretch row, +-0.5 mV)
-     - -0.062 mV to -0.226 mV over the corners, -0.226 mV at ff_hot
+     - -0.026 mV to -0.231 mV over the corners, -0.231 mV at ff_hot (-0.062 mV to -0.226 mV in
+       run E, with the trim inputs at 0.777 VDD)
    * - Planted layout fault (the dp integrating capacitor taken to the dn trunk)
      - caught by LVS
 

@@ -35,7 +35,9 @@ the pair's first pins, with a VSSA track on each side of the pair's two links. T
 tests/test_layout.py checks that the pins and trunk landings of twin nets mirror each other.
 
 The table below gives the trip point of the comparator alone for both routings, from
-``signoff sim signoff/tk_comparator.toml offset --corner CORNER`` (no mismatch, step under 10 ps).
+``signoff sim signoff/tk_comparator.toml offset --corner CORNER`` (no mismatch, step under 10 ps),
+with TRIMP and TRIMN at 0.777 VDD behind 190 kOhm as that testbench then held them. Held at the DAC's
+own levels, the mirrored routing gives -0.085 mV, -0.026 mV and -0.231 mV (datasheet, section 11).
 
 .. list-table::
    :header-rows: 1

@@ -90,7 +90,35 @@ the whole-macro testbench (the operating point of ss_cold, mismatch seed 1, cali
 requests) and one trim sample (ss_cold, seed 1) were run that way, with about 16 simulations sharing
 the 8 cores.
 
-@@RATIO_TABLE@@
+The CPU times are given in the table below. The old runs are commit 9810d31 and the new ones commit
+0b25c50, started within five minutes of each other on 24 December 2026, and scripts/cpu_census.py
+charged each ngspice process to its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Run
+     - Release before (s)
+     - This release (s)
+     - Ratio
+   * - One top transient, ss_cold, seed 1
+     - 2,242
+     - 1,682
+     - 0.75
+   * - One trim sample, ss_cold, seed 1
+     - 291
+     - 77
+     - 0.26
+
+The trim sample meets the aim of a ratio of at most 0.5, and the top transient does not. The top
+transient is the product's own sequence: 32 start-up cycles, seven calibration steps of 24 cycles and
+eight requests, 371 clock cycles in all (368 before), each with a regeneration, and 105 of them counted under the
+cap. The centring step added 24 cycles and 8 counted fires to it, and the split DAC codes 24 devices.
+Neither the cycles nor the counted fires can be cut without changing the controller that the
+specification describes (8 fires a step, the majority of 7), so the limiter, bypass and the packed
+requests are what is left, and they give 0.75. The whole run gains more than that, because the trim
+and model testbenches fall to about a quarter.
 
 4. The parts of the long testbenches
 ====================================

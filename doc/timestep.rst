@@ -46,9 +46,10 @@ of a finer step. The testbenches stand as follows.
    * - Testbench
      - Time step across decisions
    * - benches/top/top.py
-     - Configuration tolerance. Step capped by breakpoints every 20 ps over 2.5 ns at the tt and ff
-       processes, and every 40 ps over 4.5 ns at the ss process, at each of the 97 counted decisions
-       (48 search fires and 7 votes for each of 7 challenges). KLU solver and xtrtol 7
+     - Configuration tolerance. Step held under 20 ps over 2.5 ns at the tt and ff processes, and
+       under 40 ps over 4.5 ns at the ss process, by the step limiter at each of the 105 counted
+       decisions (48 search fires, 8 centring fires and 7 votes for each of 7 challenges), and
+       measured after the transient. KLU solver, xtrtol 7 and device bypass
    * - benches/top/timestep.py
      - The record of section 3
    * - benches/power.sp
@@ -63,48 +64,62 @@ of a finer step. The testbenches stand as follows.
        benches/harness/characterise.py
      - Operating points and .noise only
 
-The cap is a bench-only PWL source on a node of its own (VSTEP to a 1 kOhm resistor to ground),
-constant at 0 V, with a corner at every cap interval from 40.5 ns of each cycle whose decision the
-controller counts. Every corner of a PWL source is a breakpoint that the transient must land on, so
-no step inside the window exceeds the cap. ngspice also cuts the step after each breakpoint to a
-tenth of the spacing and lets it double from there, so the steps in a 20 ps window are 10.6 ps at
-most. The clock input starts to rise at 40 ns, and the drawn comparator decides 1.59 ns after it at
-tt, 1.08 ns at ff_hot and 3.66 ns at ss_cold (CLK to Q, comparator testbench on the extraction),
+The cap is held by the step limiter (benches/harness/stepcap.py), a bench-only circuit on nodes of
+its own. A PWL gate rises 0.2 ns before each window that the controller counts and falls at its end,
+and it switches two sines in quadrature, each across its own 1 pF capacitor (1.4e10 rad/s for the
+40 ps cap, 2.8e10 rad/s for the 20 ps cap). The truncation error of those capacitors holds ngspice's
+step near a fixed fraction of the sine's period while the gate is high, and one sine is never at a
+turning point of its error when the other is. The gate's corners are breakpoints, so no step
+straddles a window's edge. After each transient the control script takes the longest step that
+starts and ends with the gate high, and the testbench fails when it exceeds the cap. The longest step
+measured was 28.7 ps at ss_cold and 15.0 ps at tt and ff_hot in the trim testbench, and 26.7 ps and
+13.9 ps in the record of section 3. The earlier cap, a corner every cap interval, is kept for the
+records' reference runs: ngspice restarts at first order with a tenth of the step after every
+breakpoint, so it took about 1,000 time points a window at half the cap against 230 to 260 for the
+limiter. The clock input starts to rise at 40 ns, and the drawn comparator decides 1.61 ns after it
+at tt, 1.08 ns at ff_hot and 3.71 ns at ss_cold (CLK to Q, comparator testbench on the extraction),
 which sets the window's length by process.
 
 The windows follow the controller's timing constants, which the testbench reads from rtl/tk_ctrl.sv.
 Reset is released on the second falling edge after RST_N rises, and the falling edge that closes
 cycle k samples the decision of cycle k. The first search step therefore counts cycles 55 to 62 and
-the last cycles 175 to 182, and a heavy challenge started in cycle c counts cycles c + 5 to c + 11
+the last cycles 175 to 182, the centring step counts cycles 199 to 206, and a heavy challenge started in cycle c counts cycles c + 5 to c + 11
 (c + 65 to c + 71 for a light one). tests/test_top.py runs the RTL in Icarus with the testbench's
 schedule and checks that the cycles in which the sequencer counts are exactly these.
 
-The top testbench sets two options of its own. KLU replaces the Sparse solver. It factors the same
+The top testbench sets three options of its own. KLU replaces the Sparse solver. It factors the same
 matrices, and on the same deck it took the same 20,839 time points and 69,711 iterations over the
 first 7 us and gave the same 16 decisions, in 0.69 of Sparse's CPU time. The XSPICE bridges of the
 controller's co-simulation lower ngspice's truncation factor trtol from 7 to 1, and xtrtol sets the
 7 back. That cut the time points of the same 7 us from 29,527 to 20,839 with the same decisions.
-Every counted decision still lies under the cap, which does not depend on trtol, and the record of
-section 3 compares the result with a run that is finer inside the windows and outside them. The
-first 7 us comparison was run by hand on the top testbench's tt deck of mismatch seed 1, cut to two
-search steps, on a machine running about ten other simulations.
+The first 7 us comparison was run by hand on the top testbench's tt deck of mismatch seed 1, cut to
+two search steps, on a machine running about ten other simulations. Device bypass (``bypass=1``)
+reuses a device's last evaluation while its terminal voltages have moved by less than the
+convergence tolerance since, which spares the arrays and the DAC's switch trees between their
+edges. It changes no tolerance. On 2.4 us of the same deck without a cap it took 0.75 of the CPU time
+with 4,420 time points against 4,427, and in the trim testbench's decks it moved trip points by at
+most 7.8 uV at the same stepping. The trim and model testbenches use the limiter and bypass too.
+Every counted decision lies under the measured cap, and the record of section 3 compares the whole
+setting with a run that has corners at half the cap, trtol 1 and every device evaluated at every
+iteration.
 
 3. Record on the drawn comparator
 =================================
 
 ``make timestep`` runs benches/top/timestep.py at ff_hot and ss_cold on mismatch seed 1, the draw of
 the top testbench's sample 1 (the record switches mismatch on in its header, as no row runs it). It
-simulates the calibration and the first three heavy challenges of the top testbench, back to back
-from cycle 190 (69 counted fires, 19 us), twice and side by side. The bench run has exactly the top
-testbench's settings. The fine run halves the cap (10 ps at ff, 20 ps at ss) and leaves trtol at the
-XSPICE value of 1, so it is finer inside every window and outside them. For each fire the record
-takes Q 1 ns before the sampling edge, LP - LN at the end of the window and the time points in the
-window, and it checks that LP and LN are still precharged at the window's start.
+simulates the calibration with its centring step and the first three heavy challenges of the top
+testbench, back to back from cycle 209 (77 counted fires, 21 us), twice and side by side. The bench
+run has exactly the top testbench's settings: the step limiter, KLU, xtrtol 7 and device bypass. The
+fine run halves the cap with a corner every 10 ps at ff and 20 ps at ss, leaves trtol at the XSPICE
+value of 1 and evaluates every device at every iteration, so it is finer inside every window and
+outside them. For each fire the record takes Q 1 ns before the sampling edge, LP - LN at the end of
+the window, the time points in the window and the longest step there, and it checks that LP and LN
+are still precharged at the window's start.
 
-The record below was made with ``signoff sim signoff/trait_key.toml timestep --corner ff_hot,ss_cold
--j 2 --out build/timestep`` on the drawn comparator's extraction and the replica DAC with its first
-1.0 uA sink, before the sink was raised to 1.5 uA. The machine ran about ten other simulations, so
-the elapsed times are only a guide.
+The record below was made with ``make timestep`` on commit 0b25c50 (the centred search, the limiter
+and bypass), 24 December 2026, on the drawn comparator's extraction. The machine ran about fifteen
+other simulations, so the elapsed times are only a guide.
 
 .. list-table::
    :header-rows: 1
@@ -120,42 +135,44 @@ the elapsed times are only a guide.
      - Elapsed (min)
    * - ff_hot
      - fine
-     - 26
+     - 49
      -
-     - 1,094 and more
+     - 1,096 and more
      - 5.3 ps
-     - 115,530
-     - 53
+     - 127,360
+     - 58
    * - ff_hot
      - bench
-     - 26
-     - 0 of 69
-     - 548 and more
-     - 10.6 ps
-     - 61,997
-     - 33
+     - 49
+     - 0 of 77
+     - 258 and more
+     - 13.9 ps
+     - 49,733
+     - 30
    * - ss_cold
      - fine
      - 35
      -
-     - 986 and more
+     - 985 and more
      - 10.6 ps
-     - 108,090
-     - 52
+     - 119,490
+     - 57
    * - ss_cold
      - bench
      - 35
-     - 0 of 69
-     - 501 and more
-     - 21.3 ps
-     - 58,123
-     - 33
+     - 0 of 77
+     - 232 and more
+     - 26.7 ps
+     - 46,172
+     - 29
 
-Every one of the 69 fires gave the same Q and the same sign of LP - LN in both runs, at both corners.
-At ss_cold the eight fires of the last search step (code 35, one step from the trip point) end their
-4.5 ns window at +0.534 V of LP - LN in the fine run and +0.536 V in the bench run, below the VDD/2
-that the record counts as resolved, and both give Q = 0. The two runs follow the same slow
-regeneration there, which is the input pair's small input and not a step artefact.
+Every one of the 77 fires gave the same Q and the same sign of LP - LN in both runs, at both corners,
+and both runs ended on the same code. At ss_cold the eight fires of the centring step, whose half step
+lies close to the trip point, end their 4.5 ns window at -0.23 V of LP - LN in both runs, below the
+VDD/2 that the record counts as resolved, and both give Q = 1. The two runs follow the same slow
+regeneration there, which is the input pair's small input and not a step artefact. The previous
+release's record, on the plain search with corners every cap interval, also found 0 of 69 fires
+unlike its fine run at both corners.
 
 4. Earlier record
 =================

@@ -104,12 +104,14 @@ from 29 to 32, none at a rail.
 ### 3.2 Open items
 
 The items below are not met in this release. They stand on the pending list, signoff/pending, which
-CI prints, and neither is a locked row.
+CI prints, and none is a locked row.
 
-| Item            | State                                                                                   |
-|-----------------|-----------------------------------------------------------------------------------------|
-| trim-span       | the trim's half-span is 17.1 mV to 25.3 mV over six dies against the specification's +-24 mV |
-| crossings       | trim step 1.016 mV on one of eight seeds at ff with res high against the 1.0 mV bound  |
+| Item             | State                                                                                  |
+|------------------|----------------------------------------------------------------------------------------|
+| trim-span        | half-span 17.1 mV to 25.3 mV over six dies against the specification's +-24 mV, and the step still follows IREF |
+| crossings        | trim step 1.016 mV on one of eight seeds at ff with res high against the 1.0 mV bound, not rerun on the centred search |
+| trim-centring    | found code's trip point up to @@CENTRING@@ of a step in operation against half a step  |
+| light-challenges | the trip point against the challenge's weight is not recorded                           |
 
 ## 4. Verification
 
@@ -135,17 +137,16 @@ exactly this:
 
     make test
 
-The top, trim and comparator testbenches run at the configuration's tolerance and cap their time
-step over each comparator decision (20 ps over 2.5 ns at the tt and ff processes, 40 ps over 4.5 ns
-at the ss process). The top testbench also uses the KLU solver and sets xtrtol back to ngspice's own
-7, which together halve its CPU time, and one of its transients took 28 to 30 minutes of CPU in run
-E and 37 to 41 minutes in run H. The CI run E took 81 minutes of wall time on 8 cores, with no other
-simulation beside it. Run H, the same command on a clean clone of commit 4d03f10 on another machine of
-8 cores, 23 December 2026, again gave SIGNOFF PASS for both configurations with every figure of the
-table above unchanged, but took 108 minutes. CI therefore stays inside the 120-minute limit of a
-landing, with a thin margin on a slower machine, and well above its 30-minute aim. The top
-testbench's transients, the trim testbench's 60 samples and the model bench's 24 runs take most of
-it. Each model run simulates two trim sessions and two noise runs, about 5 minutes of CPU.
+The top, trim and comparator testbenches run at the configuration's tolerance and hold their time
+step under a cap over each comparator decision (20 ps over 2.5 ns at the tt and ff processes, 40 ps
+over 4.5 ns at the ss process), which they measure after every transient. The top testbench also
+uses the KLU solver, sets xtrtol back to ngspice's own 7 and turns on device bypass, and the records
+`make timestep` and `make timestep-trim` show the same decisions with a finer step and neither
+option. Run J, `.ci/run` on a clean clone of commit @@COMMIT@@ with an empty HOME and nothing else
+running on this machine's 8 cores, 24 December 2026, took @@WALL@@ minutes of wall time and
+@@CPU@@ minutes of CPU, against 81 to 108 minutes of wall time for the release before. The note on
+sign-off run time gives each testbench's share, and one top transient and one trim sample run side
+by side with the release before took 0.75 and 0.26 of its CPU time.
 
 The records below run outside CI. Each is written up in a note in doc/, named in the table.
 
@@ -157,6 +158,7 @@ The records below run outside CI. Each is written up in a note in doc/, named in
 | `make standin`        | trim testbench against the real arrays and DAC           | trim testbench stand-ins against the real blocks      |
 | `make crossings`      | shortest testbench of each block at the crossings        | short testbenches at the corner crossings             |
 | `make trimcurve`      | trip point against trim code at each corner              | datasheet, section 7                                  |
+| `make held`           | offset and bit-error rate with the code found at 1.8 V and 27 C held | sign-off run time                         |
 
 ## 5. Files
 
