@@ -23,7 +23,7 @@ setup:
 # Main job: the whole macro at typical, two mismatch seeds
 # ========================================================================
 
-main: setup
+main: setup layout
 	scripts/main.sh
 
 # ========================================================================

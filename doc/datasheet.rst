@@ -209,7 +209,10 @@ recalibrated with RECAL after the supply or the temperature has moved. The bit-e
 5. Electrical characteristics
 =============================
 
-The figures of this section come from one CI run (run E, section 12) unless another run is named.
+The figures of this section come from one CI run (run J, section 12) unless another run is named.
+The offset of the code found at 1.8 V and 27 C and held is no longer part of CI. Its last figures
+(0.766 mV, 1.281 mV and 3.625 mV worst of 20 seeds at tt, ss_cold and ff_hot, run E) were made on the
+search before the centring step, and ``make held`` gives it on this one.
 The corners are the sign-off corners below. Every analog block but the comparator is simulated from
 its schematic with junction areas and estimated wire loads, and the comparator from its
 capacitance-only extraction.
@@ -265,46 +268,46 @@ over the mismatch seeds, and a worst figure is the one that the limit judges.
      - at least 4 mV
      - schematic
    * - Comparator raw offset sigma, 20 seeds
-     - 3.51 mV
-     - 3.02 mV
+     - 3.52 mV
+     - 3.01 mV
      - 4.86 mV
      - at most 6 mV
      - extracted
    * - Offset after trim, worst of 20 seeds
-     - 0.766 mV
-     - 0.703 mV
-     - 0.641 mV
+     - 0.325 mV
+     - 0.675 mV
+     - 0.375 mV
      - at most 1.2 mV
      - extracted
    * - Trim step next to the found code, 20 seeds
-     - 0.641 to 0.859 mV
-     - 0.641 to 0.797 mV
-     - 0.547 to 0.703 mV
+     - 0.663 to 0.875 mV
+     - 0.663 to 0.788 mV
+     - 0.538 to 0.725 mV
      - at most 1.0 mV
      - extracted
    * - Trim gain, input over TRIMP - TRIMN, 20 seeds
-     - 0.119 to 0.140
-     - 0.092 to 0.122
-     - 0.107 to 0.137
+     - 0.120 to 0.145
+     - 0.084 to 0.131
+     - 0.109 to 0.137
      -
      - extracted
    * - DAC step at code 32, TRIMP - TRIMN, 20 seeds
-     - 4.84 to 6.85 mV
-     - 5.34 to 7.72 mV
-     - 4.33 to 5.93 mV
+     - 5.02 to 7.14 mV
+     - 5.54 to 8.05 mV
+     - 4.49 to 6.16 mV
      -
      - schematic
    * - DAC output resistance, 20 seeds
-     - 112 to 127 kOhm
-     - 158 to 170 kOhm
-     - 104 to 119 kOhm
+     - 111 to 125 kOhm
+     - 159 to 177 kOhm
+     - 103 to 118 kOhm
      -
      - schematic
-   * - Offset of the code found at 1.8 V and 27 C, held, worst of 20 seeds
-     - 0.766 mV
-     - 1.281 mV
-     - 3.625 mV
-     - none (printed)
+   * - Found code's trip point over the step, worst of 20 seeds
+     - 0.49
+     - 0.98
+     - 0.65
+     - none (pending, half a step aimed)
      - extracted
    * - Comparator input noise, estimated from .noise
      - 0.328 mV rms
@@ -329,7 +332,8 @@ The array outputs and the trim figures come from the trim testbench (bench ``tri
 differential from the spread testbench, the noise from the noise testbench, the decisions from the
 comparator testbench at the array's common mode and the power from the power testbench. At tt the
 raw offset of seed 14 is 9.3 mV and at ff_hot 13.2 mV, and both are trimmed to within the limit at
-codes 44 and 54. The held code's offset is a figure that gates nothing (section 4.3). The power is
+codes 45 and 55. The found code's trip point over the step is printed for the centring step and gates
+nothing (section 7). The power is
 bounded at tt only, and its run at the other corners was not made.
 
 6. PUF figures
@@ -361,42 +365,41 @@ within the figure below.
      -
      - 0.45 to 0.55
    * - Bit-error rate, freshly calibrated, worst over 1.62 V to 1.98 V and 0 C to 70 C, 2 seeds
-     - 6.06 %
-     - 4.59 %
-     - 3.81 %
+     - 2.73 %
+     - 5.76 %
+     - 4.00 %
      - at most 15 % (11 % stretch)
-   * - Bit-error rate, code held from 1.8 V and 27 C, same points
-     - 2.34 %
-     - 8.50 %
-     - 4.20 %
-     - none (printed)
    * - Bit-error rate without noise, same points
      - 1.17 %
      - 1.95 %
      - 0.59 %
      -
    * - Comparator noise at the points
-     - 0.28 to 0.39 mV
-     - 0.25 to 0.37 mV
-     - 0.30 to 0.42 mV
+     - 0.27 to 0.39 mV
+     - 0.24 to 0.36 mV
+     - 0.30 to 0.41 mV
      -
 
 The inter-die distance is taken at the typical corner on 1,024 challenges, as the specification
-defines it. The worst freshly calibrated rate, 6.06 %, is that of seed 2 at tt, 1.98 V and 70 C. The
-worst held rate, 8.50 %, is that of seed 2 at ss_cold, 1.62 V and 0 C, where the held code leaves
-1.28 mV of offset against 0.11 mV at 1.8 V and 27 C.
+defines it. The worst freshly calibrated rate, 5.76 %, is that of seed 2 at ss_cold, 1.98 V and 70 C.
+The rate with the code found at 1.8 V and 27 C held is no longer part of CI. Its worst figure was
+8.50 % in run E (seed 2 at ss_cold, 1.62 V and 0 C), on the search before the centring step, and
+``make held`` gives it on this one.
 
 The bit-error rate is the worst share of 1,024 response bits (challenges of 30 set bits) that differ
 from the instance's typical response, enrolled at 1.8 V and 27 C with its own process and seed, over
 four resets at the point. Freshly calibrated, every reset runs a modelled search from the simulated raw
 offset and step at its own condition, as the macro does at every reset and on RECAL, and this is the
 case that the specification's 15 % row covers. Held, the code found at 1.8 V and 27 C is kept at the
-point, and its simulated offset there is used. The held rate gates nothing.
+point, and its simulated offset there is used. The held rate gates nothing. The model's calibration
+decides on the operating offset at the exact half step, so the centring step's errors of section 7
+are not in these rates.
 
 .. image:: ber.png
    :width: 550
 
-The plot is drawn by ``scripts/plot_datasheet.py --ber`` from run E's values of the bit-error row.
+The plot is drawn by ``scripts/plot_datasheet.py --ber`` from run E's values of the bit-error row, on
+the search before the centring step, and was not drawn again for run J.
 
 The histogram below shows the all-60 differential of the 40 seeds at each corner. It is drawn by
 scripts/plot_spread.py from the spread runs' logs of the first release's CI run, whose arrays have not
@@ -416,7 +419,8 @@ comparator the half step lies 0.45 to 0.54 of the way between the codes, because
 sides differ in gm (trip points bisected to 0.004 mV at tt, seed 2, codes 5, 24 and 55). In operation
 INN moves to OUTB, whose clocked common mode is 4 mV to 12 mV lower than that of OUTA with both inputs
 on it, and the comparator's offset moves with its common mode, which shifted the crossing by -0.07 to
-+0.17 of a step between calibration and operation on the dies measured. The residual in operation is
++0.17 of a step between calibration and operation on three dies and by about 0.5 to 1 step on the worst
+of 60 (ss_cold seed 12 of run J). The residual in operation is
 therefore bounded by half a step plus those two errors (the note on the centred trim residual in
 operation). The model's calibration decides on the operating offset at the exact half step, so it
 leaves both errors out. The step must stay at or below 1.0 mV over the codes in use. The step, the offset left
@@ -524,7 +528,7 @@ simulated. The controller runs from VDDD and is not included.
 The whole macro runs at transistor level in ngspice with the controller in d_cosim (benches/top/
 top.py): it calibrates, then answers eight challenges with voting, a one-bit challenge first and an
 all-zero request fourth, on mismatch seeds 1 and 2 at each corner and at 1.8 V and 27 C on the same
-seeds. The results of run E are given in the table below. A model miss is a bit at tt that differs
+seeds. The results of run J are given in the table below. A model miss is a bit at tt that differs
 from the model where the model's margin exceeds 3 mV, and a flipped bit one that differs from the
 seed's own bit at 1.8 V and 27 C where the margin exceeds 3 mV. Every all-zero request was refused
 with ERR, and the two seeds' responses differ at every corner.
@@ -543,23 +547,23 @@ with ERR, and the two seeds' responses differ at every corner.
      - Response word
    * - tt
      - 1
-     - 31
+     - 39
      - 0
      - 8
      - 0
      - 0
-     - 84
+     - 118
    * - tt
      - 2
-     - 31
+     - 40
      - 0
      - 8
      - 0
      - 0
-     - 7
+     - 71
    * - ss_cold
      - 1
-     - 31
+     - 35
      - 0
      - 8
      - 0
@@ -567,7 +571,7 @@ with ERR, and the two seeds' responses differ at every corner.
      - 84
    * - ss_cold
      - 2
-     - 32
+     - 37
      - 0
      - 8
      - 0
@@ -575,7 +579,7 @@ with ERR, and the two seeds' responses differ at every corner.
      - 71
    * - ff_hot
      - 1
-     - 30
+     - 49
      - 0
      - 8
      - 0
@@ -583,7 +587,7 @@ with ERR, and the two seeds' responses differ at every corner.
      - 116
    * - ff_hot
      - 2
-     - 29
+     - 49
      - 0
      - 8
      - 0
@@ -607,13 +611,13 @@ early, 1.05 late) at both corners. The slack at each corner is given in the tabl
      - Setup slack
      - Hold slack
    * - slow
-     - 12.728 ns
-     - 0.819 ns
+     - 12.550 ns
+     - 0.862 ns
    * - fast
-     - 20.935 ns
-     - 0.099 ns
+     - 20.847 ns
+     - 0.100 ns
 
-The routed controller has no detailed-route violation. The figures are those of run E. The logic
+The routed controller has no detailed-route violation. The figures are those of run J. The logic
 testbench (Icarus and Verilator, around a comparator model with noise and settling) compares every
 output with a reference model of the sequence after every falling edge and reported 0 failures, and
 the Icarus reset test reported 0 unknown outputs.
@@ -663,7 +667,7 @@ scripts/comparator_levels.py on the bias and the DAC without mismatch).
 =========================
 
 The items below are not met in this release. They stand on the project's pending list, which CI
-prints, and neither is a locked row.
+prints, and none is a locked row.
 
 .. list-table::
    :header-rows: 1
@@ -675,15 +679,26 @@ prints, and neither is a locked row.
      - The trim spans a half-span of 17.1 mV to 25.3 mV over the seeds of run F against the
        specification's +-24 mV. Three DAC designs were tried (a window scaled with VDDA, the replica
        window with a 1.0 uA sink and with the present 1.5 uA sink). More sink current would push the
-       step past 1.0 mV where the resistors are high, so a step set by a resistor ratio or a wider
-       trim pair is needed.
+       step past 1.0 mV where the resistors are high, and the step follows IREF, so a sink set by a
+       voltage across a resistor of the string's kind, which makes the step a ratio of resistors, is
+       needed. The figures of this datasheet hold for IREF at 1 uA.
    * - Crossings
      - At ff with res_high_po and MIM high, 1.8 V and 27 C, the trim step reached 1.016 mV on one
        seed of eight against the 1.0 mV bound, with 0.609 mV of offset after trim. The fix is that of
-       the trim span. The figures are from the run named in the note on the corner crossings.
+       the trim span. The figures are from the run named in the note on the corner crossings, on the
+       search before the centring step.
+   * - Trim centring
+     - The found code's trip point reached 0.98 of a step in operation (ss_cold seed 12 of run J)
+       against half a step, because calibration and operation see different offsets (section 7).
+   * - Light challenges
+     - The trip point against the challenge's weight is not recorded, so the trim figures hold for
+       the all-selected array and the top testbench's one-bit challenge only.
 
 The figures of this datasheet come from the runs below.
 
+- J: ``.ci/run`` on a clean clone of commit 1ff5a5c with an empty HOME, 24 December 2026: SIGNOFF
+  PASS for tk_comparator and for trait_key, every one of the 19 rows met, in 63.6 minutes on
+  8 cores with nothing else running. Commits after it change documents only.
 - E: ``.ci/run`` on a clean clone of commit 7bcca4d with an empty HOME, 23 December 2026: SIGNOFF
   PASS for tk_comparator and for trait_key, every one of the 19 rows met, in 81 minutes on 8 cores.
 - H: ``.ci/run`` on a clean clone of commit 4d03f10 with an empty HOME, 23 December 2026, on another

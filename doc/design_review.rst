@@ -357,7 +357,8 @@ CPU on one core. The findings are listed below.
      - Test or run
    * - R36
      - The half step is not the midpoint at the comparator (0.45 to 0.54 of a step at tt, seed 2),
-       and the crossing moves by -0.07 to +0.17 of a step between calibration and operation. A die
+       and the crossing moves by -0.07 to +0.17 of a step between calibration and operation (about
+       0.5 to 1 step on the worst of run J's 60 dies, ss_cold seed 12). A die
        with its calibration crossing just above the half step and a negative shift keeps the farther
        code, 0.537 of a step against 0.463 from the plain search. The model's calibration leaves both
        errors out.

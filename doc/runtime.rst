@@ -23,7 +23,45 @@ named in section 5. The times were taken by scripts/cpu_census.py, which samples
 the sign-off's folder twice a second and charges its CPU time to the testbench folder it ran in, so a
 process shorter than half a second can be missed.
 
-@@CPU_TABLE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Testbench or check
+     - CPU (min)
+     - Share
+   * - top, 10 transients
+     - 278.7
+     - 59.4 %
+   * - model, 24 runs
+     - 86.8
+     - 18.5 %
+   * - trim, 60 samples
+     - 68.0
+     - 14.5 %
+   * - comparator
+     - 12.5
+     - 2.7 %
+   * - planted faults (spread and agreement reruns, logic)
+     - 6.5
+     - 1.4 %
+   * - agree, spread, hd, noise, power, logic
+     - 12.9
+     - 2.7 %
+   * - tk_comparator (DRC, LVS, extraction, both testbenches)
+     - 2.6
+     - 0.6 %
+   * - Python tests, layout and the rest under the clone
+     - 1.3
+     - 0.3 %
+   * - Total counted
+     - 469.4
+     - 100 %
+
+The flow's OpenROAD runs in a folder outside the clone and is not in the count. Run J took 63.6
+minutes of wall time, which misses the aim of 60 minutes by 3.6 minutes, against 81 to 108 minutes
+for the release before. The top testbench's transients start about 13 minutes into the run and take
+26 to 29 minutes of CPU each while every core is busy, so they set the end of the run.
 
 2. What was cut
 ===============
@@ -123,9 +161,41 @@ and model testbenches fall to about a quarter.
 4. The parts of the long testbenches
 ====================================
 
-@@PARTS@@
+The parts of the three long testbenches in run J are given below, summed over their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Testbench
+     - Part
+     - CPU (min)
+   * - top
+     - ten transients of calibration and eight requests, 26 to 29 minutes each (tt 57.1 for two,
+       ss_cold 106.1 for four, ff_hot 114.5 for four)
+     - 277.7
+   * - trim
+     - search, centring and five bisections with the stand-ins (about 50 s a sample)
+     - 52.2
+   * - trim
+     - levels decks with the real array and DAC (about 14 s a sample)
+     - 14.1
+   * - model
+     - two trim sessions a run (about 32 s for the levels deck and 50 s for the core deck each)
+     - 46.2
+   * - model
+     - two noise runs a run
+     - 28.2
+   * - model
+     - one-hot characterisation of both arrays at both conditions
+     - 5.1
 
 5. Runs
 =======
 
-@@RUNS@@
+- Run J: ``.ci/run`` on a clean clone of commit 1ff5a5c with an empty HOME, 24 December 2026, with
+  scripts/cpu_census.py beside it and nothing else running: SIGNOFF PASS for both configurations,
+  63.6 minutes.
+- Ratio runs: the release before (commit 9810d31) and commit 0b25c50 side by side on 24 December
+  2026, the top deck run by hand and the trim testbench through ``signoff sim``, charged by
+  scripts/cpu_census.py.

@@ -61,8 +61,8 @@ must be recalibrated after the supply or the temperature has moved.
 ## 3. Results
 
 The table below gives the worst case of each row over its corners and mismatch seeds, with the
-source of each figure (schematic, extracted layout or model). Every figure comes from run E, the CI
-run of this release: `.ci/run` on a clean clone of commit 7bcca4d with an empty HOME, 23 December
+source of each figure (schematic, extracted layout or model). Every figure comes from run J, the CI
+run of this release: `.ci/run` on a clean clone of commit 1ff5a5c with an empty HOME, 24 December
 2026, which gave SIGNOFF PASS for tk_comparator and for trait_key with all 19 rows met. Every analog
 block but the comparator is simulated from its schematic with junction areas and estimated wire
 loads, and the comparator from its capacitance-only extraction wherever the source says extracted.
@@ -70,8 +70,8 @@ The datasheet gives each figure at every corner.
 
 | Row                                  | Limit          | Worst      | Where                     | Source     |
 |--------------------------------------|----------------|------------|---------------------------|------------|
-| Comparator offset after trim         | at most 1.2 mV | 0.766 mV   | tt, seed 15 of 20         | extracted  |
-| Trim step over the codes in use      | at most 1.0 mV | 0.859 mV   | tt, seed 2 of 20          | extracted  |
+| Comparator offset after trim         | at most 1.2 mV | 0.675 mV   | ss_cold, seed 12 of 20    | extracted  |
+| Trim step over the codes in use      | at most 1.0 mV | 0.875 mV   | tt, seeds 2 and 18 of 20  | extracted  |
 | Comparator raw offset sigma          | at most 6 mV   | 4.86 mV    | ff_hot, 20 seeds          | extracted  |
 | Comparator noise, from .noise        | at most 0.7 mV | 0.410 mV   | ff_hot                    | extracted  |
 | Comparator core decisions            | 0              | 0          | every corner              | extracted  |
@@ -83,23 +83,23 @@ The datasheet gives each figure at every corner.
 | Whole macro, challenges answered     | at least 8     | 8          | every corner, 2 seeds     | extracted  |
 | Whole macro, seeds differ (sigma)    | at least 0.5   | 9.19       | ss_cold                   | extracted  |
 | Model against transistors, rms       | at most 1.0 mV | 0.263 mV   | ss_cold, seed 2           | model      |
-| Bit-error rate over supply and temp. | at most 15 %   | 6.06 %     | tt, 1.98 V, 70 C, seed 2  | model      |
+| Bit-error rate over supply and temp. | at most 15 %   | 5.76 %     | ss_cold, 1.98 V, 70 C, seed 2 | model  |
 | Inter-die distance                   | 0.45 to 0.55   | 0.485      | tt                        | model      |
 | Controller bench and reset test      | 0 errors       | 0          |                           | RTL        |
-| Controller flow, setup and hold slack| at least 0     | 12.728 ns, 0.099 ns | slow, fast       | flow       |
+| Controller flow, setup and hold slack| at least 0     | 12.550 ns, 0.100 ns | slow, fast       | flow       |
 
 The bit-error rate is that of a fresh calibration after every reset, with the comparator's raw
-offset, trim step and noise simulated at the same corner, seed, supply and temperature. With the
-code found at 1.8 V and 27 C held instead, the model's rate reached 8.50 % (ss_cold, 1.62 V, 0 C,
-seed 2), a printed figure that gates nothing.
+offset, trim step and noise simulated at the same corner, seed, supply and temperature. The rate with
+the code found at 1.8 V and 27 C held gates nothing and left CI for `make held`, which was not run on
+this release.
 
 ### 3.1 Whole macro
 
 The whole macro calibrates and answers the eight challenges of the top testbench, a one-bit
-challenge first and an all-zero request fourth, on mismatch seeds 1 and 2 at each corner. In run E
+challenge first and an all-zero request fourth, on mismatch seeds 1 and 2 at each corner. In run J
 every bit whose model margin exceeds 3 mV matched the model at tt and its own seed's bit at 1.8 V and
-27 C at every corner, the all-zero request was refused with ERR, and every search ended on a code
-from 29 to 32, none at a rail.
+27 C at every corner, the all-zero request was refused with ERR, and every calibration, centring step
+included, ended on a code from 35 to 49, none at a rail.
 
 ### 3.2 Open items
 
@@ -110,7 +110,7 @@ CI prints, and none is a locked row.
 |------------------|----------------------------------------------------------------------------------------|
 | trim-span        | half-span 17.1 mV to 25.3 mV over six dies against the specification's +-24 mV, and the step still follows IREF |
 | crossings        | trim step 1.016 mV on one of eight seeds at ff with res high against the 1.0 mV bound, not rerun on the centred search |
-| trim-centring    | found code's trip point up to @@CENTRING@@ of a step in operation against half a step  |
+| trim-centring    | found code's trip point up to 0.98 of a step in operation against half a step  |
 | light-challenges | the trip point against the challenge's weight is not recorded                           |
 
 ## 4. Verification
@@ -142,9 +142,9 @@ step under a cap over each comparator decision (20 ps over 2.5 ns at the tt and 
 over 4.5 ns at the ss process), which they measure after every transient. The top testbench also
 uses the KLU solver, sets xtrtol back to ngspice's own 7 and turns on device bypass, and the records
 `make timestep` and `make timestep-trim` show the same decisions with a finer step and neither
-option. Run J, `.ci/run` on a clean clone of commit @@COMMIT@@ with an empty HOME and nothing else
-running on this machine's 8 cores, 24 December 2026, took @@WALL@@ minutes of wall time and
-@@CPU@@ minutes of CPU, against 81 to 108 minutes of wall time for the release before. The note on
+option. Run J, `.ci/run` on a clean clone of commit 1ff5a5c with an empty HOME and nothing else
+running on this machine's 8 cores, 24 December 2026, took 63.6 minutes of wall time and
+469 minutes of CPU, against 81 to 108 minutes of wall time for the release before. The note on
 sign-off run time gives each testbench's share, and one top transient and one trim sample run side
 by side with the release before took 0.75 and 0.26 of its CPU time.
 
