@@ -303,7 +303,9 @@ The findings are listed below. Sign-off time has no number of its own.
        decision windows are capped by the step limiter, the comparator testbenches use device bypass
        and the top testbench packs its requests.
      - The note on sign-off run time (CPU table and same-machine ratios), ``make timestep`` and
-       ``make timestep-trim`` on this release, and the CI time in the README.
+       ``make timestep-trim`` on this release, and the CI time in the README. Partly met: run J took
+       63.6 minutes against 60, and a top transient 0.75 of its former CPU against 0.5
+       (``signoff-time``).
    * - R27
      - The search cleared the bit under test on 5 or more ones of 8, so the found code always
        tripped between 0 and +1 step, and the worst residual was a whole step.

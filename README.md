@@ -144,7 +144,9 @@ uses the KLU solver, sets xtrtol back to ngspice's own 7 and turns on device byp
 `make timestep` and `make timestep-trim` show the same decisions with a finer step and neither
 option. Run J, `.ci/run` on a clean clone of commit 1ff5a5c with an empty HOME and nothing else
 running on this machine's 8 cores, 24 December 2026, took 63.6 minutes of wall time and
-469 minutes of CPU, against 81 to 108 minutes of wall time for the release before. The note on
+469 minutes of CPU, against 81 to 108 minutes of wall time for the release before. That
+misses the aim of 60 minutes by 3.6 minutes, and the top testbench's transients set the end of the
+run. The note on
 sign-off run time gives each testbench's share, and one top transient and one trim sample run side
 by side with the release before took 0.75 and 0.26 of its CPU time.
 
