@@ -8,7 +8,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD      := build
 COSIM_VVP  ?= $(BUILD)/cosim/tk_ctrl.vvp
 
-.PHONY: all setup main test layout pytest signoff cosim crossings standin timestep timestep-trim trimcurve held clean
+.PHONY: all setup main test layout pytest signoff cosim crossings standin timestep timestep-trim trimcurve power-corners weights settle tie cm held clean
 
 all: test
 
@@ -73,6 +73,28 @@ timestep-trim:
 
 trimcurve:
 	signoff sim $(CONFIG) trimcurve --corner tt,ss_cold,ff_hot --samples 2 -j 3 --out $(BUILD)/trimcurve
+
+power-corners:
+	signoff sim $(CONFIG) power --corner tt,ss_cold,ff_hot --out $(BUILD)/power
+
+weights:
+	signoff sim $(CONFIG) weights --corner ss_cold,ff_hot --samples 2 -j 2 --out $(BUILD)/weights
+
+settle:
+	signoff sim $(CONFIG) settle --corner ss_cold,ff_hot -j 2 --out $(BUILD)/settle
+
+# The trimmed offset with the operating level raised by the largest
+# clocked-level gap of the weights record at each corner
+cm:
+	TRIM_OP_SHIFT_MV=21 signoff sim $(CONFIG) trim --corner ff_hot --samples 20 -j 2 --out $(BUILD)/cm-ff_hot
+	TRIM_OP_SHIFT_MV=11 signoff sim $(CONFIG) trim --corner ss_cold --samples 20 -j 2 --out $(BUILD)/cm-ss_cold
+
+# The tie's share of a 3-sigma all-selected differential. The stand-ins
+# have 30 kOhm a side against the arrays' 15 kOhm, so 36 mV on them
+# drives the tie current of 18 mV (3 sigma) on the arrays.
+tie:
+	TRIM_TIE_DV_MV=36 signoff sim $(CONFIG) trim --corner ss_cold --samples 2 -j 2 --out $(BUILD)/tie-plus
+	TRIM_TIE_DV_MV=-36 signoff sim $(CONFIG) trim --corner ss_cold --samples 2 -j 2 --out $(BUILD)/tie-minus
 
 held:
 	TRIM_HELD=1 signoff sim $(CONFIG) trim --corner tt,ss_cold,ff_hot --samples 20 -j 8 --out $(BUILD)/held-trim

@@ -1,32 +1,80 @@
-trait-key power: analog supply in operation
+trait-key power: analog supply in operation, by block
 * ------------------------------------------------------------------------
-* power.sp  Analog supply power of the core in operation
+* power.sp  Analog supply power of the core, by block
 * ------------------------------------------------------------------------
 .include ../cells/tk_array.spice
-.include ../cells/tk_core.spice
 
-* core
-* Instanced first, as in every bench of the whole core.
-Xcore vdda 0 iref clk cal caln d0 d1 d2 d3 d4 d5 d0 d1 d2 d3 d4 d5 seln0
-+ seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12
-+ seln13 seln14 seln15 seln16 seln17 seln18 seln19 seln20 seln21 seln22
-+ seln23 seln24 seln25 seln26 seln27 seln28 seln29 seln30 seln31 seln32
-+ seln33 seln34 seln35 seln36 seln37 seln38 seln39 seln40 seln41 seln42
-+ seln43 seln44 seln45 seln46 seln47 seln48 seln49 seln50 seln51 seln52
-+ seln53 seln54 seln55 seln56 seln57 seln58 seln59 q qn tk_core
+* ========================================================================
+* Core blocks
+* ========================================================================
 
-* supplies
-* VDDA feeds the core and the reference current, VDDD the drivers alone.
-Vdda   vdda  0  {vdd}
-Vddd   vddd  0  {vdd}
-Iref   vdda  iref  1u
+* arrays
+* Instanced first and in the order of tk_core, so the arrays draw the
+* same mismatch as in every bench of the whole core.
+Xarra vdda_arrays 0 vb vc seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7
++ seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15 seln16 seln17 seln18
++ seln19 seln20 seln21 seln22 seln23 seln24 seln25 seln26 seln27 seln28
++ seln29 seln30 seln31 seln32 seln33 seln34 seln35 seln36 seln37 seln38
++ seln39 seln40 seln41 seln42 seln43 seln44 seln45 seln46 seln47 seln48
++ seln49 seln50 seln51 seln52 seln53 seln54 seln55 seln56 seln57 seln58
++ seln59 outa tk_array
+Xarrb vdda_arrays 0 vb vc seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7
++ seln8 seln9 seln10 seln11 seln12 seln13 seln14 seln15 seln16 seln17 seln18
++ seln19 seln20 seln21 seln22 seln23 seln24 seln25 seln26 seln27 seln28
++ seln29 seln30 seln31 seln32 seln33 seln34 seln35 seln36 seln37 seln38
++ seln39 seln40 seln41 seln42 seln43 seln44 seln45 seln46 seln47 seln48
++ seln49 seln50 seln51 seln52 seln53 seln54 seln55 seln56 seln57 seln58
++ seln59 outb tk_array
 
-* clock
-* 12.5 MHz with 1 ns edges through a clock buffer
+* bias, switches, DAC, comparator and latch
+Xbias  vdda_bias  0 iref vb vc  tk_bias
+Xmux   vdda_inmux 0 outa outb cal caln inp inn  tk_inmux
+Xdac   vdda_dac   0 vb vc d0 d1 d2 d3 d4 d5 d0 d1 d2 d3 d4 d5 trimp trimn  tk_dac
+Xcmp   vdda_comparator 0 clkc inp inn trimp trimn outp_n outn_n  tk_comparator
+Xlat   vdda_latch 0 outp_n outn_n q qn  tk_latch
+
+* ========================================================================
+* Supplies
+* ========================================================================
+
+* Every VDDA load, the reference current included, hangs on its own
+* ammeter from the one VDDA source. The comparator's clock gate runs
+* from VDDA as in tk_core. VDDD feeds the drivers and the clock buffer,
+* which are left out of the analog figures.
+* tk_bias has no device on its VDDA pin, so its ammeter reads zero and
+* the bias current is the one counted under IREF.
+Vdda            vdda             0  {vdd}
+Vddd            vddd             0  {vdd}
+Varrays         vdda  vdda_arrays      0
+Vbias           vdda  vdda_bias        0
+Vinmux          vdda  vdda_inmux       0
+Vdac            vdda  vdda_dac         0
+Vcomparator     vdda  vdda_comparator  0
+Vlatch          vdda  vdda_latch       0
+Vgatesupply     vdda  vdda_gate        0
+Viref           vdda  vdda_iref        0
+Iref            vdda_iref  iref  1u
+
+* ========================================================================
+* Clock
+* ========================================================================
+
+* 12.5 MHz, 1 ns edges, through the clock buffer and the macro's clock gate
 Vclk   clkin  0  PULSE(0 {vdd} 20n 1n 1n 39n 80n)
 Xclk   clkin 0 0 vddd vddd clk  sky130_fd_sc_hd__clkbuf_4
+Xgate  clk gate 0 0 vdda_gate vdda_gate clkc  sky130_fd_sc_hd__dlclkp_1
 
-* operation, code 32, every second cell selected
+* gate enable
+* High through the operation window, so the comparator fires every cycle
+* as in a vote. It falls at 1.32 us while the clock is high, so the fire
+* at 1.3 us completes and the comparator's clock is held low after it.
+Vgate  gatein  0  PWL(0 {vdd} 1.32u {vdd} 1.321u 0)
+Xgaten gatein 0 0 vddd vddd gate  sky130_fd_sc_hd__buf_1
+
+* ========================================================================
+* Operation, code 32, every second cell selected
+* ========================================================================
+
 Vlo    lo  0  0
 Vhi    hi  0  {vdd}
 Xcal   lo 0 0 vddd vddd cal   sky130_fd_sc_hd__buf_1
@@ -99,10 +147,50 @@ Xd4   lo 0 0 vddd vddd d4     sky130_fd_sc_hd__buf_1
 Xd5   hi 0 0 vddd vddd d5     sky130_fd_sc_hd__buf_1
 
 .control
-tran 5n 1.3u
-meas tran i_avg avg i(vdda) from=0.66u to=1.3u
+save v(vdda) vdda#branch varrays#branch vbias#branch vinmux#branch vdac#branch vcomparator#branch vlatch#branch vgatesupply#branch viref#branch
+tran 5n 1.74u
+
+* operation window
+meas tran i_analog     avg i(vdda)        from=0.66u to=1.3u
+meas tran i_arrays     avg i(varrays)     from=0.66u to=1.3u
+meas tran i_bias       avg i(vbias)       from=0.66u to=1.3u
+meas tran i_inmux      avg i(vinmux)      from=0.66u to=1.3u
+meas tran i_dac        avg i(vdac)        from=0.66u to=1.3u
+meas tran i_comparator avg i(vcomparator) from=0.66u to=1.3u
+meas tran i_latch      avg i(vlatch)      from=0.66u to=1.3u
+meas tran i_gate       avg i(vgatesupply) from=0.66u to=1.3u
+meas tran i_iref       avg i(viref)       from=0.66u to=1.3u
+
+* gated window
+* Starts two periods after the last reset, once the arrays have
+* recovered from the last kick.
+meas tran i_idle       avg i(vdda)        from=1.5u to=1.74u
+
 let supply = v(vdda)
-let p_analog_uw = -i_avg * supply[0] * 1e6
+let p_analog_uw     = -i_analog     * supply[0] * 1e6
+let p_arrays_uw     =  i_arrays     * supply[0] * 1e6
+let p_bias_uw       =  i_bias       * supply[0] * 1e6
+let p_inmux_uw      =  i_inmux      * supply[0] * 1e6
+let p_dac_uw        =  i_dac        * supply[0] * 1e6
+let p_comparator_uw =  i_comparator * supply[0] * 1e6
+let p_latch_uw      =  i_latch      * supply[0] * 1e6
+let p_gate_uw       =  i_gate       * supply[0] * 1e6
+let p_iref_uw       =  i_iref       * supply[0] * 1e6
+let p_blocks_sum_uw = p_arrays_uw + p_bias_uw + p_inmux_uw + p_dac_uw + p_comparator_uw + p_latch_uw + p_gate_uw + p_iref_uw
+let p_blocks_diff_uw = p_blocks_sum_uw - p_analog_uw
+let p_idle_uw       = -i_idle       * supply[0] * 1e6
+
 print p_analog_uw
+print p_arrays_uw
+print p_bias_uw
+print p_inmux_uw
+print p_dac_uw
+print p_comparator_uw
+print p_latch_uw
+print p_gate_uw
+print p_iref_uw
+print p_blocks_sum_uw
+print p_blocks_diff_uw
+print p_idle_uw
 .endc
 .end

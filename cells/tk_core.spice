@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------
 * tk_core.spice  Analog core of trait-key
 * ------------------------------------------------------------------------
-.subckt tk_core VDDA VSSA IREF CLK CAL CALN DP0 DP1 DP2 DP3 DP4 DP5 DN0 DN1
+.subckt tk_core VDDA VSSA IREF CLK CLK_EN CAL CALN DP0 DP1 DP2 DP3 DP4 DP5 DN0 DN1
 + DN2 DN3 DN4 DN5 SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8
 + SELN9 SELN10 SELN11 SELN12 SELN13 SELN14 SELN15 SELN16 SELN17 SELN18
 + SELN19 SELN20 SELN21 SELN22 SELN23 SELN24 SELN25 SELN26 SELN27 SELN28
@@ -39,7 +39,13 @@ Xmux   VDDA VSSA outa outb CAL CALN inp inn  tk_inmux
 * arrays' VB and VC.
 Xdac   VDDA VSSA vb vc DP0 DP1 DP2 DP3 DP4 DP5 DN0 DN1 DN2 DN3 DN4 DN5
 + trimp trimn  tk_dac
-Xcmp   VDDA VSSA CLK inp inn trimp trimn outp_n outn_n  tk_comparator
+Xcmp   VDDA VSSA clkc inp inn trimp trimn outp_n outn_n  tk_comparator
+
+* comparator clock gate
+* The kit's latch-based gate, so an enable launched on the falling edge
+* can neither cut nor add a pulse. It runs from VDDA beside the
+* comparator that it drives.
+Xgate  CLK CLK_EN VSSA VSSA VDDA VDDA clkc  sky130_fd_sc_hd__dlclkp_1
 
 * response latch
 Xlat   VDDA VSSA outp_n outn_n Q QN  tk_latch

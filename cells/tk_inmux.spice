@@ -1,31 +1,43 @@
 * ------------------------------------------------------------------------
-* tk_inmux.spice  Comparator input multiplexer
+* tk_inmux.spice  Comparator input switches and calibration tie
 * ------------------------------------------------------------------------
 .subckt tk_inmux VDDA VSSA OUTA OUTB CAL CALN INP INN
 
-* positive input
-* Held on so INP sees the same series switch as INN. Every switch is a
-* low-threshold 2/0.35 pfet. At the array's 0.92 V common mode at ss_cold
-* a standard 0.84/0.15 pfet passes with hundreds of kOhm, so the input
-* kick of each fire was rectified into a level shift whose mismatch
-* differed between calibration and operation by up to 2.5 mV.
+* input switches
+* Always on, so each comparator input sees its own array through the same
+* switch in calibration and in operation. Every switch is a low-threshold
+* 2/0.35 pfet. At the array's 0.92 V common mode at ss_cold a standard
+* 0.84/0.15 pfet passes with hundreds of kOhm, and the input kick of each
+* fire was rectified into a level shift.
 XMP   INP  VSSA  OUTA  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=2 L=0.35 nf=1
 + AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMN   INN  VSSA  OUTB  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=2 L=0.35 nf=1
++ AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
-* positive-input dummy
-* Always off. It gives INP the same off switch to OUTB that INN has to
-* OUTA, so both inputs carry equal junction load and coupling, and the
+* cross dummies
+* Always off. Each input also sees an off switch to the other array, so
+* both inputs carry equal junction load and coupling, and the
 * comparator's kickback stays common-mode.
 XMPD  INP  VDDA  OUTB  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=2 L=0.35 nf=1
 + AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMND  INN  VDDA  OUTA  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=2 L=0.35 nf=1
++ AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
-* negative input
-* INN takes OUTA in calibration (CAL high) and OUTB in operation. CAL and
-* CALN must not both be low, or the two arrays are shorted for that time.
-XMNA  INN  CALN  OUTA  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=2 L=0.35 nf=1
-+ AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XMNB  INN  CAL   OUTB  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=2 L=0.35 nf=1
-+ AD=0.58 AS=0.58 PD=4.58 PS=4.58
+* calibration tie
+* CAL high and CALN low tie OUTA to OUTB, so the comparator sees zero
+* while each array node keeps its operating load, kick and common mode.
+* The all-selected differential (about 6 mV sigma) drives a current
+* through the tie and about 15 kOhm of output resistance a side, and the
+* tie's share of it is trimmed in. The pair is sized for 112 Ohm at
+* ss_cold (41 Ohm at tt), which leaves 0.07 mV at a 3-sigma die. The
+* pfet opens first while the nfet still holds the nodes together, so its
+* charge lands as common mode. The nfet opens a cycle later and moves
+* both nodes by tens of millivolts, so the controller opens the tie with
+* every cell selected and waits before the first request.
+XMTP  OUTA CALN  OUTB  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=160 L=0.35 nf=16
++ AD=26.1 AS=26.1 PD=185 PS=185
+XMTN  OUTA CAL   OUTB  VSSA  sky130_fd_pr__nfet_01v8_lvt  W=20 L=0.15 nf=2
++ AD=5.8 AS=5.8 PD=24 PS=24
 
 * wire load
 Cinp  INP  VSSA  2f

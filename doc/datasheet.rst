@@ -42,7 +42,7 @@ The analog core (cells/tk_core.spice) is drawn below with the controller beside 
                           |    +-----------+ OUTB  |          | INN  | StrongARM and |------->| NAND SR  |    |
                           +--->| tk_array B|------>|          |----->| trim pair     | OUTN_N |          |    |
                                +-----------+       +----------+      +---------------+        +----------+    |
-                                     ^ SELN[59:0]       ^ CAL, CALN    ^ TRIMP, TRIMN ^ CLK                    |
+                                     ^ SELN[59:0]       ^ CAL, CALN    ^ TRIMP, TRIMN ^ CLKC                   |
                                      |                  |          +--------+                                  |
                                      |                  |          | tk_dac |<- TRIMP, TRIMN codes           |
                                      |                  |          +--------+                                  |
@@ -50,6 +50,9 @@ The analog core (cells/tk_core.spice) is drawn below with the controller beside 
                          |                      tk_ctrl (rtl/tk_ctrl.sv)                             |<---------+
                          +-------------------------------------------------------------------------+
                   CLK  RST_N  RECAL  START  CHALLENGE[59:0]  ->  RESPONSE  VALID  BUSY  CAL_DONE  CAL_RAIL  ERR
+
+CLKC is CLK through the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1), whose enable is the
+controller's CLK_EN.
 
 3. Pins
 =======
@@ -112,8 +115,12 @@ The macro has the pins below. VDDA and VDDD are held at the same voltage.
 4.1 Sequence
 ------------
 
-The comparator evaluates while CLK is high, and the SR latch holds its decision through the low
-phase. The controller (rtl/tk_ctrl.sv) samples Q, RECAL, START and CHALLENGE on the falling edge of
+The comparator evaluates while its clock is high, and the SR latch holds its decision through the
+low phase. Its clock is CLK through a clock-gating cell of the kit (sky130_fd_sc_hd__dlclkp_1),
+whose enable the controller launches on the falling edge of CLK, so the comparator fires only for
+the decisions that are counted and for 4 lead fires before each counted window. The lead fires
+bring the array nodes to the level that the comparator's kick holds them at before the first
+counted fire, in calibration and in operation alike. The controller (rtl/tk_ctrl.sv) samples Q, RECAL, START and CHALLENGE on the falling edge of
 CLK and changes every output on that edge. RST_N is asserted asynchronously, and its release passes
 through a two-stage synchroniser, so start-up begins on the third falling edge after RST_N rises. One
 4-bit counter, cleared at the start of each window, counts the ones of Q.
@@ -129,11 +136,12 @@ The sequence is given in the table below, in cycles of 80 ns.
      - Action
    * - Start-up
      - 32
-     - Every cell selected (SELN low), CAL high, code 32, while the bias and the DAC settle
+     - Every cell selected (SELN low), CAL high (OUTA tied to OUTB), code 32, while the bias and the
+       DAC settle. The comparator does not fire.
    * - Calibration
      - 6 x (16 + 8)
-     - For each code bit from the MSB, the bit is set, 16 cycles are waited and the ones of 8 fires
-       are counted. A count of 5 or more clears the bit, and 4 or fewer keeps it. Both DAC trees take
+     - For each code bit from the MSB, the bit is set, 16 cycles are waited (the last 4 fired but not
+       counted) and the ones of 8 fires are counted. A count of 5 or more clears the bit, and 4 or fewer keeps it. Both DAC trees take
        the same code.
    * - Centring
      - 16 + 8
@@ -141,17 +149,24 @@ The sequence is given in the table below, in cycles of 80 ns.
        the trim half-way between the two codes. 16 cycles are waited and the ones of 8 fires are
        counted. A count of 5 or more keeps c, and 4 or fewer takes c + 1, so the code nearer the
        comparator's trip is kept. At c = 63 the step is skipped.
+   * - Untie
+     - 8
+     - CAL low opens the tie with every cell selected. BUSY stays high while the tie's channel
+       charge settles on the array nodes.
    * - Idle
      -
-     - CAL low, CAL_DONE high, every cell selected, waiting for START or RECAL
+     - CAL_DONE high, every cell selected, waiting for START or RECAL. The comparator does not
+       fire.
    * - Response
      - 4 or 64, then 7
      - SELN takes the inverse of CHALLENGE. After a wait of 4 cycles for 8 or more set bits, or 64
-       cycles for 1 to 7, the ones of 7 fires are counted, and RESPONSE is 1 for 4 or more.
+       cycles for 1 to 7, the ones of 7 fires are counted, and RESPONSE is 1 for 4 or more. The
+       comparator fires through the whole wait, so a one-bit node, whose time constant is 2 to 9
+       cycles, reaches its clocked level before the vote.
 
-BUSY falls 202 falling edges after RST_N rises (2 + 32 + 7 x 24), or 178 when the search ends at
-code 63. A recalibration also passes through the start-up and takes 200 cycles (176) from the edge
-that takes RECAL. A response takes 11 cycles with 8 or
+BUSY falls 210 falling edges after RST_N rises (2 + 32 + 7 x 24 + 8), or 186 when the search ends
+at code 63. A recalibration also passes through the start-up and takes 208 cycles (184) from the
+edge that takes RECAL. A response takes 11 cycles with 8 or
 more set bits and 71 cycles with 1 to 7, from the edge that takes START to the edge that raises VALID.
 At the end of every response SELN returns to every cell selected, so every challenge starts from the
 same state. The waits follow the arrays' settling: a one-bit challenge drives OUTA from a single cell,
@@ -193,9 +208,11 @@ The flags are set and cleared as listed below. A reset clears all of them and ra
      - on the next accepted START or RECAL
 
 RESPONSE holds the last voted bit while VALID is high, and both are kept through a recalibration.
-CAL and CALN drive the pfet switches of the input multiplexer: CAL high connects INN to OUTA for
-calibration, and CAL low connects it to OUTB for operation. Both low would short the two arrays, so
-the two change one cycle apart, with INN released for that cycle.
+The input multiplexer (tk_inmux) connects INP to OUTA and INN to OUTB in every mode. In
+calibration, CAL high and CALN low close a tie between OUTA and OUTB (a low-threshold 160/0.35 pfet
+beside a 20/0.15 nfet, 112 Ohm at ss_cold and 41 Ohm at tt), so the comparator sees zero while each
+of its inputs keeps its own array's load, kick and common mode. The offset trimmed in calibration is
+then the one met in operation. The two lines change one cycle apart.
 
 4.3 Calibration and supply changes
 ----------------------------------
@@ -334,7 +351,7 @@ comparator testbench at the array's common mode and the power from the power tes
 raw offset of seed 14 is 9.3 mV and at ff_hot 13.2 mV, and both are trimmed to within the limit at
 codes 45 and 55. The found code's trip point over the step is printed for the centring step and gates
 nothing (section 7). The power is
-bounded at tt only, and its run at the other corners was not made.
+bounded at tt only, and section 8 gives it at every corner.
 
 6. PUF figures
 ==============
@@ -516,11 +533,59 @@ the noise figures of section 5.
 8. Power
 ========
 
-The analog supply power is taken at the typical corner, where the specification bounds it, from
-VDDA's average current over eight cycles, with the whole core clocked at 12.5 MHz, code 32 and every
-second cell selected (benches/power.sp). VDDA carries the reference current too. Run E gave 24.7 uW
-against the limit of 40 uW, on the extracted comparator. The power at ss_cold and ff_hot was not
-simulated. The controller runs from VDDD and is not included.
+The analog supply power is taken from VDDA's average current over eight cycles, with the core
+clocked at 12.5 MHz through its clock gate, the gate enabled so that the comparator fires every
+cycle as in a vote, code 32 and every second cell selected (benches/power.sp). Every block hangs on
+its own ammeter, and VDDA carries the reference current too. The idle figure is taken after the gate
+has closed, as between requests. The controller runs from VDDD and is not included. The table below
+gives the power of run P (``make power-corners`` on this release, 24 December 2026), in uW, at the
+corner voltages and temperatures. The limit of 40 uW applies at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Block
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Arrays, both
+     - 8.64
+     - 7.77
+     - 9.51
+   * - Reference current and bias
+     - 1.80
+     - 1.62
+     - 1.98
+   * - Trim DAC
+     - 2.75
+     - 2.46
+     - 3.51
+   * - Input multiplexer and tie
+     - 0.00
+     - 0.00
+     - 0.00
+   * - Comparator, firing every cycle
+     - 11.48
+     - 8.93
+     - 15.04
+   * - Latch
+     - 0.003
+     - 0.000
+     - 0.08
+   * - Total, firing every cycle
+     - 24.67
+     - 20.78
+     - 30.13
+   * - Total, clock gated off
+     - 13.17
+     - 11.84
+     - 15.13
+
+The comparator takes 47 % of the power at tt while it fires and next to nothing while its clock is
+gated off. A recalibration fires it on 84 of its 208 cycles and a heavy request on 11 of its 11, so
+over a calibration followed by requests the average lies between the two totals. The bias draws no
+current of its own from VDDA, and its row is the reference current.
 
 9. Whole macro
 ==============

@@ -12,7 +12,11 @@ export SDC_FILE        = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # floorplan
+# The margin keeps the edge pins clear of a power strap that falls at the
+# core edge. With the default 1 um the met3 pads of its via stack sit next
+# to the pins, and detailed routing cannot clear the spacing violations.
 export CORE_UTILIZATION = 30
+export CORE_MARGIN      = 4
 export PLACE_DENSITY    = 0.55
 
 # corners

@@ -20,7 +20,8 @@ module tk_ctrl (
     output logic        busy,
     output logic        cal_done,
     output logic        cal_rail,
-    output logic        err
+    output logic        err,
+    output logic        clk_en
 );
 
     // ====================================================================
@@ -36,11 +37,14 @@ module tk_ctrl (
     localparam int LIGHT_WAIT     = 64;
     localparam int VOTE_FIRES     = 7;
     localparam int VOTE_ONES      = 4;
+    localparam int FIRE_LEAD      = 4;
+    localparam int TIE_SETTLE     = 8;
 
     localparam logic [2:0] STARTUP = 3'd0,
                            SETTLE  = 3'd1,
                            COUNT   = 3'd2,
-                           IDLE    = 3'd3;
+                           IDLE    = 3'd3,
+                           UNTIE   = 3'd4;
 
     // ====================================================================
     // Reset release
@@ -93,6 +97,7 @@ module tk_ctrl (
     logic       finished;
     logic       last_settle;
     logic       last_fire;
+    logic [6:0] first_fire;
 
     // Ones of the window, the sample taken on this edge included
     assign total = ones + 4'(q);
@@ -100,6 +105,13 @@ module tk_ctrl (
     assign last_settle = calibrating ? ticks == 7'(STEP_WAIT - 1)
                                      : ticks == (long_wait ? 7'(LIGHT_WAIT - 1) : 7'(HEAVY_WAIT - 1));
     assign last_fire   = calibrating ? ticks == 7'(STEP_FIRES - 1) : ticks == 7'(VOTE_FIRES - 1);
+
+    // A one-bit array node has a time constant of 2 to 9 cycles and must
+    // reach its clocked level before the vote, so a light request fires
+    // through its whole wait.
+    assign first_fire  = calibrating ? 7'(STEP_WAIT - FIRE_LEAD)
+                                     : (long_wait ? 7'd0 : 7'(HEAVY_WAIT - FIRE_LEAD));
+
     // A majority of ones means the trim pushes the decision high, so the
     // bit under test is cleared. Both trees hold the same code during the
     // search.
@@ -134,15 +146,18 @@ module tk_ctrl (
             cal_done    <= 1'b0;
             cal_rail    <= 1'b0;
             err         <= 1'b0;
+            clk_en      <= 1'b0;
         end else begin
-            // CAL and CALN low together would short the two arrays in the
-            // input multiplexer. The sequencer only ever raises one of them,
-            // and the other follows one edge later, so both are high (INN
-            // floating) for one cycle at every change of mode.
+            // The sequencer only ever raises one of CAL and CALN, and the
+            // other follows one edge later, so the tie's two devices change
+            // one cycle apart and both lines are high for that cycle.
             if (cal && caln) begin
                 if (calibrating) caln <= 1'b0;
                 else             cal  <= 1'b0;
             end
+
+            // comparator enable for the next rising edge
+            clk_en <= 1'b0;
 
             case (state)
 
@@ -157,7 +172,8 @@ module tk_ctrl (
 
                 // discard the fires until the inputs settle
                 SETTLE: begin
-                    ticks <= ticks + 7'd1;
+                    ticks  <= ticks + 7'd1;
+                    clk_en <= ticks + 7'd1 >= first_fire;
                     if (last_settle) begin
                         state <= COUNT;
                         ticks <= '0;
@@ -167,23 +183,18 @@ module tk_ctrl (
 
                 // count the ones of one window
                 COUNT: begin
-                    ticks <= ticks + 7'd1;
-                    ones  <= total;
+                    ticks  <= ticks + 7'd1;
+                    ones   <= total;
+                    clk_en <= !last_fire;
                     if (last_fire) begin
                         ticks <= '0;
                         if (calibrating) begin
                             if (finished) begin
-                                state       <= IDLE;
+                                state       <= UNTIE;
                                 trimp       <= found;
                                 trimn       <= found;
                                 calibrating <= 1'b0;
-                                centring    <= 1'b0;
                                 caln        <= 1'b1;
-                                busy        <= 1'b0;
-                                cal_done    <= 1'b1;
-                                // Only code 0 kept by the centring step, or a search
-                                // that ended at 63, may leave the offset out of range.
-                                cal_rail    <= centring ? nearer == 6'd0 : 1'b1;
                             end else if (bit_index == 3'd0) begin
                                 // centring step, half a step above the kept code
                                 state    <= SETTLE;
@@ -206,6 +217,22 @@ module tk_ctrl (
                             valid    <= 1'b1;
                             busy     <= 1'b0;
                         end
+                    end
+                end
+
+                // tie opened, every cell selected
+                // The channel charge of the opening tie must settle on the
+                // array nodes before a request. CENTRING still tells whether
+                // the centring step ran, and only code 0 kept by it, or a
+                // search that ended at 63, may leave the offset out of range.
+                UNTIE: begin
+                    ticks <= ticks + 7'd1;
+                    if (ticks == 7'(TIE_SETTLE - 1)) begin
+                        state    <= IDLE;
+                        centring <= 1'b0;
+                        busy     <= 1'b0;
+                        cal_done <= 1'b1;
+                        cal_rail <= centring ? trimp == 6'd0 : 1'b1;
                     end
                 end
 
@@ -237,6 +264,7 @@ module tk_ctrl (
                             ticks     <= '0;
                             seln      <= ~challenge;
                             busy      <= 1'b1;
+                            clk_en    <= !heavy || (HEAVY_WAIT <= FIRE_LEAD);
                         end
                     end
                 end

@@ -105,7 +105,7 @@ def test_garbled_trim_log_fails(old, new):
 
 def levels_log():
     nodes = [1.33 + 0.002 * k for k in range(64)]
-    lines = ["section common", "v(outa) = 1.2575", "section outputs", f"v(trimp) = {nodes[32]}",
+    lines = ["section common", "v(outa) = 1.2575", "v(outb) = 1.2515", "section outputs", f"v(trimp) = {nodes[32]}",
              f"v(trimn) = {nodes[31]}", "section taps", *[f"v(xdac.n{k}) = {value}" for k, value in enumerate(nodes)],
              "section probep", f"v(trimp) = {nodes[32] + 0.0039}", "section proben", f"v(trimn) = {nodes[31] + 0.0038}",
              "section clocked_cal", "clocked_cal = 1.2512", "section clocked_op", "clocked_op = 1.2498"]

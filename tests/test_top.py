@@ -85,10 +85,11 @@ module fires_tb;
     logic [59:0] challenge = '0;
     logic [59:0] seln;
     logic [5:0] trimp, trimn;
-    logic cal, caln, response, valid, busy, cal_done, cal_rail, err;
+    logic cal, caln, response, valid, busy, cal_done, cal_rail, err, clk_en;
     tk_ctrl dut (.*);
     always begin #40 clk = 1; #40 clk = 0; end
     always @(posedge clk) if (dut.state == 3'd2) $display("fire %0d", $rtoi(($realtime - 40) / 80));
+    always @(posedge clk) if (clk_en) $display("enabled %0d", $rtoi(($realtime - 40) / 80));
     initial begin
         #{release} rst_n = 1;
 {requests}
@@ -131,8 +132,12 @@ def test_windows_follow_the_controller(tmp_path):
                     str(ROOT / "rtl/tk_ctrl.sv")], check=True)
     output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
     counted = [int(value) for value in re.findall(r"^fire (\d+)", output, re.M)]
+    enabled = {int(value) for value in re.findall(r"^enabled (\d+)", output, re.M)}
     search, votes = top.decision_cycles(requests, TIMING)
     assert counted == search + sum(votes, [])
+    # every counted decision is fired, and nothing fires before the search
+    assert set(counted) <= enabled
+    assert min(enabled) == search[0] - TIMING["FIRE_LEAD"]
 
 
 # ========================================================================
@@ -226,3 +231,98 @@ def test_mismatch_header():
     assert ".option seed=1 reltol=1e-4" in text
     with pytest.raises(top.BenchError):
         timestep.mismatch_header(".temp 70\n", 1)
+
+
+# ========================================================================
+# Controller in co-simulation
+# ========================================================================
+
+def kit_header(folder):
+    """The kit at typical, as the sign-off header loads it, for a deck of standard cells."""
+    library = Path(top.os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    header = folder / "header.spice"
+    header.write_text(f".lib {library} tt\n.param vdd=1.8\n.temp 27\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("* no macro cells\n")
+    return header, netlist
+
+
+def prepared_run(folder):
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    header, netlist = kit_header(folder)
+    return header, netlist, top.build_controller(folder)
+
+
+def test_wrapper_names_the_controller_in_the_run_folder():
+    text = (ROOT / "benches/include/tk_ctrl_cosim.spice").read_text()
+    assert f'sim_args=["{top.CONTROLLER}"]' in text
+    assert "/" not in top.CONTROLLER
+
+
+def test_controller_loads_under_a_folder_with_capitals(tmp_path, monkeypatch):
+    folder = tmp_path / "Projects" / "TraitKey" / "Run"
+    header, netlist, wrapper = prepared_run(folder)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(folder))
+    values = top.check_controller(header, netlist, 1.8, wrapper, folder)
+    assert values["busy_v"] > 0.9
+
+
+def test_missing_controller_stops_naming_it(tmp_path):
+    folder = tmp_path / "Projects" / "TraitKey" / "Run"
+    header, netlist, wrapper = prepared_run(folder)
+    (folder / top.CONTROLLER).unlink()
+    with pytest.raises(top.BenchError, match=re.escape(top.CONTROLLER)):
+        top.check_controller(header, netlist, 1.8, wrapper, folder)
+
+
+def test_unloadable_controller_stops_naming_it(tmp_path, monkeypatch):
+    folder = tmp_path / "Projects" / "TraitKey" / "Run"
+    header, netlist, wrapper = prepared_run(folder)
+    (folder / top.CONTROLLER).write_text("not a compiled design\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(folder))
+    with pytest.raises(top.BenchError, match=re.escape(top.CONTROLLER)):
+        top.check_controller(header, netlist, 1.8, wrapper, folder)
+
+
+def test_controller_held_in_reset_stops_naming_it(tmp_path, monkeypatch):
+    folder = tmp_path / "Projects" / "TraitKey" / "Run"
+    header, netlist, wrapper = prepared_run(folder)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(folder))
+    monkeypatch.setattr(top, "RESET_CYCLES", 100)
+    with pytest.raises(top.BenchError, match=re.escape(top.CONTROLLER)):
+        top.check_controller(header, netlist, 1.8, wrapper, folder)
+
+
+def test_wrong_design_stops_naming_the_controller(tmp_path, monkeypatch):
+    folder = tmp_path / "Projects" / "TraitKey" / "Run"
+    header, netlist, wrapper = prepared_run(folder)
+    source = folder / "other.sv"
+    source.write_text("module other(input logic a, output logic b);\n    assign b = a;\nendmodule\n")
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / top.CONTROLLER), str(source)], check=True)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(folder))
+    with pytest.raises(top.BenchError, match=re.escape(top.CONTROLLER)):
+        top.check_controller(header, netlist, 1.8, wrapper, folder)
+
+
+class StopAfterCheck(Exception):
+    pass
+
+
+def test_top_bench_gets_past_the_controller_check_under_capitals(tmp_path, monkeypatch):
+    folder = tmp_path / "Projects" / "TraitKey" / "Run"
+    folder.mkdir(parents=True)
+    header, netlist = kit_header(folder)
+    checked = []
+
+    def stop(*_):
+        checked.append((folder / "controller_check.log").is_file())
+        raise StopAfterCheck
+
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", folder),
+                        ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(top, "characterise", stop)
+    with pytest.raises(StopAfterCheck):
+        top.main()
+    assert checked == [True]

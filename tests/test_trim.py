@@ -160,10 +160,10 @@ def test_step_mode_refuses_an_unknown_mode(monkeypatch):
 # Logs
 # ========================================================================
 
-def levels_log(common=1.2575, step=0.002, probe_rise=(0.0039, 0.0038), outputs=None):
+def levels_log(common=1.2575, step=0.002, probe_rise=(0.0039, 0.0038), outputs=None, differential=0.006):
     nodes = [1.33 + step * k for k in range(trim.CODES)]
     outputs = outputs or (nodes[32], nodes[31])
-    lines = ["section common", f"v(outa) = {common}",
+    lines = ["section common", f"v(outa) = {common + differential / 2}", f"v(outb) = {common - differential / 2}",
              "section outputs", f"v(trimp) = {outputs[0]}", f"v(trimn) = {outputs[1]}", "section taps"]
     lines += [f"v(xdac.n{k}) = {value}" for k, value in enumerate(nodes)]
     lines += ["section probep", f"v(trimp) = {outputs[0] + probe_rise[0]}",
@@ -179,6 +179,16 @@ def test_levels_read():
     assert taps[0, 1] == pytest.approx(taps[63, 0])
     assert taps[0, 1] > taps[63, 1]
     assert ohms == pytest.approx([390e3, 380e3])
+
+
+def test_differential_read_with_its_sign():
+    assert trim.read_differential(levels_log(differential=-0.0042)) == pytest.approx(-0.0042)
+
+
+def test_levels_without_the_second_array_fail():
+    text = "\n".join(line for line in levels_log().splitlines() if not line.startswith("v(outb)"))
+    with pytest.raises(SimulationError, match="outb"):
+        trim.read_levels(text)
 
 
 def test_levels_missing_tap_fails():

@@ -8,14 +8,14 @@ is a breakpoint, so no step across a window exceeds the cap, but ngspice
 restarts at first order with a tenth of the step after each one, which
 costs three to four time points a corner.
 
-limiter: a gate that is high over each window switches on two sines in
-quadrature, each across its own capacitor. The charge of those
-capacitors sets the truncation error, so ngspice's own step control
-keeps the step near a fixed fraction of the sine's period while the gate
-is high, and one sine is never at a turning point of the error when the
-other is. The cap then holds by measurement: after each transient the
-control script takes the longest step that starts and ends with the gate
-high, and the bench refuses a run whose longest step exceeds the cap.
+limiter: a gate that is high over each window switches on eight sines,
+spread evenly over half a period, each across its own capacitor. The
+charge of those capacitors sets the truncation error, so ngspice's own
+step control keeps the step at a fixed fraction of the period while the
+gate is high. The cap then holds by measurement: after each transient
+the control script takes the longest step that starts and ends with the
+gate high, and the bench refuses a run whose longest step exceeds the
+cap.
 
 Neither circuit is tied to the netlist under test.
 """
@@ -24,10 +24,15 @@ import math
 
 from harness.characterise import wrap
 
-# Angular frequency of the limiter's sines for each cap. At reltol 1e-4 and
-# trtol 7 a sine of 1.4e10 rad/s held the step to 28 ps in the trim
-# bench's 40 ps windows, and the step scales with the period.
-LIMITER_RAD_PER_S = {0.04: 1.4e10, 0.02: 2.8e10}
+# Limiter sines. Near its zero crossings a sine's error estimate holds the
+# step to sqrt(72 trtol reltol)/omega, 0.224/omega at reltol 1e-4 and trtol
+# 7, and between them the charge tolerance lets it grow to 0.37/omega. With
+# eight phases a sixteenth of a period apart one sine is always within
+# 12 degrees of a crossing, so the step stays at the lower figure. ngspice
+# accepts a step up to 1/0.9 of the one its estimate allows, so omega puts
+# the held step at 0.83 of the cap and the longest near 0.93.
+LIMITER_RAD_PER_S = {0.04: 6.8e9, 0.02: 1.36e10}
+LIMITER_PAIRS = 4
 GATE_LEAD_NS = 0.2
 GATE_EDGE_NS = 0.05
 WORST_VECTOR = "step_worst"
@@ -52,7 +57,7 @@ def limiter_omega(cap_ns):
 
 
 def limiter_lines(windows, cap_ns):
-    """Gate over each (open, close) window in ns, and the two sines it switches."""
+    """Gate over each (open, close) window in ns, and the sines it switches."""
     omega = limiter_omega(cap_ns)
     points = ["0 0"]
     previous = -math.inf
@@ -63,11 +68,13 @@ def limiter_lines(windows, cap_ns):
         points += [f"{rise:.4f}n 0", f"{rise + GATE_EDGE_NS:.4f}n 1",
                    f"{closing:.4f}n 1", f"{closing + GATE_EDGE_NS:.4f}n 0"]
         previous = closing + GATE_EDGE_NS
-    return [wrap(["Vgate", "gate", "0", "PWL(", *points, ")"]),
-            f"Bsin   sin  0  V = v(gate)*sin({omega:g}*time)",
-            f"Bcos   cos  0  V = v(gate)*cos({omega:g}*time)",
-            "Csin   sin  0  1p",
-            "Ccos   cos  0  1p"]
+    lines = [wrap(["Vgate", "gate", "0", "PWL(", *points, ")"])]
+    for pair in range(LIMITER_PAIRS):
+        phase = math.pi * pair / (2 * LIMITER_PAIRS)
+        for name in ("sin", "cos"):
+            lines += [f"B{name}{pair}  {name}{pair}  0  V = v(gate)*{name}({omega:g}*time + {phase:.6f})",
+                      f"C{name}{pair}  {name}{pair}  0  1p"]
+    return lines
 
 
 def check_lines():

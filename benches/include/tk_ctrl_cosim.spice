@@ -12,13 +12,15 @@
 + SELN38 SELN39 SELN40 SELN41 SELN42 SELN43 SELN44 SELN45 SELN46 SELN47 SELN48
 + SELN49 SELN50 SELN51 SELN52 SELN53 SELN54 SELN55 SELN56 SELN57 SELN58 SELN59
 + CAL CALN DP0 DP1 DP2 DP3 DP4 DP5 DN0 DN1 DN2 DN3 DN4 DN5 RESPONSE VALID BUSY
-+ CAL_DONE CAL_RAIL ERR supply=1.8
++ CAL_DONE CAL_RAIL ERR CLK_EN supply=1.8
 
 * compiled controller
-* The model's path is absolute. signoff replaces $ROOT when it reads the
-* deck, and a command bench must do the same before it runs ngspice.
+* ngspice lowercases this line, sim_args included, so an absolute path
+* breaks under any folder with a capital letter. The controller is named
+* relative to ngspice's working folder, and every bench compiles it into
+* its own run folder and runs ngspice there.
 .model tk_ctrl_rtl d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/cosim/tk_ctrl.vvp"]
++ sim_args=["tk_ctrl.vvp"]
 + delay=300p queue_size=512
 
 * input threshold
@@ -128,7 +130,7 @@ Actrl [ clk_d rst_n_d recal_d start_d ch59_d ch58_d ch57_d ch56_d ch55_d
 + seln11_d seln10_d seln9_d seln8_d seln7_d seln6_d seln5_d seln4_d seln3_d
 + seln2_d seln1_d seln0_d cal_d caln_inverse_d dp5_d dp4_d dp3_d dp2_d dp1_d
 + dp0_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d response_d valid_d busy_d cal_done_d
-+ cal_rail_d err_d ]
++ cal_rail_d err_d clk_en_d ]
 + tk_ctrl_rtl
 
 * output bridges
@@ -141,7 +143,7 @@ Aout [ seln59_d seln58_d seln57_d seln56_d seln55_d seln54_d seln53_d seln52_d
 + seln11_d seln10_d seln9_d seln8_d seln7_d seln6_d seln5_d seln4_d seln3_d
 + seln2_d seln1_d seln0_d cal_d caln_inverse_d dp5_d dp4_d dp3_d dp2_d dp1_d
 + dp0_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d response_d valid_d busy_d cal_done_d
-+ cal_rail_d err_d ]
++ cal_rail_d err_d clk_en_d ]
 + [ seln59_a seln58_a seln57_a seln56_a seln55_a seln54_a seln53_a seln52_a
 + seln51_a seln50_a seln49_a seln48_a seln47_a seln46_a seln45_a seln44_a
 + seln43_a seln42_a seln41_a seln40_a seln39_a seln38_a seln37_a seln36_a
@@ -151,7 +153,7 @@ Aout [ seln59_d seln58_d seln57_d seln56_d seln55_d seln54_d seln53_d seln52_d
 + seln11_a seln10_a seln9_a seln8_a seln7_a seln6_a seln5_a seln4_a seln3_a
 + seln2_a seln1_a seln0_a cal_a caln_inverse_a dp5_a dp4_a dp3_a dp2_a dp1_a
 + dp0_a dn5_a dn4_a dn3_a dn2_a dn1_a dn0_a response_a valid_a busy_a cal_done_a
-+ cal_rail_a err_a ]
++ cal_rail_a err_a clk_en_a ]
 + tk_ctrl_out
 
 * output drivers
@@ -237,6 +239,7 @@ Xbuf_busy      busy_a      VSSD VSSD VDDD VDDD BUSY      sky130_fd_sc_hd__buf_2
 Xbuf_cal_done  cal_done_a  VSSD VSSD VDDD VDDD CAL_DONE  sky130_fd_sc_hd__buf_2
 Xbuf_cal_rail  cal_rail_a  VSSD VSSD VDDD VDDD CAL_RAIL  sky130_fd_sc_hd__buf_2
 Xbuf_err       err_a       VSSD VSSD VDDD VDDD ERR       sky130_fd_sc_hd__buf_2
+Xbuf_clk_en    clk_en_a    VSSD VSSD VDDD VDDD CLK_EN    sky130_fd_sc_hd__buf_2
 
 * output wire loads
 Cout_seln59    SELN59    VSSD  5f
@@ -319,4 +322,5 @@ Cout_busy      BUSY      VSSD  5f
 Cout_cal_done  CAL_DONE  VSSD  5f
 Cout_cal_rail  CAL_RAIL  VSSD  5f
 Cout_err       ERR       VSSD  5f
+Cout_clk_en    CLK_EN    VSSD  5f
 .ends tk_ctrl_cosim

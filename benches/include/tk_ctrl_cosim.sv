@@ -26,7 +26,8 @@ module tk_ctrl_cosim (
     output logic        busy,
     output logic        cal_done,
     output logic        cal_rail,
-    output logic        err
+    output logic        err,
+    output logic        clk_en
 );
 
     logic caln;
@@ -59,7 +60,8 @@ module tk_ctrl_cosim (
         .busy,
         .cal_done,
         .cal_rail,
-        .err
+        .err,
+        .clk_en
     );
 
 endmodule

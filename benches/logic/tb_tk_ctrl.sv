@@ -25,6 +25,8 @@ module tb_tk_ctrl;
     localparam int LIGHT_WAIT     = 64;
     localparam int VOTE_FIRES     = 7;
     localparam int VOTE_ONES      = 4;
+    localparam int FIRE_LEAD      = 4;
+    localparam int TIE_SETTLE     = 8;
     localparam int STEP_CYCLES    = STEP_WAIT + STEP_FIRES;
     localparam int SEARCH_CYCLES  = STARTUP_CYCLES + 6 * STEP_CYCLES;
     localparam int HEAVY_CYCLES   = HEAVY_WAIT + VOTE_FIRES;
@@ -44,7 +46,7 @@ module tb_tk_ctrl;
     logic [59:0] seln;
     logic        cal, caln;
     logic [5:0]  trimp, trimn;
-    logic        response, valid, busy, cal_done, cal_rail, err;
+    logic        response, valid, busy, cal_done, cal_rail, err, clk_en;
 
     tk_ctrl dut (.*);
 
@@ -54,10 +56,12 @@ module tb_tk_ctrl;
     // Comparator and array model
     // ====================================================================
 
-    // The comparator fires on the rising edge and its latch holds the
-    // decision for a full cycle. A fire taken before the inputs have
-    // settled returns the opposite of the settled decision, so a short
-    // wait in the controller shows up as wrong bits.
+    // The kit's clock gate passes a rising edge to the comparator only if
+    // CLK_EN was high in the low phase before it. On every other edge the
+    // comparator stays precharged and the latch holds Q. A fire taken
+    // before the inputs have settled returns the opposite of the settled
+    // decision, so a short wait in the controller shows up as wrong bits.
+    bit     fired       = 1'b0;
     real    offset_mv   = 0.0;
     real    noise_mv    = 0.0;
     real    forced_mv   = 0.0;
@@ -104,18 +108,21 @@ module tb_tk_ctrl;
     always @(posedge clk) begin : fire
         real settled, noisy;
         logic [59:0] selected;
+        fired = clk_en === 1'b1;
         #1;
-        selected = ~seln;
-        if (forcing)  settled = forced_mv;
-        else if (cal) settled = residual_mv(trimp, trimn);
-        else          settled = array_mv(selected) + residual_mv(trimp, trimn);
-        noisy = settled + noise_mv * $dist_normal(seed, 0, 1000) / 1000.0;
-        if (!cal && selected == '0)
-            q <= 1'($dist_uniform(seed, 0, 1));
-        else if ($realtime - changed_ns < settle_ns(selected))
-            q <= !(settled > 0.0);
-        else
-            q <= noisy > 0.0;
+        if (fired) begin
+            selected = ~seln;
+            if (forcing)  settled = forced_mv;
+            else if (cal) settled = residual_mv(trimp, trimn);
+            else          settled = array_mv(selected) + residual_mv(trimp, trimn);
+            noisy = settled + noise_mv * $dist_normal(seed, 0, 1000) / 1000.0;
+            if (!cal && selected == '0)
+                q <= 1'($dist_uniform(seed, 0, 1));
+            else if ($realtime - changed_ns < settle_ns(selected))
+                q <= !(settled > 0.0);
+            else
+                q <= noisy > 0.0;
+        end
     end
 
     // ====================================================================
@@ -142,13 +149,17 @@ module tb_tk_ctrl;
     // compared with it 1 ns later. It also holds the two edges of the reset
     // synchroniser and the cycle with CAL and CALN both high at each change
     // of input. The centring step follows the sixth search step unless the
-    // search ended at code 63.
-    typedef enum {SYNC, CALIBRATE, IDLE, RESPOND} phase_t;
+    // search ended at code 63, and the tie settle follows the calibration.
+    // CLK_EN is predicted from the edge counts alone, as the enable of the
+    // rising edge before the next sampling edge.
+    typedef enum {SYNC, CALIBRATE, UNTIE, IDLE, RESPOND} phase_t;
 
     phase_t      phase;
     int          phase_edges;
     int          wait_cycles;
+    bit          light_request;
     logic [7:0]  samples = '0;
+    logic [7:0]  enables = '0;
     logic [59:0] model_seln;
     logic        model_cal;
     logic        model_caln;
@@ -161,6 +172,14 @@ module tb_tk_ctrl;
     logic        model_cal_done;
     logic        model_cal_rail;
     logic        model_err;
+    logic        model_clk_en;
+    logic        model_rail;
+    int          window_fires;
+    int          stray_fires = 0;
+    int          step_fires_seen = 0;
+    int          heavy_fires_seen = 0;
+    int          light_fires_seen = 0;
+    int          untie_seen = 0;
     int          cal_seen [9];
     int          vote_seen [8];
     int          centring_seen [2];
@@ -188,16 +207,39 @@ module tb_tk_ctrl;
         model_cal_done = 1'b0;
         model_cal_rail = 1'b0;
         model_err      = 1'b0;
+        model_clk_en   = 1'b0;
+        window_fires   = 0;
     endtask
 
+    // The rail flag is held until the tie settle ends.
     task automatic model_finish(input logic [5:0] code, input logic centred);
-        phase          = IDLE;
-        model_trimp    = code;
-        model_trimn    = code;
-        model_caln     = 1'b1;
-        model_busy     = 1'b0;
-        model_cal_done = 1'b1;
-        model_cal_rail = centred ? code == 6'd0 : 1'b1;
+        phase       = UNTIE;
+        phase_edges = 0;
+        model_trimp = code;
+        model_trimn = code;
+        model_caln  = 1'b1;
+        model_rail  = centred ? code == 6'd0 : 1'b1;
+    endtask
+
+    // Enable of the rising edge before the next sampling edge
+    function automatic logic model_fires();
+        int next;
+        next = phase_edges + 1;
+        case (phase)
+            CALIBRATE: return next > STARTUP_CYCLES
+                              && (next - STARTUP_CYCLES - 1) % STEP_CYCLES >= STEP_WAIT - FIRE_LEAD;
+            RESPOND:   return light_request || next > wait_cycles - FIRE_LEAD;
+            default:   return 1'b0;
+        endcase
+    endfunction
+
+    // Every counted decision must come from an enabled edge.
+    task automatic check_window(input int fires, input int expected, input string what);
+        check(ones_of(enables, fires) == fires,
+              $sformatf("%s counted %0d disabled edges", what, fires - ones_of(enables, fires)));
+        check(window_fires == expected,
+              $sformatf("%s fired on %0d edges, expected %0d", what, window_fires, expected));
+        window_fires = 0;
     endtask
 
     task automatic model_edge(input logic take_recal, input logic take_start,
@@ -225,6 +267,8 @@ module tb_tk_ctrl;
                 if (step > 0 && step % STEP_CYCLES == 0) begin
                     ones = ones_of(samples, STEP_FIRES);
                     cal_seen[ones]++;
+                    step_fires_seen = window_fires;
+                    check_window(STEP_FIRES, FIRE_LEAD + STEP_FIRES, "calibration step");
                     if (step / STEP_CYCLES <= 6) begin
                         // search step
                         bit_index = 6 - step / STEP_CYCLES;
@@ -252,6 +296,16 @@ module tb_tk_ctrl;
                 end
             end
 
+            UNTIE: begin
+                untie_seen++;
+                if (phase_edges == TIE_SETTLE) begin
+                    phase          = IDLE;
+                    model_busy     = 1'b0;
+                    model_cal_done = 1'b1;
+                    model_cal_rail = model_rail;
+                end
+            end
+
             IDLE:
                 if (take_recal) begin
                     phase          = CALIBRATE;
@@ -268,11 +322,12 @@ module tb_tk_ctrl;
                     model_valid    = 1'b0;
                     model_err      = word == '0;
                     if (word != '0) begin
-                        phase       = RESPOND;
-                        phase_edges = 0;
-                        wait_cycles = set_bits(word) >= HEAVY_BITS ? HEAVY_WAIT : LIGHT_WAIT;
-                        model_seln  = ~word;
-                        model_busy  = 1'b1;
+                        phase         = RESPOND;
+                        phase_edges   = 0;
+                        light_request = set_bits(word) < HEAVY_BITS;
+                        wait_cycles   = light_request ? LIGHT_WAIT : HEAVY_WAIT;
+                        model_seln    = ~word;
+                        model_busy    = 1'b1;
                     end
                 end
 
@@ -280,6 +335,13 @@ module tb_tk_ctrl;
                 if (phase_edges == wait_cycles + VOTE_FIRES) begin
                     ones = ones_of(samples, VOTE_FIRES);
                     vote_seen[ones]++;
+                    if (light_request) begin
+                        light_fires_seen = window_fires;
+                        check_window(VOTE_FIRES, LIGHT_WAIT + VOTE_FIRES, "light request");
+                    end else begin
+                        heavy_fires_seen = window_fires;
+                        check_window(VOTE_FIRES, FIRE_LEAD + VOTE_FIRES, "heavy request");
+                    end
                     phase          = IDLE;
                     model_seln     = '0;
                     model_response = ones >= VOTE_ONES;
@@ -288,6 +350,8 @@ module tb_tk_ctrl;
                 end
 
         endcase
+
+        model_clk_en = model_fires();
     endtask
 
     task automatic compare(input string name, input logic [59:0] seen, input logic [59:0] expected);
@@ -304,10 +368,19 @@ module tb_tk_ctrl;
         foreach (lowest_seen[i]) lowest_seen[i] = 0;
     end
 
-    always @(negedge rst_n) model_reset();
+    // A fire taken just before a reset belongs to the abandoned window.
+    always @(negedge rst_n) begin
+        model_reset();
+        fired = 1'b0;
+    end
 
     always @(negedge clk) begin : sampling_edge
         samples = {samples[6:0], q};
+        enables = {enables[6:0], fired};
+        if (fired) begin
+            if (phase == CALIBRATE || phase == RESPOND) window_fires++;
+            else                                        stray_fires++;
+        end
         if (rst_n === 1'b1) model_edge(recal, start, challenge);
         #1;
         compare("seln",     seln,          model_seln);
@@ -321,7 +394,13 @@ module tb_tk_ctrl;
         compare("cal_done", 60'(cal_done), 60'(model_cal_done));
         compare("cal_rail", 60'(cal_rail), 60'(model_cal_rail));
         compare("err",      60'(err),      60'(model_err));
+        compare("clk_en",   60'(clk_en),   60'(model_clk_en));
         count_unknown();
+        if (phase == UNTIE)
+            check(busy === 1'b1 && cal_done === 1'b0 && clk_en === 1'b0 && seln === '0
+                  && caln === 1'b1 && (phase_edges == 0 || cal === 1'b0),
+                  $sformatf("tie settle cycle %0d: busy %b, cal %b, clk_en %b, %0d cells off",
+                            phase_edges, busy, cal, clk_en, set_bits(seln)));
     end
 
     // CAL and CALN are watched at every change from the first reset on, not
@@ -385,9 +464,9 @@ module tb_tk_ctrl;
         return code;
     endfunction
 
-    // Cycles from the edge that takes RECAL to the edge that ends calibration
+    // Cycles from the edge that takes RECAL to the edge that drops BUSY
     function automatic int calibration_cycles(input logic [5:0] searched);
-        return searched == 6'd63 ? SEARCH_CYCLES : SEARCH_CYCLES + STEP_CYCLES;
+        return (searched == 6'd63 ? SEARCH_CYCLES : SEARCH_CYCLES + STEP_CYCLES) + TIE_SETTLE;
     endfunction
 
     task automatic calibrate(input real offset, input real noise, input bit quiet);
@@ -406,10 +485,8 @@ module tb_tk_ctrl;
         check(valid === kept_valid && response === kept_response, "recal keeps valid and response");
         check(taken == calibration_cycles(model_searched) - 1,
               $sformatf("calibration from code %0d took %0d cycles", model_searched, taken + 1));
-        check(cal === 1'b1 && caln === 1'b1 && cal_done === 1'b1, "calibration done, input released");
-        @(negedge clk);
-        #2;
-        check(cal === 1'b0 && caln === 1'b1, "operating input selected one cycle later");
+        check(cal === 1'b0 && caln === 1'b1 && cal_done === 1'b1 && clk_en === 1'b0,
+              "calibration done, operating input selected");
         check(trimp === trimn, $sformatf("codes %0d and %0d differ after calibration", trimp, trimn));
         check(cal_rail === (trimp == 6'd0 || model_searched == 6'd63), "cal_rail follows the code");
         expect_code = reference_code(offset);
@@ -477,6 +554,7 @@ module tb_tk_ctrl;
         n += (^cal_done === 1'bx);
         n += (^cal_rail === 1'bx);
         n += (^err === 1'bx);
+        n += (^clk_en === 1'bx);
         if (n > unknown_outputs) unknown_outputs = n;
     endtask
 
@@ -484,7 +562,7 @@ module tb_tk_ctrl;
         count_unknown();
         check(seln === '0 && cal === 1'b1 && caln === 1'b1 && trimp === 6'd32 && trimn === 6'd32
               && busy === 1'b1 && valid === 1'b0 && response === 1'b0 && cal_done === 1'b0
-              && cal_rail === 1'b0 && err === 1'b0, {"reset state ", when});
+              && cal_rail === 1'b0 && err === 1'b0 && clk_en === 1'b0, {"reset state ", when});
     endtask
 
     // ====================================================================
@@ -647,6 +725,16 @@ module tb_tk_ctrl;
               "start and recal ignored in the centring step");
         wait_idle(taken);
         check(trimp === reference_code(offset_mv) && trimn === trimp, "centring unaffected by requests");
+        pulse_recal();
+        wait (phase == UNTIE);
+        pulse_recal();
+        pulse_start(random_word(40));
+        cycles(1);
+        check(phase == UNTIE && seln === '0 && cal === 1'b0 && busy === 1'b1 && cal_done === 1'b0,
+              "start and recal ignored in the tie settle");
+        wait_idle(taken);
+        check(seln === '0 && trimp === reference_code(offset_mv) && trimn === trimp,
+              "tie settle unaffected by requests");
 
         // start and recal together
         @(posedge clk);
@@ -714,6 +802,16 @@ module tb_tk_ctrl;
         check(taken == SYNC_CYCLES + calibration_cycles(reference_search(-7.7)),
               $sformatf("calibration after a reset in the centring step took %0d cycles", taken));
         check(trimp === reference_code(-7.7) && trimn === trimp, "calibration after a reset in the centring step");
+        pulse_recal();
+        wait (phase == UNTIE);
+        cycles(3);
+        #11 rst_n = 1'b0;
+        #1 check_reset_state("in the tie settle");
+        cycles(1);
+        #5 rst_n = 1'b1;
+        wait_idle(taken);
+        check(taken == SYNC_CYCLES + calibration_cycles(reference_search(-7.7)),
+              $sformatf("calibration after a reset in the tie settle took %0d cycles", taken));
         pulse_start(random_word(30));
         cycles(HEAVY_WAIT + 3);
         #9 rst_n = 1'b0;
@@ -749,7 +847,12 @@ module tb_tk_ctrl;
         foreach (vote_seen[i]) $write(" %0d", vote_seen[i]);
         $write("\ncentring steps kept %0d and raised %0d (from code 0: %0d and %0d), skipped at 63 %0d",
                centring_seen[1], centring_seen[0], lowest_seen[1], lowest_seen[0], skipped_seen);
-        $write("\n");
+        $write("\nfires per window: calibration step %0d, heavy request %0d, light request %0d",
+               step_fires_seen, heavy_fires_seen, light_fires_seen);
+        $write("\nfires outside a window %0d, tie settle cycles %0d\n", stray_fires, untie_seen);
+
+        check(stray_fires == 0, $sformatf("%0d fires outside a window", stray_fires));
+        check(untie_seen > 0, "tie settle never seen");
 
         check(unknown_outputs == 0, $sformatf("%0d outputs unknown at a sampling edge", unknown_outputs));
         $display("failures = %0d", failures);

@@ -18,7 +18,7 @@ module tb_tk_ctrl_reset;
     logic [59:0] seln;
     logic        cal, caln;
     logic [5:0]  trimp, trimn;
-    logic        response, valid, busy, cal_done, cal_rail, err;
+    logic        response, valid, busy, cal_done, cal_rail, err, clk_en;
     bit          running = 1'b0;
     integer      seed = 7;
 
@@ -26,22 +26,22 @@ module tb_tk_ctrl_reset;
 
     always #(PERIOD_NS / 2) if (running) clk = ~clk;
 
-    // comparator stand-in
-    always @(posedge clk) #1 q <= 1'($dist_uniform(seed, 0, 1));
+    // comparator stand-in, firing only on enabled edges
+    always @(posedge clk) if (clk_en === 1'b1) #1 q <= 1'($dist_uniform(seed, 0, 1));
 
     // ====================================================================
     // Unknown monitor
     // ====================================================================
 
-    logic [10:0] ever_unknown = '0;
+    logic [11:0] ever_unknown = '0;
     bit          armed = 1'b0;
     int          checks = 0;
 
     task automatic sample();
-        logic [10:0] now;
+        logic [11:0] now;
         now = {^seln === 1'bx, ^cal === 1'bx, ^caln === 1'bx, ^trimp === 1'bx, ^trimn === 1'bx,
                ^response === 1'bx, ^valid === 1'bx, ^busy === 1'bx,
-               ^cal_done === 1'bx, ^cal_rail === 1'bx, ^err === 1'bx};
+               ^cal_done === 1'bx, ^cal_rail === 1'bx, ^err === 1'bx, ^clk_en === 1'bx};
         if (now != '0) $display("unknown outputs at %0t ns: %b", $time, now);
         ever_unknown |= now;
         checks++;
@@ -49,7 +49,7 @@ module tb_tk_ctrl_reset;
 
     always @(negedge clk) if (armed) #1 sample();
 
-    function automatic int count_ones(input logic [10:0] bits);
+    function automatic int count_ones(input logic [11:0] bits);
         int n = 0;
         foreach (bits[i]) n += bits[i];
         return n;

@@ -184,6 +184,7 @@ def main():
     header = workdir / f"header_seed{SEED}.spice"
     header.write_text(mismatch_header(header_path.read_text(), SEED))
     wrapper = top.build_controller(workdir)
+    top.check_controller(header, netlist, vdd, wrapper, workdir)
 
     timing = top.controller_timing()
     requests, end_cycle = record_schedule(top.challenges(), timing)

@@ -45,7 +45,10 @@ WINDOW_NS = 4.5 if SLOW_PROCESS else 2.5
 # time-step record compares them with a finer run that has neither.
 TRANSIENT_OPTIONS = ".options klu xtrtol=7 bypass=1"
 STANDARD_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2",
-                  "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkbuf_4"]
+                  "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__clkbuf_4",
+                  "sky130_fd_sc_hd__dlclkp_1"]
+CONTROLLER = "tk_ctrl.vvp"
+LOAD_CHECK_NS = 1000.0
 
 
 class BenchError(RuntimeError):
@@ -68,9 +71,9 @@ def challenges():
 
 
 def first_request_cycle(timing):
-    """A few cycles after the calibration's last fire, when BUSY has fallen."""
+    """A few cycles after the tie has settled, when BUSY has fallen."""
     calibration = timing["STARTUP_CYCLES"] + SEARCH_STEPS * (timing["STEP_WAIT"] + timing["STEP_FIRES"])
-    return RESET_CYCLES + 3 + calibration + REQUEST_GAP_CYCLES
+    return RESET_CYCLES + 3 + calibration + timing["TIE_SETTLE"] + REQUEST_GAP_CYCLES
 
 
 def schedule(words, timing):
@@ -99,7 +102,7 @@ def controller_timing():
     found = {name: int(value) for name, value in
              re.findall(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text)}
     names = ["STARTUP_CYCLES", "STEP_WAIT", "STEP_FIRES", "STEP_ONES", "HEAVY_BITS",
-             "HEAVY_WAIT", "LIGHT_WAIT", "VOTE_FIRES"]
+             "HEAVY_WAIT", "LIGHT_WAIT", "VOTE_FIRES", "FIRE_LEAD", "TIE_SETTLE"]
     missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"rtl/tk_ctrl.sv lacks {', '.join(missing)}")
@@ -111,6 +114,25 @@ def settle_cycles(word, timing):
     return timing["HEAVY_WAIT"] if heavy else timing["LIGHT_WAIT"]
 
 
+def search_cycles(first_edge, timing):
+    """Counted rising edges of a calibration whose first STARTUP tick is the falling edge of first_edge.
+
+    Six search steps and the centring step are alike in timing.
+    """
+    cycles = []
+    for step in range(SEARCH_STEPS):
+        count = (first_edge + timing["STARTUP_CYCLES"]
+                 + step * (timing["STEP_WAIT"] + timing["STEP_FIRES"]) + timing["STEP_WAIT"])
+        cycles += [count - 1 + fire for fire in range(timing["STEP_FIRES"])]
+    return cycles
+
+
+def vote_cycles(cycle, word, timing):
+    """Counted rising edges of a request whose START is sampled at the end of cycle."""
+    count = cycle + 2 + settle_cycles(word, timing)
+    return [count - 1 + fire for fire in range(timing["VOTE_FIRES"])]
+
+
 def decision_cycles(requests, timing):
     """Cycles whose rising edge takes a decision that the controller counts.
 
@@ -118,19 +140,8 @@ def decision_cycles(requests, timing):
     sequencer first runs on the third. The falling edge that closes cycle k
     samples the decision taken at the rising edge of cycle k.
     """
-    first_edge = RESET_CYCLES + 3
-    # six search steps and the centring step, alike in timing
-    search = []
-    for step in range(SEARCH_STEPS):
-        count = (first_edge + timing["STARTUP_CYCLES"]
-                 + step * (timing["STEP_WAIT"] + timing["STEP_FIRES"]) + timing["STEP_WAIT"])
-        search += [count - 1 + fire for fire in range(timing["STEP_FIRES"])]
-    votes = []
-    for cycle, _, word in requests:
-        if word == 0:
-            continue
-        count = cycle + 2 + settle_cycles(word, timing)
-        votes.append([count - 1 + fire for fire in range(timing["VOTE_FIRES"])])
+    search = search_cycles(RESET_CYCLES + 3, timing)
+    votes = [vote_cycles(cycle, word, timing) for cycle, _, word in requests if word != 0]
     return search, votes
 
 
@@ -167,8 +178,8 @@ def standard_cell_text():
     return "\n".join(pieces)
 
 
-def core_instance():
-    ports = ["vdda", "0", "iref", "clk", "cal", "caln"] + [f"dp{i}" for i in range(6)]
+def core_instance(enable="clk_en"):
+    ports = ["vdda", "0", "iref", "clk", enable, "cal", "caln"] + [f"dp{i}" for i in range(6)]
     ports += [f"dn{i}" for i in range(6)]
     ports += [f"seln{i}" for i in range(CELLS)] + ["q", "qn", "tk_core"]
     return wrap(["Xcore"] + ports)
@@ -201,7 +212,7 @@ def characterisation_deck(header, netlist, iref_ua):
     return "\n".join([
         "trait-key top: one-hot characterisation of the core's arrays",
         preamble(header, netlist),
-        core_instance(),
+        core_instance("vdda"),
         "Vdda vdda 0 {vdd}",
         "Vddd vddd 0 {vdd}",
         f"Iref vdda iref {iref_ua}u",
@@ -275,10 +286,15 @@ def pwl(name, node, events, vdd):
 
 
 def transient_circuit(header, netlist, requests, vdd, wrapper, cap_ns=STEP_CAP_NS,
-                      options=TRANSIENT_OPTIONS, limiter=True):
-    """The macro, its controller and the stimulus; cap_ns None leaves the step free."""
+                      options=TRANSIENT_OPTIONS, limiter=True, recal_cycles=(), decisions=None):
+    """The macro, its controller and the stimulus; cap_ns None leaves the step free.
+
+    decisions, when given, lists the counted cycles to cap instead of those
+    of one calibration and the requests.
+    """
+    recal_events = [(0, 0)] + [event for cycle in recal_cycles for event in ((cycle, 1), (cycle + 1, 0))]
     stimulus = [pwl("Vrstn", "rst_n", [(0, 0), (RESET_CYCLES, 1)], vdd),
-                pwl("Vrecal", "recal", [(0, 0)], vdd)]
+                pwl("Vrecal", "recal", recal_events, vdd)]
     start_events, bit_events = [(0, 0)], {i: [(0, 0)] for i in range(CELLS)}
     for cycle, _, word in requests:
         start_events += [(cycle, 1), (cycle + 1, 0)]
@@ -292,7 +308,7 @@ def transient_circuit(header, netlist, requests, vdd, wrapper, cap_ns=STEP_CAP_N
                    + [f"ch{i}" for i in range(CELLS)] + ["q"]
                    + [f"seln{i}" for i in range(CELLS)]
                    + ["cal", "caln"] + [f"dp{i}" for i in range(6)] + [f"dn{i}" for i in range(6)]
-                   + ["response", "valid", "busy", "cal_done", "cal_rail", "err",
+                   + ["response", "valid", "busy", "cal_done", "cal_rail", "err", "clk_en",
                       "tk_ctrl_cosim", f"supply={vdd:g}"])
 
     lines = [preamble(header, netlist),
@@ -307,8 +323,10 @@ def transient_circuit(header, netlist, requests, vdd, wrapper, cap_ns=STEP_CAP_N
              control,
              options]
     if cap_ns:
-        search, votes = decision_cycles(requests, controller_timing())
-        lines.append(step_cap_source(search + sum(votes, []), cap_ns, limiter))
+        if decisions is None:
+            search, votes = decision_cycles(requests, controller_timing())
+            decisions = search + sum(votes, [])
+        lines.append(step_cap_source(decisions, cap_ns, limiter))
     return "\n".join(lines)
 
 
@@ -389,19 +407,78 @@ def responses(log, requests, vdd):
 # ========================================================================
 
 def build_controller(workdir):
-    """Compile the RTL into this run's folder and point a copy of the co-simulation wrapper at it."""
-    vvp = workdir / "tk_ctrl.vvp"
+    """Compile the RTL into the run folder, beside a copy of the co-simulation wrapper.
+
+    The wrapper names the controller relative to ngspice's working folder,
+    which is the run folder, so no path above it reaches ngspice.
+    """
+    workdir = Path(workdir)
+    vvp = workdir / CONTROLLER
     status = subprocess.run(["iverilog", "-g2012", "-s", "tk_ctrl_cosim", "-o", str(vvp),
                              str(ROOT / "benches/include/tk_ctrl_cosim.sv"),
                              str(ROOT / "rtl/tk_ctrl.sv")])
     if status.returncode != 0 or not vvp.is_file():
         raise BenchError("controller build for co-simulation failed")
     wrapper = (ROOT / "benches/include/tk_ctrl_cosim.spice").read_text()
-    if "$ROOT/build/cosim/tk_ctrl.vvp" not in wrapper:
-        raise BenchError("co-simulation wrapper no longer names $ROOT/build/cosim/tk_ctrl.vvp")
+    if f'sim_args=["{CONTROLLER}"]' not in wrapper:
+        raise BenchError(f"co-simulation wrapper does not name {CONTROLLER} in its run folder")
     local = workdir / "tk_ctrl_cosim.spice"
-    local.write_text(wrapper.replace("$ROOT/build/cosim/tk_ctrl.vvp", str(vvp)))
+    local.write_text(wrapper)
     return local
+
+
+def load_check_deck(header, netlist, vdd, wrapper):
+    """The controller alone through reset, to show that d_cosim loaded it."""
+    control = wrap(["Xctrl", "vddd", "0", "clk", "rst_n", "lo", "lo"] + ["lo"] * CELLS + ["lo"]
+                   + [f"seln{i}" for i in range(CELLS)]
+                   + ["cal", "caln"] + [f"dp{i}" for i in range(6)] + [f"dn{i}" for i in range(6)]
+                   + ["response", "valid", "busy", "cal_done", "cal_rail", "err", "clk_en",
+                      "tk_ctrl_cosim", f"supply={vdd:g}"])
+    return "\n".join([
+        "trait-key top: controller load check",
+        f".include {header}",
+        f".include {netlist}",
+        standard_cell_text(),
+        f".include {wrapper}",
+        "Vddd vddd 0 {vdd}",
+        "Vlo lo 0 0",
+        f"Vclk clk 0 PULSE(0 {vdd:g} 40n 1n 1n 39n {PERIOD_NS:g}n)",
+        pwl("Vrstn", "rst_n", [(0, 0), (RESET_CYCLES, 1)], vdd),
+        control,
+        ".control",
+        "save busy caln",
+        f"tran 5n {LOAD_CHECK_NS:g}n",
+        f"meas tran busy_v find v(busy) at={LOAD_CHECK_NS - 20:g}n",
+        f"meas tran caln_v find v(caln) at={LOAD_CHECK_NS - 20:g}n",
+        "print busy_v caln_v",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def check_controller(header, netlist, vdd, wrapper, workdir):
+    """Fail within seconds, naming the controller, when d_cosim has not loaded it.
+
+    ngspice reports a missing or unreadable controller and then runs on
+    without it, so the check reads both the log and the controller's
+    levels once calibration has started: BUSY high, and CALN low, which
+    the controller leaves high until it runs.
+    """
+    vvp = Path(workdir) / CONTROLLER
+    if not vvp.is_file():
+        raise BenchError(f"controller {vvp} is missing")
+    try:
+        log = run(load_check_deck(header, netlist, vdd, wrapper), workdir, "controller_check")
+    except SimulationError as error:
+        raise BenchError(f"controller {CONTROLLER} did not load in d_cosim: {error}") from None
+    if re.search(r"mismatched XSPICE/co-simulator|unable to open", log, re.I):
+        raise BenchError(f"controller {CONTROLLER} did not load in d_cosim")
+    values = read_measures(log, ["busy_v", "caln_v"])
+    if not values["busy_v"] > 0.75 * vdd:
+        raise BenchError(f"controller {CONTROLLER} did not load (BUSY at {values['busy_v']:.3f} V)")
+    if not values["caln_v"] < 0.25 * vdd:
+        raise BenchError(f"controller {CONTROLLER} did not start calibration (CALN at {values['caln_v']:.3f} V)")
+    return values
 
 
 def cpu_seconds():
@@ -422,6 +499,7 @@ def main():
     os.environ["SPICE_USERINIT_DIR"] = str(workdir)
     header_text = header_path.read_text()
     wrapper = build_controller(workdir)
+    check_controller(header_path, netlist, vdd, wrapper, workdir)
 
     words = challenges()
     requests, end_cycle = schedule(words, controller_timing())

@@ -37,7 +37,7 @@ def jobs():
 
 def curve_control(vdd, taps, tap_common, mode, clocked):
     """Stand-ins aligned for operation, then one bisection at each curve code with INN on OUTB."""
-    common, _, level_op = clocked
+    common, _, level_op, *_ = clocked
     deltas = taps - tap_common
     # the control language takes no continuation lines, so one element a line
     table = [f"let tapp = vector({trim.CODES})", f"let tapn = vector({trim.CODES})"]

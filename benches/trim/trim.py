@@ -74,6 +74,8 @@ HELD_JOB = Job("held", 16.0, 0.05)
 ALL_JOBS = JOBS + (HELD_JOB,)
 BASE = {"above": "found", "below": "found", "low": "found", "high": "low", "held": "found"}
 HELD_VARIABLE = "TRIM_HELD"
+TIE_VARIABLE = "TRIM_TIE_DV_MV"
+SHIFT_VARIABLE = "TRIM_OP_SHIFT_MV"
 
 
 def step_estimate(trips):
@@ -172,7 +174,8 @@ def read_levels(log):
     flows through the string segments above the other.
     """
     found = characterise.sections(log)
-    common = characterise.pick(characterise.section(found, "common"), ["v(outa)"], "common")[0]
+    common = float(np.mean(characterise.pick(characterise.section(found, "common"), ["v(outa)", "v(outb)"],
+                                             "common")))
     nodes = characterise.pick(characterise.section(found, "taps"), tap_names(), "taps")
     taps = np.column_stack([nodes, nodes[::-1]])
     outputs = characterise.pick(characterise.section(found, "outputs"), ["v(trimp)", "v(trimn)"], "outputs")
@@ -190,12 +193,20 @@ def read_levels(log):
     return common, taps, ohms
 
 
-def read_clocked(log):
-    """Level of OUTA just before a rising CLK edge while the comparator fires, in both modes.
+def read_differential(log):
+    """The die's all-selected differential OUTA - OUTB, in volts, from the levels deck."""
+    found = characterise.sections(log)
+    outa, outb = characterise.pick(characterise.section(found, "common"), ["v(outa)", "v(outb)"], "common")
+    return outa - outb
 
-    Each fire kicks OUTA through the mux, and the array's output rectifies
-    the kick, so the clocked level sits below its operating point by some
-    millivolts at ss_cold. The stand-ins are set to these levels.
+
+def read_clocked(log):
+    """Mean level of OUTA and OUTB just before a rising CLK edge while the comparator fires.
+
+    Each fire kicks both arrays through the input switches, and the
+    arrays' outputs rectify the kick, so the clocked level sits off the
+    operating point by some millivolts at ss_cold. The stand-ins are set
+    to these levels, with the tie closed and then open.
     """
     found = characterise.sections(log)
     levels = {mode: characterise.pick(characterise.section(found, f"clocked_{mode}"), [f"clocked_{mode}"],
@@ -204,6 +215,12 @@ def read_clocked(log):
         if not 0.5 < level < 2.0:
             raise SimulationError(f"clocked level of OUTA in {mode} mode ({level:.3f} V) is out of range")
     return levels["cal"], levels["op"]
+
+
+def tie_drop(log):
+    """OUTA - OUTB with the tie closed on the stand-ins' differential, in volts."""
+    found = characterise.sections(log)
+    return characterise.pick(characterise.section(found, "search"), ["tie_drop"], "search")[0]
 
 
 def read_search(log):
@@ -273,9 +290,9 @@ def read_decisions(log):
 # Decks
 # ========================================================================
 
-def array_line():
-    return characterise.wrap(["Xarr", "vdda", "0", "vb", "vc", *["seln"] * characterise.CELLS,
-                              "outa", "tk_array"])
+def array_line(name="Xarr", out="outa"):
+    return characterise.wrap([name, "vdda", "0", "vb", "vc", *["seln"] * characterise.CELLS,
+                              out, "tk_array"])
 
 
 def tap_names():
@@ -288,36 +305,34 @@ def sample_ns(fires):
 
 
 def clocked_lines():
-    """Mux, comparator and latch on OUTA, with OUTB held by an array-like source.
+    """Mux, comparator and latch on both arrays, tie open for the operating points.
 
-    The comparator takes the DAC's outputs at PROBE_CODE. OUTB's source is
-    set to the operating point of OUTA before the transients. These fires
-    are read for a level, not a decision, so their step is left to the
+    The comparator takes the DAC's outputs at PROBE_CODE. These fires are
+    read for a level, not a decision, so their step is left to the
     truncation error.
     """
     return [
-        "Vcmb   cmb   0     0.9",
-        f"Rsbx   cmb   outb  {SOURCE_OHMS:g}", f"Csbx   outb  0     {SOURCE_FARADS:g}",
-        "Vcal   calin   0  {vdd}", "Vcaln  calnin  0  0",
+        "Vcal   calin   0  0", "Vcaln  calnin  0  {vdd}",
         "Xdcal  calin  0 0 vddd vddd cal   sky130_fd_sc_hd__buf_1",
         "Xdcaln calnin 0 0 vddd vddd caln  sky130_fd_sc_hd__buf_1",
         "Xmux   vdda 0 outa outb cal caln inp inn  tk_inmux",
         f"Vclk   clkin  0  PULSE(0 {{vdd}} {FIRST_RISE_NS:g}n 0.2n 0.2n {PERIOD_NS / 2 - 0.2:g}n {PERIOD_NS:g}n)",
-        "Xdclk  clkin 0 0 vddd vddd clk  sky130_fd_sc_hd__buf_1",
+        "Xdclk  clkin vddd 0 0 vddd vddd clk  sky130_fd_sc_hd__dlclkp_1",
         "Xcmp   vdda 0 clk inp inn trimp trimn outp_n outn_n  tk_comparator",
         "Xlat   vdda 0 outp_n outn_n q qn  tk_latch",
         "Xdq    q  0 0 vddd vddd qin  sky130_fd_sc_hd__buf_1", ""]
 
 
 def clocked_control(vdd, mode):
-    """Level of OUTA before the last fire, both inputs on OUTA and then INN on OUTB."""
+    """Mean level of the arrays before the last fire, tie closed and then open."""
     sample = sample_ns(CLOCKED_FIRES)
-    lines = ["let vop = v(outa)", "alter vcmb dc = $&vop"]
+    lines = []
     for name, cal in (("cal", True), ("op", False)):
-        if not cal:
-            lines += ["alter vcal dc = 0", f"alter vcaln dc = {vdd:g}"]
-        lines += [tran_line(mode, fall_ns(CLOCKED_FIRES - 1) + 2),
-                  f"meas tran clocked_{name} find v(outa) at={sample:g}n",
+        lines += [f"alter vcal dc = {vdd if cal else 0:g}", f"alter vcaln dc = {0 if cal else vdd:g}",
+                  tran_line(mode, fall_ns(CLOCKED_FIRES - 1) + 2),
+                  f"meas tran clocked_{name}_a find v(outa) at={sample:g}n",
+                  f"meas tran clocked_{name}_b find v(outb) at={sample:g}n",
+                  f"let clocked_{name} = (clocked_{name}_a + clocked_{name}_b)/2",
                   f"echo {characterise.MARKER} clocked_{name}", f"print clocked_{name}"]
     return lines
 
@@ -339,11 +354,12 @@ def levels_deck(setting, header, vdd):
         *[f"Xd{j}    k{j}  0 0 vddd vddd d{j}  sky130_fd_sc_hd__buf_1" for j in range(BITS)],
         "Xdac   vdda 0 vb vc d0 d1 d2 d3 d4 d5 d0 d1 d2 d3 d4 d5 trimp trimn  tk_dac",
         "Iprp   0  trimp  0", "Iprn   0  trimn  0", "",
-        "* clocked comparator on the array, last so that the draws above stay",
+        "* clocked comparator on the arrays, second array last so that the draws above stay",
         *clocked_lines(),
+        array_line("Xarrb", "outb"), "",
         "* KLU solves the same matrices as Sparse, faster on the full array",
         ".options klu", solver_options(step_mode()), ""])
-    control = ["op", f"echo {characterise.MARKER} common", "print v(outa)",
+    control = ["op", f"echo {characterise.MARKER} common", "print v(outa) v(outb)",
                f"echo {characterise.MARKER} outputs", "print v(trimp) v(trimn)",
                f"echo {characterise.MARKER} taps"]
     names = tap_names()
@@ -433,9 +449,9 @@ def core_body(common, taps, ohms, mode):
         "XCtp   trimp 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22",
         "XCtn   trimn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22",
         "Cwtp   trimp 0 5f", "Cwtn   trimn 0 5f", "",
-        "* clock, 12.5 MHz",
+        "* clock, 12.5 MHz, through the macro's clock gate held enabled",
         f"Vclk   clkin  0  PULSE(0 {{vdd}} {FIRST_RISE_NS:g}n 0.2n 0.2n {PERIOD_NS / 2 - 0.2:g}n {PERIOD_NS:g}n)",
-        "Xdclk  clkin 0 0 vddd vddd clk  sky130_fd_sc_hd__buf_1", "",
+        "Xdclk  clkin vddd 0 0 vddd vddd clk  sky130_fd_sc_hd__dlclkp_1", "",
         "* step cap over the decision windows",
         window_source(mode, TRIAL_FIRES), solver_options(mode), "",
         "* comparator, latch and the controller input",
@@ -508,30 +524,38 @@ def bisection_lines(job, code_expression, mode):
     ]
 
 
-def align_lines(target, mode):
-    """Move the stand-ins' common level so that OUTA sits at the clocked array's level.
+def align_lines(target, mode, half_dv=0.0):
+    """Move the stand-ins' common level so that their mean sits at the clocked arrays' level.
 
-    One transient at code PROBE_CODE and zero input reads the stand-in's own
-    level before the last fire of a trial, and the source moves by the
-    difference.
+    One transient at code PROBE_CODE, with the stand-ins half_dv volts
+    either side of their common level, reads the stand-ins' mean before
+    the last fire of a trial, and the source moves by the difference.
+    OUTA - OUTB at that instant is kept as v_drop.
     """
     return [
         *set_code_lines(str(PROBE_CODE)),
-        "alter vda dc = 0", "alter vdb dc = 0",
+        f"alter vda dc = {half_dv:.9g}", f"alter vdb dc = {half_dv:.9g}",
         *transient_lines(mode, fall_ns(TRIAL_FIRES - 1) + 2),
-        f"meas tran v_standin find v(outa) at={sample_ns(TRIAL_FIRES):g}n",
-        f"let vcmset = vcmset + {target:.9g} - v_standin",
+        f"meas tran v_standin_a find v(outa) at={sample_ns(TRIAL_FIRES):g}n",
+        f"meas tran v_standin_b find v(outb) at={sample_ns(TRIAL_FIRES):g}n",
+        "let v_drop = v_standin_a - v_standin_b",
+        f"let vcmset = vcmset + {target:.9g} - (v_standin_a + v_standin_b)/2",
         "alter vcm dc = $&vcmset",
     ]
 
 
 def core_control(vdd, taps, tap_common, mode, clocked, held_code=None, search_only=False):
-    """Search with both inputs on OUTA, then the trip point of every job with INN on OUTB.
+    """Search with the tie closed, then the trip point of every job with it open.
 
-    clocked holds the stand-ins' operating level and the clocked array's
-    level of OUTA in calibration and in operation, in volts.
+    clocked holds the stand-ins' operating level, the clocked arrays' mean
+    level with the tie closed and open, and optionally the die's
+    all-selected differential, in volts. The stand-ins carry that
+    differential through the search, so the tie's share of it is trimmed
+    in as it is in the macro.
     """
-    common, level_cal, level_op = clocked
+    common, level_cal, level_op, *rest = clocked
+    level_op += operating_shift()
+    half_dv = tie_differential(rest[0] if rest else 0.0) / 2
     # the control language takes no continuation lines, so one element a line
     deltas = taps - tap_common
     table = [f"let tapp = vector({CODES})", f"let tapn = vector({CODES})"]
@@ -548,17 +572,18 @@ def core_control(vdd, taps, tap_common, mode, clocked, held_code=None, search_on
         "let code = 0", "let trial = 0", "let word = 0", "let b = 0", "let j = 0",
         "let tpd = 0", "let tnd = 0", "let jcode = 0", "let lo = 0", "let hi = 0",
         "let mid = 0", "let halfin = 0", "let tsample = 0", f"let vcmset = {common:.9g}", "let vcm_cal = 0", "let vcm_op = 0",
-        "let qs = 0", "let cup = 0", "let word_centre = 0",
+        "let qs = 0", "let cup = 0", "let word_centre = 0", "let tie_drop = 0",
         *[f"let trip_{job.name} = 0" for job in jobs],
         *[f"let word_{job.name} = 0" for job in jobs],
-        "save v(qin) v(outa)" + (" v(gate)" if limited(mode) else ""),
+        "save v(qin) v(outa) v(outb)" + (" v(gate)" if limited(mode) else ""),
         f"let {stepcap.WORST_VECTOR} = 0",
         "",
-        "* stand-in level, both inputs on OUTA",
-        *align_lines(level_cal, mode),
+        "* stand-in level, tie closed, the die's differential on the stand-ins",
+        *align_lines(level_cal, mode, half_dv),
         "let vcm_cal = vcmset",
+        "let tie_drop = v_drop",
         "",
-        "* search, both inputs on OUTA",
+        "* search, tie closed",
         "* a settled fire low keeps the bit under test",
         f"let b = {BITS - 1}",
         "while b >= 0",
@@ -589,14 +614,14 @@ def core_control(vdd, taps, tap_common, mode, clocked, held_code=None, search_on
         *[f"let word_b{b} = words[{b}]" for b in range(BITS - 1, -1, -1)],
         f"echo {characterise.MARKER} search",
         # one vector a print, or ngspice prefixes each name with its plot
-        "print code", "print vcm_cal", *[f"print word_b{b}" for b in range(BITS - 1, -1, -1)],
+        "print code", "print vcm_cal", "print tie_drop", *[f"print word_b{b}" for b in range(BITS - 1, -1, -1)],
         "print word_centre",
         f"print {stepcap.WORST_VECTOR}",
         "",
     ]
     if not jobs:
         return lines
-    lines += ["* trip points, INN on OUTB", "alter vcal dc = 0", f"alter vcaln dc = {vdd:g}",
+    lines += ["* trip points, tie open", "alter vcal dc = 0", f"alter vcaln dc = {vdd:g}",
               *align_lines(level_op, mode), "let vcm_op = vcmset"]
     above = f"code + 1 - 2*floor(code/{CODES - 1})"
     below = "code - 1 + 2*floor(1/(code + 1))"
@@ -629,7 +654,7 @@ def standins(setting, header, vdd, name, mode):
     log = characterise.run(levels_deck(setting, header, vdd), setting.folder, name)
     common, taps, ohms = read_levels(log)
     body, tap_common = core_body(common, taps, ohms, mode)
-    return Standins(body, taps, ohms, tap_common, (common, *read_clocked(log)))
+    return Standins(body, taps, ohms, tap_common, (common, *read_clocked(log), read_differential(log)))
 
 
 def nominal_code(setting, mode):
@@ -645,6 +670,28 @@ def nominal_code(setting, mode):
     log = characterise.run(deck, setting.folder, "search_nominal")
     check_steps(log, mode)
     return read_search(log), read_decisions(log)
+
+
+def tie_differential(die_volts):
+    """The stand-ins' differential in the search: the die's own, or TRIM_TIE_DV_MV in the tie record."""
+    value = os.environ.get(TIE_VARIABLE, "")
+    if not value:
+        return die_volts
+    try:
+        return float(value) * 1e-3
+    except ValueError:
+        raise SimulationError(f"{TIE_VARIABLE} must be a number of millivolts, not {value}") from None
+
+
+def operating_shift():
+    """Volts added to the operating level in the common-mode record, TRIM_OP_SHIFT_MV, else 0."""
+    value = os.environ.get(SHIFT_VARIABLE, "")
+    if not value:
+        return 0.0
+    try:
+        return float(value) * 1e-3
+    except ValueError:
+        raise SimulationError(f"{SHIFT_VARIABLE} must be a number of millivolts, not {value}") from None
 
 
 def held_record():
@@ -695,7 +742,10 @@ def main():
     print(f"trim_gain = {trim_gain(int(code), trips, taps):.4f}")
     print(f"vcm_mv = {clocked[0] * 1e3:.2f}")
     print(f"vcm_clocked_cal_mv = {clocked[1] * 1e3:.2f}")
-    print(f"vcm_clocked_op_mv = {clocked[2] * 1e3:.2f}")
+    print(f"vcm_clocked_op_mv = {(clocked[2] + operating_shift()) * 1e3:.2f}")
+    print(f"dv_all_mv = {clocked[3] * 1e3:.3f}")
+    print(f"dv_search_mv = {tie_differential(clocked[3]) * 1e3:.3f}")
+    print(f"tie_drop_mv = {tie_drop(log) * 1e3:.4f}")
     print(f"dac_step_mv = {dac_step_mv:.4f}")
     print(f"dac_ohms_k = {max(core.ohms) / 1e3:.1f}")
     if longest is not None:

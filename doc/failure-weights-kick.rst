@@ -1,0 +1,178 @@
+.. ------------------------------------------------------------------------
+.. failure-weights-kick.rst  Clocked array level against challenge weight
+.. ------------------------------------------------------------------------
+
+==================================================
+Clocked array level moved by the comparator kick
+==================================================
+
+1. Failure
+==========
+
+Calibration ties OUTA to OUTB while each comparator input keeps its own array, so the trim is found
+at the calibration's common mode and used at the operating one. The clocked level is the mean of
+OUTA and OUTB just before a counted rising CLK edge, read before the first and the last of seven
+counted fires after four lead fires. With the tie open it must stay within 1 mV of the
+calibration's level (all 60 cells selected, tie closed) at weights 60, 30 and 16, at ss_cold and
+ff_hot. The weights testbench prints the gap for each weight.
+
+With always-on input switches the gap grew as the weight fell. The table below gives the range over
+seeds 1 and 2 (runs W0).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Weight 60 (mV)
+     - Weight 30 (mV)
+     - Weight 16 (mV)
+   * - ff_hot
+     - -0.90 to -0.20
+     - +11.5 to +19.1
+     - +18.6 to +21.0
+   * - ss_cold
+     - -0.36 to -0.30
+     - +4.6 to +11.0
+     - +5.3 to +7.5
+
+2. Cause
+========
+
+The deck of run W0 at ff_hot, seed 1, was run again with its node voltages written out.
+The table below compares the operating point, the mean of OUTA over the last clock period and OUTA
+just before the last counted rising edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Mode
+     - Period mean less operating point (mV)
+     - Clocked level less operating point (mV)
+     - OUTA swing over a period (mV)
+   * - Calibration
+     - +1.6
+     - +8.8
+     - 1621 to 1674
+   * - Weight 60
+     - +1.3
+     - +7.2
+     - 1606 to 1688
+   * - Weight 16
+     - +2.6
+     - +25.8
+     - 1612 to 1688
+
+The mean over a period hardly moves, so rectification by the cells accounts for at most 2.6 mV.
+The level before the rising edge is what moves. The rising edge pulls both array nodes down by
+45 mV to 60 mV through the input pair's gate charge, and the reset at the falling edge returns that
+charge and pushes them up by as much. A downward step relaxes within a few nanoseconds, because
+it turns the cells' diodes on harder. An upward step turns them off, so it relaxes only through the
+cells' tails at their fixed current. At weight 16 the node falls back as a straight ramp of about
+0.4 mV/ns and is still 25 mV high when the next fire starts. At weight 60 the tails carry nearly
+four times the current, and in calibration the tie's channel adds capacitance, so the reset kick has
+largely decayed. The gap is therefore the unrelaxed reset kick, made slow by the cells' one-sided
+conduction.
+
+3. Attempts
+===========
+
+Each attempt below was run on the decks of runs W0 with only tk_inmux changed. The kick part is the gap less the gap between the operating points, which
+belongs to the cells' mismatch (section 5). Figures are the worse of the two seeds at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Input path
+     - Kick part, weight 60 (mV)
+     - Kick part, weight 30 (mV)
+     - Kick part, weight 16 (mV)
+   * - Always-on 2/0.35 switches
+     - -0.90
+     - +11.8
+     - +19.5
+   * - As above, with a 20 um x 20 um MIM capacitor a side on the inputs
+     - +0.77
+     - +3.7
+     - +5.2
+   * - 2/0.35 switches gated by CLK
+     - +0.28
+     - -1.35
+     - -2.89
+   * - 0.42/0.35 switches gated by CLK
+     - +0.12
+     - -0.15
+     - -0.50
+
+The capacitor only slows the kick, and it slows the array's settling by the same factor. With the
+switches gated, the array no longer sees the comparator's kick, and what is left is the switch's own
+channel charge, which falls with its area.
+
+4. Gated switches, not adopted
+==============================
+
+In the third attempt the input switches of tk_inmux were driven by the comparator clock and were
+on only while it was low. Through the evaluation and the reset edge each comparator input then held
+on its own 200 fF, and the reset edge returned the charge that the rising edge took from the same
+capacitor. The switches were 0.42/0.35 low-threshold pfets, with the cross dummies at the same
+size. The table below gives the weights testbench with that netlist, range over seeds 1 and 2
+(runs W3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Weight 60 (mV)
+     - Weight 30 (mV)
+     - Weight 16 (mV)
+   * - ff_hot
+     - +0.05 to +0.11
+     - +1.60 to +7.16
+     - -0.84 to +0.98
+   * - ss_cold
+     - -0.07 to +0.03
+     - +1.73 to +7.50
+     - -0.25 to +1.59
+
+The clocked level of every mode then lay within 0.5 mV of its operating point at ff_hot and within
+0.3 mV at ss_cold, and the trim testbench at ss_cold, seeds 1 and 2, gave a trimmed offset of
+0.325 mV and a centring figure of 0.42. The limit was still missed at weight 30 at both corners and
+at weight 16 at ss_cold, seed 1, because the operating points alone differ by that much. With the
+tie open, the level of each array is the current-weighted mean of its selected cells, so it carries
+their mismatch (7.3 mV to 7.5 mV at weight 30 and 1.5 mV to 1.7 mV at weight 16 on seed 1, at both
+corners). No change to the input path can remove it from OUTA and OUTB.
+
+The gated switches also cost settling. The array node is less loaded while CLK is high, and it
+overshoots further after a select change (+9.5 mV against +5.6 mV one cycle after the change at
+ff_hot). From every cell to the weight-16 challenge of seed 1, the level four cycles after the change
+was 0.52 mV off its final value at ff_hot and 0.13 mV at ss_cold, against 0.17 mV and 0.03 mV with
+always-on switches. The held inputs also add about 0.13 mV rms of sampled thermal noise at 27 C.
+The netlist was therefore not adopted in this release, which keeps the always-on switches.
+
+5. What the gap costs, and what is open
+=======================================
+
+The trip point at the found code was bisected again on the trim testbench's decks (ss_cold, seeds 1
+and 2, run T3), to 0.03 mV, with the stand-ins' common level 10 mV above and 10 mV below the clocked
+operating level. It moved by -0.022 mV and +0.009 mV per mV of common mode, so the 21 mV of the
+worst gap at ff_hot shifts the trimmed offset by about 0.5 mV on a die like seed 1, and the 7.5 mV
+that the cells alone give at weight 30 by about 0.17 mV. The item stands on the pending list as
+``weight-levels``. The record ``make cm`` runs the trim testbench on 20 seeds with the operating
+level raised by the worst gap of each corner.
+
+To the weight-8 challenge at ss_cold neither input path settles in four cycles (6.5 mV and 5.7 mV
+off the final level). The node decays by a factor of about 0.67 a cycle and needs 15 cycles for
+0.1 mV, so the first counted fires of an 8-bit vote see part of the select step.
+
+6. Runs
+=======
+
+- Runs W0: ``make weights`` (weights testbench, seeds 1 and 2, ss_cold and ff_hot) on this release's
+  netlist, 24 December 2026.
+- Runs W1 to W3: the decks of runs W0 with tk_inmux replaced by each attempt's netlist, and W3 also
+  through ``signoff sim`` with that netlist in place.
+- Run T3: the trim testbench at ss_cold, seeds 1 and 2, with the gated-switch netlist, and its decks
+  bisected again at the shifted common levels.

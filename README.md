@@ -23,7 +23,7 @@ The analog core (cells/tk_core.spice) is drawn below with the controller beside 
                        |    +-----------+ OUTB  |          | INN  | StrongARM and |------->| NAND SR  |    |
                        +--->| tk_array B|------>|          |----->| trim pair     | OUTN_N |          |    |
                             +-----------+       +----------+      +---------------+        +----------+    |
-                                  ^ SELN[59:0]       ^ CAL, CALN    ^ TRIMP, TRIMN ^ CLK                    |
+                                  ^ SELN[59:0]       ^ CAL, CALN    ^ TRIMP, TRIMN ^ CLKC                   |
                                   |                  |          +--------+                                  |
                                   |                  |          | tk_dac |<- TRIMP, TRIMN codes           |
                                   |                  |          +--------+                                  |
@@ -33,10 +33,20 @@ The analog core (cells/tk_core.spice) is drawn below with the controller beside 
                CLK  RST_N  RECAL  START  CHALLENGE[59:0]  ->  RESPONSE  VALID  BUSY  CAL_DONE  CAL_RAIL  ERR
 ```
 
+CLKC is CLK through the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1), whose enable is the
+controller's CLK_EN.
+
 Each unit cell (tk_unit) is a 0.42/0.15 pfet_01v8 diode over a cascoded 0.42/0.5 nfet_01v8 tail
 that draws about 40 nA, with a pfet challenge switch to the array output. The near-minimum diode is
 the entropy source. A challenge connects the selected cells of both arrays, and each output
 settles where the selected diodes together carry the selected tails' current.
+
+The input multiplexer (tk_inmux) keeps INP on OUTA and INN on OUTB in every mode. For calibration
+it closes a low-threshold tie of about 112 Ohm at ss_cold between OUTA and OUTB, so the comparator
+sees zero while each input keeps its own array's load, kick and common mode, and the offset trimmed
+is the one met in operation. The comparator's clock passes through a clock-gating cell of the kit,
+which the controller opens for the counted fires and for 4 lead fires before each counted window
+(the whole wait of a request), so the comparator does not fire while the macro idles.
 
 The comparator (tk_comparator) is a StrongARM latch with a 6/0.5 nfet input pair and an auxiliary
 2/1 trim pair on its own clocked tail. It is the drawn core of the macro: layout/tk_comparator.py
