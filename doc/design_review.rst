@@ -400,3 +400,153 @@ points by at most 7.8 uV at the same stepping and left the operating points unch
 levels without a cap (within 0.02 mV); the 7-fire trial, whose crossing at ss_cold seed 1 agreed with
 the controller's count of fires 17 to 24 within 0.004 of a step; the predicted brackets (1.6 mV
 misses at codes 5 and 55 against a 6.4 mV half-width); and the packed requests.
+
+6. Review of the calibration common mode and the gated clock
+============================================================
+
+The release before this one was run on a clean clone, its whole-macro testbench was run again on
+its own, and one tt transient of it was run with its accepted time points written out. The findings
+of that review, and those of a reviewer who read the planned tie and clock gate by hand estimates,
+are listed below with their fixes in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R40
+     - ngspice lowercases the d_cosim ``sim_args``, so under a folder with a capital letter the
+       controller did not load and every top transient ran its full length without it.
+     - serious
+     - The wrapper names tk_ctrl.vvp relative to the run folder, and a 1 us load check stops the
+       testbench first, naming the controller (note on the controller lost under a path with
+       capitals).
+     - Python tests: the top testbench's check from ``Projects/TraitKey/Run``, and stops with the
+       controller missing, not a compiled design, another design and held in reset.
+   * - R41
+     - Calibration put both inputs on OUTA, whose clocked level sat 4 mV to 12 mV above operation,
+       and the found code's trip point reached 0.98 of a step in operation.
+     - serious
+     - INP stays on OUTA and INN on OUTB, and calibration closes a 112 Ohm (ss_cold) tie between
+       OUTA and OUTB. The trim testbench has both real arrays and the tie.
+     - The trim testbench's ``trim_centring`` at every corner and seed: at most 0.43 at tt, 0.45 at
+       ss_cold and 0.52 at ff_hot over 20 seeds each in run K, with the offset after trim at most
+       0.325 mV.
+   * - R42
+     - The comparator fired on all 386 cycles of a top transient and counted 105.
+     - minor
+     - The controller gates the comparator's clock through sky130_fd_sc_hd__dlclkp_1 inside tk_core
+       to the counted fires, 4 lead fires before each window and the whole wait of a request.
+       The limiter holds the step at 0.84 of its cap.
+     - The logic testbench (CLK_EN against the reference model), the power testbench by block, and
+       the same-machine ratio of 0.82 (sign-off run time, section 3).
+   * - R43
+     - The bit-error plot, the held-code figures, the trim curve and the power came from earlier
+       designs.
+     - minor
+     - ``make held``, ``make trimcurve`` and ``make power-corners`` were run on this release.
+     - Datasheet, sections 6 to 8, each figure with its run.
+   * - R44
+     - A tie of 10 kOhm would leave 1.5 mV per sigma of the all-selected differential in the trim.
+     - serious
+     - The tie is 112 Ohm at ss_cold, and the trim testbench's stand-ins carry the die's own
+       differential through the search.
+     - ``make tie``: 0.066 mV across the tie at ss_cold on seeds 1 and 2 with 18 mV either way, and
+       the same codes (26 and 36) and offsets after trim as with the dies' own differential.
+   * - R45
+     - The clocked level depends on the challenge's weight, so calibration at weight 60 matches
+       all-selected operation only.
+     - serious
+     - Not met. Three attempts are recorded in the note on the clocked array level moved by the
+       comparator kick, and the item stands on the pending list as ``weight-levels``.
+     - ``make weights`` (up to +21.0 mV at ff_hot) and ``make cm``: RESULT_CM.
+   * - R47
+     - The tie's turn-off charge outlasts a heavy request's 4-cycle wait.
+     - serious
+     - The pfet opens first while the nfet holds the nodes together, then the nfet, with every cell
+       selected, and BUSY stays high for 8 cycles.
+     - ``make settle``: RESULT_FIRST.
+   * - R48
+     - With the clock gated, a one-bit node would still climb to its clocked level during the vote.
+     - serious
+     - A light request fires through its whole 64-cycle wait.
+     - ``make settle``: RESULT_LIGHT.
+
+R46 belongs to the trim span and stands on the pending list as ``trim-span``.
+
+A reviewer with no part in the tie and the clock gate read the change by hand, with no simulation.
+The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R49
+     - The trimmed offset is judged at the all-selected level only, while votes at lower weight sit
+       up to about 20 mV higher. By square law the input pair's gm, and so the trim's input-referred
+       gain, follows the common mode, an estimated 0.5 mV to 1.1 mV on a large-offset die.
+     - serious
+     - Measured rather than estimated: the trim testbench with the operating level raised by the
+       worst gap of each corner.
+     - ``make cm``: RESULT_CM.
+   * - R50
+     - The weights and settling records gate nothing, and the weight-level gap was not on the
+       pending list.
+     - serious
+     - The gap stands on the pending list as ``weight-levels`` with its best figures, and the
+       records' figures are in the datasheet with their runs.
+     - Pending list, ``make weights`` and ``make settle``.
+   * - R51
+     - The clock gate stood in the testbenches only, so a user wiring CLK to the core would fire
+       the comparator every cycle.
+     - moderate
+     - The gate is part of tk_core, with CLK and CLK_EN pins, and runs from VDDA.
+     - Top and power testbenches on tk_core.
+   * - R52
+     - The trim holds' kick level now follows the fire history, and TRIMP and TRIMN may see it
+       differently near the ends of the code range.
+     - moderate
+     - Recorded: the settling record prints the spread of TRIMP - TRIMN before every counted fire
+       of six requests.
+     - ``make settle``: RESULT_HOLD.
+   * - R53
+     - An 8-bit request has only its 4-cycle wait before the vote, and nothing recorded its drift.
+     - moderate
+     - Recorded: the settling record prints the drift of every vote, the 8-bit ones included. The
+       gated-switch attempt found that an 8-cell node needs about 15 cycles to settle to 0.1 mV at
+       ss_cold, so the first counted fires of an 8-bit vote see part of the select step. Open.
+     - ``make settle``: RESULT_HEAVY.
+   * - R54
+     - The controller load check passed on BUSY alone, which a controller held in reset also
+       shows.
+     - minor
+     - The check also needs CALN low, which the controller sets only once it runs, and BUSY above
+       0.75 VDD.
+     - Python tests with the controller held in reset and with another design.
+   * - R55
+     - The stand-ins have 30 kOhm a side against the arrays' 15 kOhm, so the trim testbench sees half
+       the tie's share.
+     - minor
+     - The tie record drives 36 mV on the stand-ins, the tie current of 18 mV (3 sigma) on the arrays.
+     - ``make tie``.
+   * - R56
+     - The tie's nfet opens a cycle after the pfet, so the comment that it returns the pfet's charge
+       was wrong.
+     - minor
+     - Comment corrected. The pfet's charge lands as common mode, and the nfet's settles in the
+       8-cycle wait.
+     - ``make settle``: RESULT_FIRST.
+
+The reviewer found sound: the gate's enable timing (launched on the falling edge, about 40 ns of
+set-up, no runt pulse on reset), the parked comparator and latch, the lead-fire count of every
+window, the tie's off-state leakage at ff_hot, the settling after the tie opens (about 50 ns against
+the 560 ns of the wait) and the power testbench's every-cycle firing as the worst case.

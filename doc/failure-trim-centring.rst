@@ -37,14 +37,18 @@ difference between the two modes' offsets, not by half a step.
 3. Fix and runs
 ===============
 
-None in this release. The centring step halves the worst residual against the uncentred search, whose
-bound was a whole step plus the same difference, on the dies where that difference is small, and the
-offset after trim stays inside its 1.2 mV limit at every corner. A calibration that holds the operating common mode, for example one that ties the two
-array outputs together while each comparator input keeps its own array, would keep each node's kick as
-in operation. That changes the multiplexer and the controller, was not simulated, and is left to a
-later release. The item stands on
-the pending list as ``trim-centring``, with the worst figure over the CI run's seeds.
+Calibration now holds the operating common mode. The input multiplexer keeps INP on OUTA and INN on
+OUTB in every mode, and for calibration a tie of 112 Ohm at ss_cold (41 Ohm at tt) joins OUTA and
+OUTB, so each node carries its own array's load and kick while the comparator sees zero. The trim
+testbench models the same: both real arrays and the tie in its levels deck, and stand-ins that carry
+the die's all-selected differential through the search. Over 20 seeds at ss_cold, before the CI run,
+the found code's trip point came within 0.033 to 0.448 of a step, and the offset after trim within
+0.325 mV.
+In run K, ``.ci/run`` on a clean clone of commit 7ade612, the worst figures over the 20 seeds of
+each corner were 0.43 of a step at tt, 0.45 at ss_cold and 0.52 at ff_hot, against the 0.65 that a
+half step and the half step's own error allow, and the offset after trim was at most 0.325 mV at
+every corner. The item has left the pending list.
 
-The figures above come from run J, ``.ci/run`` on a clean clone of commit 1ff5a5c, 24 December
-2026, whose trim testbench prints ``trim_centring`` (the found code's trip point over the step) for
-every seed.
+The figures of section 1 come from run J, ``.ci/run`` on a clean clone of commit 1ff5a5c,
+24 December 2026, whose trim testbench prints ``trim_centring`` (the found code's trip point over the
+step) for every seed.

@@ -18,10 +18,11 @@ therefore set by the clock cycles that it simulates and by the number of its cap
 the whole-macro transient, the trim testbench's bisections and the model testbench's two trim
 sessions a run hold most of them.
 
-The CPU time of each testbench in run J is given in the table below. Run J is the clean-clone CI run
+The CPU time of each testbench in run K is given in the table below. Run K is the clean-clone CI run
 named in section 5. The times were taken by scripts/cpu_census.py, which samples every process under
 the sign-off's folder twice a second and charges its CPU time to the testbench folder it ran in, so a
-process shorter than half a second can be missed.
+process shorter than half a second can be missed. The Python tests and the layout ran outside that
+folder and are not counted.
 
 .. list-table::
    :header-rows: 1
@@ -31,43 +32,42 @@ process shorter than half a second can be missed.
      - CPU (min)
      - Share
    * - top, 10 transients
-     - 278.7
-     - 59.4 %
+     - 228.7
+     - 53.6 %
    * - model, 24 runs
-     - 86.8
-     - 18.5 %
+     - 86.6
+     - 20.3 %
    * - trim, 60 samples
-     - 68.0
-     - 14.5 %
+     - 76.6
+     - 17.9 %
    * - comparator
-     - 12.5
-     - 2.7 %
+     - 9.5
+     - 2.2 %
    * - planted faults (spread and agreement reruns, logic)
-     - 6.5
-     - 1.4 %
+     - 6.9
+     - 1.6 %
    * - agree, spread, hd, noise, power, logic
-     - 12.9
-     - 2.7 %
+     - 16.0
+     - 3.7 %
    * - tk_comparator (DRC, LVS, extraction, both testbenches)
-     - 2.6
-     - 0.6 %
-   * - Python tests, layout and the rest under the clone
-     - 1.3
-     - 0.3 %
+     - 2.3
+     - 0.5 %
    * - Total counted
-     - 469.4
+     - 426.6
      - 100 %
 
-The flow's OpenROAD runs in a folder outside the clone and is not in the count. Run J took 63.6
-minutes of wall time, which misses the aim of 60 minutes by 3.6 minutes, against 81 to 108 minutes
-for the release before. The top testbench's transients start about 13 minutes into the run and take
-26 to 29 minutes of CPU each while every core is busy, so they set the end of the run.
+The flow's OpenROAD runs in a folder outside the clone and is not in the count. Run K took 59.1
+minutes of wall time against 63.6 minutes for run J of the release before, which misses the limit of
+45 minutes and the specification's aim of 30. The trim testbench began first and took the cores for
+its 60 samples, so the top testbench's transients started about 12 minutes into the run and ran 31
+minutes side by side with the model testbench's first runs, and the model testbench's last 16 runs
+then ran alone. The trim testbench's levels decks now hold both real arrays and the tie, which took
+19.6 minutes against 14.1 in run J.
 
 2. What was cut
 ===============
 
-The release before this one took 81 to 108 minutes of wall time on 8 cores. The measures below cut
-its CPU time with no row, corner, seed, sample count, ``at`` point, tolerance or decision-window cap
+The measures below cut the sign-off's CPU time with no row, corner, seed, sample count, ``at`` point, tolerance or decision-window cap
 reduced. The first three change what is simulated, and the rest change how.
 
 .. list-table::
@@ -106,8 +106,8 @@ reduced. The first three change what is simulated, and the rest change how.
        points. A gated pair of sines on capacitors of their own now holds the step by truncation
        error (the note on the time step across the comparator's decisions, section 2).
      - The longest step inside every window is measured after each transient and the run fails
-       above the cap: 28.7 ps at ss_cold against 40 ps and 15.0 ps at tt and ff_hot against 20 ps in
-       the trim testbench.
+       above the cap: in run K 37.5 ps at ss_cold against 40 ps and 18.7 ps at tt and ff_hot against
+       20 ps in the trim testbench, and 37.4 ps and 18.7 ps in the top testbench.
    * - Device bypass
      - ngspice evaluated every device at every iteration. With bypass it reuses a device's last
        evaluation while its terminal voltages move by less than the convergence tolerance, which
@@ -118,19 +118,25 @@ reduced. The first three change what is simulated, and the rest change how.
      - The whole-macro testbench left 3 to 4 idle cycles after each response. Each slot now ends
        one cycle after the vote, and the first request follows calibration by one cycle.
      - VALID and RESPONSE are still read one full cycle after the edge that sets them.
+   * - Gated comparator clock
+     - The comparator fires only for the counted decisions, 4 lead fires before each window and the
+       whole wait of a request: 221 fires of a top transient's 371 cycles where all fired.
+     - It is the product's own sequence. The fires that are left bring the array nodes to their
+       clocked level before the counted ones.
+   * - Limiter at its cap
+     - Four pairs of sines, an eighth of a period apart, hold the step at 0.84 of the cap (median)
+       inside each window, against about 0.44 with one pair, and 158 points a 2.5 ns window
+       against 272.
+     - The longest step is measured after every transient and refused above the cap. The
+       time-step records compare the decisions with a finer run.
 
 3. Same-machine ratios
 ======================
 
-Machines differ in speed by up to about three times, so each measure was judged by running the
-release before and this release side by side on one machine and comparing CPU times. One transient of
-the whole-macro testbench (the operating point of ss_cold, mismatch seed 1, calibration and the eight
-requests) and one trim sample (ss_cold, seed 1) were run that way, with about 16 simulations sharing
-the 8 cores.
-
-The CPU times are given in the table below. The old runs are commit 9810d31 and the new ones commit
-0b25c50, started within five minutes of each other on 24 December 2026, and scripts/cpu_census.py
-charged each ngspice process to its run.
+Machines differ in speed by up to about three times, so the releases are compared by running one
+transient of the whole-macro testbench from each side by side on one machine: the operating point of
+ss_cold, mismatch seed 1, calibration and the eight requests. The CPU times are given in the table
+below (runs R, section 5).
 
 .. list-table::
    :header-rows: 1
@@ -141,27 +147,46 @@ charged each ngspice process to its run.
      - This release (s)
      - Ratio
    * - One top transient, ss_cold, seed 1
-     - 2,242
-     - 1,682
-     - 0.75
-   * - One trim sample, ss_cold, seed 1
-     - 291
-     - 77
-     - 0.26
+     - 1,548
+     - 1,269
+     - 0.82
+   * - Its first 20 us (start-up and calibration)
+     - 803
+     - 590
+     - 0.73
 
-The trim sample meets the aim of a ratio of at most 0.5, and the top transient does not. The top
-transient is the product's own sequence: 32 start-up cycles, seven calibration steps of 24 cycles and
-eight requests, 371 clock cycles in all (368 before), each with a regeneration, and 105 of them counted under the
-cap. The centring step added 24 cycles and 8 counted fires to it, and the split DAC codes 24 devices.
-Neither the cycles nor the counted fires can be cut without changing the controller that the
-specification describes (8 fires a step, the majority of 7), so the limiter, bypass and the packed
-requests are what is left, and they give 0.75. The whole run gains more than that, because the trim
-and model testbenches fall to about a quarter.
+The ratio misses the aim of 0.6. The first 20 us of both decks were run again with ``rusage all``,
+and this release's first 8 us with its accepted time points written out. This release took 32,042
+accepted and 6,844 rejected points over the first 20 us against 40,174 and 12,878, at the same CPU
+time a point. The points a cycle at ss_cold are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Cycle
+     - Points
+     - Where they fall
+   * - No fire (start-up, idle, most of a search step's wait)
+     - 72
+     - About 25 at each clock edge and 14 at the 5 ns maximum step
+   * - Lead fire, not counted
+     - 123 to 131
+     - The regeneration and reset add about 55
+   * - Counted fire
+     - 252 to 257
+     - About 130 in the 4.5 ns window, where the limiter holds the step at 35 ps against the
+       40 ps cap
+
+The gated clock removed about 165 fires of the 386, and the limiter halved the points in each
+window, but a cycle without a fire still costs two thirds of an uncounted fire of the release before,
+at its clock edges. A maximum step of 20 ns took 4 % fewer points and more rejected ones, and a
+0.1 ns clock edge more points, so neither was kept. The windows and the edges are what is left.
 
 4. The parts of the long testbenches
 ====================================
 
-The parts of the three long testbenches in run J are given below, summed over their runs.
+The parts of the three long testbenches in run K are given below, summed over their runs.
 
 .. list-table::
    :header-rows: 1
@@ -171,31 +196,32 @@ The parts of the three long testbenches in run J are given below, summed over th
      - Part
      - CPU (min)
    * - top
-     - ten transients of calibration and eight requests, 26 to 29 minutes each (tt 57.1 for two,
-       ss_cold 106.1 for four, ff_hot 114.5 for four)
-     - 277.7
+     - ten transients of calibration and eight requests, 22 to 23 minutes each (tt 45.8 for two,
+       ss_cold 89.3 for four, ff_hot 91.9 for four)
+     - 227.0
    * - trim
-     - search, centring and five bisections with the stand-ins (about 50 s a sample)
-     - 52.2
+     - search, centring and five bisections with the stand-ins (about 52 s a sample)
+     - 52.0
    * - trim
-     - levels decks with the real array and DAC (about 14 s a sample)
-     - 14.1
+     - levels decks with both real arrays, the tie and the DAC (about 20 s a sample)
+     - 19.6
    * - model
-     - two trim sessions a run (about 32 s for the levels deck and 50 s for the core deck each)
-     - 46.2
+     - two trim sessions a run (levels and core decks)
+     - 51.9
    * - model
      - two noise runs a run
-     - 28.2
-   * - model
-     - one-hot characterisation of both arrays at both conditions
-     - 5.1
+     - 24.7
 
 5. Runs
 =======
 
-- Run J: ``.ci/run`` on a clean clone of commit 1ff5a5c with an empty HOME, 24 December 2026, with
-  scripts/cpu_census.py beside it and nothing else running: SIGNOFF PASS for both configurations,
-  63.6 minutes.
-- Ratio runs: the release before (commit 9810d31) and commit 0b25c50 side by side on 24 December
-  2026, the top deck run by hand and the trim testbench through ``signoff sim``, charged by
-  scripts/cpu_census.py.
+- Run K: ``.ci/run`` on a clean clone of commit 7ade612 with ../shared beside it and an empty HOME,
+  24 December 2026, with scripts/cpu_census.py beside it: SIGNOFF PASS for both configurations
+  (trait_key 19 of 19 rows), 59.1 minutes. Nothing else ran until its last five minutes, when three
+  of its simulations were left and the settling and time-step records were started.
+- Runs R: the top deck of ss_cold, mismatch seed 1, written by each release's testbench (commit
+  f7cbd5c, and this release's netlist with the clock gate beside tk_core rather than in it, the same
+  circuit), run by hand with ngspice side by side under /usr/bin/time on 24 December 2026 while about
+  eight other simulations shared the 8 cores. The first 20 us of both were run again the same way
+  with ``rusage all``, and this release's first 8 us with ``wrdata`` of OUTA.
+- Run J: ``.ci/run`` on a clean clone of commit 1ff5a5c, the release before, 63.6 minutes.

@@ -66,16 +66,18 @@ of a finer step. The testbenches stand as follows.
 
 The cap is held by the step limiter (benches/harness/stepcap.py), a bench-only circuit on nodes of
 its own. A PWL gate rises 0.2 ns before each window that the controller counts and falls at its end,
-and it switches two sines in quadrature, each across its own 1 pF capacitor (1.4e10 rad/s for the
-40 ps cap, 2.8e10 rad/s for the 20 ps cap). The truncation error of those capacitors holds ngspice's
-step near a fixed fraction of the sine's period while the gate is high, and one sine is never at a
-turning point of its error when the other is. The gate's corners are breakpoints, so no step
-straddles a window's edge. After each transient the control script takes the longest step that
-starts and ends with the gate high, and the testbench fails when it exceeds the cap. The longest step
-measured was 28.7 ps at ss_cold and 15.0 ps at tt and ff_hot in the trim testbench, and 26.7 ps and
-13.9 ps in the record of section 3. The earlier cap, a corner every cap interval, is kept for the
+and it switches four pairs of sines in quadrature, each sine across its own 1 pF capacitor and the
+pairs an eighth of a period apart (6.8e9 rad/s for the 40 ps cap, 1.36e10 rad/s for the 20 ps cap).
+The truncation error of those capacitors holds ngspice's step near a fixed fraction of the sine's
+period while the gate is high, and with eight phases one sine is always near the largest error, so
+the step sits just under the cap: 0.84 of it at the median and 0.93 at the longest, against about
+0.44 with one pair. The gate's corners are breakpoints, so no step straddles a window's edge. After
+each transient the control script takes the longest step that starts and ends with the gate high,
+and the testbench fails when it exceeds the cap. In run K (the note on sign-off run time) the
+longest step was 37.5 ps at ss_cold and 18.7 ps at tt and ff_hot in the trim testbench, and 37.4 ps
+and 18.7 ps in the top testbench. The earlier cap, a corner every cap interval, is kept for the
 records' reference runs: ngspice restarts at first order with a tenth of the step after every
-breakpoint, so it took about 1,000 time points a window at half the cap against 230 to 260 for the
+breakpoint, so it took about 1,000 time points a window at half the cap against about 150 for the
 limiter. The clock input starts to rise at 40 ns, and the drawn comparator decides 1.61 ns after it
 at tt, 1.08 ns at ff_hot and 3.71 ns at ss_cold (CLK to Q, comparator testbench on the extraction),
 which sets the window's length by process.

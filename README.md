@@ -71,8 +71,8 @@ must be recalibrated after the supply or the temperature has moved.
 ## 3. Results
 
 The table below gives the worst case of each row over its corners and mismatch seeds, with the
-source of each figure (schematic, extracted layout or model). Every figure comes from run J, the CI
-run of this release: `.ci/run` on a clean clone of commit 1ff5a5c with an empty HOME, 24 December
+source of each figure (schematic, extracted layout or model). Every figure comes from run K, the CI
+run of this release: `.ci/run` on a clean clone of commit 7ade612 with an empty HOME, 24 December
 2026, which gave SIGNOFF PASS for tk_comparator and for trait_key with all 19 rows met. Every analog
 block but the comparator is simulated from its schematic with junction areas and estimated wire
 loads, and the comparator from its capacitance-only extraction wherever the source says extracted.
@@ -80,36 +80,37 @@ The datasheet gives each figure at every corner.
 
 | Row                                  | Limit          | Worst      | Where                     | Source     |
 |--------------------------------------|----------------|------------|---------------------------|------------|
-| Comparator offset after trim         | at most 1.2 mV | 0.675 mV   | ss_cold, seed 12 of 20    | extracted  |
-| Trim step over the codes in use      | at most 1.0 mV | 0.875 mV   | tt, seeds 2 and 18 of 20  | extracted  |
-| Comparator raw offset sigma          | at most 6 mV   | 4.86 mV    | ff_hot, 20 seeds          | extracted  |
+| Comparator offset after trim         | at most 1.2 mV | 0.325 mV   | every corner, 20 seeds    | extracted  |
+| Trim step over the codes in use      | at most 1.0 mV | 0.925 mV   | tt, seed 2 of 20          | extracted  |
+| Comparator raw offset sigma          | at most 6 mV   | 4.93 mV    | ff_hot, 20 seeds          | extracted  |
 | Comparator noise, from .noise        | at most 0.7 mV | 0.410 mV   | ff_hot                    | extracted  |
 | Comparator core decisions            | 0              | 0          | every corner              | extracted  |
 | Latch decision errors (project row)  | 0              | 0          | every corner              | extracted  |
-| Analog supply power                  | at most 40 uW  | 24.7 uW    | tt                        | extracted  |
+| Analog supply power                  | at most 40 uW  | 26.2 uW    | tt                        | extracted  |
 | Array spread sigma, 40 seeds         | at least 4 mV  | 5.80 mV    | ff_hot                    | schematic  |
 | Whole macro, model misses            | 0              | 0          | tt, seeds 1 and 2         | extracted  |
 | Whole macro, flipped bits            | 0              | 0          | every corner, 2 seeds     | extracted  |
 | Whole macro, challenges answered     | at least 8     | 8          | every corner, 2 seeds     | extracted  |
-| Whole macro, seeds differ (sigma)    | at least 0.5   | 9.19       | ss_cold                   | extracted  |
-| Model against transistors, rms       | at most 1.0 mV | 0.263 mV   | ss_cold, seed 2           | model      |
-| Bit-error rate over supply and temp. | at most 15 %   | 5.76 %     | ss_cold, 1.98 V, 70 C, seed 2 | model  |
+| Whole macro, seeds differ (sigma)    | at least 0.5   | 10.6       | ss_cold                   | extracted  |
+| Model against transistors, rms       | at most 1.0 mV | 0.516 mV   | ff_hot, seed 2            | model      |
+| Bit-error rate over supply and temp. | at most 15 %   | 6.84 %     | ss_cold, 1.62 V, 70 C, seed 2 | model  |
 | Inter-die distance                   | 0.45 to 0.55   | 0.485      | tt                        | model      |
 | Controller bench and reset test      | 0 errors       | 0          |                           | RTL        |
-| Controller flow, setup and hold slack| at least 0     | 12.550 ns, 0.100 ns | slow, fast       | flow       |
+| Controller flow, setup and hold slack| at least 0     | 12.768 ns, 0.100 ns | slow, fast       | flow       |
 
 The bit-error rate is that of a fresh calibration after every reset, with the comparator's raw
 offset, trim step and noise simulated at the same corner, seed, supply and temperature. The rate with
-the code found at 1.8 V and 27 C held gates nothing and left CI for `make held`, which was not run on
-this release.
+the code found at 1.8 V and 27 C held gates nothing and is left to `make held`, which was not run on
+this release. The found code's trip point in operation lies within 0.43 of a step at tt, 0.45 at
+ss_cold and 0.52 at ff_hot over the 20 seeds of each corner in run K.
 
 ### 3.1 Whole macro
 
 The whole macro calibrates and answers the eight challenges of the top testbench, a one-bit
-challenge first and an all-zero request fourth, on mismatch seeds 1 and 2 at each corner. In run J
+challenge first and an all-zero request fourth, on mismatch seeds 1 and 2 at each corner. In run K
 every bit whose model margin exceeds 3 mV matched the model at tt and its own seed's bit at 1.8 V and
 27 C at every corner, the all-zero request was refused with ERR, and every calibration, centring step
-included, ended on a code from 35 to 49, none at a rail.
+included, ended on a code from 24 to 46, none at a rail.
 
 ### 3.2 Open items
 
@@ -120,8 +121,9 @@ CI prints, and none is a locked row.
 |------------------|----------------------------------------------------------------------------------------|
 | trim-span        | half-span 17.1 mV to 25.3 mV over six dies against the specification's +-24 mV, and the step still follows IREF |
 | crossings        | trim step 1.016 mV on one of eight seeds at ff with res high against the 1.0 mV bound, not rerun on the centred search |
-| trim-centring    | found code's trip point up to 0.98 of a step in operation against half a step  |
-| light-challenges | the trip point against the challenge's weight is not recorded                           |
+| light-challenges | the trip point against the challenge's weight is not recorded from 1 to 60 cells        |
+| signoff-time     | one top transient takes 0.82 of the release before's CPU against the aim of 0.6, and CI took 59.1 minutes in run K against the limit of 45 and the aim of 30 |
+| weight-levels    | the clocked array level at weights 30 and 16 sits up to 21 mV above the calibration's against 1 mV, after three attempts |
 
 ## 4. Verification
 
@@ -152,13 +154,12 @@ step under a cap over each comparator decision (20 ps over 2.5 ns at the tt and 
 over 4.5 ns at the ss process), which they measure after every transient. The top testbench also
 uses the KLU solver, sets xtrtol back to ngspice's own 7 and turns on device bypass, and the records
 `make timestep` and `make timestep-trim` show the same decisions with a finer step and neither
-option. Run J, `.ci/run` on a clean clone of commit 1ff5a5c with an empty HOME and nothing else
-running on this machine's 8 cores, 24 December 2026, took 63.6 minutes of wall time and
-469 minutes of CPU, against 81 to 108 minutes of wall time for the release before. That
-misses the aim of 60 minutes by 3.6 minutes, and the top testbench's transients set the end of the
-run. The note on
-sign-off run time gives each testbench's share, and one top transient and one trim sample run side
-by side with the release before took 0.75 and 0.26 of its CPU time.
+option. Run K, `.ci/run` on a clean clone of commit 7ade612 with an empty HOME and nothing else
+running on this machine's 8 cores until its last five minutes, 24 December 2026, took 59.1 minutes
+of wall time and 427 minutes of CPU, against 63.6 minutes for run J of the release before. That
+misses the limit of 45 minutes and the specification's aim of 30. The note on sign-off run time
+gives each testbench's share, and one top transient run side by side with the release before took
+0.82 of its CPU time, against the aim of 0.6.
 
 The records below run outside CI. Each is written up in a note in doc/, named in the table.
 
@@ -171,6 +172,11 @@ The records below run outside CI. Each is written up in a note in doc/, named in
 | `make crossings`      | shortest testbench of each block at the crossings        | short testbenches at the corner crossings             |
 | `make trimcurve`      | trip point against trim code at each corner              | datasheet, section 7                                  |
 | `make held`           | offset and bit-error rate with the code found at 1.8 V and 27 C held | sign-off run time                         |
+| `make power-corners`  | analog power by block at every corner                    | datasheet, section 8                                  |
+| `make weights`        | clocked array level against the challenge's weight       | clocked array level moved by the comparator kick      |
+| `make settle`         | array nodes after the tie opens and in every vote        | datasheet, section 7.1                                |
+| `make tie`            | the tie's share of a 3-sigma all-selected differential   | datasheet, section 7.1                                |
+| `make cm`             | offset after trim with the operating level raised        | clocked array level moved by the comparator kick      |
 
 ## 5. Files
 
