@@ -346,8 +346,8 @@ over the mismatch seeds, and a worst figure is the one that the limit judges.
      - extracted
    * - Analog supply power, firing every cycle
      - 26.2 uW
-     - POWER_SS
-     - POWER_FF
+     - 22.0 uW
+     - 32.1 uW
      - at most 40 uW at tt
      - extracted
 
@@ -569,7 +569,11 @@ Most of the gap is the comparator's reset kick, which a node of few selected cel
 the next fire, and the rest is the mismatch of the selected cells themselves (7.3 mV to 7.5 mV at
 weight 30 on seed 1 with no clock). The comparator's trip point moved by -0.022 mV and +0.009 mV per
 mV of common mode at ss_cold (seeds 1 and 2), so the gap costs a few tenths of a millivolt of offset
-at most. RESULT_CM_DS
+at most.
+The common-mode record (``make cm``, run M) ran the trim testbench on the 20 seeds of ff_hot with
+the operating level 21 mV above the clocked level of weight 60, the worst gap of the table. The
+offset after trim moved by at most 0.35 mV and stayed at or below 0.425 mV, against 1.2 mV, and the
+found code's trip point reached 0.76 of a step.
 
 The tie's share of a 3-sigma all-selected differential was recorded with ``make tie``: 36 mV across
 the trim testbench's 30 kOhm stand-ins drives the tie current of 18 mV across the arrays' 15 kOhm,
@@ -589,8 +593,8 @@ clocked at 12.5 MHz through its clock gate, the gate enabled so that the compara
 cycle as in a vote, code 32 and every second cell selected (benches/power.sp). Every block hangs on
 its own ammeter, and VDDA carries the reference current too. The idle figure is taken after the gate
 has closed, as between requests. The controller runs from VDDD and is not included. The table below
-gives the power of run P (``make power-corners`` on this release, 24 December 2026), in uW, at the
-corner voltages and temperatures. The limit of 40 uW applies at tt.
+gives the power of run P in uW at the corner voltages and temperatures. The limit of 40 uW applies
+at tt, where run K gave the same 26.2 uW.
 
 .. list-table::
    :header-rows: 1
@@ -620,23 +624,28 @@ corner voltages and temperatures. The limit of 40 uW applies at tt.
      - 11.48
      - 8.93
      - 15.04
+   * - Comparator clock gate
+     - 1.52
+     - 1.18
+     - 1.97
    * - Latch
      - 0.003
      - 0.000
-     - 0.08
+     - 0.081
    * - Total, firing every cycle
-     - 24.67
-     - 20.78
-     - 30.13
+     - 26.19
+     - 21.96
+     - 32.10
    * - Total, clock gated off
-     - 13.17
-     - 11.84
-     - 15.13
+     - 13.34
+     - 11.98
+     - 15.36
 
-The comparator takes 47 % of the power at tt while it fires and next to nothing while its clock is
-gated off. A recalibration fires it on 84 of its 208 cycles and a heavy request on 11 of its 11, so
-over a calibration followed by requests the average lies between the two totals. The bias draws no
-current of its own from VDDA, and its row is the reference current.
+The comparator takes 44 % of the power at tt while it fires, and the arrays 33 %. With the clock
+gated off the comparator draws next to nothing. A recalibration fires it on 84 of its 208 cycles and
+a heavy request on all 11 of its cycles, so over a calibration followed by requests the average lies
+between the two totals. The bias draws no current of its own from VDDA, and its row is the reference
+current. The clock gate runs from VDDA beside the comparator.
 
 9. Whole macro
 ==============
@@ -826,7 +835,10 @@ The figures of this datasheet come from the runs below.
   24 December 2026: SIGNOFF PASS for tk_comparator and for trait_key, every one of the 19 rows met,
   in 59.1 minutes on 8 cores. Commits after it change documents, the pending list's text and the
   order of the benches in the sign-off configuration only.
-- P: ``make power-corners`` on this release, 24 December 2026.
+- P: ``make power-corners`` on this release's netlist, 24 December 2026.
+- M: the ff_hot half of ``make cm`` (``TRIM_OP_SHIFT_MV=21``, 20 seeds) on this release's netlist,
+  24 December 2026. Its ss_cold half was not run.
+- T: ``make tie`` on this release's netlist, 24 December 2026.
 - J: ``.ci/run`` on a clean clone of commit 1ff5a5c with an empty HOME, 24 December 2026: SIGNOFF
   PASS for tk_comparator and for trait_key, in 63.6 minutes on 8 cores.
 - E: ``.ci/run`` on a clean clone of commit 7bcca4d with an empty HOME, 23 December 2026: SIGNOFF

@@ -426,7 +426,10 @@ are listed below with their fixes in this release.
        testbench first, naming the controller (note on the controller lost under a path with
        capitals).
      - Python tests: the top testbench's check from ``Projects/TraitKey/Run``, and stops with the
-       controller missing, not a compiled design, another design and held in reset.
+       controller missing, not a compiled design, another design and held in reset. The time-step
+       record runs its two transients in folders of their own, and its first run on this release
+       ran both without the controller, so it now copies the controller into each and checks it
+       there before the transient.
    * - R41
      - Calibration put both inputs on OUTA, whose clocked level sat 4 mV to 12 mV above operation,
        and the found code's trip point reached 0.98 of a step in operation.
@@ -463,7 +466,8 @@ are listed below with their fixes in this release.
      - serious
      - Not met. Three attempts are recorded in the note on the clocked array level moved by the
        comparator kick, and the item stands on the pending list as ``weight-levels``.
-     - ``make weights`` (up to +21.0 mV at ff_hot) and ``make cm``: RESULT_CM.
+     - ``make weights`` (up to +21.0 mV at ff_hot) and ``make cm``: with the operating level 21 mV higher at ff_hot (20 seeds, run M) the offset after trim moved by
+       at most 0.35 mV and stayed at or below 0.425 mV against 1.2 mV.
    * - R47
      - The tie's turn-off charge outlasts a heavy request's 4-cycle wait.
      - serious
@@ -497,7 +501,8 @@ The findings are listed below.
      - serious
      - Measured rather than estimated: the trim testbench with the operating level raised by the
        worst gap of each corner.
-     - ``make cm``: RESULT_CM.
+     - ``make cm``: with the operating level 21 mV higher at ff_hot (20 seeds, run M) the offset after trim moved by
+       at most 0.35 mV and stayed at or below 0.425 mV against 1.2 mV.
    * - R50
      - The weights and settling records gate nothing, and the weight-level gap was not on the
        pending list.

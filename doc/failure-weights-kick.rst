@@ -161,7 +161,9 @@ operating level. It moved by -0.022 mV and +0.009 mV per mV of common mode, so t
 worst gap at ff_hot shifts the trimmed offset by about 0.5 mV on a die like seed 1, and the 7.5 mV
 that the cells alone give at weight 30 by about 0.17 mV. The item stands on the pending list as
 ``weight-levels``. The record ``make cm`` runs the trim testbench on 20 seeds with the operating
-level raised by the worst gap of each corner.
+level raised by the worst gap of each corner. Its ff_hot half (21 mV, always-on switches, 24
+December 2026) moved the offset after trim by at most 0.35 mV, and the worst offset stayed at
+0.425 mV against the 1.2 mV limit.
 
 To the weight-8 challenge at ss_cold neither input path settles in four cycles (6.5 mV and 5.7 mV
 off the final level). The node decays by a factor of about 0.67 a cycle and needs 15 cycles for

@@ -295,3 +295,17 @@ def test_search_only_log_read():
     assert trim.read_search(TRIM_LOG.split("section trips")[0]) == 31
     with pytest.raises(SimulationError):
         trim.read_search(TRIM_LOG.replace("code = 3.1", "code = 7.1"))
+
+
+def test_record_variables_are_read_in_millivolts(monkeypatch):
+    monkeypatch.setenv(trim.TIE_VARIABLE, "36")
+    monkeypatch.setenv(trim.SHIFT_VARIABLE, "-21")
+    assert trim.tie_differential(0.004) == pytest.approx(0.036)
+    assert trim.operating_shift() == pytest.approx(-0.021)
+    monkeypatch.delenv(trim.TIE_VARIABLE)
+    monkeypatch.delenv(trim.SHIFT_VARIABLE)
+    assert trim.tie_differential(0.004) == pytest.approx(0.004)
+    assert trim.operating_shift() == 0.0
+    monkeypatch.setenv(trim.SHIFT_VARIABLE, "high")
+    with pytest.raises(trim.SimulationError, match=trim.SHIFT_VARIABLE):
+        trim.operating_shift()

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -34,43 +35,34 @@ def slot_cycles(word, timing):
     return 2 + top.settle_cycles(word, timing) + timing["VOTE_FIRES"] + top.REQUEST_GAP_CYCLES
 
 
-def record_schedule(timing):
-    """Calibration, the heavy word on the first BUSY-low cycle, RECAL, the one-bit word on the
-    first BUSY-low cycle, the two- and four-bit words, then both first words again.
+# The one-bit request must also start on the first cycle with BUSY low, so
+# each first request gets a transient of its own from reset.
+PLANS = {"heavy": [(HEAVY_WORD, "heavy_first"), (LIGHT_WORDS[2], "light2"), (HEAVY_WORD, "heavy_later")],
+         "light": [(LIGHT_WORDS[1], "light1_first"), (LIGHT_WORDS[4], "light4"), (LIGHT_WORDS[1], "light1_later")]}
 
-    Returns the requests, the RECAL cycles, the counted cycles, the labelled requests and
-    the last cycle.
+
+def record_schedule(timing, plan):
+    """Calibration from reset, the first word of the plan on the first cycle with BUSY low, then the others.
+
+    Returns the requests, the counted cycles, the labels and the last cycle.
     """
     first_edge = top.RESET_CYCLES + 3
     cycle = first_edge + calibration_cycles(timing) - 1
     decisions = top.search_cycles(first_edge, timing)
     requests, labels = [], []
-
-    def request(word, label):
-        nonlocal cycle
+    for word, label in plan:
         requests.append((cycle, slot_cycles(word, timing), word))
         labels.append(label)
         decisions.extend(top.vote_cycles(cycle, word, timing))
         cycle += slot_cycles(word, timing)
-
-    request(HEAVY_WORD, "heavy_first")
-    recal = cycle
-    first_edge = recal + 1
-    decisions.extend(top.search_cycles(first_edge, timing))
-    cycle = first_edge + calibration_cycles(timing) - 1
-    request(LIGHT_WORDS[1], "light1_first")
-    request(LIGHT_WORDS[2], "light2")
-    request(LIGHT_WORDS[4], "light4")
-    request(HEAVY_WORD, "heavy_later")
-    request(LIGHT_WORDS[1], "light1_later")
-    return requests, [recal], decisions, labels, cycle
+    return requests, decisions, labels, cycle
 
 
 # ========================================================================
 # Deck and figures
 # ========================================================================
 
-def record_deck(header, netlist, requests, recal, decisions, end_cycle, vdd, wrapper, timing):
+def record_deck(header, netlist, requests, decisions, end_cycle, vdd, wrapper, timing):
     measures = []
     for index, (cycle, _, word) in enumerate(requests):
         busy_at = cycle * PERIOD_NS + top.EDGE_NS
@@ -84,8 +76,7 @@ def record_deck(header, netlist, requests, recal, decisions, end_cycle, vdd, wra
                          f"meas tran n{index}_{fire} find v(xcore.trimn) at={at:g}n"]
     return "\n".join([
         "trait-key settle: array nodes after the tie opens and in light votes",
-        top.transient_circuit(header, netlist, requests, vdd, wrapper, recal_cycles=recal,
-                              decisions=decisions),
+        top.transient_circuit(header, netlist, requests, vdd, wrapper, decisions=decisions),
         ".control",
         top.wrap(["save", "busy", "xcore.outa", "xcore.outb", "xcore.trimp", "xcore.trimn", "gate"]),
         "esave none",
@@ -132,32 +123,39 @@ def main():
     top.check_controller(header, netlist, vdd, wrapper, workdir)
 
     timing = top.controller_timing()
-    requests, recal, decisions, labels, end_cycle = record_schedule(timing)
-    log = top.run(record_deck(header, netlist, requests, recal, decisions, end_cycle, vdd, wrapper, timing),
-                  workdir, "settle")
-    worst = top.read_measures(log, [top.stepcap.WORST_VECTOR])[top.stepcap.WORST_VECTOR]
+    schedules = {name: record_schedule(timing, plan) for name, plan in PLANS.items()}
+    with ThreadPoolExecutor(max_workers=len(schedules)) as pool:
+        logs = {name: pool.submit(top.run, record_deck(header, netlist, requests, decisions, end, vdd, wrapper,
+                                                       timing), workdir, f"settle_{name}")
+                for name, (requests, decisions, _, end) in schedules.items()}
+        logs = {name: log.result() for name, log in logs.items()}
+
+    worst = 0.0
+    found, trims = {}, []
+    for name, (requests, _, labels, _) in schedules.items():
+        log = logs[name]
+        worst = max(worst, top.read_measures(log, [top.stepcap.WORST_VECTOR])[top.stepcap.WORST_VECTOR])
+        differing = differences(log, requests, timing)
+        trims += [value for values in differences(log, requests, timing, "pn").values() for value in values]
+        for index, label in enumerate(labels):
+            found[label] = differing[index]
+            values = " ".join(f"{value:+.3f}" for value in differing[index])
+            print(f"# {label:13s} cycle {requests[index][0]:4d}: OUTA - OUTB {values} mV")
+        if not first_busy_low(log, 0, vdd):
+            raise BenchError(f"the {labels[0]} request did not start on the first cycle with BUSY low")
     top.stepcap.check_cap(worst, top.STEP_CAP_NS)
-    found = differences(log, requests, timing)
-    trims = differences(log, requests, timing, "pn")
 
-    for index, label in enumerate(labels):
-        values = " ".join(f"{value:+.3f}" for value in found[index])
-        print(f"# {label:13s} cycle {requests[index][0]:4d}: OUTA - OUTB {values} mV")
-
-    # first request after the tie opens
-    for first, later, name in ((0, 4, "heavy"), (1, 5, "light1")):
-        if not first_busy_low(log, first, vdd):
-            raise BenchError(f"the {name} request did not start on the first cycle with BUSY low")
-        print(f"{name}_first_fire_gap_mv = {abs(found[first][0] - found[later][0]):.4f}")
+    # first request after the tie opens, against the same word later
+    for name in ("heavy", "light1"):
+        print(f"{name}_first_fire_gap_mv = {abs(found[name + '_first'][0] - found[name + '_later'][0]):.4f}")
 
     # drift over the seven counted fires of every vote
-    for index, label in enumerate(labels):
-        print(f"{label}_drift_mv = {max(found[index]) - min(found[index]):.4f}")
+    for label, values in found.items():
+        print(f"{label}_drift_mv = {max(values) - min(values):.4f}")
 
     # The trim holds see the comparator's kick too, after a park or after a
     # light request's long run of fires.
-    held = [value for values in trims.values() for value in values]
-    print(f"trim_hold_spread_mv = {max(held) - min(held):.4f}")
+    print(f"trim_hold_spread_mv = {max(trims) - min(trims):.4f}")
     print(f"step_max_ps = {worst * 1e12:.1f}")
 
 

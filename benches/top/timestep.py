@@ -4,8 +4,9 @@
 # ------------------------------------------------------------------------
 import os
 import re
-import time
+import shutil
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -161,6 +162,9 @@ def run_one(header, netlist, requests, end_cycle, vdd, wrapper, run, labelled, w
     folder = workdir / name
     folder.mkdir(exist_ok=True)
     (folder / ".spiceinit").write_text((workdir / ".spiceinit").read_text())
+    # d_cosim opens the controller relative to the run's own folder
+    shutil.copy(workdir / top.CONTROLLER, folder / top.CONTROLLER)
+    top.check_controller(header, netlist, vdd, wrapper, folder)
     started = time.monotonic()
     top.run(record_deck(header, netlist, requests, end_cycle, vdd, wrapper, cap_ns, options, limiter),
             folder, "record")

@@ -51,7 +51,7 @@ def curve_control(vdd, taps, tap_common, mode, clocked):
         "let mid = 0", "let halfin = 0", f"let vcmset = {common:.9g}", "let vcm_op = 0",
         *[f"let trip_{job.name} = 0" for job in jobs()],
         *[f"let word_{job.name} = 0" for job in jobs()],
-        "save v(qin) v(outa)" + (" v(gate)" if trim.limited(mode) else ""),
+        "save v(qin) v(outa) v(outb)" + (" v(gate)" if trim.limited(mode) else ""),
         f"let {trim.stepcap.WORST_VECTOR} = 0",
         "",
         "* stand-in level, INN on OUTB",

@@ -672,26 +672,27 @@ def nominal_code(setting, mode):
     return read_search(log), read_decisions(log)
 
 
-def tie_differential(die_volts):
-    """The stand-ins' differential in the search: the die's own, or TRIM_TIE_DV_MV in the tie record."""
-    value = os.environ.get(TIE_VARIABLE, "")
+def millivolts_from(variable):
+    """Volts from an environment variable in millivolts, or None where it is not set."""
+    value = os.environ.get(variable, "")
     if not value:
-        return die_volts
+        return None
     try:
         return float(value) * 1e-3
     except ValueError:
-        raise SimulationError(f"{TIE_VARIABLE} must be a number of millivolts, not {value}") from None
+        raise SimulationError(f"{variable} must be a number of millivolts, not {value}") from None
+
+
+def tie_differential(die_volts):
+    """The stand-ins' differential in the search: the die's own, or TRIM_TIE_DV_MV in the tie record."""
+    forced = millivolts_from(TIE_VARIABLE)
+    return die_volts if forced is None else forced
 
 
 def operating_shift():
     """Volts added to the operating level in the common-mode record, TRIM_OP_SHIFT_MV, else 0."""
-    value = os.environ.get(SHIFT_VARIABLE, "")
-    if not value:
-        return 0.0
-    try:
-        return float(value) * 1e-3
-    except ValueError:
-        raise SimulationError(f"{SHIFT_VARIABLE} must be a number of millivolts, not {value}") from None
+    shift = millivolts_from(SHIFT_VARIABLE)
+    return 0.0 if shift is None else shift
 
 
 def held_record():
