@@ -33,3 +33,12 @@ message that names the controller. The same check runs in the time-step and sett
 Python tests set up the deck below a folder with capitals (``Projects/TraitKey/Run``) and run it up
 to that check, and also check the stop with the file missing and with a file that is not a
 compiled design.
+
+4. The time-step record
+=======================
+
+The time-step record runs its bench and fine transients side by side, each in a folder of its own
+below the run folder. Its first run with the relative path found no tk_ctrl.vvp there, and both
+transients ran to their end without a controller, because the load check had run in the parent
+folder only. The record now copies the controller into each folder and runs the load check there
+before the transient.

@@ -168,7 +168,7 @@ The records below run outside CI. Each is written up in a note in doc/, named in
 | `make layout`         | builds the comparator's GDS (also part of `make test`)   | tk_comparator layout                                  |
 | `make timestep`       | top testbench decisions against a finer run              | time step across the comparator's decisions           |
 | `make timestep-trim`  | trim and comparator decisions at a finer step            | time step of the trim and comparator testbenches      |
-| `make standin`        | trim testbench against the real arrays and DAC           | trim testbench stand-ins against the real blocks      |
+| `make standin`        | trim testbench against the real arrays and DAC (not yet adapted to the tie, so it does not run on this release) | trim testbench stand-ins against the real blocks |
 | `make crossings`      | shortest testbench of each block at the crossings        | short testbenches at the corner crossings             |
 | `make trimcurve`      | trip point against trim code at each corner              | datasheet, section 7                                  |
 | `make held`           | offset and bit-error rate with the code found at 1.8 V and 27 C held | sign-off run time                         |
