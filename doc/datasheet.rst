@@ -583,7 +583,52 @@ way), against 0.075 mV. Both seeds kept their codes (26 and 36) and their offset
 The settling record (``make settle``, seed 1) runs the whole macro with the controller: calibration,
 an 8-bit request on the first cycle with BUSY low, RECAL, a one-bit request on the first cycle with
 BUSY low, requests of weights 2 and 4, and the 8-bit and one-bit requests again. It reads OUTA - OUTB
-1 ns before each counted rising edge. RESULT_SETTLE_DS
+1 ns before each counted rising edge. The figures of run S are given in the table below, in mV.
+The first-fire gap compares the first counted fire of a request started on the first cycle with
+BUSY low against the same word's first counted fire later in the run, and the drift is the range of
+OUTA - OUTB over a vote's seven counted fires.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+     - Aim
+   * - First-fire gap, 8-bit request after the tie opens
+     - 0.002
+     - 0.010
+     - at most 0.1
+   * - First-fire gap, one-bit request after the tie opens
+     - 0.004
+     - 0.011
+     - at most 0.1
+   * - Drift over the vote, weight 1 (two requests)
+     - 0.111 and 0.118
+     - 0.074 and 0.060
+     - at most 0.3
+   * - Drift over the vote, weight 2
+     - 0.012
+     - 0.074
+     - at most 0.3
+   * - Drift over the vote, weight 4
+     - 0.015
+     - 0.088
+     - at most 0.3
+   * - Drift over the vote, weight 8 (two requests)
+     - 1.57
+     - 0.97 and 0.96
+     -
+   * - TRIMP - TRIMN, spread over every counted fire
+     - 0.096
+     - 0.228
+     -
+
+A light request fires through its whole wait, so its node is at its clocked level when the vote
+begins. An 8-bit request has only its 4-cycle wait, and its node is still moving by about 1 mV to
+1.6 mV over the vote. That is well inside the 3 mV margin that the model's figures use, but it is
+open (design review, R53). The spread of the trim holds is under 0.03 mV at the input.
 
 8. Power
 ========
@@ -839,6 +884,7 @@ The figures of this datasheet come from the runs below.
 - M: the ff_hot half of ``make cm`` (``TRIM_OP_SHIFT_MV=21``, 20 seeds) on this release's netlist,
   24 December 2026. Its ss_cold half was not run.
 - T: ``make tie`` on this release's netlist, 24 December 2026.
+- S: ``make settle`` (seed 1, ss_cold and ff_hot) on this release's netlist, 24 December 2026.
 - J: ``.ci/run`` on a clean clone of commit 1ff5a5c with an empty HOME, 24 December 2026: SIGNOFF
   PASS for tk_comparator and for trait_key, in 63.6 minutes on 8 cores.
 - E: ``.ci/run`` on a clean clone of commit 7bcca4d with an empty HOME, 23 December 2026: SIGNOFF

@@ -473,12 +473,16 @@ are listed below with their fixes in this release.
      - serious
      - The pfet opens first while the nfet holds the nodes together, then the nfet, with every cell
        selected, and BUSY stays high for 8 cycles.
-     - ``make settle``: RESULT_FIRST.
+     - ``make settle``: the first counted fire within 0.010 mV (8-bit) and 0.011 mV (one-bit) of
+       the same word's later value at ff_hot, and 0.002 mV and 0.004 mV at ss_cold, against 0.1 mV
+       (run S).
    * - R48
      - With the clock gated, a one-bit node would still climb to its clocked level during the vote.
      - serious
      - A light request fires through its whole 64-cycle wait.
-     - ``make settle``: RESULT_LIGHT.
+     - ``make settle``: OUTA - OUTB drifted by at most 0.074 mV, 0.074 mV and 0.088 mV over
+       the seven fires at weights 1, 2 and 4 at ff_hot, and 0.118 mV, 0.012 mV and 0.015 mV at
+       ss_cold, against 0.3 mV (run S).
 
 R46 belongs to the trim span and stands on the pending list as ``trim-span``.
 
@@ -522,14 +526,16 @@ The findings are listed below.
      - moderate
      - Recorded: the settling record prints the spread of TRIMP - TRIMN before every counted fire
        of six requests.
-     - ``make settle``: RESULT_HOLD.
+     - ``make settle``: TRIMP - TRIMN spread by 0.096 mV at ss_cold and 0.228 mV at ff_hot over
+       the 42 counted fires, under 0.03 mV at the input at the trim gain of 0.09 to 0.14 (run S).
    * - R53
      - An 8-bit request has only its 4-cycle wait before the vote, and nothing recorded its drift.
      - moderate
      - Recorded: the settling record prints the drift of every vote, the 8-bit ones included. The
        gated-switch attempt found that an 8-cell node needs about 15 cycles to settle to 0.1 mV at
        ss_cold, so the first counted fires of an 8-bit vote see part of the select step. Open.
-     - ``make settle``: RESULT_HEAVY.
+     - ``make settle``: the 8-bit votes drifted by 1.57 mV at ss_cold and 0.97 mV at ff_hot over
+       their seven fires (run S), so R53 stands.
    * - R54
      - The controller load check passed on BUSY alone, which a controller held in reset also
        shows.
@@ -549,9 +555,13 @@ The findings are listed below.
      - minor
      - Comment corrected. The pfet's charge lands as common mode, and the nfet's settles in the
        8-cycle wait.
-     - ``make settle``: RESULT_FIRST.
+     - ``make settle``: the first-fire figures of R47 (run S).
 
 The reviewer found sound: the gate's enable timing (launched on the falling edge, about 40 ns of
 set-up, no runt pulse on reset), the parked comparator and latch, the lead-fire count of every
 window, the tie's off-state leakage at ff_hot, the settling after the tie opens (about 50 ns against
 the 560 ns of the wait) and the power testbench's every-cycle firing as the worst case.
+
+Runs named in this section: run K is ``.ci/run`` on a clean clone of commit 7ade612 (note on
+sign-off run time), run M the ff_hot half of ``make cm`` and run S ``make settle`` (seed 1, ss_cold
+and ff_hot), both on this release's netlist, 24 December 2026.

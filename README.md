@@ -124,6 +124,7 @@ CI prints, and none is a locked row.
 | light-challenges | the trip point against the challenge's weight is not recorded from 1 to 60 cells        |
 | signoff-time     | one top transient takes 0.82 of the release before's CPU against the aim of 0.6, and CI took 59.1 minutes in run K against the limit of 45 and the aim of 30 |
 | weight-levels    | the clocked array level at weights 30 and 16 sits up to 21 mV above the calibration's against 1 mV, after three attempts |
+| heavy-settling   | an 8-bit request's node still moves by about 1 mV to 1.6 mV over its vote after the 4-cycle wait |
 
 ## 4. Verification
 
