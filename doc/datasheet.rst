@@ -870,6 +870,9 @@ prints, and none is a locked row.
      - The clocked array level at weights 30 and 16 sits up to 21.0 mV above the calibration's at
        ff_hot and 11.0 mV at ss_cold, against 1 mV (section 7.1). Three attempts are recorded in the
        note on the clocked array level moved by the comparator kick.
+   * - Heavy settling
+     - An 8-bit request's node still moves by 0.97 mV (ff_hot) to 1.57 mV (ss_cold) over its vote
+       after the 4-cycle wait (section 7.1, run S). No fix has been tried.
    * - Sign-off time
      - Run K took 59.1 minutes against the limit of 45 and the aim of 30, and one top transient took
        0.82 of the release before's CPU time against 0.6 (note on sign-off run time).
