@@ -423,8 +423,7 @@ are not in these rates.
 .. image:: ber.png
    :width: 550
 
-The plot is drawn by ``scripts/plot_datasheet.py --ber`` from run E's values of the bit-error row, on
-the search before the centring step, and was not drawn again for run K.
+The plot is drawn by ``scripts/plot_datasheet.py --ber`` from run K's values of the bit-error row.
 
 The histogram below shows the all-60 differential of the 40 seeds at each corner. It is drawn by
 scripts/plot_spread.py from the spread runs' logs of the first release's CI run, whose arrays have not
@@ -453,14 +452,14 @@ millivolt. The model's calibration decides on the operating offset at the exact 
 leaves these errors out. The step must stay at or below 1.0 mV over the codes in use. The step, the offset left
 after the search and the found code's trip point in steps are given per corner in section 5.
 
-The trip point against code is shown below for two seeds at each corner. The run (run F, section 12)
+The trip point against code is shown below for two seeds at each corner. The run (run C, section 12)
 bisects the trip point to 0.05 mV at every fourth code, at codes 31, 32 and 63, with the trim
-testbench's stand-ins, step cap and INN on OUTB. The trip falls as the code rises.
+testbench's stand-ins and step cap, with the tie open. The trip falls as the code rises.
 
 .. image:: trim_curve.png
    :width: 550
 
-The plot is drawn by ``scripts/plot_datasheet.py --trim-curve`` from run F. Its figures are given in
+The plot is drawn by ``scripts/plot_datasheet.py --trim-curve`` from run C. Its figures are given in
 the table below. The half-span is half the difference of the trips at codes 0 and 63, and the gain
 is the least-squares slope over every code bisected.
 
@@ -478,55 +477,55 @@ is the least-squares slope over every code bisected.
      - Trip, code 63 (mV)
    * - tt
      - 1
-     - 0.678
-     - 21.07
-     - +19.12
-     - -1.68
-     - -2.42
-     - -23.02
+     - 0.695
+     - 21.63
+     - +15.75
+     - -5.44
+     - -6.13
+     - -27.51
    * - tt
      - 2
-     - 0.818
-     - 25.32
-     - +18.82
-     - -6.08
-     - -6.96
-     - -31.81
+     - 0.870
+     - 26.93
+     - +29.37
+     - +2.91
+     - +2.03
+     - -24.49
    * - ss_cold
      - 1
-     - 0.684
-     - 20.97
-     - +19.70
-     - -1.05
-     - -1.78
-     - -22.24
+     - 0.700
+     - 21.53
+     - +17.36
+     - -3.69
+     - -4.42
+     - -25.71
    * - ss_cold
      - 2
-     - 0.671
-     - 20.56
-     - +13.89
-     - -6.32
-     - -7.06
-     - -27.22
+     - 0.667
+     - 20.51
+     - +23.51
+     - +3.39
+     - +2.66
+     - -17.50
    * - ff_hot
      - 1
-     - 0.548
-     - 17.07
-     - +13.94
-     - -2.91
-     - -3.44
-     - -20.19
+     - 0.561
+     - 17.48
+     - +8.47
+     - -8.67
+     - -9.25
+     - -26.49
    * - ff_hot
      - 2
-     - 0.690
-     - 21.44
-     - +15.31
-     - -5.79
-     - -6.52
-     - -27.56
+     - 0.735
+     - 22.85
+     - +24.29
+     - +1.83
+     - +1.10
+     - -21.41
 
-The half-span lies between 17.1 mV and 25.3 mV against the specification's +-24 mV, and the gain
-varies by about 20 % between seeds, because the trim pair's own mismatch and the DAC's segment
+The half-span lies between 17.5 mV and 26.9 mV against the specification's +-24 mV, and the gain
+varies between seeds, because the trim pair's own mismatch and the DAC's segment
 mismatch scale it. The trim covers at least 3.5 sigma of the worst raw offset sigma of section 5 at
 every corner. A die whose offset lies beyond the range ends its search at code 0 or 63 and raises
 CAL_RAIL.
@@ -852,7 +851,7 @@ prints, and none is a locked row.
    * - Item
      - State
    * - Trim span
-     - The trim spans a half-span of 17.1 mV to 25.3 mV over the seeds of run F against the
+     - The trim spans a half-span of 17.5 mV to 26.9 mV over the seeds of run C against the
        specification's +-24 mV. Three DAC designs were tried (a window scaled with VDDA, the replica
        window with a 1.0 uA sink and with the present 1.5 uA sink). More sink current would push the
        step past 1.0 mV where the resistors are high, and the step follows IREF, so a sink set by a
@@ -887,6 +886,7 @@ The figures of this datasheet come from the runs below.
 - M: the ff_hot half of ``make cm`` (``TRIM_OP_SHIFT_MV=21``, 20 seeds) on this release's netlist,
   24 December 2026. Its ss_cold half was not run.
 - T: ``make tie`` on this release's netlist, 24 December 2026.
+- C: ``make trimcurve`` on this release's netlist, 24 December 2026.
 - S: ``make settle`` (seed 1, ss_cold and ff_hot) on this release's netlist, 24 December 2026.
 - J: ``.ci/run`` on a clean clone of commit 1ff5a5c with an empty HOME, 24 December 2026: SIGNOFF
   PASS for tk_comparator and for trait_key, in 63.6 minutes on 8 cores.

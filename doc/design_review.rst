@@ -451,9 +451,9 @@ are listed below with their fixes in this release.
      - The bit-error plot, the held-code figures, the trim curve and the power came from earlier
        designs.
      - minor
-     - Open in part. ``make power-corners`` was run on this release (run P). ``make held`` and
-       ``make trimcurve`` were not, so the bit-error plot, the held-code figures and the trim curve
-       still come from runs E and F, as the datasheet says where it gives them.
+     - Open in part. ``make power-corners`` and ``make trimcurve`` were run on this release (runs P
+       and C), and the bit-error plot was drawn again from run K. ``make held`` was not run, so the
+       held-code figures still come from run E, as the datasheet says where it gives them.
      - Datasheet, sections 6 to 8, each figure with its run.
    * - R44
      - A tie of 10 kOhm would leave 1.5 mV per sigma of the all-selected differential in the trim.

@@ -119,7 +119,7 @@ CI prints, and none is a locked row.
 
 | Item             | State                                                                                  |
 |------------------|----------------------------------------------------------------------------------------|
-| trim-span        | half-span 17.1 mV to 25.3 mV over six dies against the specification's +-24 mV, and the step still follows IREF |
+| trim-span        | half-span 17.5 mV to 26.9 mV over six dies against the specification's +-24 mV, and the step still follows IREF |
 | crossings        | trim step 1.016 mV on one of eight seeds at ff with res high against the 1.0 mV bound, not rerun on the centred search |
 | light-challenges | the trip point against the challenge's weight is not recorded from 1 to 60 cells        |
 | signoff-time     | one top transient takes 0.82 of the release before's CPU against the aim of 0.6, and CI took 59.1 minutes in run K against the limit of 45 and the aim of 30 |
