@@ -445,8 +445,9 @@ are listed below with their fixes in this release.
      - The controller gates the comparator's clock through sky130_fd_sc_hd__dlclkp_1 inside tk_core
        to the counted fires, 4 lead fires before each window and the whole wait of a request.
        The limiter holds the step at 0.84 of its cap.
-     - The logic testbench (CLK_EN against the reference model), the power testbench by block, and
-       the same-machine ratio of 0.82 (sign-off run time, section 3).
+     - The logic testbench (CLK_EN against the reference model), the power testbench by block, the
+       same-machine ratio of 0.82 (sign-off run time, section 3) and ``make timestep``, 0 of 77 fires
+       unlike the finer run at ff_hot and ss_cold.
    * - R43
      - The bit-error plot, the held-code figures, the trim curve and the power came from earlier
        designs.

@@ -119,9 +119,10 @@ outside them. For each fire the record takes Q 1 ns before the sampling edge, LP
 the window, the time points in the window and the longest step there, and it checks that LP and LN
 are still precharged at the window's start.
 
-The record below was made with ``make timestep`` on commit 0b25c50 (the centred search, the limiter
-and bypass), 24 December 2026, on the drawn comparator's extraction. The machine ran about fifteen
-other simulations, so the elapsed times are only a guide.
+The record below was made with ``make timestep`` on this release's netlist (the tie, the gated
+comparator clock and the limiter of four sine pairs), 24 December 2026, on the drawn comparator's
+extraction. The machine ran about four other simulations, so the elapsed times are only a guide.
+The counted fires are those of the top testbench, and the lead fires run uncapped in both runs.
 
 .. list-table::
    :header-rows: 1
@@ -137,44 +138,43 @@ other simulations, so the elapsed times are only a guide.
      - Elapsed (min)
    * - ff_hot
      - fine
-     - 49
+     - 24
      -
-     - 1,096 and more
+     - 1,099 and more
      - 5.3 ps
-     - 127,360
-     - 58
+     - 122,310
+     - 48
    * - ff_hot
      - bench
-     - 49
+     - 24
      - 0 of 77
-     - 258 and more
-     - 13.9 ps
-     - 49,733
-     - 30
+     - 149 and more
+     - 18.6 ps
+     - 37,952
+     - 15
    * - ss_cold
      - fine
-     - 35
+     - 25
      -
-     - 985 and more
-     - 10.6 ps
-     - 119,490
-     - 57
+     - 988 and more
+     - 10.7 ps
+     - 114,570
+     - 48
    * - ss_cold
      - bench
-     - 35
+     - 25
      - 0 of 77
-     - 232 and more
-     - 26.7 ps
-     - 46,172
-     - 29
+     - 137 and more
+     - 37.2 ps
+     - 36,984
+     - 14
 
 Every one of the 77 fires gave the same Q and the same sign of LP - LN in both runs, at both corners,
-and both runs ended on the same code. At ss_cold the eight fires of the centring step, whose half step
-lies close to the trip point, end their 4.5 ns window at -0.23 V of LP - LN in both runs, below the
-VDD/2 that the record counts as resolved, and both give Q = 1. The two runs follow the same slow
-regeneration there, which is the input pair's small input and not a step artefact. The previous
-release's record, on the plain search with corners every cap interval, also found 0 of 69 fires
-unlike its fine run at both corners.
+and both runs ended on the same code. At ss_cold 23 fires end their 4.5 ns window with LP - LN short
+of the VDD/2 that the record counts as resolved, the same 23 in both runs, and each gives the same Q
+in both. The two runs follow the same slow regeneration there, which is the input pair's small input
+near the trip point and not a step artefact. The limiter now takes 137 to 149 points a window against
+232 to 258 in the record of the release before, with its longest step at 0.93 of the cap.
 
 4. Earlier record
 =================
