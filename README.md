@@ -154,8 +154,10 @@ The top, trim and comparator testbenches run at the configuration's tolerance an
 step under a cap over each comparator decision (20 ps over 2.5 ns at the tt and ff processes, 40 ps
 over 4.5 ns at the ss process), which they measure after every transient. The top testbench also
 uses the KLU solver, sets xtrtol back to ngspice's own 7 and turns on device bypass, and the records
-`make timestep` and `make timestep-trim` show the same decisions with a finer step and neither
-option. Run K, `.ci/run` on a clean clone of commit 7ade612 with an empty HOME and nothing else
+`make timestep` shows the same decisions with a finer step and neither option (0 of 77 fires
+differ on this release). `make timestep-trim` did not complete on this release: it stops when
+`signoff sim` exits non-zero, and the raw-offset sigma of its two samples at ff_hot (7.34 mV) is
+above the limit that the row sets for 20 seeds, though no decision was compared. Run K, `.ci/run` on a clean clone of commit 7ade612 with an empty HOME and nothing else
 running on this machine's 8 cores until its last five minutes, 24 December 2026, took 59.1 minutes
 of wall time and 427 minutes of CPU, against 63.6 minutes for run J of the release before. That
 misses the limit of 45 minutes and the specification's aim of 30. The note on sign-off run time
