@@ -118,7 +118,7 @@ The macro has the pins below. VDDA and VDDD are held at the same voltage.
 The comparator evaluates while its clock is high, and the SR latch holds its decision through the
 low phase. Its clock is CLK through a clock-gating cell of the kit (sky130_fd_sc_hd__dlclkp_1),
 whose enable the controller launches on the falling edge of CLK, so the comparator fires only for
-the decisions that are counted and for 4 lead fires before each counted window. The lead fires
+the decisions that are counted and for 4 warm-up fires before each counted window. The warm-up fires
 bring the array nodes to the level that the comparator's kick holds them at before the first
 counted fire, in calibration and in operation alike. The controller (rtl/tk_ctrl.sv) samples Q, RECAL, START and CHALLENGE on the falling edge of
 CLK and changes every output on that edge. RST_N is asserted asynchronously, and its release passes

@@ -443,7 +443,7 @@ are listed below with their fixes in this release.
      - The comparator fired on all 386 cycles of a top transient and counted 105.
      - minor
      - The controller gates the comparator's clock through sky130_fd_sc_hd__dlclkp_1 inside tk_core
-       to the counted fires, 4 lead fires before each window and the whole wait of a request.
+       to the counted fires, 4 warm-up fires before each window and the whole wait of a request.
        The limiter holds the step at 0.84 of its cap.
      - The logic testbench (CLK_EN against the reference model), the power testbench by block, the
        same-machine ratio of 0.82 (sign-off run time, section 3) and ``make timestep``, 0 of 77 fires
@@ -561,7 +561,7 @@ The findings are listed below.
      - ``make settle``: the first-fire figures of R47 (run S).
 
 The reviewer found sound: the gate's enable timing (launched on the falling edge, about 40 ns of
-set-up, no runt pulse on reset), the parked comparator and latch, the lead-fire count of every
+set-up, no runt pulse on reset), the parked comparator and latch, the warm-up-fire count of every
 window, the tie's off-state leakage at ff_hot, the settling after the tie opens (about 50 ns against
 the 560 ns of the wait) and the power testbench's every-cycle firing as the worst case.
 

@@ -12,7 +12,7 @@ Clocked array level moved by the comparator kick
 Calibration ties OUTA to OUTB while each comparator input keeps its own array, so the trim is found
 at the calibration's common mode and used at the operating one. The clocked level is the mean of
 OUTA and OUTB just before a counted rising CLK edge, read before the first and the last of seven
-counted fires after four lead fires. With the tie open it must stay within 1 mV of the
+counted fires after four warm-up fires. With the tie open it must stay within 1 mV of the
 calibration's level (all 60 cells selected, tie closed) at weights 60, 30 and 16, at ss_cold and
 ff_hot. The weights testbench prints the gap for each weight.
 

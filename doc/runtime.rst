@@ -119,7 +119,7 @@ reduced. The first three change what is simulated, and the rest change how.
        one cycle after the vote, and the first request follows calibration by one cycle.
      - VALID and RESPONSE are still read one full cycle after the edge that sets them.
    * - Gated comparator clock
-     - The comparator fires only for the counted decisions, 4 lead fires before each window and the
+     - The comparator fires only for the counted decisions, 4 warm-up fires before each window and the
        whole wait of a request: 221 fires of a top transient's 371 cycles where all fired.
      - It is the product's own sequence. The fires that are left bring the array nodes to their
        clocked level before the counted ones.
@@ -170,7 +170,7 @@ time a point. The points a cycle at ss_cold are given in the table below.
    * - No fire (start-up, idle, most of a search step's wait)
      - 72
      - About 25 at each clock edge and 14 at the 5 ns maximum step
-   * - Lead fire, not counted
+   * - Warm-up fire, not counted
      - 123 to 131
      - The regeneration and reset add about 55
    * - Counted fire

@@ -122,7 +122,7 @@ are still precharged at the window's start.
 The record below was made with ``make timestep`` on this release's netlist (the tie, the gated
 comparator clock and the limiter of four sine pairs), 24 December 2026, on the drawn comparator's
 extraction. The machine ran about four other simulations, so the elapsed times are only a guide.
-The counted fires are those of the top testbench, and the lead fires run uncapped in both runs.
+The counted fires are those of the top testbench, and the warm-up fires run uncapped in both runs.
 
 .. list-table::
    :header-rows: 1

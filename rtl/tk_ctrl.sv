@@ -37,7 +37,7 @@ module tk_ctrl (
     localparam int LIGHT_WAIT     = 64;
     localparam int VOTE_FIRES     = 7;
     localparam int VOTE_ONES      = 4;
-    localparam int FIRE_LEAD      = 4;
+    localparam int WARMUP_FIRES   = 4;
     localparam int TIE_SETTLE     = 8;
 
     localparam logic [2:0] STARTUP = 3'd0,
@@ -109,8 +109,8 @@ module tk_ctrl (
     // A one-bit array node has a time constant of 2 to 9 cycles and must
     // reach its clocked level before the vote, so a light request fires
     // through its whole wait.
-    assign first_fire  = calibrating ? 7'(STEP_WAIT - FIRE_LEAD)
-                                     : (long_wait ? 7'd0 : 7'(HEAVY_WAIT - FIRE_LEAD));
+    assign first_fire  = calibrating ? 7'(STEP_WAIT - WARMUP_FIRES)
+                                     : (long_wait ? 7'd0 : 7'(HEAVY_WAIT - WARMUP_FIRES));
 
     // A majority of ones means the trim pushes the decision high, so the
     // bit under test is cleared. Both trees hold the same code during the
@@ -264,7 +264,7 @@ module tk_ctrl (
                             ticks     <= '0;
                             seln      <= ~challenge;
                             busy      <= 1'b1;
-                            clk_en    <= !heavy || (HEAVY_WAIT <= FIRE_LEAD);
+                            clk_en    <= !heavy || (HEAVY_WAIT <= WARMUP_FIRES);
                         end
                     end
                 end

@@ -137,7 +137,7 @@ def test_windows_follow_the_controller(tmp_path):
     assert counted == search + sum(votes, [])
     # every counted decision is fired, and nothing fires before the search
     assert set(counted) <= enabled
-    assert min(enabled) == search[0] - TIMING["FIRE_LEAD"]
+    assert min(enabled) == search[0] - TIMING["WARMUP_FIRES"]
 
 
 # ========================================================================

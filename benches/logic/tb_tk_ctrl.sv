@@ -25,7 +25,7 @@ module tb_tk_ctrl;
     localparam int LIGHT_WAIT     = 64;
     localparam int VOTE_FIRES     = 7;
     localparam int VOTE_ONES      = 4;
-    localparam int FIRE_LEAD      = 4;
+    localparam int WARMUP_FIRES   = 4;
     localparam int TIE_SETTLE     = 8;
     localparam int STEP_CYCLES    = STEP_WAIT + STEP_FIRES;
     localparam int SEARCH_CYCLES  = STARTUP_CYCLES + 6 * STEP_CYCLES;
@@ -227,8 +227,8 @@ module tb_tk_ctrl;
         next = phase_edges + 1;
         case (phase)
             CALIBRATE: return next > STARTUP_CYCLES
-                              && (next - STARTUP_CYCLES - 1) % STEP_CYCLES >= STEP_WAIT - FIRE_LEAD;
-            RESPOND:   return light_request || next > wait_cycles - FIRE_LEAD;
+                              && (next - STARTUP_CYCLES - 1) % STEP_CYCLES >= STEP_WAIT - WARMUP_FIRES;
+            RESPOND:   return light_request || next > wait_cycles - WARMUP_FIRES;
             default:   return 1'b0;
         endcase
     endfunction
@@ -268,7 +268,7 @@ module tb_tk_ctrl;
                     ones = ones_of(samples, STEP_FIRES);
                     cal_seen[ones]++;
                     step_fires_seen = window_fires;
-                    check_window(STEP_FIRES, FIRE_LEAD + STEP_FIRES, "calibration step");
+                    check_window(STEP_FIRES, WARMUP_FIRES + STEP_FIRES, "calibration step");
                     if (step / STEP_CYCLES <= 6) begin
                         // search step
                         bit_index = 6 - step / STEP_CYCLES;
@@ -340,7 +340,7 @@ module tb_tk_ctrl;
                         check_window(VOTE_FIRES, LIGHT_WAIT + VOTE_FIRES, "light request");
                     end else begin
                         heavy_fires_seen = window_fires;
-                        check_window(VOTE_FIRES, FIRE_LEAD + VOTE_FIRES, "heavy request");
+                        check_window(VOTE_FIRES, WARMUP_FIRES + VOTE_FIRES, "heavy request");
                     end
                     phase          = IDLE;
                     model_seln     = '0;

@@ -102,7 +102,7 @@ def controller_timing():
     found = {name: int(value) for name, value in
              re.findall(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text)}
     names = ["STARTUP_CYCLES", "STEP_WAIT", "STEP_FIRES", "STEP_ONES", "HEAVY_BITS",
-             "HEAVY_WAIT", "LIGHT_WAIT", "VOTE_FIRES", "FIRE_LEAD", "TIE_SETTLE"]
+             "HEAVY_WAIT", "LIGHT_WAIT", "VOTE_FIRES", "WARMUP_FIRES", "TIE_SETTLE"]
     missing = [name for name in names if name not in found]
     if missing:
         raise BenchError(f"rtl/tk_ctrl.sv lacks {', '.join(missing)}")

@@ -17,9 +17,9 @@ from harness.characterise import SimulationError  # noqa: E402
 
 CELLS = characterise.CELLS
 WEIGHTS = (60, 30, 16)
-# The controller fires FIRE_LEAD times before a heavy vote or a search
+# The controller fires WARMUP_FIRES times before a heavy vote or a search
 # step's window, then counts. Both ends of the counted window are read.
-LEAD_FIRES = 4
+WARMUP_FIRES = 4
 COUNTED_FIRES = 7
 CHALLENGE_SEED = 20261224
 LIMIT_MV = 1.0
@@ -57,8 +57,8 @@ def deck(setting):
 
 
 def control(vdd):
-    fires = LEAD_FIRES + COUNTED_FIRES
-    first, last = trim.sample_ns(LEAD_FIRES + 1), trim.sample_ns(fires)
+    fires = WARMUP_FIRES + COUNTED_FIRES
+    first, last = trim.sample_ns(WARMUP_FIRES + 1), trim.sample_ns(fires)
     lines = []
 
     def levels(name):

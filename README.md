@@ -45,7 +45,7 @@ The input multiplexer (tk_inmux) keeps INP on OUTA and INN on OUTB in every mode
 it closes a low-threshold tie of about 112 Ohm at ss_cold between OUTA and OUTB, so the comparator
 sees zero while each input keeps its own array's load, kick and common mode, and the offset trimmed
 is the one met in operation. The comparator's clock passes through a clock-gating cell of the kit,
-which the controller opens for the counted fires and for 4 lead fires before each counted window
+which the controller opens for the counted fires and for 4 warm-up fires before each counted window
 (the whole wait of a request), so the comparator does not fire while the macro idles.
 
 The comparator (tk_comparator) is a StrongARM latch with a 6/0.5 nfet input pair and an auxiliary
