@@ -115,47 +115,12 @@ XNTP5 dn5t dn5b VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 * common-mode replica
 * 38 copies of the unit cell's pfet diode, each at the cell's current,
 * put the top of the string at the array's common mode at every corner.
+* The copies are one instance with m=38 and mult=38, as in the bias: the
+* mismatch of their total area from one draw.
 * The taps then sit within the window's drop below the input pair's
 * common mode at every corner. The trim pair loses some overdrive at the
 * low taps, most at ss_cold, where the gain falls by about a seventh.
-XMR0   ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR1   ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR2   ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR3   ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR4   ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR5   ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR6   ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR7   ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR8   ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR9   ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR10  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR11  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR12  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR13  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR14  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR15  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR16  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR17  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR18  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR19  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR20  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR21  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR22  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR23  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR24  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR25  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR26  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR27  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR28  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR29  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR30  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR31  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR32  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR33  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR34  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR35  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR36  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMR37  ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMR    ntop ntop VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=38 mult=38
 
 * string
 * 64 segments of about 1.9 kOhm (121 kOhm in all) between the replica
@@ -232,84 +197,11 @@ XRS0   n1   n0   VSSA sky130_fd_pr__res_high_po_1p41 l=7
 * current sink
 * 38 copies of the unit cell's cascode and tail on VB and VC, about
 * 1.5 uA, so every replica diode carries a cell's current and the trim
-* spans about +-23 mV at the input at tt. Tap 0 is about 0.72 V at
+* spans about +-23 mV at the input at tt. One cascode and one tail
+* instance with m=38 and mult=38, as in the replica. Tap 0 is about 0.72 V at
 * ss_cold, above the 0.58 V at which the sink loses 1 % of its current.
-XMC0   n0   VC  sm0   VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT0   sm0   VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC1   n0   VC  sm1   VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT1   sm1   VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC2   n0   VC  sm2   VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT2   sm2   VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC3   n0   VC  sm3   VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT3   sm3   VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC4   n0   VC  sm4   VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT4   sm4   VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC5   n0   VC  sm5   VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT5   sm5   VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC6   n0   VC  sm6   VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT6   sm6   VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC7   n0   VC  sm7   VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT7   sm7   VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC8   n0   VC  sm8   VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT8   sm8   VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC9   n0   VC  sm9   VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT9   sm9   VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC10  n0   VC  sm10  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT10  sm10  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC11  n0   VC  sm11  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT11  sm11  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC12  n0   VC  sm12  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT12  sm12  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC13  n0   VC  sm13  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT13  sm13  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC14  n0   VC  sm14  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT14  sm14  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC15  n0   VC  sm15  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT15  sm15  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC16  n0   VC  sm16  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT16  sm16  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC17  n0   VC  sm17  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT17  sm17  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC18  n0   VC  sm18  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT18  sm18  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC19  n0   VC  sm19  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT19  sm19  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC20  n0   VC  sm20  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT20  sm20  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC21  n0   VC  sm21  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT21  sm21  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC22  n0   VC  sm22  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT22  sm22  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC23  n0   VC  sm23  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT23  sm23  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC24  n0   VC  sm24  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT24  sm24  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC25  n0   VC  sm25  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT25  sm25  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC26  n0   VC  sm26  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT26  sm26  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC27  n0   VC  sm27  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT27  sm27  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC28  n0   VC  sm28  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT28  sm28  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC29  n0   VC  sm29  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT29  sm29  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC30  n0   VC  sm30  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT30  sm30  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC31  n0   VC  sm31  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT31  sm31  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC32  n0   VC  sm32  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT32  sm32  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC33  n0   VC  sm33  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT33  sm33  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC34  n0   VC  sm34  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT34  sm34  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC35  n0   VC  sm35  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT35  sm35  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC36  n0   VC  sm36  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT36  sm36  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMC37  n0   VC  sm37  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMT37  sm37  VB  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMC    n0   VC  sm    VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=38 mult=38
+XMT    sm   VB  VSSA  VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 m=38 mult=38
 
 * switch trees
 * Low-threshold pfets 4/0.35, because the taps sit near 0.75 V at ss_cold

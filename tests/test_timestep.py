@@ -123,3 +123,25 @@ def test_fine_comparator_replaces_step_and_window(tmp_path, monkeypatch):
     deck.write_text("t\ntran 0.5n 1305n 0 1n\n")
     with pytest.raises(timestep.CheckError, match="Vstep"):
         timestep.fine_comparator(folder)
+
+
+MISSED_ROW = "row offset_raw, missed on the schematic: 7.34 mV (at most 6) at ff_hot\n"
+MET_ROW = "row offset_trimmed, met on the schematic: 0.3 mV (at most 1.2) at ff_hot\n"
+
+
+@pytest.mark.parametrize("code, text, rows, fails", [
+    (1, MET_ROW + MISSED_ROW, False, False),   # a row's verdict over two samples is not judged
+    (1, MET_ROW + MISSED_ROW, True, True),
+    (0, MET_ROW, True, False),
+    (1, "1 of 2 runs failed: ngspice exited with 1\n" + MET_ROW, False, True),
+    (1, "row offset_raw, not measured\n", False, True),
+    (1, "bench trim: could not start\n", False, True),
+])
+def test_record_runs_judged_by_their_runs(monkeypatch, code, text, rows, fails):
+    done = timestep.subprocess.CompletedProcess([], code, text)
+    monkeypatch.setattr(timestep.subprocess, "run", lambda *args, **kwargs: done)
+    if fails:
+        with pytest.raises(timestep.CheckError):
+            timestep.signoff("c.toml", "trim", "ff_hot", Path("out"), 2, rows=rows)
+    else:
+        timestep.signoff("c.toml", "trim", "ff_hot", Path("out"), 2, rows=rows)

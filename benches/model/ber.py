@@ -2,9 +2,11 @@
 # ------------------------------------------------------------------------
 # ber.py  Voted bit-error rate against the typical response
 # ------------------------------------------------------------------------
+import os
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -145,19 +147,38 @@ def main():
     typical_header = setting.folder / "typical_header.spice"
     typical_header.write_text(characterise.header_at(
         setting.header.read_text(), characterise.NOMINAL_VDD, characterise.NOMINAL_TEMP))
-    point = differentials(setting, setting.header, setting.vdd, "point")
-    typical = differentials(setting, typical_header, characterise.NOMINAL_VDD, "typical")
-
-    # comparator at both, the point holding the code found at typical
-    # The held code's rate gates nothing, so only the held-code record runs it.
+    # The typical condition and the point are independent, except that the
+    # held-code record holds the typical code at the point, so the two run
+    # side by side in two threads, each its own ngspice runs in order.
     held = trim.held_record()
-    at_typical = trim_session(setting, typical_header, characterise.NOMINAL_VDD, "typical")
+
+    def typical_side():
+        figures = trim_session(setting, typical_header, characterise.NOMINAL_VDD, "typical")
+        if held:
+            figures = replace(figures, held_residual_volts=figures.residual_volts)
+        return (differentials(setting, typical_header, characterise.NOMINAL_VDD, "typical"), figures,
+                comparator_noise(setting, typical_header, "noise_typical"))
+
+    def point_side(held_code=None):
+        if at_nominal:
+            return differentials(setting, setting.header, setting.vdd, "point"), None, None
+        return (differentials(setting, setting.header, setting.vdd, "point"),
+                trim_session(setting, setting.header, setting.vdd, "point", held_code),
+                comparator_noise(setting, setting.header, "noise_point"))
+
+    # one start-up file for both threads, written before either runs
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        (setting.folder / ".spiceinit").write_text("\n".join(characterise.SPICE_INIT) + "\n")
+        os.environ["SPICE_USERINIT_DIR"] = str(setting.folder)
     if held:
-        at_typical = replace(at_typical, held_residual_volts=at_typical.residual_volts)
-    at_point = at_typical if at_nominal else trim_session(setting, setting.header, setting.vdd, "point",
-                                                          at_typical.code if held else None)
-    noise_typical = comparator_noise(setting, typical_header, "noise_typical")
-    noise_point = noise_typical if at_nominal else comparator_noise(setting, setting.header, "noise_point")
+        typical, at_typical, noise_typical = typical_side()
+        point, at_point, noise_point = point_side(at_typical.code)
+    else:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            sides = pool.submit(typical_side), pool.submit(point_side)
+            (typical, at_typical, noise_typical), (point, at_point, noise_point) = (side.result() for side in sides)
+    at_point = at_point or at_typical
+    noise_point = noise_point or noise_typical
     noise = (noise_typical, noise_point)
 
     # calibrate and vote at both, as the macro does after reset

@@ -133,14 +133,22 @@ def fires(words):
 # Runs
 # ========================================================================
 
-def signoff(config, bench, corner, out, samples=None, jobs=1, environment=None):
+def signoff(config, bench, corner, out, samples=None, jobs=1, environment=None, rows=True):
+    """Run one bench with signoff sim; with rows=False its rows' verdicts are not judged.
+
+    The record compares decisions, and a row's statistic over its few samples
+    (the raw offset's sigma over two seeds, say) says nothing of them, so the
+    trim runs are held only to every run having ended and printed its rows.
+    """
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out), "-j", str(jobs)]
     if samples:
         command += ["--samples", str(samples)]
     done = subprocess.run(command, cwd=ROOT, env={**os.environ, **(environment or {})},
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     print(done.stdout.rstrip(), flush=True)
-    if done.returncode != 0 or "runs failed" in done.stdout or "not measured" in done.stdout:
+    broken = "runs failed" in done.stdout or "not measured" in done.stdout
+    printed = re.search(r"(?m)^row \S+, (met|missed)", done.stdout)
+    if broken or not printed or (rows and done.returncode != 0):
         raise CheckError(f"signoff sim {bench} at {corner} failed")
 
 
@@ -237,7 +245,8 @@ def main():
         folders = {mode: out / f"trim_{corner}_{mode}" for mode in ("bench", "fine")}
         for mode, folder in folders.items():
             if not arguments.compare_only:
-                signoff(CONFIG, "trim", corner, folder, arguments.samples, arguments.jobs, {"TRIM_STEP": mode})
+                signoff(CONFIG, "trim", corner, folder, arguments.samples, arguments.jobs,
+                        {"TRIM_STEP": mode}, rows=False)
         for seed in range(1, arguments.samples + 1):
             bench = trim_words(folders["bench"], corner, seed)
             fine = trim_words(folders["fine"], corner, seed)
