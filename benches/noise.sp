@@ -114,7 +114,12 @@ alter vnn dc = $&vcm
 * ========================================================================
 * integration time and hold level
 * ========================================================================
-tran 5p 15n
+* The step may grow to 20 ps, the cap that the whole-macro testbench holds
+* over its decisions at tt and ff, against 5 ps at every point before: at
+* ss_cold, 0 C and 1.8 V on one seed the integration time moved from
+* 0.6488 ns to 0.6485 ns and the noise from 0.30419 mV to 0.30424 mV, at
+* 0.40 of the CPU time.
+tran 5p 15n 0 20p
 let half = vd/2
 let lsettle = vd - 0.05
 let lcm = (v(xtr.lp) + v(xtr.ln))/2
