@@ -226,10 +226,9 @@ recalibrated with RECAL after the supply or the temperature has moved. The bit-e
 5. Electrical characteristics
 =============================
 
-The figures of this section come from one CI run (run K, section 12) unless another run is named.
-The offset of the code found at 1.8 V and 27 C and held is no longer part of CI. Its last figures
-(0.766 mV, 1.281 mV and 3.625 mV worst of 20 seeds at tt, ss_cold and ff_hot, run E) were made on the
-search before the centring step, and ``make held`` gives it on this one.
+The figures of this section come from one CI run (run L, section 12) unless another run is named.
+The offset of the code found at 1.8 V and 27 C and held is not part of CI; ``make held`` gives it
+(section 6.3).
 The corners are the sign-off corners below. Every analog block but the comparator is simulated from
 its schematic with junction areas and estimated wire loads, and the comparator from its
 capacitance-only extraction.
@@ -273,63 +272,63 @@ over the mismatch seeds, and a worst figure is the one that the limit judges.
      - Limit
      - Source
    * - Array output, every cell selected, 20 seeds
-     - 1248.7 to 1272.1 mV
-     - 916.2 to 939.3 mV
-     - 1624.9 to 1648.1 mV
+     - 1250.5 to 1268.0 mV
+     - 917.8 to 934.6 mV
+     - 1627.2 to 1644.7 mV
      - 
      - schematic
    * - Array differential sigma, every cell selected, 40 seeds
-     - 5.96 mV
-     - 5.85 mV
-     - 5.80 mV
+     - 5.70 mV
+     - 5.63 mV
+     - 5.60 mV
      - at least 4 mV
      - schematic
    * - Comparator raw offset sigma, 20 seeds
-     - 3.54 mV
-     - 2.96 mV
-     - 4.93 mV
+     - 3.53 mV
+     - 2.97 mV
+     - 4.89 mV
      - at most 6 mV
      - extracted
    * - Offset after trim, worst of 20 seeds
-     - 0.325 mV
+     - 0.375 mV
      - 0.325 mV
      - 0.325 mV
      - at most 1.2 mV
      - extracted
    * - Trim step next to the found code, 20 seeds
-     - 0.625 to 0.925 mV
-     - 0.675 to 0.788 mV
-     - 0.525 to 0.775 mV
+     - 0.588 to 0.838 mV
+     - 0.613 to 0.775 mV
+     - 0.488 to 0.725 mV
      - at most 1.0 mV
      - extracted
    * - Trim gain, input over TRIMP - TRIMN, 20 seeds
-     - 0.115 to 0.142
-     - 0.092 to 0.130
-     - 0.107 to 0.138
+     - 0.118 to 0.142
+     - 0.103 to 0.122
+     - 0.108 to 0.135
      - 
      - extracted
    * - DAC step at code 32, TRIMP - TRIMN, 20 seeds
-     - 5.02 to 7.14 mV
-     - 5.54 to 8.05 mV
-     - 4.49 to 6.16 mV
+     - 4.99 to 6.11 mV
+     - 5.51 to 6.83 mV
+     - 4.46 to 5.34 mV
      - 
      - schematic
    * - DAC output resistance, 20 seeds
-     - 111 to 125 kOhm
-     - 159 to 176 kOhm
-     - 103 to 118 kOhm
+     - 116 to 125 kOhm
+     - 161 to 167 kOhm
+     - 109 to 118 kOhm
      - 
      - schematic
    * - Found code's trip point over the step, worst of 20 seeds
-     - 0.43
-     - 0.45
+     - 0.48
+     - 0.42
      - 0.52
      - none (0.65 aimed)
      - extracted
    * - Tie's share of the all-selected differential, worst of 20 seeds
-     - 0.009 mV
-     - 0.021 mV
-     - 0.005 mV
+     - 0.010 mV
+     - 0.027 mV
+     - 0.006 mV
      - 
      - extracted
    * - Comparator input noise, estimated from .noise
@@ -354,7 +353,7 @@ over the mismatch seeds, and a worst figure is the one that the limit judges.
 The array outputs and the trim figures come from the trim testbench (bench ``trim``), the array
 differential from the spread testbench, the noise from the noise testbench, the decisions from the
 comparator testbench at the array's common mode and the power from the power testbench. At ff_hot
-the largest raw offset, 13.1 mV, is trimmed to within the limit. The found code's trip point over
+the largest raw offset, 12.7 mV, is trimmed to within the limit. The found code's trip point over
 the step is printed for the centring step and gates nothing (section 7). The tie's share is the
 difference OUTA - OUTB left across the closed tie by the die's own all-selected differential on the
 stand-ins, which the search trims in. The power is
@@ -452,14 +451,14 @@ millivolt. The model's calibration decides on the operating offset at the exact 
 leaves these errors out. The step must stay at or below 1.0 mV over the codes in use. The step, the offset left
 after the search and the found code's trip point in steps are given per corner in section 5.
 
-The trip point against code is shown below for two seeds at each corner. The run (run C, section 12)
+The trip point against code is shown below for two seeds at each corner. The run (run Y, section 12)
 bisects the trip point to 0.05 mV at every fourth code, at codes 31, 32 and 63, with the trim
 testbench's stand-ins and step cap, with the tie open. The trip falls as the code rises.
 
 .. image:: trim_curve.png
    :width: 550
 
-The plot is drawn by ``scripts/plot_datasheet.py --trim-curve`` from run C. Its figures are given in
+The plot is drawn by ``scripts/plot_datasheet.py --trim-curve`` from run Y. Its figures are given in
 the table below. The half-span is half the difference of the trips at codes 0 and 63, and the gain
 is the least-squares slope over every code bisected.
 
@@ -477,56 +476,56 @@ is the least-squares slope over every code bisected.
      - Trip, code 63 (mV)
    * - tt
      - 1
-     - 0.695
-     - 21.63
-     - +15.75
-     - -5.44
-     - -6.13
-     - -27.51
+     - 0.734
+     - 22.83
+     - +16.97
+     - -5.40
+     - -6.18
+     - -28.69
    * - tt
      - 2
-     - 0.870
-     - 26.93
-     - +29.37
-     - +2.91
-     - +2.03
-     - -24.49
+     - 0.703
+     - 21.90
+     - +24.34
+     - +2.81
+     - +2.08
+     - -19.46
    * - ss_cold
      - 1
-     - 0.700
-     - 21.53
-     - +17.36
-     - -3.69
+     - 0.709
+     - 21.73
+     - +17.50
+     - -3.64
      - -4.42
-     - -25.71
+     - -25.95
    * - ss_cold
      - 2
-     - 0.667
-     - 20.51
-     - +23.51
+     - 0.672
+     - 20.70
+     - +23.71
      - +3.39
      - +2.66
-     - -17.50
+     - -17.70
    * - ff_hot
      - 1
-     - 0.561
-     - 17.48
-     - +8.47
-     - -8.67
+     - 0.594
+     - 18.51
+     - +9.55
+     - -8.62
      - -9.25
-     - -26.49
+     - -27.47
    * - ff_hot
      - 2
-     - 0.735
-     - 22.85
-     - +24.29
-     - +1.83
+     - 0.583
+     - 18.19
+     - +19.60
+     - +1.73
      - +1.10
-     - -21.41
+     - -16.77
 
-The half-span lies between 17.5 mV and 26.9 mV against the specification's +-24 mV, and the gain
+The half-span lies between 18.2 mV and 22.8 mV against the specification's +-24 mV, and the gain
 varies between seeds, because the trim pair's own mismatch and the DAC's segment
-mismatch scale it. The trim covers at least 3.5 sigma of the worst raw offset sigma of section 5 at
+mismatch scale it. The trim covers at least 3.7 sigma of the worst raw offset sigma of section 5 at
 every corner. A die whose offset lies beyond the range ends its search at code 0 or 63 and raises
 CAL_RAIL.
 
@@ -543,8 +542,7 @@ the noise figures of section 5.
 ----------------------------------------------------
 
 Calibration is made with every cell selected, so its clocked level is that of weight 60. The weights
-record (``make weights``, runs W0 of the note on the clocked array level moved by the comparator
-kick, seeds 1 and 2) gives the operating clocked level less the calibration's in the table below,
+record (``make weights``, run G, seeds 1 and 2) gives the operating clocked level less the calibration's in the table below,
 in mV, against the aim of 1 mV.
 
 .. list-table::
@@ -556,16 +554,16 @@ in mV, against the aim of 1 mV.
      - Weight 30
      - Weight 16
    * - ss_cold
-     - -0.36 to -0.30
-     - +4.6 to +11.0
-     - +5.3 to +7.5
+     - -0.44 to -0.37
+     - +4.5 to +10.7
+     - +5.3 to +7.3
    * - ff_hot
-     - -0.90 to -0.20
-     - +11.5 to +19.1
-     - +18.6 to +21.0
+     - -0.96 to -0.82
+     - +11.4 to +18.3
+     - +18.5 to +20.7
 
 Most of the gap is the comparator's reset kick, which a node of few selected cells has not shed by
-the next fire, and the rest is the mismatch of the selected cells themselves (7.3 mV to 7.5 mV at
+the next fire, and the rest is the mismatch of the selected cells themselves (7.4 mV at
 weight 30 on seed 1 with no clock). The comparator's trip point moved by -0.022 mV and +0.009 mV per
 mV of common mode at ss_cold (seeds 1 and 2), so the gap costs a few tenths of a millivolt of offset
 at most.
@@ -574,15 +572,16 @@ the operating level 21 mV above the clocked level of weight 60, the worst gap of
 offset after trim moved by at most 0.35 mV and stayed at or below 0.425 mV, against 1.2 mV, and the
 found code's trip point reached 0.76 of a step.
 
-The tie's share of a 3-sigma all-selected differential was recorded with ``make tie``: 36 mV across
-the trim testbench's 30 kOhm stand-ins drives the tie current of 18 mV across the arrays' 15 kOhm,
-and it left 0.066 mV across the tie at ss_cold on seeds 1 and 2 (0.0655 mV to 0.0663 mV either
-way), against 0.075 mV. Both seeds kept their codes (26 and 36) and their offsets after trim.
+The tie's share of a 3-sigma all-selected differential was recorded with ``make tie`` (run V): 36 mV
+across the trim testbench's 30 kOhm stand-ins drives the tie current of 18 mV across the arrays'
+15 kOhm, and it left 0.065 mV to 0.067 mV across the tie at ss_cold on seeds 1 and 2, either way,
+against 0.075 mV. Both seeds kept their codes (26 and 36) and their offsets after trim (0.075 mV and
+0.175 mV).
 
 The settling record (``make settle``, seed 1) runs the whole macro with the controller: calibration,
 an 8-bit request on the first cycle with BUSY low, RECAL, a one-bit request on the first cycle with
 BUSY low, requests of weights 2 and 4, and the 8-bit and one-bit requests again. It reads OUTA - OUTB
-1 ns before each counted rising edge. The figures of run S are given in the table below, in mV.
+1 ns before each counted rising edge. The figures of run U are given in the table below, in mV.
 The first-fire gap compares the first counted fire of a request started on the first cycle with
 BUSY low against the same word's first counted fire later in the run, and the drift is the range of
 OUTA - OUTB over a vote's seven counted fires.
@@ -596,37 +595,37 @@ OUTA - OUTB over a vote's seven counted fires.
      - ff_hot
      - Aim
    * - First-fire gap, 8-bit request after the tie opens
-     - 0.002
-     - 0.010
+     - 0.001
+     - 0.009
      - at most 0.1
    * - First-fire gap, one-bit request after the tie opens
+     - 0.002
      - 0.004
-     - 0.011
      - at most 0.1
    * - Drift over the vote, weight 1 (two requests)
-     - 0.111 and 0.118
-     - 0.074 and 0.060
+     - 0.047 and 0.058
+     - 0.059 and 0.046
      - at most 0.3
    * - Drift over the vote, weight 2
-     - 0.012
-     - 0.074
+     - 0.023
+     - 0.049
      - at most 0.3
    * - Drift over the vote, weight 4
-     - 0.015
-     - 0.088
+     - 0.012
+     - 0.033
      - at most 0.3
    * - Drift over the vote, weight 8 (two requests)
-     - 1.57
-     - 0.97 and 0.96
+     - 1.15 and 1.15
+     - 0.64 and 0.62
      -
    * - TRIMP - TRIMN, spread over every counted fire
-     - 0.096
-     - 0.228
+     - 0.011
+     - 0.077
      -
 
 A light request fires through its whole wait, so its node is at its clocked level when the vote
-begins. An 8-bit request has only its 4-cycle wait, and its node is still moving by about 1 mV to
-1.6 mV over the vote. That is well inside the 3 mV margin that the model's figures use, but it is
+begins. An 8-bit request has only its 4-cycle wait, and its node is still moving by about 0.6 mV to
+1.2 mV over the vote. That is well inside the 3 mV margin that the model's figures use, but it is
 open (design review, R53). The spread of the trim holds is under 0.03 mV at the input.
 
 8. Power
@@ -637,8 +636,8 @@ clocked at 12.5 MHz through its clock gate, the gate enabled so that the compara
 cycle as in a vote, code 32 and every second cell selected (benches/power.sp). Every block hangs on
 its own ammeter, and VDDA carries the reference current too. The idle figure is taken after the gate
 has closed, as between requests. The controller runs from VDDD and is not included. The table below
-gives the power of run P in uW at the corner voltages and temperatures. The limit of 40 uW applies
-at tt, where run K gave the same 26.2 uW.
+gives the power of run Q in uW at the corner voltages and temperatures. The limit of 40 uW applies
+at tt, where run L gave the same 26.2 uW.
 
 .. list-table::
    :header-rows: 1
@@ -697,7 +696,7 @@ current. The clock gate runs from VDDA beside the comparator.
 The whole macro runs at transistor level in ngspice with the controller in d_cosim (benches/top/
 top.py): it calibrates, then answers eight challenges with voting, a one-bit challenge first and an
 all-zero request fourth, on mismatch seeds 1 and 2 at each corner and at 1.8 V and 27 C on the same
-seeds. The results of run K are given in the table below. A model miss is a bit at tt that differs
+seeds. The results of run L are given in the table below. A model miss is a bit at tt that differs
 from the model where the model's margin exceeds 3 mV, and a flipped bit one that differs from the
 seed's own bit at 1.8 V and 27 C where the margin exceeds 3 mV. Every all-zero request was refused
 with ERR, and the two seeds' responses differ at every corner.
@@ -716,31 +715,31 @@ with ERR, and the two seeds' responses differ at every corner.
      - Response word
    * - tt
      - 1
-     - 25
-     - 0
-     - 8
-     - 0
-     - 0
-     - 118
-   * - tt
-     - 2
-     - 42
-     - 0
-     - 8
-     - 0
-     - 0
-     - 71
-   * - ss_cold
-     - 1
-     - 25
+     - 31
      - 0
      - 8
      - 0
      - 0
      - 86
+   * - tt
+     - 2
+     - 28
+     - 0
+     - 8
+     - 0
+     - 0
+     - 71
+   * - ss_cold
+     - 1
+     - 32
+     - 0
+     - 8
+     - 0
+     - 0
+     - 84
    * - ss_cold
      - 2
-     - 42
+     - 32
      - 0
      - 8
      - 0
@@ -748,7 +747,7 @@ with ERR, and the two seeds' responses differ at every corner.
      - 71
    * - ff_hot
      - 1
-     - 24
+     - 29
      - 0
      - 8
      - 0
@@ -756,16 +755,16 @@ with ERR, and the two seeds' responses differ at every corner.
      - 118
    * - ff_hot
      - 2
-     - 46
+     - 20
      - 0
      - 8
      - 0
      - 0
-     - 71
+     - 7
 
 The comparator fires on 221 of the transient's 371 cycles: 84 in calibration, 71 for the one-bit
 request and 11 for each of six heavy requests. The longest step inside a decision window was 18.7 ps
-at tt and ff_hot against the 20 ps cap and 37.4 ps at ss_cold against 40 ps.
+at tt and ff_hot against the 20 ps cap and 37.3 ps at ss_cold against 40 ps.
 
 10. Controller timing
 =====================
@@ -792,7 +791,7 @@ early, 1.05 late) at both corners. The slack at each corner is given in the tabl
 
 The routed controller has no detailed-route violation, with a core margin of 4 um that keeps the
 edge pins clear of the power straps (note on the controller routing stuck at the edge pins). The
-figures are those of run K. The logic
+figures are those of run L. The logic
 testbench (Icarus and Verilator, around a comparator model with noise and settling) compares every
 output with a reference model of the sequence after every falling edge and reported 0 failures, and
 the Icarus reset test reported 0 unknown outputs.
@@ -811,7 +810,7 @@ symmetrically, and the kickback and integrating capacitors are MIM capacitors.
 .. image:: tk_comparator_layout.png
    :width: 550
 
-The results of the drawn core in run K are given in the table below. The analog configuration
+The results of the drawn core in run L are given in the table below. The analog configuration
 (signoff/tk_comparator.toml) runs DRC, LVS and the capacitance-only extraction, and its core
 testbench fires the extracted comparator at each corner. Both of its testbenches hold TRIMP and TRIMN
 at the DAC's mean of taps 31 and 32 behind the DAC's output resistance at code 32, at each corner
@@ -851,7 +850,7 @@ prints, and none is a locked row.
    * - Item
      - State
    * - Trim span
-     - The trim spans a half-span of 17.5 mV to 26.9 mV over the seeds of run C against the
+     - The trim spans a half-span of 18.2 mV to 22.8 mV over the seeds of run Y against the
        specification's +-24 mV. Three DAC designs were tried (a window scaled with VDDA, the replica
        window with a 1.0 uA sink and with the present 1.5 uA sink). More sink current would push the
        step past 1.0 mV where the resistors are high, and the step follows IREF, so a sink set by a
@@ -870,8 +869,8 @@ prints, and none is a locked row.
        ff_hot and 11.0 mV at ss_cold, against 1 mV (section 7.1). Three attempts are recorded in the
        note on the clocked array level moved by the comparator kick.
    * - Heavy settling
-     - An 8-bit request's node still moves by 0.97 mV (ff_hot) to 1.57 mV (ss_cold) over its vote
-       after the 4-cycle wait (section 7.1, run S). No fix has been tried.
+     - An 8-bit request's node still moves by 0.64 mV (ff_hot) to 1.15 mV (ss_cold) over its vote
+       after the 4-cycle wait (section 7.1, run U). No fix has been tried.
    * - Sign-off time
      - Run K took 59.1 minutes against the limit of 45 and the aim of 30, and one top transient took
        0.82 of the release before's CPU time against 0.6 (note on sign-off run time).

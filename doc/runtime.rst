@@ -18,7 +18,7 @@ therefore set by the clock cycles that it simulates and by the number of its cap
 the whole-macro transient, the trim testbench's bisections and the model testbench's two trim
 sessions a run hold most of them.
 
-The CPU time of each testbench in run K is given in the table below. Run K is the clean-clone CI run
+The CPU time of each testbench in run L is given in the table below. Run L is the clean-clone CI run
 named in section 5. The times were taken by scripts/cpu_census.py, which samples every process under
 the sign-off's folder twice a second and charges its CPU time to the testbench folder it ran in, so a
 process shorter than half a second can be missed. The Python tests and the layout ran outside that
@@ -26,43 +26,53 @@ folder and are not counted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 40 20 20 20
 
    * - Testbench or check
-     - CPU (min)
+     - CPU (min), run L
      - Share
+     - Run K (min)
    * - top, 10 transients
+     - 198.8
+     - 52.9 %
      - 228.7
-     - 53.6 %
    * - model, 24 runs
+     - 81.9
+     - 21.8 %
      - 86.6
-     - 20.3 %
    * - trim, 60 samples
+     - 66.7
+     - 17.8 %
      - 76.6
-     - 17.9 %
    * - comparator
+     - 6.3
+     - 1.7 %
      - 9.5
-     - 2.2 %
    * - planted faults (spread and agreement reruns, logic)
+     - 6.4
+     - 1.7 %
      - 6.9
-     - 1.6 %
    * - agree, spread, hd, noise, power, logic
+     - 12.8
+     - 3.4 %
      - 16.0
-     - 3.7 %
    * - tk_comparator (DRC, LVS, extraction, both testbenches)
+     - 2.7
+     - 0.7 %
      - 2.3
-     - 0.5 %
    * - Total counted
-     - 426.6
+     - 375.5
      - 100 %
+     - 426.6
 
-The flow's OpenROAD runs in a folder outside the clone and is not in the count. Run K took 59.1
-minutes of wall time against 63.6 minutes for run J of the release before, which misses the limit of
-45 minutes and the specification's aim of 30. The trim testbench began first and took the cores for
-its 60 samples, so the top testbench's transients started about 12 minutes into the run and ran 31
-minutes side by side with the model testbench's first runs, and the model testbench's last 16 runs
-then ran alone. The trim testbench's levels decks now hold both real arrays and the tie, which took
-19.6 minutes against 14.1 in run J.
+The flow's OpenROAD runs in a folder outside the clone and is not in the count. Run L took 52.0
+minutes of wall time against 59.1 minutes for run K (commit 7ade612), which still misses the
+limit of 45 minutes and the specification's aim of 30. The trim testbench began first and took the
+cores for its 60 samples, so the top testbench's ten transients started about 10 minutes into the run
+and ran 32 to 36 minutes side by side with the model testbench's runs, which now take two cores each
+(section 2), with 12 to 14 simulations on the 8 cores. The top transients ended about 46 minutes in,
+and the planted faults' reruns took the last 6 minutes. The CPU of run L over 8 cores is 47 minutes,
+so no order of the same work meets 45 minutes: the CPU itself must fall by about a fifth more.
 
 2. What was cut
 ===============
@@ -106,8 +116,8 @@ reduced. The first three change what is simulated, and the rest change how.
        points. A gated pair of sines on capacitors of their own now holds the step by truncation
        error (the note on the time step across the comparator's decisions, section 2).
      - The longest step inside every window is measured after each transient and the run fails
-       above the cap: in run K 37.5 ps at ss_cold against 40 ps and 18.7 ps at tt and ff_hot against
-       20 ps in the trim testbench, and 37.4 ps and 18.7 ps in the top testbench.
+       above the cap: in run L 37.5 ps at ss_cold against 40 ps and 18.7 ps at tt and ff_hot against
+       20 ps in the trim testbench, and 37.3 ps and 18.7 ps in the top testbench.
    * - Device bypass
      - ngspice evaluated every device at every iteration. With bypass it reuses a device's last
        evaluation while its terminal voltages move by less than the convergence tolerance, which
@@ -129,6 +139,31 @@ reduced. The first three change what is simulated, and the rest change how.
        against 272.
      - The longest step is measured after every transient and refused above the cap. The
        time-step records compare the decisions with a finer run.
+   * - Parallel copies as one instance
+     - The bias's 25 cascode and 25 tail copies and the DAC's 38 replica diodes and 38 sink pairs
+       were 164 instances of the unit cell's devices, each evaluated at every iteration. Each group
+       is now one instance with m=N, N devices of the cell's size in parallel, and mult=N, which
+       gives the kit's mismatch of their whole area. On the first 6 us of the ss_cold top deck,
+       seed 1, the CPU time fell from 149.3 s to 107.6 s (0.72) with 7,246 accepted points
+       against 7,393 (runs D, section 5). Over whole transients in run L the top testbench took
+       0.87 of run K's CPU.
+     - Without mismatch the circuit is the same: tests/test_multiplier.py checks that 38 copies
+       and one instance with m=38 give the same operating point, and that mult=38 scales the
+       kit's mismatch by 1/sqrt(38). With mismatch, one draw at the whole area's sigma has the
+       spread of the mean of N draws. The draws of every later instance move, so every seed is
+       a new die, and every figure of this release comes from runs on these netlists.
+   * - The model testbench's two conditions side by side
+     - Each model run simulated its point and its typical condition one after the other; they
+       now run in two threads. This cuts no CPU, but the model testbench's last runs no longer
+       leave cores idle at the end.
+     - Each thread runs the same decks in the same order. The held-code record, whose point
+       holds the code found at typical, still runs them in turn.
+   * - Noise deck's step
+     - The noise deck's transient, which measures the integration time, held its step at 5 ps
+       over 15 ns with both arrays and the DAC in the circuit. It now lets the step grow to
+       20 ps, the cap of the decision windows at tt and ff: 0.40 of the CPU time.
+     - The deck decides nothing. At ss_cold, 0 C and 1.8 V on seed 1 the integration time moved
+       from 0.6488 ns to 0.6485 ns and the noise from 0.30419 mV to 0.30424 mV.
 
 3. Same-machine ratios
 ======================
@@ -136,7 +171,7 @@ reduced. The first three change what is simulated, and the rest change how.
 Machines differ in speed by up to about three times, so the releases are compared by running one
 transient of the whole-macro testbench from each side by side on one machine: the operating point of
 ss_cold, mismatch seed 1, calibration and the eight requests. The CPU times are given in the table
-below (runs R, section 5).
+below (runs A and R, section 5).
 
 .. list-table::
    :header-rows: 1
@@ -146,16 +181,20 @@ below (runs R, section 5).
      - Release before (s)
      - This release (s)
      - Ratio
-   * - One top transient, ss_cold, seed 1
+   * - One top transient, ss_cold, seed 1 (runs A, copies merged)
+     - 1,523
+     - 1,032
+     - 0.68
+   * - The same before the copies were merged (runs R)
      - 1,548
      - 1,269
      - 0.82
-   * - Its first 20 us (start-up and calibration)
+   * - Its first 20 us (start-up and calibration), before the copies were merged (runs R)
      - 803
      - 590
      - 0.73
 
-The ratio misses the aim of 0.6. The first 20 us of both decks were run again with ``rusage all``,
+The ratio still misses the aim of 0.6. Before the copies were merged, the first 20 us of both decks were run again with ``rusage all``,
 and this release's first 8 us with its accepted time points written out. This release took 32,042
 accepted and 6,844 rejected points over the first 20 us against 40,174 and 12,878, at the same CPU
 time a point. The points a cycle at ss_cold are given in the table below.
@@ -186,7 +225,8 @@ at its clock edges. A maximum step of 20 ns took 4 % fewer points and more rejec
 4. The parts of the long testbenches
 ====================================
 
-The parts of the three long testbenches in run K are given below, summed over their runs.
+The parts of the three long testbenches in run L are given below, summed over their runs, from the
+census's count by deck.
 
 .. list-table::
    :header-rows: 1
@@ -196,25 +236,45 @@ The parts of the three long testbenches in run K are given below, summed over th
      - Part
      - CPU (min)
    * - top
-     - ten transients of calibration and eight requests, 22 to 23 minutes each (tt 45.8 for two,
-       ss_cold 89.3 for four, ff_hot 91.9 for four)
-     - 227.0
+     - ten transients of calibration and eight requests, 19 to 21 minutes each with 12 to 14
+       simulations on the 8 cores (tt 39.8 for two, ss_cold 77.6 for four, ff_hot 80.2 for four)
+     - 197.6
    * - trim
-     - search, centring and five bisections with the stand-ins (about 52 s a sample)
-     - 52.0
+     - search, centring and five bisections with the stand-ins (about 49 s a sample)
+     - 47.8
    * - trim
-     - levels decks with both real arrays, the tie and the DAC (about 20 s a sample)
-     - 19.6
+     - levels decks with both real arrays, the tie and the DAC (about 15 s a sample)
+     - 14.3
    * - model
      - two trim sessions a run (levels and core decks)
-     - 51.9
+     - 51.0
    * - model
-     - two noise runs a run
-     - 24.7
+     - two noise runs a run, at the 5 ps step of run L
+     - 21.3
+
+The top testbench is still half of the sign-off. On the first 6 us of its ss_cold deck (start-up,
+the tie and the first search step), replacing the whole DAC by two ideal sources took 0.63 of the
+CPU time, and replacing its two switch trees alone by resistors 0.59 over the first 3 us (start-up,
+no fires). These runs were diagnostics on the netlist before the copies were merged, not designs:
+they say that the DAC's 252 tree switches and 24 bit drivers cost about a third of a transient, and
+that a device that only holds its level costs about as much as one that switches. Tried and not kept on the same 6 us: Gear integration (0.85 of the CPU on the netlist
+before the copies were merged, 1.20 after), no drain and source series resistance on the cells'
+devices (0.97), a larger Newton iteration limit (the same, since the rejected points fail on
+truncation error), and a clock with no breakpoints, on which the step went over the clock edges.
 
 5. Runs
 =======
 
+- Run L: ``.ci/run`` on a clean clone of commit 7a55874 with ../shared beside it and an empty HOME,
+  25 December 2026, with scripts/cpu_census.py beside it and nothing else running: SIGNOFF PASS for
+  both configurations (trait_key 19 of 19 rows), 52.0 minutes (3,121 s).
+- Runs A: the top deck of ss_cold, mismatch seed 1, written by the testbench of commit f7cbd5c and by
+  that of commit e918c6c, run by hand with ngspice side by side under /usr/bin/time on 25 December
+  2026 while the records of this release (time step, settling, held code, trim curve) shared the 8
+  cores with them, 12 to 16 simulations in all.
+- Runs D: the first 6 us (and 3 us) of the ss_cold top deck of seed 1, on the netlist before and after
+  the copies were merged and with the diagnostic changes of section 4, run by hand with ``rusage
+  all``, one to three at a time, on 25 December 2026.
 - Run K: ``.ci/run`` on a clean clone of commit 7ade612 with ../shared beside it and an empty HOME,
   24 December 2026, with scripts/cpu_census.py beside it: SIGNOFF PASS for both configurations
   (trait_key 19 of 19 rows), 59.1 minutes. Nothing else ran until its last five minutes, when three

@@ -59,8 +59,8 @@ the common mode sits, and the step is a current times a segment rather than a fr
 TRIMP takes tap PCODE and TRIMN tap 63 - NCODE through low-threshold pfet trees, held on 1 pF MIM
 capacitors. Both trees take the same code in operation. After its binary search the controller
 fires once more with PCODE one above NCODE, which puts the trim half-way between two codes, and keeps
-the code nearer the comparator's trip. The trim spans about 21 mV to 25 mV either side of zero at
-the input at tt, in steps of about 0.7 mV to 0.9 mV (datasheet, section 7).
+the code nearer the comparator's trip. The trim spans about 22 mV to 23 mV either side of zero at
+the input at tt, in steps of about 0.6 mV to 0.85 mV (datasheet, section 7).
 
 ## 2. Pins and operation
 
@@ -71,8 +71,8 @@ must be recalibrated after the supply or the temperature has moved.
 ## 3. Results
 
 The table below gives the worst case of each row over its corners and mismatch seeds, with the
-source of each figure (schematic, extracted layout or model). Every figure comes from run K, the CI
-run of this release: `.ci/run` on a clean clone of commit 7ade612 with an empty HOME, 24 December
+source of each figure (schematic, extracted layout or model). Every figure comes from run L, a CI
+run of this release: `.ci/run` on a clean clone of commit 7a55874 with an empty HOME, 25 December
 2026, which gave SIGNOFF PASS for tk_comparator and for trait_key with all 19 rows met. Every analog
 block but the comparator is simulated from its schematic with junction areas and estimated wire
 loads, and the comparator from its capacitance-only extraction wherever the source says extracted.
@@ -80,19 +80,19 @@ The datasheet gives each figure at every corner.
 
 | Row                                  | Limit          | Worst      | Where                     | Source     |
 |--------------------------------------|----------------|------------|---------------------------|------------|
-| Comparator offset after trim         | at most 1.2 mV | 0.325 mV   | every corner, 20 seeds    | extracted  |
-| Trim step over the codes in use      | at most 1.0 mV | 0.925 mV   | tt, seed 2 of 20          | extracted  |
-| Comparator raw offset sigma          | at most 6 mV   | 4.93 mV    | ff_hot, 20 seeds          | extracted  |
+| Comparator offset after trim         | at most 1.2 mV | 0.375 mV   | tt, seed 6 of 20          | extracted  |
+| Trim step over the codes in use      | at most 1.0 mV | 0.838 mV   | tt, seed 13 of 20         | extracted  |
+| Comparator raw offset sigma          | at most 6 mV   | 4.89 mV    | ff_hot, 20 seeds          | extracted  |
 | Comparator noise, from .noise        | at most 0.7 mV | 0.410 mV   | ff_hot                    | extracted  |
 | Comparator core decisions            | 0              | 0          | every corner              | extracted  |
 | Latch decision errors (project row)  | 0              | 0          | every corner              | extracted  |
 | Analog supply power                  | at most 40 uW  | 26.2 uW    | tt                        | extracted  |
-| Array spread sigma, 40 seeds         | at least 4 mV  | 5.80 mV    | ff_hot                    | schematic  |
+| Array spread sigma, 40 seeds         | at least 4 mV  | 5.60 mV    | ff_hot                    | schematic  |
 | Whole macro, model misses            | 0              | 0          | tt, seeds 1 and 2         | extracted  |
 | Whole macro, flipped bits            | 0              | 0          | every corner, 2 seeds     | extracted  |
 | Whole macro, challenges answered     | at least 8     | 8          | every corner, 2 seeds     | extracted  |
-| Whole macro, seeds differ (sigma)    | at least 0.5   | 10.6       | ss_cold                   | extracted  |
-| Model against transistors, rms       | at most 1.0 mV | 0.516 mV   | ff_hot, seed 2            | model      |
+| Whole macro, seeds differ (sigma)    | at least 0.5   | 9.19       | ss_cold                   | extracted  |
+| Model against transistors, rms       | at most 1.0 mV | 0.554 mV   | ff_hot, seed 2            | model      |
 | Bit-error rate over supply and temp. | at most 15 %   | 6.84 %     | ss_cold, 1.62 V, 70 C, seed 2 | model  |
 | Inter-die distance                   | 0.45 to 0.55   | 0.485      | tt                        | model      |
 | Controller bench and reset test      | 0 errors       | 0          |                           | RTL        |
@@ -101,16 +101,16 @@ The datasheet gives each figure at every corner.
 The bit-error rate is that of a fresh calibration after every reset, with the comparator's raw
 offset, trim step and noise simulated at the same corner, seed, supply and temperature. The rate with
 the code found at 1.8 V and 27 C held gates nothing and is left to `make held`, which was not run on
-this release. The found code's trip point in operation lies within 0.43 of a step at tt, 0.45 at
-ss_cold and 0.52 at ff_hot over the 20 seeds of each corner in run K.
+this release. The found code's trip point in operation lies within 0.48 of a step at tt, 0.42 at
+ss_cold and 0.52 at ff_hot over the 20 seeds of each corner in run L.
 
 ### 3.1 Whole macro
 
 The whole macro calibrates and answers the eight challenges of the top testbench, a one-bit
-challenge first and an all-zero request fourth, on mismatch seeds 1 and 2 at each corner. In run K
+challenge first and an all-zero request fourth, on mismatch seeds 1 and 2 at each corner. In run L
 every bit whose model margin exceeds 3 mV matched the model at tt and its own seed's bit at 1.8 V and
 27 C at every corner, the all-zero request was refused with ERR, and every calibration, centring step
-included, ended on a code from 24 to 46, none at a rail.
+included, ended on a code from 20 to 32, none at a rail.
 
 ### 3.2 Open items
 
@@ -119,12 +119,12 @@ CI prints, and none is a locked row.
 
 | Item             | State                                                                                  |
 |------------------|----------------------------------------------------------------------------------------|
-| trim-span        | half-span 17.5 mV to 26.9 mV over six dies against the specification's +-24 mV, and the step still follows IREF |
+| trim-span        | half-span 18.2 mV to 22.8 mV over six dies against the specification's +-24 mV, and the step still follows IREF |
 | crossings        | trim step 1.016 mV on one of eight seeds at ff with res high against the 1.0 mV bound, not rerun on the centred search |
 | light-challenges | the trip point against the challenge's weight is not recorded from 1 to 60 cells        |
 | signoff-time     | one top transient takes 0.82 of the release before's CPU against the aim of 0.6, and CI took 59.1 minutes in run K against the limit of 45 and the aim of 30 |
-| weight-levels    | the clocked array level at weights 30 and 16 sits up to 21 mV above the calibration's against 1 mV, after three attempts |
-| heavy-settling   | an 8-bit request's node still moves by about 1 mV to 1.6 mV over its vote after the 4-cycle wait |
+| weight-levels    | the clocked array level at weights 30 and 16 sits up to 20.7 mV above the calibration's against 1 mV, after three attempts |
+| heavy-settling   | an 8-bit request's node still moves by about 0.6 mV to 1.2 mV over its vote after the 4-cycle wait |
 
 ## 4. Verification
 
