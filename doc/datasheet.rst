@@ -219,7 +219,7 @@ then the one met in operation. The two lines change one cycle apart.
 
 The code is found at the supply and temperature of the last reset or RECAL. The DAC window no longer
 scales with VDDA, but the comparator's own offset moves with supply and temperature, so a code found
-at one condition leaves a larger offset at another (section 6.3). The macro must therefore be
+at one condition leaves a larger offset at another (section 6). The macro must therefore be
 recalibrated with RECAL after the supply or the temperature has moved. The bit-error rate of section
 7 is given for both uses.
 
@@ -227,8 +227,9 @@ recalibrated with RECAL after the supply or the temperature has moved. The bit-e
 =============================
 
 The figures of this section come from one CI run (run L, section 12) unless another run is named.
-The offset of the code found at 1.8 V and 27 C and held is not part of CI; ``make held`` gives it
-(section 6.3).
+The offset of the code found at 1.8 V and 27 C and held at the corner is not part of CI. The
+held-code record (run Z) gave at worst 0.375 mV at tt, 1.68 mV at ss_cold and 4.15 mV at ff_hot over
+20 seeds, which is why the macro is recalibrated at its operating condition (section 4.3).
 The corners are the sign-off corners below. Every analog block but the comparator is simulated from
 its schematic with junction areas and estimated wire loads, and the comparator from its
 capacitance-only extraction.
@@ -378,9 +379,9 @@ within the figure below.
      - ff_hot
      - Limit
    * - Model against transistors, rms over 64 challenges, 2 seeds
-     - 0.103 mV
-     - 0.263 mV
-     - 0.516 mV
+     - 0.105 mV
+     - 0.307 mV
+     - 0.554 mV
      - at most 1.0 mV
    * - Mean inter-die Hamming distance, 32 instances, 1,024 challenges
      - 0.485
@@ -388,27 +389,29 @@ within the figure below.
      -
      - 0.45 to 0.55
    * - Bit-error rate, freshly calibrated, worst over 1.62 V to 1.98 V and 0 C to 70 C, 2 seeds
-     - 3.61 %
-     - 6.84 %
-     - 4.30 %
+     - 2.54 %
+     - 3.42 %
+     - 3.13 %
      - at most 15 % (11 % stretch)
    * - Bit-error rate without noise, same points
      - 1.17 %
-     - 1.95 %
+     - 2.15 %
      - 0.59 %
      -
    * - Comparator noise at the points
-     - 0.27 to 0.39 mV
-     - 0.24 to 0.36 mV
+     - 0.28 to 0.39 mV
+     - 0.25 to 0.37 mV
      - 0.30 to 0.41 mV
      -
 
 The inter-die distance is taken at the typical corner on 1,024 challenges, as the specification
-defines it. The figures are those of run K. The worst freshly calibrated rate, 6.84 %, is that of
-seed 2 at ss_cold, 1.62 V and 70 C.
-The rate with the code found at 1.8 V and 27 C held is no longer part of CI. Its worst figure was
-8.50 % in run E (seed 2 at ss_cold, 1.62 V and 0 C), on the search before the centring step, and
-``make held`` gives it on this one.
+defines it. The figures are those of run N. The worst freshly calibrated rate, 3.42 %, is that of
+seed 2 at ss_cold, 1.98 V and 70 C.
+The rate with the code found at 1.8 V and 27 C held is not part of CI. The held-code record (``make
+held``, run Z) gave at worst 12.5 % at tt, 8.79 % at ss_cold and 14.4 % at ff_hot, each on seed 1 at
+1.98 V and 70 C, where the comparator's offset has moved furthest from the code found at 1.8 V and
+27 C. It gates nothing, and it is why the macro must be recalibrated after the supply or the
+temperature has moved (section 4.3).
 
 The bit-error rate is the worst share of 1,024 response bits (challenges of 30 set bits) that differ
 from the instance's typical response, enrolled at 1.8 V and 27 C with its own process and seed, over
@@ -422,7 +425,7 @@ are not in these rates.
 .. image:: ber.png
    :width: 550
 
-The plot is drawn by ``scripts/plot_datasheet.py --ber`` from run K's values of the bit-error row.
+The plot is drawn by ``scripts/plot_datasheet.py --ber`` from run N's values of the bit-error row.
 
 The histogram below shows the all-60 differential of the 40 seeds at each corner. It is drawn by
 scripts/plot_spread.py from the spread runs' logs of the first release's CI run, whose arrays have not
@@ -567,10 +570,10 @@ the next fire, and the rest is the mismatch of the selected cells themselves (7.
 weight 30 on seed 1 with no clock). The comparator's trip point moved by -0.022 mV and +0.009 mV per
 mV of common mode at ss_cold (seeds 1 and 2), so the gap costs a few tenths of a millivolt of offset
 at most.
-The common-mode record (``make cm``, run M) ran the trim testbench on the 20 seeds of ff_hot with
-the operating level 21 mV above the clocked level of weight 60, the worst gap of the table. The
-offset after trim moved by at most 0.35 mV and stayed at or below 0.425 mV, against 1.2 mV, and the
-found code's trip point reached 0.76 of a step.
+The common-mode record (``make cm``, run M2) ran the trim testbench on the 20 seeds of ff_hot with
+the operating level 21 mV above the clocked level of weight 60, about the worst gap of the table.
+The offset after trim moved by at most 0.40 mV (seed 7) and stayed at or below 0.54 mV, against
+1.2 mV, and the found code's trip point reached 0.93 of a step.
 
 The tie's share of a 3-sigma all-selected differential was recorded with ``make tie`` (run V): 36 mV
 across the trim testbench's 30 kOhm stand-ins drives the tie current of 18 mV across the arrays'
@@ -865,28 +868,38 @@ prints, and none is a locked row.
      - The trip point against the challenge's weight is not recorded from 1 to 60 cells, so the trim
        figures hold for the all-selected array and the top testbench's one-bit challenge only.
    * - Weight levels
-     - The clocked array level at weights 30 and 16 sits up to 21.0 mV above the calibration's at
-       ff_hot and 11.0 mV at ss_cold, against 1 mV (section 7.1). Three attempts are recorded in the
+     - The clocked array level at weights 30 and 16 sits up to 20.7 mV above the calibration's at
+       ff_hot and 10.7 mV at ss_cold, against 1 mV (section 7.1, run G). Three attempts are recorded in the
        note on the clocked array level moved by the comparator kick.
    * - Heavy settling
      - An 8-bit request's node still moves by 0.64 mV (ff_hot) to 1.15 mV (ss_cold) over its vote
        after the 4-cycle wait (section 7.1, run U). No fix has been tried.
    * - Sign-off time
-     - Run K took 59.1 minutes against the limit of 45 and the aim of 30, and one top transient took
-       0.82 of the release before's CPU time against 0.6 (note on sign-off run time).
+     - Run L took 52.0 minutes against the limit of 45 and the aim of 30, and one top transient took
+       0.68 of the release before's CPU time against 0.6 (note on sign-off run time). Three attempts
+       are recorded there.
 
 The figures of this datasheet come from the runs below.
 
-- K: ``.ci/run`` on a clean clone of commit 7ade612 with ../shared beside it and an empty HOME,
-  24 December 2026: SIGNOFF PASS for tk_comparator and for trait_key, every one of the 19 rows met,
-  in 59.1 minutes on 8 cores. Commits after it change documents, the pending list's text and the
-  order of the benches in the sign-off configuration only.
-- P: ``make power-corners`` on this release's netlist, 24 December 2026.
-- M: the ff_hot half of ``make cm`` (``TRIM_OP_SHIFT_MV=21``, 20 seeds) on this release's netlist,
-  24 December 2026. Its ss_cold half was not run.
-- T: ``make tie`` on this release's netlist, 24 December 2026.
-- C: ``make trimcurve`` on this release's netlist, 24 December 2026.
-- S: ``make settle`` (seed 1, ss_cold and ff_hot) on this release's netlist, 24 December 2026.
+- L: ``.ci/run`` on a clean clone of commit 7a55874 with ../shared beside it and an empty HOME,
+  25 December 2026, with nothing else running: SIGNOFF PASS for tk_comparator and for trait_key,
+  every one of the 19 rows met, in 52.0 minutes on 8 cores.
+- N: ``.ci/run`` on a clean clone of commit f9a71fb in the same way, 25 December 2026, while the
+  records below ran beside it, so its time is no measure. Commit e918c6c, which it includes, let the
+  noise deck's step grow to 20 ps; every other deck is that of run L.
+- Q: ``make power-corners``, 25 December 2026.
+- G: ``make weights`` (seeds 1 and 2, ss_cold and ff_hot), 25 December 2026.
+- Y: ``make trimcurve``, 25 December 2026.
+- U: ``make settle`` (seed 1, ss_cold and ff_hot), 25 December 2026.
+- V: ``make tie``, 25 December 2026.
+- M2: the ff_hot half of ``make cm`` (``TRIM_OP_SHIFT_MV=21``, 20 seeds), 25 December 2026. Its
+  ss_cold half was not run.
+- X: ``make timestep`` and ``make timestep-trim``, 25 December 2026.
+- Z: ``make held`` (the trim testbench on 20 seeds and the model testbench at every point, with the
+  code found at 1.8 V and 27 C held), 25 December 2026.
+- K: ``.ci/run`` on a clean clone of commit 7ade612, 24 December 2026: SIGNOFF PASS in 59.1 minutes,
+  on the netlists before the bias and DAC copies were merged. Runs P, M, T, C and S of that day were
+  made on the same netlists; no figure of this datasheet comes from them any more.
 - J: ``.ci/run`` on a clean clone of commit 1ff5a5c with an empty HOME, 24 December 2026: SIGNOFF
   PASS for tk_comparator and for trait_key, in 63.6 minutes on 8 cores.
 - E: ``.ci/run`` on a clean clone of commit 7bcca4d with an empty HOME, 23 December 2026: SIGNOFF

@@ -436,9 +436,9 @@ are listed below with their fixes in this release.
      - serious
      - INP stays on OUTA and INN on OUTB, and calibration closes a 112 Ohm (ss_cold) tie between
        OUTA and OUTB. The trim testbench has both real arrays and the tie.
-     - The trim testbench's ``trim_centring`` at every corner and seed: at most 0.43 at tt, 0.45 at
-       ss_cold and 0.52 at ff_hot over 20 seeds each in run K, with the offset after trim at most
-       0.325 mV.
+     - The trim testbench's ``trim_centring`` at every corner and seed: at most 0.48 at tt, 0.42 at
+       ss_cold and 0.52 at ff_hot over 20 seeds each in run L, with the offset after trim at most
+       0.375 mV.
    * - R42
      - The comparator fired on all 386 cycles of a top transient and counted 105.
      - minor
@@ -446,46 +446,47 @@ are listed below with their fixes in this release.
        to the counted fires, 4 warm-up fires before each window and the whole wait of a request.
        The limiter holds the step at 0.84 of its cap.
      - The logic testbench (CLK_EN against the reference model), the power testbench by block, the
-       same-machine ratio of 0.82 (sign-off run time, section 3) and ``make timestep``, 0 of 77 fires
-       unlike the finer run at ff_hot and ss_cold.
+       same-machine ratio of 0.82, and 0.68 once the bias and DAC copies were merged (sign-off run
+       time, section 3), and ``make timestep`` (run X).
    * - R43
      - The bit-error plot, the held-code figures, the trim curve and the power came from earlier
        designs.
      - minor
-     - Open in part. ``make power-corners`` and ``make trimcurve`` were run on this release (runs P
-       and C), and the bit-error plot was drawn again from run K. ``make held`` was not run, so the
-       held-code figures still come from run E, as the datasheet says where it gives them.
+     - ``make power-corners``, ``make trimcurve`` and ``make held`` were run on this release (runs Q,
+       Y and Z), and the bit-error plot was drawn again from this release's CI run.
      - Datasheet, sections 6 to 8, each figure with its run.
    * - R44
      - A tie of 10 kOhm would leave 1.5 mV per sigma of the all-selected differential in the trim.
      - serious
      - The tie is 112 Ohm at ss_cold, and the trim testbench's stand-ins carry the die's own
        differential through the search.
-     - ``make tie``: 0.066 mV across the tie at ss_cold on seeds 1 and 2 with 18 mV either way, and
-       the same codes (26 and 36) and offsets after trim as with the dies' own differential.
+     - ``make tie`` (run V): 0.065 mV to 0.067 mV across the tie at ss_cold on seeds 1 and 2 with
+       18 mV either way, and the same codes (26 and 36) and offsets after trim as with the dies' own
+       differential.
    * - R45
      - The clocked level depends on the challenge's weight, so calibration at weight 60 matches
        all-selected operation only.
      - serious
      - Not met. Three attempts are recorded in the note on the clocked array level moved by the
        comparator kick, and the item stands on the pending list as ``weight-levels``.
-     - ``make weights`` (up to +21.0 mV at ff_hot) and ``make cm``: with the operating level 21 mV higher at ff_hot (20 seeds, run M) the offset after trim moved by
-       at most 0.35 mV and stayed at or below 0.425 mV against 1.2 mV.
+     - ``make weights`` (up to +20.7 mV at ff_hot, run G) and ``make cm``: with the operating level
+       21 mV higher at ff_hot (20 seeds, run M2) the offset after trim moved by at most 0.40 mV
+       and stayed at or below 0.54 mV against 1.2 mV.
    * - R47
      - The tie's turn-off charge outlasts a heavy request's 4-cycle wait.
      - serious
      - The pfet opens first while the nfet holds the nodes together, then the nfet, with every cell
        selected, and BUSY stays high for 8 cycles.
-     - ``make settle``: the first counted fire within 0.010 mV (8-bit) and 0.011 mV (one-bit) of
-       the same word's later value at ff_hot, and 0.002 mV and 0.004 mV at ss_cold, against 0.1 mV
-       (run S).
+     - ``make settle``: the first counted fire within 0.009 mV (8-bit) and 0.004 mV (one-bit) of
+       the same word's later value at ff_hot, and 0.001 mV and 0.002 mV at ss_cold, against 0.1 mV
+       (run U).
    * - R48
      - With the clock gated, a one-bit node would still climb to its clocked level during the vote.
      - serious
      - A light request fires through its whole 64-cycle wait.
-     - ``make settle``: OUTA - OUTB drifted by at most 0.074 mV, 0.074 mV and 0.088 mV over
-       the seven fires at weights 1, 2 and 4 at ff_hot, and 0.118 mV, 0.012 mV and 0.015 mV at
-       ss_cold, against 0.3 mV (run S).
+     - ``make settle``: OUTA - OUTB drifted by at most 0.059 mV, 0.049 mV and 0.033 mV over
+       the seven fires at weights 1, 2 and 4 at ff_hot, and 0.058 mV, 0.023 mV and 0.012 mV at
+       ss_cold, against 0.3 mV (run U).
 
 R46 belongs to the trim span and stands on the pending list as ``trim-span``.
 
@@ -508,8 +509,8 @@ The findings are listed below.
      - serious
      - Measured rather than estimated: the trim testbench with the operating level raised by the
        worst gap of each corner.
-     - ``make cm``: with the operating level 21 mV higher at ff_hot (20 seeds, run M) the offset after trim moved by
-       at most 0.35 mV and stayed at or below 0.425 mV against 1.2 mV.
+     - ``make cm``: with the operating level 21 mV higher at ff_hot (20 seeds, run M2) the offset
+       after trim moved by at most 0.40 mV and stayed at or below 0.54 mV against 1.2 mV.
    * - R50
      - The weights and settling records gate nothing, and the weight-level gap was not on the
        pending list.
@@ -529,16 +530,16 @@ The findings are listed below.
      - moderate
      - Recorded: the settling record prints the spread of TRIMP - TRIMN before every counted fire
        of six requests.
-     - ``make settle``: TRIMP - TRIMN spread by 0.096 mV at ss_cold and 0.228 mV at ff_hot over
-       the 42 counted fires, under 0.03 mV at the input at the trim gain of 0.09 to 0.14 (run S).
+     - ``make settle``: TRIMP - TRIMN spread by 0.011 mV at ss_cold and 0.077 mV at ff_hot over
+       the 42 counted fires, under 0.011 mV at the input at the trim gain of 0.10 to 0.14 (run U).
    * - R53
      - An 8-bit request has only its 4-cycle wait before the vote, and nothing recorded its drift.
      - moderate
      - Recorded: the settling record prints the drift of every vote, the 8-bit ones included. The
        gated-switch attempt found that an 8-cell node needs about 15 cycles to settle to 0.1 mV at
        ss_cold, so the first counted fires of an 8-bit vote see part of the select step. Open.
-     - ``make settle``: the 8-bit votes drifted by 1.57 mV at ss_cold and 0.97 mV at ff_hot over
-       their seven fires (run S), so R53 stands.
+     - ``make settle``: the 8-bit votes drifted by 1.15 mV at ss_cold and 0.64 mV at ff_hot over
+       their seven fires (run U), so R53 stands.
    * - R54
      - The controller load check passed on BUSY alone, which a controller held in reset also
        shows.
@@ -558,13 +559,15 @@ The findings are listed below.
      - minor
      - Comment corrected. The pfet's charge lands as common mode, and the nfet's settles in the
        8-cycle wait.
-     - ``make settle``: the first-fire figures of R47 (run S).
+     - ``make settle``: the first-fire figures of R47 (run U).
 
 The reviewer found sound: the gate's enable timing (launched on the falling edge, about 40 ns of
 set-up, no runt pulse on reset), the parked comparator and latch, the warm-up-fire count of every
 window, the tie's off-state leakage at ff_hot, the settling after the tie opens (about 50 ns against
 the 560 ns of the wait) and the power testbench's every-cycle firing as the worst case.
 
-Runs named in this section: run K is ``.ci/run`` on a clean clone of commit 7ade612 (note on
-sign-off run time), run M the ff_hot half of ``make cm`` and run S ``make settle`` (seed 1, ss_cold
-and ff_hot), both on this release's netlist, 24 December 2026.
+Runs named in this section: run L is ``.ci/run`` on a clean clone of commit 7a55874 (note on
+sign-off run time), and runs G, M2, Q, U, V, X, Y and Z ``make weights``, the ff_hot half of ``make
+cm``, ``make power-corners``, ``make settle`` (seed 1, ss_cold and ff_hot), ``make tie``, ``make
+timestep`` and ``make timestep-trim``, ``make trimcurve`` and ``make held`` on this release's
+netlists, 25 December 2026 (datasheet, section 12).

@@ -73,8 +73,8 @@ period while the gate is high, and with eight phases one sine is always near the
 the step sits just under the cap: 0.84 of it at the median and 0.93 at the longest, against about
 0.44 with one pair. The gate's corners are breakpoints, so no step straddles a window's edge. After
 each transient the control script takes the longest step that starts and ends with the gate high,
-and the testbench fails when it exceeds the cap. In run K (the note on sign-off run time) the
-longest step was 37.5 ps at ss_cold and 18.7 ps at tt and ff_hot in the trim testbench, and 37.4 ps
+and the testbench fails when it exceeds the cap. In run L (the note on sign-off run time) the
+longest step was 37.5 ps at ss_cold and 18.7 ps at tt and ff_hot in the trim testbench, and 37.3 ps
 and 18.7 ps in the top testbench. The earlier cap, a corner every cap interval, is kept for the
 records' reference runs: ngspice restarts at first order with a tenth of the step after every
 breakpoint, so it took about 1,000 time points a window at half the cap against about 150 for the
@@ -120,9 +120,10 @@ the window, the time points in the window and the longest step there, and it che
 are still precharged at the window's start.
 
 The record below was made with ``make timestep`` on this release's netlist (the tie, the gated
-comparator clock and the limiter of four sine pairs), 24 December 2026, on the drawn comparator's
-extraction. The machine ran about four other simulations, so the elapsed times are only a guide.
-The counted fires are those of the top testbench, and the warm-up fires run uncapped in both runs.
+comparator clock, the limiter of four sine pairs and the bias and DAC copies merged into one instance
+each), 25 December 2026, on the drawn comparator's extraction (run X). The machine ran 12 to 20 other
+simulations beside it, so the elapsed times are only a guide. The counted fires are those of the top
+testbench, and the warm-up fires run uncapped in both runs.
 
 .. list-table::
    :header-rows: 1
@@ -138,43 +139,44 @@ The counted fires are those of the top testbench, and the warm-up fires run unca
      - Elapsed (min)
    * - ff_hot
      - fine
-     - 24
+     - 29
      -
      - 1,099 and more
      - 5.3 ps
-     - 122,310
-     - 48
+     - 122,520
+     - 81
    * - ff_hot
      - bench
-     - 24
+     - 29
      - 0 of 77
      - 149 and more
-     - 18.6 ps
-     - 37,952
-     - 15
+     - 18.7 ps
+     - 38,199
+     - 30
    * - ss_cold
      - fine
-     - 25
+     - 32
      -
-     - 988 and more
+     - 991 and more
      - 10.7 ps
-     - 114,570
-     - 48
+     - 114,860
+     - 75
    * - ss_cold
      - bench
-     - 25
+     - 32
      - 0 of 77
-     - 137 and more
-     - 37.2 ps
-     - 36,984
-     - 14
+     - 136 and more
+     - 37.3 ps
+     - 36,257
+     - 26
 
 Every one of the 77 fires gave the same Q and the same sign of LP - LN in both runs, at both corners,
-and both runs ended on the same code. At ss_cold 23 fires end their 4.5 ns window with LP - LN short
-of the VDD/2 that the record counts as resolved, the same 23 in both runs, and each gives the same Q
+and both runs ended on the same code. At ss_cold 31 fires end their 4.5 ns window with LP - LN short
+of the VDD/2 that the record counts as resolved, the same 31 in both runs, and each gives the same Q
 in both. The two runs follow the same slow regeneration there, which is the input pair's small input
-near the trip point and not a step artefact. The limiter now takes 137 to 149 points a window against
-232 to 258 in the record of the release before, with its longest step at 0.93 of the cap.
+near the trip point and not a step artefact. The limiter takes 136 to 149 points a window, with its
+longest step at 0.93 of the cap. The record of the netlist before the copies were merged (24 December
+2026, codes 24 and 25) also gave 0 of 77 fires unlike the fine run at both corners.
 
 4. Earlier record
 =================

@@ -219,7 +219,9 @@ def fine_comparator(folder):
     (folder / "comparator_fine.sp").write_text(text)
     config = folder / "timestep.toml"
     deck = (folder / "comparator_fine.sp").relative_to(ROOT)
-    config.write_text(f'include = "{CONFIG}"\n\n[[bench]]\nname = "comparator_fine"\ndeck = "{deck}"\n')
+    # The fine runs evaluate every device at every iteration with a corner
+    # every 5 ps, so they get three times the benches' time-outs.
+    config.write_text(f'include = "{CONFIG}"\npatience = 3\n\n[[bench]]\nname = "comparator_fine"\ndeck = "{deck}"\n')
     return config.relative_to(ROOT)
 
 
@@ -243,10 +245,11 @@ def main():
 
         # trim bench, search and trip trials of each seed
         folders = {mode: out / f"trim_{corner}_{mode}" for mode in ("bench", "fine")}
+        fine_config = fine_comparator(out) if not arguments.compare_only else None
         for mode, folder in folders.items():
             if not arguments.compare_only:
-                signoff(CONFIG, "trim", corner, folder, arguments.samples, arguments.jobs,
-                        {"TRIM_STEP": mode}, rows=False)
+                signoff(CONFIG if mode == "bench" else fine_config, "trim", corner, folder, arguments.samples,
+                        arguments.jobs, {"TRIM_STEP": mode}, rows=False)
         for seed in range(1, arguments.samples + 1):
             bench = trim_words(folders["bench"], corner, seed)
             fine = trim_words(folders["fine"], corner, seed)
@@ -265,9 +268,8 @@ def main():
 
         # comparator bench, every fire of its run
         if not arguments.compare_only:
-            config = fine_comparator(out)
             signoff(CONFIG, "comparator", corner, out / f"comparator_{corner}")
-            signoff(config, "comparator_fine", corner, out / f"comparator_{corner}_fine")
+            signoff(fine_config, "comparator_fine", corner, out / f"comparator_{corner}_fine")
         bench = comparator_word(out / f"comparator_{corner}", "comparator", corner)
         fine = comparator_word(out / f"comparator_{corner}_fine", "comparator_fine", corner)
         rows.append(("comparator", corner, "-", COMPARATOR_FIRES, "none" if bench == fine else "q_word"))

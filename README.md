@@ -93,15 +93,16 @@ The datasheet gives each figure at every corner.
 | Whole macro, challenges answered     | at least 8     | 8          | every corner, 2 seeds     | extracted  |
 | Whole macro, seeds differ (sigma)    | at least 0.5   | 9.19       | ss_cold                   | extracted  |
 | Model against transistors, rms       | at most 1.0 mV | 0.554 mV   | ff_hot, seed 2            | model      |
-| Bit-error rate over supply and temp. | at most 15 %   | 6.84 %     | ss_cold, 1.62 V, 70 C, seed 2 | model  |
+| Bit-error rate over supply and temp. | at most 15 %   | 3.42 %     | ss_cold, 1.98 V, 70 C, seed 2 | model  |
 | Inter-die distance                   | 0.45 to 0.55   | 0.485      | tt                        | model      |
 | Controller bench and reset test      | 0 errors       | 0          |                           | RTL        |
 | Controller flow, setup and hold slack| at least 0     | 12.768 ns, 0.100 ns | slow, fast       | flow       |
 
 The bit-error rate is that of a fresh calibration after every reset, with the comparator's raw
 offset, trim step and noise simulated at the same corner, seed, supply and temperature. The rate with
-the code found at 1.8 V and 27 C held gates nothing and is left to `make held`, which was not run on
-this release. The found code's trip point in operation lies within 0.48 of a step at tt, 0.42 at
+the code found at 1.8 V and 27 C held gates nothing; `make held` gave at worst 14.4 % on this
+release, at ff_hot, 1.98 V and 70 C, so the macro is recalibrated after the supply or the temperature
+moves (datasheet, section 6). The found code's trip point in operation lies within 0.48 of a step at tt, 0.42 at
 ss_cold and 0.52 at ff_hot over the 20 seeds of each corner in run L.
 
 ### 3.1 Whole macro
@@ -122,7 +123,7 @@ CI prints, and none is a locked row.
 | trim-span        | half-span 18.2 mV to 22.8 mV over six dies against the specification's +-24 mV, and the step still follows IREF |
 | crossings        | trim step 1.016 mV on one of eight seeds at ff with res high against the 1.0 mV bound, not rerun on the centred search |
 | light-challenges | the trip point against the challenge's weight is not recorded from 1 to 60 cells        |
-| signoff-time     | one top transient takes 0.82 of the release before's CPU against the aim of 0.6, and CI took 59.1 minutes in run K against the limit of 45 and the aim of 30 |
+| signoff-time     | CI took 52.0 minutes in run L against the limit of 45 and the aim of 30, and one top transient takes 0.68 of the release before's CPU against the aim of 0.6, after three attempts |
 | weight-levels    | the clocked array level at weights 30 and 16 sits up to 20.7 mV above the calibration's against 1 mV, after three attempts |
 | heavy-settling   | an 8-bit request's node still moves by about 0.6 mV to 1.2 mV over its vote after the 4-cycle wait |
 
@@ -153,16 +154,17 @@ exactly this:
 The top, trim and comparator testbenches run at the configuration's tolerance and hold their time
 step under a cap over each comparator decision (20 ps over 2.5 ns at the tt and ff processes, 40 ps
 over 4.5 ns at the ss process), which they measure after every transient. The top testbench also
-uses the KLU solver, sets xtrtol back to ngspice's own 7 and turns on device bypass, and the records
-`make timestep` shows the same decisions with a finer step and neither option (0 of 77 fires
-differ on this release). `make timestep-trim` did not complete on this release: it stops when
-`signoff sim` exits non-zero, and the raw-offset sigma of its two samples at ff_hot (7.34 mV) is
-above the limit that the row sets for 20 seeds, though no decision was compared. Run K, `.ci/run` on a clean clone of commit 7ade612 with an empty HOME and nothing else
-running on this machine's 8 cores until its last five minutes, 24 December 2026, took 59.1 minutes
-of wall time and 427 minutes of CPU, against 63.6 minutes for run J of the release before. That
-misses the limit of 45 minutes and the specification's aim of 30. The note on sign-off run time
-gives each testbench's share, and one top transient run side by side with the release before took
-0.82 of its CPU time, against the aim of 0.6.
+uses the KLU solver, sets xtrtol back to ngspice's own 7 and turns on device bypass. The record
+`make timestep` compares its decisions with a finer run that has neither option, and `make
+timestep-trim` does the same for the trim and comparator testbenches (run X, datasheet, section 12):
+TIMESTEP_RESULT. The bias and the DAC write their parallel copies of the unit cell's devices as one
+instance each with m and mult, which a test checks against separate copies. Run L, `.ci/run` on a
+clean clone of commit 7a55874 with an empty HOME and nothing else running on this machine's 8 cores,
+25 December 2026, took 52.0 minutes of wall time and 375 minutes of CPU, against 59.1 minutes and
+427 minutes for run K on commit 7ade612. That misses the limit of 45 minutes and the specification's
+aim of 30, and stands on the pending list. The note on sign-off run time gives each testbench's
+share, and one top transient run side by side with the release before took 0.68 of its CPU time,
+against the aim of 0.6.
 
 The records below run outside CI. Each is written up in a note in doc/, named in the table.
 
