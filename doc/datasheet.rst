@@ -885,7 +885,8 @@ The figures of this datasheet come from the runs below.
   25 December 2026, with nothing else running: SIGNOFF PASS for tk_comparator and for trait_key,
   every one of the 19 rows met, in 52.0 minutes on 8 cores.
 - N: ``.ci/run`` on a clean clone of commit f9a71fb in the same way, 25 December 2026, while the
-  records below ran beside it, so its time is no measure. Commit e918c6c, which it includes, let the
+  records below ran beside it, so its time (74.7 minutes) is no measure: SIGNOFF PASS for both
+  configurations, every figure that of run L but the noise, which moved in its fourth digit. Commit e918c6c, which it includes, let the
   noise deck's step grow to 20 ps; every other deck is that of run L.
 - Q: ``make power-corners``, 25 December 2026.
 - G: ``make weights`` (seeds 1 and 2, ss_cold and ff_hot), 25 December 2026.

@@ -268,6 +268,9 @@ truncation error), and a clock with no breakpoints, on which the step went over 
 - Run L: ``.ci/run`` on a clean clone of commit 7a55874 with ../shared beside it and an empty HOME,
   25 December 2026, with scripts/cpu_census.py beside it and nothing else running: SIGNOFF PASS for
   both configurations (trait_key 19 of 19 rows), 52.0 minutes (3,121 s).
+- Run N: ``.ci/run`` on a clean clone of commit f9a71fb in the same way, 25 December 2026, with the
+  records of this release running beside it, so its 74.7 minutes are no measure: SIGNOFF PASS for
+  both configurations.
 - Runs A: the top deck of ss_cold, mismatch seed 1, written by the testbench of commit f7cbd5c and by
   that of commit e918c6c, run by hand with ngspice side by side under /usr/bin/time on 25 December
   2026 while the records of this release (time step, settling, held code, trim curve) shared the 8

@@ -62,10 +62,17 @@ any other difference, including any search fire and any comparator fire.
 3. Results
 ==========
 
-The results below come from ``make timestep-trim`` on commit 0b25c50 (the centred search, the step
-limiter and device bypass), 24 December 2026, on the extraction. Each trim seed holds 79 decisions:
-7 search and centring steps of 7 fires and 30 bisection trials. The script printed "same decisions
-with the finer step".
+The results below come from ``make timestep-trim`` on this release's netlists (the tie, both real
+arrays in the levels deck and the bias and DAC copies merged), 25 December 2026, on the extraction
+(run X of the datasheet). Each trim seed holds 79 decisions: 7 search and centring steps of 7 fires
+and 30 bisection trials. Its first two attempts stopped before comparing anything: once because
+``signoff sim`` exits non-zero when a row misses over the record's two samples (the raw-offset sigma
+of two ff_hot seeds, 7.31 mV), which the record now ignores, holding each run to having ended and
+printed its rows, and once because a fine trim run passed the bench's 30-minute time-out with about
+18 simulations sharing the 8 cores, which the record now triples. A third stop came from the second
+fix itself, which asked the fine comparator deck for a row line that a bench with no row does not
+print; the record then compared the ff_hot runs already made (``--compare-only``), and ss_cold was
+run on its own afterwards with the fixed record.
 
 .. list-table::
    :header-rows: 1
@@ -80,32 +87,44 @@ with the finer step".
      - ff_hot
      - 1
      - 79
-     - none
+     - Near their trips only: the code-below bisection parted at a trial 0.025 mV from its trip, and
+       its two trips lie 0.050 mV apart. The code-31 and code-32 bisections start from brackets
+       predicted from that trip, so their trials differ from the first (0.35 mV, which is 14 codes
+       times the 0.025 mV change of the mean step), and their trips lie 0.050 mV and 0.075 mV apart.
    * - trim
      - ff_hot
      - 2
      - 79
      - none
+   * - comparator
+     - ff_hot
+     - (none)
+     - 16
+     - none (``q_word`` 61680 in both runs)
    * - trim
      - ss_cold
      - 1
      - 79
-     - none
+     - Near their trips only, as the script judges: the code-below bisection's trips lie 0.037 mV
+       apart and the code-31 bisection's 0.006 mV apart. The script reports the first differing
+       trials 0.763 mV and 6.225 mV from the trip. The second follows from the code-31 bracket,
+       which is predicted from the earlier trips; the first, a trial of the code-below bisection
+       0.76 mV from its trip, was not traced in the waveforms and stays an open question.
    * - trim
      - ss_cold
      - 2
      - 79
-     - none
-   * - comparator
-     - ff_hot
-     - (none)
-     - 16
-     - none (``q_word`` 61680 in both runs)
+     - Near their trips only: the code-31 trips lie 0.050 mV apart (first differing trial 6.375 mV
+       from the trip, from its predicted bracket) and the code-32 trips 0.000 mV apart (a trial
+       0.025 mV from the trip).
    * - comparator
      - ss_cold
      - (none)
      - 16
      - none (``q_word`` 61680 in both runs)
+
+The script printed "same decisions with the finer step" at both corners. Every search and
+centring fire and every comparator fire was the same in both runs.
 
 The previous release's record, with 24 fires a search step and corners every 20 ps, found two
 trials of one ff_hot seed that parted within 0.04 mV of their trip points and no other difference.

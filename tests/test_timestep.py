@@ -136,6 +136,8 @@ MET_ROW = "row offset_trimmed, met on the schematic: 0.3 mV (at most 1.2) at ff_
     (1, "1 of 2 runs failed: ngspice exited with 1\n" + MET_ROW, False, True),
     (1, "row offset_raw, not measured\n", False, True),
     (1, "bench trim: could not start\n", False, True),
+    (0, "comparator_fine ff_hot: q_word=61680\n", True, False),   # a bench that no row names
+    (1, "comparator_fine ff_hot: q_word=61680\n", True, True),
 ])
 def test_record_runs_judged_by_their_runs(monkeypatch, code, text, rows, fails):
     done = timestep.subprocess.CompletedProcess([], code, text)

@@ -147,8 +147,12 @@ def signoff(config, bench, corner, out, samples=None, jobs=1, environment=None, 
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     print(done.stdout.rstrip(), flush=True)
     broken = "runs failed" in done.stdout or "not measured" in done.stdout
-    printed = re.search(r"(?m)^row \S+, (met|missed)", done.stdout)
-    if broken or not printed or (rows and done.returncode != 0):
+    if rows:
+        # a bench with no row, such as the fine comparator deck, prints no row line
+        broken = broken or done.returncode != 0
+    else:
+        broken = broken or not re.search(r"(?m)^row \S+, (met|missed)", done.stdout)
+    if broken:
         raise CheckError(f"signoff sim {bench} at {corner} failed")
 
 

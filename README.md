@@ -73,7 +73,9 @@ must be recalibrated after the supply or the temperature has moved.
 The table below gives the worst case of each row over its corners and mismatch seeds, with the
 source of each figure (schematic, extracted layout or model). Every figure comes from run L, a CI
 run of this release: `.ci/run` on a clean clone of commit 7a55874 with an empty HOME, 25 December
-2026, which gave SIGNOFF PASS for tk_comparator and for trait_key with all 19 rows met. Every analog
+2026, which gave SIGNOFF PASS for tk_comparator and for trait_key with all 19 rows met. Run N, the
+same on commit f9a71fb, whose noise deck lets its step grow to 20 ps, gave SIGNOFF PASS with every
+figure the same but the noise, which moved in its fourth digit. Every analog
 block but the comparator is simulated from its schematic with junction areas and estimated wire
 loads, and the comparator from its capacitance-only extraction wherever the source says extracted.
 The datasheet gives each figure at every corner.
@@ -157,7 +159,10 @@ over 4.5 ns at the ss process), which they measure after every transient. The to
 uses the KLU solver, sets xtrtol back to ngspice's own 7 and turns on device bypass. The record
 `make timestep` compares its decisions with a finer run that has neither option, and `make
 timestep-trim` does the same for the trim and comparator testbenches (run X, datasheet, section 12):
-TIMESTEP_RESULT. The bias and the DAC write their parallel copies of the unit cell's devices as one
+0 of 77 whole-macro fires differ at ff_hot and ss_cold, and every search, centring and
+comparator fire is the same; seven bisections of three of the four trim seeds ended within two resolution steps
+of the finer run's trips, one of them after a trial that parted 0.76 mV from its trip, which was not
+traced (note on the time step of the trim and comparator testbenches). The bias and the DAC write their parallel copies of the unit cell's devices as one
 instance each with m and mult, which a test checks against separate copies. Run L, `.ci/run` on a
 clean clone of commit 7a55874 with an empty HOME and nothing else running on this machine's 8 cores,
 25 December 2026, took 52.0 minutes of wall time and 375 minutes of CPU, against 59.1 minutes and
