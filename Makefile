@@ -8,7 +8,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD      := build
 COSIM_VVP  ?= $(BUILD)/cosim/tk_ctrl.vvp
 
-.PHONY: all setup main test layout pytest signoff cosim crossings standin timestep timestep-trim trimcurve power-corners weights settle tie cm held clean
+.PHONY: all setup main test layout pytest signoff cosim crossings standin timestep timestep-trim trimcurve power-corners weights weight-trips settle tie cm held clean
 
 all: test
 
@@ -79,6 +79,9 @@ power-corners:
 
 weights:
 	signoff sim $(CONFIG) weights --corner ss_cold,ff_hot --samples 2 -j 2 --out $(BUILD)/weights
+
+weight-trips:
+	signoff sim $(CONFIG) weighttrips --corner ss_cold,ff_hot --samples 2 -j 2 --out $(BUILD)/weight-trips
 
 settle:
 	signoff sim $(CONFIG) settle --corner ss_cold,ff_hot -j 2 --out $(BUILD)/settle

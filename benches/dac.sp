@@ -8,7 +8,7 @@ trait-key dac: trim DAC transfer, string current and settling
 Vdda   vdda  0  {vdd}
 Vddd   vddd  0  {vdd}
 
-* bias for the string's sink
+* bias for the replica's sink and the amplifier
 Iref   vdda  iref  1u
 Xbias  vdda 0 iref vb vc  tk_bias
 
@@ -61,8 +61,9 @@ Xcmp   vdda 0 clk cm cm trimp trimn outp_n outn_n  tk_comparator
 * working vectors, in the constant plot
 let diff = vector(64)
 let i_string_ua = 0
+let i_dac_ua = 0
 let vcm = 0
-let v_top_mv = 0
+let v_replica_mv = 0
 let v_tap0_mv = 0
 let tap_ohms_k = 0
 let vprobe = 0
@@ -90,10 +91,11 @@ while k < 64
   op
   let diff[k] = (v(trimp) - v(trimn))*1000
   if k = 0
-    let vcm = v(xdac.ntop)
-    let v_top_mv = v(xdac.ntop)*1000
+    let vcm = v(xdac.n32)
+    let v_replica_mv = v(xdac.n32)*1000
     let v_tap0_mv = v(trimp)*1000
-    let i_string_ua = i(vstr)*1e6
+    let i_string_ua = @m.xdac.xns.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
+    let i_dac_ua = i(vstr)*1e6
     let vprobe = v(trimp)
   end
   let k = k + 1
@@ -103,7 +105,8 @@ let dac_step_min_mv = vecmin(steps)
 let dac_step_max_mv = vecmax(steps)
 let dac_span_mv = diff[63] - diff[0]
 let dac_step_mid_mv = diff[32] - diff[31]
-let window_mv = v_top_mv - v_tap0_mv
+* The window runs from tap 0 to tap 63 about the replica.
+let window_mv = 2*(v_replica_mv - v_tap0_mv)
 
 * output resistance at tap 0, the farthest from the replica
 let j = 0
@@ -117,7 +120,7 @@ alter iprb dc = 10n
 op
 let tap_ohms_k = (v(trimp) - vprobe)/10n/1000
 alter iprb dc = 0
-print dac_span_mv dac_step_min_mv dac_step_max_mv dac_step_mid_mv i_string_ua v_top_mv window_mv tap_ohms_k
+print dac_span_mv dac_step_min_mv dac_step_max_mv dac_step_mid_mv i_string_ua i_dac_ua v_replica_mv window_mv tap_ohms_k
 
 * ========================================================================
 * settling, code 32 to 16

@@ -4,34 +4,46 @@
 .subckt tk_comparator VDDA VSSA CLK INP INN TRIMP TRIMN OUTP_N OUTN_N
 
 * tail switches
-* The trim pair has its own tail, so its current follows the DAC's common
-* mode rather than the input common mode.
-XMT   tail  CLK VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
+* The trim pair and its tail are a half-size copy of the input pair and
+* its tail, in fingers of the same width, and the DAC centres its window
+* on the input common mode. Both pairs then run at one current density
+* and the trim gain is their size ratio at every corner.
+XMTA1 tail  CLK VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
 + AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XMTA  taila CLK VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
-+ AD=0.145 AS=0.145 PD=1.58 PS=1.58
+XMTA2 tail  CLK VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
++ AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMTB  taila CLK VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
++ AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
-* input pair, two fingers a side for a common-centroid quad
+* input pair
+* Four fingers a side in a common-centroid octet, so that the pair's
+* offset, about 1.9 mV sigma, leaves room for the trim pair's.
 XM1A  dp INP tail VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1
 + AD=0.87 AS=0.87 PD=6.58 PS=6.58
 XM1B  dp INP tail VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1
++ AD=0.87 AS=0.87 PD=6.58 PS=6.58
+XM1C  dp INP tail VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1
++ AD=0.87 AS=0.87 PD=6.58 PS=6.58
+XM1D  dp INP tail VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1
 + AD=0.87 AS=0.87 PD=6.58 PS=6.58
 XM2A  dn INN tail VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1
 + AD=0.87 AS=0.87 PD=6.58 PS=6.58
 XM2B  dn INN tail VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1
 + AD=0.87 AS=0.87 PD=6.58 PS=6.58
+XM2C  dn INN tail VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1
++ AD=0.87 AS=0.87 PD=6.58 PS=6.58
+XM2D  dn INN tail VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1
++ AD=0.87 AS=0.87 PD=6.58 PS=6.58
 
-* trim pair
-* Long devices keep the pair linear over the DAC span and its mismatch,
-* scaled by the trim gain, under 1 mV.
-XM3A  dp TRIMP taila VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
-+ AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM3B  dp TRIMP taila VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
-+ AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM4A  dn TRIMN taila VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
-+ AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XM4B  dn TRIMN taila VSSA sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
-+ AD=0.29 AS=0.29 PD=2.58 PS=2.58
+* trim pair, a cross-quad
+XM3A  dp TRIMP taila VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1
++ AD=0.87 AS=0.87 PD=6.58 PS=6.58
+XM3B  dp TRIMP taila VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1
++ AD=0.87 AS=0.87 PD=6.58 PS=6.58
+XM4A  dn TRIMN taila VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1
++ AD=0.87 AS=0.87 PD=6.58 PS=6.58
+XM4B  dn TRIMN taila VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1
++ AD=0.87 AS=0.87 PD=6.58 PS=6.58
 
 * regenerative latch
 * Widened to 2 um so that the latch share of the raw offset stays small.
@@ -65,9 +77,12 @@ XCIP  INP VSSA sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XCIN  INN VSSA sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * integration capacitors
-* About 53 fF each, so the integration time keeps the noise within limits.
-XC1   dp VSSA sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XC2   dn VSSA sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+* About 150 fF each. The octet and the trim pair draw 2.4 times the
+* release before's tail current, and the larger capacitors give back the
+* integration time, which keeps the latch's share of the offset and the
+* noise where they were.
+XC1   dp VSSA sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5
+XC2   dn VSSA sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5
 
 * output buffers
 * Two inverters a side keep the outputs high during precharge.

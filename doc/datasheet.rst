@@ -22,10 +22,12 @@ about 40 nA, with a pfet challenge switch to the array output. A challenge conne
 of both arrays, and each output settles where the selected diodes together carry the selected tails'
 current, so the difference of the two outputs carries the mismatch of the selected diodes.
 
-The trim DAC (tk_dac) hangs a 64-segment res_high_po window from a replica of the array's common mode
-and sinks 1.5 uA through 38 copies of the unit cell's tail. The trim pair therefore sits within about
-210 mV below the input pair's common mode at every corner, and its gain hardly depends on where that
-common mode lies. TRIMP takes tap CODE and TRIMN tap 63 - CODE.
+The trim DAC (tk_dac) centres a 63-segment res_high_po string on the arrays' common mode, which a
+replica of 38 unit-cell pfet diodes holds at tap 32, and a loop sets the string's current from a
+quarter of VDDA across a sink resistor of the string's kind. A segment is then VDDA/4 times a ratio
+of resistors and follows neither IREF nor the resistor corner. The trim pair is a half-size copy of
+the input pair at the input pair's common mode, so the trim gain is their size ratio. TRIMP takes tap
+CODE and TRIMN tap 63 - CODE.
 
 2. Block diagram
 ================
@@ -806,8 +808,8 @@ It is positive with the derate, so the limit is met.
 ==========================
 
 The comparator with its trim pair is the drawn core of the macro. layout/tk_comparator.py draws it with
-klayout.db, and the note on the tk_comparator layout describes its floorplan. The input pair and the
-trim pair are common-centroid cross-quads with dummies at the row ends, the latch pairs are placed
+klayout.db, and the note on the tk_comparator layout describes its floorplan. The input pair is a
+common-centroid octet and the trim pair a cross-quad, with dummies at the row ends, the latch pairs are placed
 symmetrically, and the kickback and integrating capacitors are MIM capacitors.
 
 .. image:: tk_comparator_layout.png

@@ -321,16 +321,17 @@ The findings are listed below. Sign-off time has no number of its own.
      - The step is the sink current times one segment, and the sink is 1.52 times IREF, so an IREF
        of +-20 % moves the step and the span with it.
      - serious
-     - None in this release. A sink set by a voltage across a resistor of the string's kind, which
-       makes the step a ratio of resistors, stays open with the span (``trim-span``).
-     - The pending list.
+     - Fixed in the ratio-set DAC (section 7). A loop holds a sink resistor of the string's kind at a
+       quarter of VDDA, so a segment is VDDA/4 times a ratio of resistors, and the trim pair is a
+       half-size copy of the input pair at its common mode (note on the trim step as a ratio).
+     - The trim testbench's ``trim_half_span`` and ``trim_step`` rows at every corner, and
+       ``make crossings`` with IREF at 0.8 uA and 1.2 uA at ss_cold and ff_hot.
    * - R29
      - The offset is trimmed and measured with every cell selected. One selected cell gives about
        1 uS of output conductance against 66 uS, so a fire's kick settles over several periods.
      - minor
-     - None in this release. The record of the trip point against the challenge's weight is not
-       made (``light-challenges``).
-     - The pending list, and the top testbench's one-bit challenge.
+     - Recorded (note on the trip point against the challenge's weight).
+     - ``make weight-trips``, and the top testbench's one-bit challenge.
    * - R30
      - The drawn comparator's own testbenches held TRIMP and TRIMN at 0.777 VDD behind 190 kOhm,
        0.3 V to 0.5 V above where the DAC holds them.

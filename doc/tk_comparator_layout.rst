@@ -31,31 +31,30 @@ its left half with dp, lp, lpb and OUTP_N exchanged for dn, ln, lnb and OUTN_N.
      - Devices, left to right
      - Notes
    * - 1
-     - XMT
-     - tail switch
+     - XMTA1, XMTB, XMTA2
+     - tail switches, the trim pair's on the axis
    * - 2
-     - XMTA
-     - trim pair's tail switch
+     - dummy, XM1A, XM2A, XM1B, XM2B, dummy
+     - input octet, first row
    * - 3
-     - dummy, XM1A, XM2A, dummy
-     - input cross-quad, first row
+     - dummy, XM2C, XM1C, XM2D, XM1D, dummy
+     - input octet, second row
    * - 4
-     - dummy, XM2B, XM1B, dummy
-     - input cross-quad, second row
-   * - 5
      - dummy, XM3A, XM4A, dummy
      - trim cross-quad, first row
-   * - 6
+   * - 5
      - dummy, XM4B, XM3B, dummy
      - trim cross-quad, second row
-   * - 7
+   * - 6
      - XM15, XM13, dummy, XM5, XM6, dummy, XM17, XM19
      - nfet latch pair between the buffer nfets
-   * - 8
+   * - 7
      - XM16, XM14, XM11, XM9, XM7, XM8, XM10, XM12, XM18, XM20
      - pfet latch pair, precharge and buffer pfets, in the n-well
 
-Each cross-quad puts the two fingers of a side on a diagonal, so both sides share one centroid, and
+The input octet alternates the two sides along each row and swaps them between the rows, so INP's
+and INN's four fingers share one centroid and each side has two fingers of either orientation. The
+trim cross-quad puts the two fingers of a side on a diagonal, so both sides share one centroid, and
 each side has one finger of either orientation. The dummies have gate, source and drain on VSSA, so
 LVS drops them as shorted devices. A substrate tap strip runs under the rows with a tap column at
 each end of the nfet rows, and an n-well tap runs along the top.
@@ -64,8 +63,8 @@ Metal 2 tracks between the rows join the pins to metal 3 trunks. Nets whose halv
 lp and ln, INP and INN, TRIMP and TRIMN) have a trunk on each side, and each half of a channel takes
 its pins to the trunk on its own side, so a net and its twin share a track. A link track just below
 a pair's first pins joins its two trunks, with a VSSA track on each side of the pair's links. The
-latch nets have the trunks nearest the rows, which keeps their wiring short, and the tail, taila and
-CLK trunks run at the centre. The four MIM capacitors sit on two metal 3 ground plates at the sides (input
+latch nets have the trunks nearest the rows, which keeps their wiring short, and the taila trunk runs on
+the axis with the tail trunks either side of it. The four MIM capacitors sit on two metal 3 ground plates at the sides (input
 capacitors 10 um by 10 um, integrating capacitors 5 um by 5 um), and metal 4 leads take their top
 plates to the INP, INN, dp and dn trunks.
 

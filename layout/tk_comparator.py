@@ -218,37 +218,42 @@ def dummy(width, length, net="VSSA"):
 # tracks over it for its sources and drains. The halves mirror each other, so
 # a net of one side and its twin sit on the same track.
 ROWS = [
-    # tail switches
-    ("n", [(2.00, 0.15, "tail",   "CLK",   "VSSA",  False)],
+    # tail switches, XMTB between XMTA1 and XMTA2
+    ("n", [(2.00, 0.15, "tail",   "CLK",   "VSSA",  False),
+           (2.00, 0.15, "taila",  "CLK",   "VSSA",  False),
+           (2.00, 0.15, "tail",   "CLK",   "VSSA",  True)],
      ["CLK"],
-     ["VSSA", "tail"]),
-    ("n", [(0.50, 0.15, "taila",  "CLK",   "VSSA",  False)],
-     ["CLK"],
-     ["VSSA", "taila", "VSSA=", "dp=", "dn="]),
-    # input cross-quad
+     ["VSSA", "tail", "taila", "VSSA=", "dp=", "dn="]),
+    # input octet
+    # The sides alternate along each row rather than nest, so every row still
+    # mirrors with INP and INN exchanged and the rows share one centroid.
     ("n", [dummy(3, 0.5),
            (3.00, 0.50, "dp",     "INP",   "tail",  True),
-           (3.00, 0.50, "dn",     "INN",   "tail",  False),
-           dummy(3, 0.5)],
-     ["INP< INN>", "VSSA"],
-     ["VSSA", "dp< tail dn>"]),
-    ("n", [dummy(3, 0.5),
            (3.00, 0.50, "dn",     "INN",   "tail",  True),
            (3.00, 0.50, "dp",     "INP",   "tail",  False),
+           (3.00, 0.50, "dn",     "INN",   "tail",  False),
            dummy(3, 0.5)],
-     ["VSSA", "INN< INP>"],
-     ["VSSA", "dn< tail dp>", "VSSA=", "TRIMP=", "TRIMN="]),
+     ["INN< INP>", "INP< INN>", "VSSA"],
+     ["VSSA", "dp< tail dn>", "dn< dp>"]),
+    ("n", [dummy(3, 0.5),
+           (3.00, 0.50, "dn",     "INN",   "tail",  True),
+           (3.00, 0.50, "dp",     "INP",   "tail",  True),
+           (3.00, 0.50, "dn",     "INN",   "tail",  False),
+           (3.00, 0.50, "dp",     "INP",   "tail",  False),
+           dummy(3, 0.5)],
+     ["VSSA", "INP< INN>", "INN< INP>"],
+     ["VSSA", "dn< tail dp>", "dp< dn>", "VSSA=", "TRIMP=", "TRIMN="]),
     # trim cross-quad
-    ("n", [dummy(1, 1),
-           (1.00, 1.00, "dp",     "TRIMP", "taila", True),
-           (1.00, 1.00, "dn",     "TRIMN", "taila", False),
-           dummy(1, 1)],
+    ("n", [dummy(3, 0.5),
+           (3.00, 0.50, "dp",     "TRIMP", "taila", True),
+           (3.00, 0.50, "dn",     "TRIMN", "taila", False),
+           dummy(3, 0.5)],
      ["TRIMP< TRIMN>", "VSSA"],
      ["VSSA", "dp< taila dn>"]),
-    ("n", [dummy(1, 1),
-           (1.00, 1.00, "dn",     "TRIMN", "taila", True),
-           (1.00, 1.00, "dp",     "TRIMP", "taila", False),
-           dummy(1, 1)],
+    ("n", [dummy(3, 0.5),
+           (3.00, 0.50, "dn",     "TRIMN", "taila", True),
+           (3.00, 0.50, "dp",     "TRIMP", "taila", False),
+           dummy(3, 0.5)],
      ["VSSA", "TRIMN< TRIMP>"],
      ["VSSA", "dn< taila dp>", "VSSA=", "lp=", "ln="]),
     # nfet latch pair between the buffer nfets
@@ -290,7 +295,9 @@ TWIN |= {b: a for a, b in TWIN.items()}
 
 core = max(row_width(devices) for _, devices, *_ in ROWS) / 2
 bank = ["lp", "ln", "dp", "dn", "lpb", "OUTP_N", "INP", "INN", "TRIMP", "TRIMN"]
-TRUNKS = {"tail": [0.0], "taila": [-0.75, 0.75], "CLK": [-1.5, 1.5]}
+# The trim quad's taila track must stop short of its dp and dn pieces, so taila
+# takes the axis and tail the two trunks beside it.
+TRUNKS = {"taila": [0.0], "tail": [-0.75, 0.75], "CLK": [-1.5, 1.5]}
 for k, net in enumerate(bank):
     x = round(core + 0.8 + 0.7 * k, 2)
     TRUNKS.setdefault(net, []).insert(0, -x)
@@ -341,8 +348,8 @@ for sign in (-1, 1):
 c0 = rows_y[2][0]
 mim("INP", -cap_in - 10, c0, -cap_in, c0 + 10, TRUNKS["INP"][0])
 mim("INN", cap_in, c0, cap_in + 10, c0 + 10, TRUNKS["INN"][-1])
-mim("dp", -cap_in - 5, c0 + 11.5, -cap_in, c0 + 16.5, TRUNKS["dp"][0])
-mim("dn", cap_in, c0 + 11.5, cap_in + 5, c0 + 16.5, TRUNKS["dn"][-1])
+mim("dp", -cap_in - 8.5, c0 + 11.5, -cap_in, c0 + 20, TRUNKS["dp"][0])
+mim("dn", cap_in, c0 + 11.5, cap_in + 8.5, c0 + 20, TRUNKS["dn"][-1])
 
 for net, xs in TRUNKS.items():
     if net != "VSSA":

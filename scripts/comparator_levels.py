@@ -63,7 +63,7 @@ def deck_text():
         "",
         f"* DAC at code {CODE}, with a probe current source on each output",
         *[f"Vd{bit}    d{bit}  0  {'{vdd}' if level else '0'}" for bit, level in enumerate(bits)],
-        "Xdac   vdda 0 vb vc d0 d1 d2 d3 d4 d5 trimp trimn  tk_dac",
+        "Xdac   vdda 0 vb vc d0 d1 d2 d3 d4 d5 d0 d1 d2 d3 d4 d5 trimp trimn  tk_dac",
         "Iprp   0  trimp  0",
         "Iprn   0  trimn  0",
         "",
@@ -79,7 +79,7 @@ def deck_text():
         f"let trimn_tap = v(xdac.n{2 ** BITS - 1 - CODE})",
         "let trimp_out = v(trimp)",
         "let trimn_out = v(trimn)",
-        "let replica = v(xdac.ntop)",
+        "let replica = v(xdac.n32)",
         "",
         "* output resistance",
         "* Each output is probed alone, since a probe current into one tap",
@@ -147,8 +147,11 @@ def read_levels(text, source="log"):
             raise ValueError(f"{source}: {side.upper()} differs from its tap")
         if found[f"{side}_ohms"] <= 0:
             raise ValueError(f"{source}: {side.upper()} did not rise with the probe current")
-    if not found["trimn_tap"] < found["trimp_tap"] < found["replica"]:
-        raise ValueError(f"{source}: the taps do not lie in order below the replica")
+    # The replica holds tap 32, so the window's middle lies half a segment below it.
+    segment = found["trimp_tap"] - found["trimn_tap"]
+    middle = (found["trimp_tap"] + found["trimn_tap"]) / 2
+    if not 0 < segment or not 0 <= found["replica"] - middle <= segment:
+        raise ValueError(f"{source}: the taps do not lie in order about the replica")
     return Levels(found["trimp_tap"], found["trimn_tap"], found["trimp_ohms"], found["trimn_ohms"],
                   found["replica"])
 

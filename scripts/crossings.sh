@@ -61,11 +61,19 @@ for corner in ff_hot_low ss_cold_high ss_res_low ff_res_high; do
   done
 done
 
-# trim step where the DAC's step is largest
-for corner in ss_cold_high ff_res_high; do
+# trim span and step at every crossing
+for corner in ss_cold_high ff_hot_low ss_res_low ff_res_high; do
   echo "== trim at $corner" | tee -a "$out/summary.txt"
   signoff sim "$config" trim --corner "$corner" --samples "${TRIM_SAMPLES:-8}" -j "${CORES:-2}" \
     --out "$out/run.trim.$corner" > "$out/trim.$corner.log" 2>&1 || status=1
   tee -a "$out/summary.txt" < "$out/trim.$corner.log"
+done
+
+# trim span and step with the reference current off its nominal 1 uA
+for iref in 0.8 1.2; do
+  echo "== trim at ss_cold,ff_hot with IREF $iref uA" | tee -a "$out/summary.txt"
+  TRIM_IREF_UA=$iref signoff sim "$config" trim --corner ss_cold,ff_hot --samples "${TRIM_SAMPLES:-8}" \
+    -j "${CORES:-2}" --out "$out/run.trim.iref$iref" > "$out/trim.iref$iref.log" 2>&1 || status=1
+  tee -a "$out/summary.txt" < "$out/trim.iref$iref.log"
 done
 exit $status

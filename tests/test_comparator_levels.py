@@ -14,31 +14,31 @@ spec.loader.exec_module(levels)
 
 # ss_cold, from the levels deck at code 32
 LOG = """Doing analysis at TEMP = 0.000000 and TNOM = 27.000000
-trimp_tap = 8.2255440184e-01
-trimn_tap = 8.1935675694e-01
-trimp_out = 8.2255479170e-01
-trimn_out = 8.1935715776e-01
-replica = 9.2487227313e-01
-trimp_ohms = 1.5873468964e+05
-trimn_ohms = 1.6204076325e+05
+trimp_tap = 9.2480834816e-01
+trimn_tap = 9.2408795347e-01
+trimp_out = 9.2480853627e-01
+trimn_out = 9.2408814240e-01
+replica = 9.2480834816e-01
+trimp_ohms = 6.8803269521e+04
+trimn_ohms = 7.1001373414e+04
 """
 
 
 def test_known_levels():
     found = levels.read_levels(LOG)
-    assert found.volts == pytest.approx(0.8209556, abs=1e-7)
-    assert found.ohms == pytest.approx(160387.7, abs=0.1)
-    assert levels.params_text(found) == "vtrim = 0.8210, rtrim = 160.4e3"
+    assert found.volts == pytest.approx(0.9244482, abs=1e-7)
+    assert found.ohms == pytest.approx(69902.3, abs=0.1)
+    assert levels.params_text(found) == "vtrim = 0.9244, rtrim = 69.9e3"
 
 
 @pytest.mark.parametrize("old, new", [
-    ("trimp_ohms = 1.5873468964e+05", "trimp_ohms = nan"),
-    ("trimn_tap = 8.1935675694e-01", "trimn_tap = 8.19x5e-01"),
-    ("replica = 9.2487227313e-01\n", ""),
-    ("trimn_out = 8.1935715776e-01", "trimn_out = 8.1995715776e-01"),
-    ("trimn_ohms = 1.6204076325e+05", "trimn_ohms = -1.6204076325e+05"),
-    ("replica = 9.2487227313e-01", "replica = 8.2000000000e-01"),
-    ("trimp_tap = 8.2255440184e-01\n", "trimp_tap = 8.2255440184e-01\ntrimp_tap = 8.2255440184e-01\n"),
+    ("trimp_ohms = 6.8803269521e+04", "trimp_ohms = nan"),
+    ("trimn_tap = 9.2408795347e-01", "trimn_tap = 9.24x8e-01"),
+    ("replica = 9.2480834816e-01\n", ""),
+    ("trimn_out = 9.2408814240e-01", "trimn_out = 9.2468814240e-01"),
+    ("trimn_ohms = 7.1001373414e+04", "trimn_ohms = -7.1001373414e+04"),
+    ("replica = 9.2480834816e-01", "replica = 8.2000000000e-01"),
+    ("trimp_tap = 9.2480834816e-01\n", "trimp_tap = 9.2480834816e-01\ntrimp_tap = 9.2480834816e-01\n"),
 ])
 def test_garbled_log_fails(old, new):
     assert old in LOG

@@ -39,14 +39,21 @@ def test_every_port_is_labelled_on_metal(drawn):
     assert PORTS <= texts
 
 
-@pytest.mark.parametrize("positive, negative", [("INP", "INN"), ("TRIMP", "TRIMN")])
-def test_cross_quads_share_their_centroid(drawn, positive, negative):
+@pytest.mark.parametrize("positive, negative, fingers", [("INP", "INN", 4), ("TRIMP", "TRIMN", 2)])
+def test_matched_pairs_share_their_centroid(drawn, positive, negative, fingers):
     found, _ = drawn
     plus, minus = gate_pins(found, positive), gate_pins(found, negative)
-    assert len(plus) == len(minus) == 2
+    assert len(plus) == len(minus) == fingers
     assert sum(x for x, _ in plus) == pytest.approx(sum(x for x, _ in minus), abs=1e-6)
     assert sum(y for _, y in plus) == pytest.approx(sum(y for _, y in minus), abs=1e-6)
-    assert {y for _, y in plus} == {y for _, y in minus}
+    assert sorted(y for _, y in plus) == pytest.approx(sorted(y for _, y in minus), abs=1e-6)
+
+
+@pytest.mark.parametrize("net", ["INP", "INN", "TRIMP", "TRIMN"])
+def test_matched_fingers_face_both_ways(drawn, net):
+    found, _ = drawn
+    flips = [flip for _, devices, *_ in found["ROWS"] for *_, gate, _, flip in devices if gate == net]
+    assert flips.count(True) == flips.count(False)
 
 
 # The links join each trunk pair one above the other.

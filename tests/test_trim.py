@@ -309,3 +309,46 @@ def test_record_variables_are_read_in_millivolts(monkeypatch):
     monkeypatch.setenv(trim.SHIFT_VARIABLE, "high")
     with pytest.raises(trim.SimulationError, match=trim.SHIFT_VARIABLE):
         trim.operating_shift()
+
+
+# ========================================================================
+# Span
+# ========================================================================
+
+def test_span_known_answer():
+    # raw 1.6 mV and mean step 0.75 mV: codes 0 and 63 predicted 23.625 mV either side
+    found = {**trips(), "zero": 25.0, "full": -22.3}
+    assert trim.centre_mv(trim.SPAN_JOBS[0], found, 30) == pytest.approx(1.6 + 31.5 * 0.75)
+    assert trim.centre_mv(trim.SPAN_JOBS[1], found, 30) == pytest.approx(1.6 - 31.5 * 0.75)
+    result = trim.figures(30, found)
+    assert result["trim_span_low_mv"] == pytest.approx(23.4)
+    assert result["trim_span_high_mv"] == pytest.approx(23.9)
+    assert result["trim_half_span_mv"] == pytest.approx(23.4)
+
+
+def test_span_figures_need_both_ends():
+    result = trim.figures(30, {**trips(), "zero": 25.0})
+    assert "trim_half_span_mv" not in result
+
+
+def test_span_trip_at_its_bracket_end_fails():
+    with pytest.raises(SimulationError):
+        trim.figures(30, {**trips(), "zero": 25.0, "full": 1.6 - 31.5 * 0.75 - 3.2})
+
+
+@pytest.mark.parametrize("value, amps", [("", 1.0), ("0.8", 0.8), ("1.2", 1.2)])
+def test_iref_override(monkeypatch, value, amps):
+    monkeypatch.setenv(trim.IREF_VARIABLE, value)
+    assert trim.iref_ua() == amps
+
+
+@pytest.mark.parametrize("value", ["0.1", "x", "5"])
+def test_iref_override_refused(monkeypatch, value):
+    monkeypatch.setenv(trim.IREF_VARIABLE, value)
+    with pytest.raises(SimulationError):
+        trim.iref_ua()
+
+
+def test_span_jobs_only_when_asked():
+    assert [job.name for job in trim.session_jobs(None)] == ["found", "above", "below", "low", "high"]
+    assert [job.name for job in trim.session_jobs(None, span=True)][-2:] == ["zero", "full"]

@@ -71,11 +71,16 @@ class Job:
 JOBS = (Job("found", 3.2, 0.05), Job("above", 3.2, 0.05), Job("below", 3.2, 0.05),
         Job("low", 12.8, 0.1), Job("high", 3.2, 0.1))
 HELD_JOB = Job("held", 16.0, 0.05)
-ALL_JOBS = JOBS + (HELD_JOB,)
+# The trim's reach, at codes 0 and 63, 31.5 mean steps either side of the
+# raw offset. Only the trim bench runs them.
+SPAN_JOBS = (Job("zero", 6.4, 0.1), Job("full", 6.4, 0.1))
+SPAN_CODES = {"zero": 0, "full": CODES - 1}
+ALL_JOBS = JOBS + (HELD_JOB,) + SPAN_JOBS
 BASE = {"above": "found", "below": "found", "low": "found", "high": "low", "held": "found"}
 HELD_VARIABLE = "TRIM_HELD"
 TIE_VARIABLE = "TRIM_TIE_DV_MV"
 SHIFT_VARIABLE = "TRIM_OP_SHIFT_MV"
+IREF_VARIABLE = "TRIM_IREF_UA"
 
 
 def step_estimate(trips):
@@ -83,8 +88,14 @@ def step_estimate(trips):
     return (abs(trips["found"] - trips["above"]) + abs(trips["below"] - trips["found"])) / 2
 
 
+def raw_mv(trips):
+    return (trips["low"] + trips["high"]) / 2
+
+
 def centre_mv(job, trips, code):
     """Centre of the bracket of job, from the trip points bisected before it."""
+    if job.name in SPAN_CODES:
+        return raw_mv(trips) - (SPAN_CODES[job.name] - (CODES - 1) / 2) * step_estimate(trips)
     if job.name == "low":
         return trips["found"] + (code - RAW_CODES[0]) * step_estimate(trips)
     if job.name == "high":
@@ -95,6 +106,8 @@ def centre_mv(job, trips, code):
 def centre_expression(job):
     """centre_mv in the control language, over the vectors of the session."""
     step = "((abs(trip_found - trip_above) + abs(trip_below - trip_found))/2)"
+    if job.name in SPAN_CODES:
+        return f"(trip_low + trip_high)/2 - {SPAN_CODES[job.name] - (CODES - 1) / 2:g}*{step}"
     if job.name == "low":
         return f"trip_found + (code - {RAW_CODES[0]})*{step}"
     if job.name == "high":
@@ -140,17 +153,21 @@ def figures(code, trips):
     missing = [job.name for job in JOBS if job.name not in trips]
     if missing:
         raise SimulationError(f"no trip point for {', '.join(missing)}")
-    jobs = ALL_JOBS if "held" in trips else JOBS
+    jobs = JOBS + tuple(job for job in (HELD_JOB,) + SPAN_JOBS if job.name in trips)
     for job in jobs:
         check_trip(job, trips[job.name], trips, code)
     result = {
-        "vos_raw_mv": (trips["low"] + trips["high"]) / 2,
+        "vos_raw_mv": raw_mv(trips),
         "vos_trimmed_mv": abs(trips["found"]),
         "trim_code": int(code),
         "trim_step_mv": max(abs(trips["above"] - trips["found"]), abs(trips["found"] - trips["below"])),
     }
     if "held" in trips:
         result["vos_held_mv"] = abs(trips["held"])
+    if all(job.name in trips for job in SPAN_JOBS):
+        result["trim_span_low_mv"] = abs(trips["zero"] - result["vos_raw_mv"])
+        result["trim_span_high_mv"] = abs(result["vos_raw_mv"] - trips["full"])
+        result["trim_half_span_mv"] = min(result["trim_span_low_mv"], result["trim_span_high_mv"])
     return result
 
 
@@ -231,20 +248,21 @@ def read_search(log):
     return int(code)
 
 
-def read_trim(log, held_code=None):
+def read_trim(log, held_code=None, span=False):
     """The found code and the trip point of every job, from the trim core's log.
 
-    The held job is there only when a held code was asked for.
+    The held job is there only when a held code was asked for, and the
+    span jobs only when the span was.
     """
     found = characterise.sections(log)
     code = characterise.pick(characterise.section(found, "search"), ["code"], "search")[0]
-    names = [job.name for job in session_jobs(held_code)]
+    names = [job.name for job in session_jobs(held_code, span)]
     values = characterise.pick(characterise.section(found, "trips"), [f"trip_{name}" for name in names], "trips")
     return code, dict(zip(names, values))
 
 
-def session_jobs(held_code):
-    return ALL_JOBS if held_code is not None else JOBS
+def session_jobs(held_code, span=False):
+    return JOBS + ((HELD_JOB,) if held_code is not None else ()) + (SPAN_JOBS if span else ())
 
 
 def check_steps(log, mode):
@@ -277,7 +295,7 @@ def read_decisions(log):
         for name, value in zip(names, characterise.pick(found["search"], names, "search")):
             words[f"search_{name[5:]}"] = int(value)
     if "trips" in found:
-        jobs = [job.name for job in ALL_JOBS if job.name != "held" or "word_held" in found["trips"]]
+        jobs = [job.name for job in ALL_JOBS if job in JOBS or f"word_{job.name}" in found["trips"]]
         names = [f"word_{name}" for name in jobs]
         for name, value in zip(jobs, characterise.pick(found["trips"], names, "trips")):
             words[name] = int(value)
@@ -346,7 +364,7 @@ def levels_deck(setting, header, vdd):
     """
     body = "\n".join([
         "* supplies", "Vdda   vdda  0  {vdd}", "Vddd   vddd  0  {vdd}", "",
-        "* array common mode", "Iref   vdda  iref  1u", "Xbias  vdda 0 iref vb vc  tk_bias",
+        "* array common mode", f"Iref   vdda  iref  {iref_ua():g}u", "Xbias  vdda 0 iref vb vc  tk_bias",
         "Vsel   selin  0  0", "Xdsel  selin 0 0 vddd vddd seln  sky130_fd_sc_hd__buf_1",
         array_line(), "",
         f"* DAC at code {PROBE_CODE}, with a probe current into each output",
@@ -544,7 +562,7 @@ def align_lines(target, mode, half_dv=0.0):
     ]
 
 
-def core_control(vdd, taps, tap_common, mode, clocked, held_code=None, search_only=False):
+def core_control(vdd, taps, tap_common, mode, clocked, held_code=None, search_only=False, span=False):
     """Search with the tie closed, then the trip point of every job with it open.
 
     clocked holds the stand-ins' operating level, the clocked arrays' mean
@@ -561,7 +579,7 @@ def core_control(vdd, taps, tap_common, mode, clocked, held_code=None, search_on
     table = [f"let tapp = vector({CODES})", f"let tapn = vector({CODES})"]
     for code in range(CODES):
         table += [f"let tapp[{code}] = {deltas[code, 0]:.7g}", f"let tapn[{code}] = {deltas[code, 1]:.7g}"]
-    jobs = [] if search_only else list(session_jobs(held_code))
+    jobs = [] if search_only else list(session_jobs(held_code, span))
     last = fall_ns(TRIAL_FIRES - 1)
     lines = [
         "* working vectors, in the constant plot",
@@ -626,7 +644,8 @@ def core_control(vdd, taps, tap_common, mode, clocked, held_code=None, search_on
     above = f"code + 1 - 2*floor(code/{CODES - 1})"
     below = "code - 1 + 2*floor(1/(code + 1))"
     codes = {"found": "code", "above": above, "below": below, "low": str(RAW_CODES[0]),
-             "high": str(RAW_CODES[1]), "held": str(held_code)}
+             "high": str(RAW_CODES[1]), "held": str(held_code),
+             **{name: str(code) for name, code in SPAN_CODES.items()}}
     for job in jobs:
         lines += bisection_lines(job, codes[job.name], mode)
     lines += [f"echo {characterise.MARKER} trips",
@@ -695,6 +714,20 @@ def operating_shift():
     return 0.0 if shift is None else shift
 
 
+def iref_ua():
+    """The reference current in uA: 1, or TRIM_IREF_UA in the crossings' IREF points."""
+    value = os.environ.get(IREF_VARIABLE, "")
+    if not value:
+        return 1.0
+    try:
+        amps = float(value)
+    except ValueError:
+        raise SimulationError(f"{IREF_VARIABLE} must be a number of microamps, not {value}") from None
+    if not 0.5 <= amps <= 2.0:
+        raise SimulationError(f"{IREF_VARIABLE} of {amps:g} uA is outside 0.5 to 2 uA")
+    return amps
+
+
 def held_record():
     """True in the held-code record, which also searches at the nominal condition."""
     value = os.environ.get(HELD_VARIABLE, "0")
@@ -720,10 +753,10 @@ def main():
     # search and trip points in one session
     deck = characterise.deck("trait-key trim: search and trip points", setting.header, setting.netlist,
                              core.body, core_control(setting.vdd, taps, core.tap_common, mode, clocked,
-                                                     held_code))
+                                                     held_code, span=True))
     log = characterise.run(deck, setting.folder, "trim")
     longest = check_steps(log, mode)
-    code, trips = read_trim(log, held_code)
+    code, trips = read_trim(log, held_code, span=True)
     if held_record() and at_nominal:
         trips["held"] = trips["found"]
 

@@ -48,19 +48,20 @@ is the one met in operation. The comparator's clock passes through a clock-gatin
 which the controller opens for the counted fires and for 4 warm-up fires before each counted window
 (the whole wait of a request), so the comparator does not fire while the macro idles.
 
-The comparator (tk_comparator) is a StrongARM latch with a 6/0.5 nfet input pair and an auxiliary
-2/1 trim pair on its own clocked tail. It is the drawn core of the macro: layout/tk_comparator.py
-draws it with both pairs as common-centroid cross-quads, and every testbench simulates its
-capacitance-only extraction. The trim DAC (tk_dac) hangs a 64-segment res_high_po window of about
-121 kOhm from a replica of the array's common mode (38 of the unit cell's pfet diodes) and sinks
-1.5 uA through 38 of the unit cell's cascoded tails. The trim pair therefore sits within about
-210 mV below the input pair's common mode at every corner, so the trim gain hardly depends on where
-the common mode sits, and the step is a current times a segment rather than a fraction of VDDA.
-TRIMP takes tap PCODE and TRIMN tap 63 - NCODE through low-threshold pfet trees, held on 1 pF MIM
-capacitors. Both trees take the same code in operation. After its binary search the controller
-fires once more with PCODE one above NCODE, which puts the trim half-way between two codes, and keeps
-the code nearer the comparator's trip. The trim spans about 22 mV to 23 mV either side of zero at
-the input at tt, in steps of about 0.6 mV to 0.85 mV (datasheet, section 7).
+The comparator (tk_comparator) is a StrongARM latch with a 12/0.5 nfet input pair in four 3 um
+fingers a side and a trim pair that is its half-size copy (two 3 um fingers a side, a tail of half
+the width). It is the drawn core of the macro: layout/tk_comparator.py draws the input pair as a
+common-centroid octet and the trim pair as a cross-quad, and every testbench simulates its
+capacitance-only extraction. The trim DAC (tk_dac) centres a 63-segment res_high_po string of about
+118 kOhm on the arrays' common mode, which a replica of 38 unit-cell pfet diodes on its own sink holds
+at tap 32. A loop holds a sink resistor of the string's kind at a quarter of VDDA, and the string
+carries that current, so a segment is VDDA/4 times a ratio of resistors and follows neither IREF nor
+the resistor corner. Both pairs then run at one current density, the trim gain is their size ratio,
+and the step is a ratio too (note on the trim step as a ratio). TRIMP takes tap PCODE and TRIMN tap
+63 - NCODE through low-threshold pfet trees, held on 1 pF MIM capacitors. Both trees take the same
+code in operation. After its binary search the controller fires once more with PCODE one above
+NCODE, which puts the trim half-way between two codes, and keeps the code nearer the comparator's
+trip. The trim's reach and step at each corner are given in the datasheet, section 7.
 
 ## 2. Pins and operation
 
