@@ -73,6 +73,10 @@ def margin(rows):
         previous = phase
     if not unwrapped or unwrapped[0][1] <= 1:
         raise SystemExit("dac_loop: the loop gain is not above one at the lowest frequency")
+    # A loop of the wrong polarity still crosses unity, so its sign is checked first.
+    if abs(unwrapped[0][2]) > 30:
+        raise SystemExit(f"dac_loop: the loop gain's phase at the lowest frequency is "
+                         f"{unwrapped[0][2]:.0f} degrees, so the feedback is not negative")
     for (f0, g0, p0), (f1, g1, p1) in zip(unwrapped, unwrapped[1:]):
         if g0 > 1 >= g1:
             share = math.log(g0) / (math.log(g0) - math.log(g1))

@@ -82,7 +82,8 @@ The macro has the pins below. VDDA and VDDD are held at the same voltage.
      - 12.5 MHz comparator and controller clock
    * - RST_N
      - input
-     - Asynchronous reset, active low. Its release starts calibration.
+     - Asynchronous reset, active low. Its release starts calibration. It must be held low for at
+       least 15 us after VDDA and IREF reach their levels (section 4).
    * - RECAL
      - input
      - Requests a new calibration, taken while BUSY is low
@@ -124,7 +125,12 @@ the decisions that are counted and for 4 warm-up fires before each counted windo
 bring the array nodes to the level that the comparator's kick holds them at before the first
 counted fire, in calibration and in operation alike. The controller (rtl/tk_ctrl.sv) samples Q, RECAL, START and CHALLENGE on the falling edge of
 CLK and changes every output on that edge. RST_N is asserted asynchronously, and its release passes
-through a two-stage synchroniser, so start-up begins on the third falling edge after RST_N rises. One
+through a two-stage synchroniser, so start-up begins on the third falling edge after RST_N rises.
+RST_N must stay low for at least 15 us after VDDA and IREF have reached their levels at power-up: the
+DAC's sink loop slews its 0.9 pF compensation capacitor with about 160 nA, and its string current
+is within 1 % of its final value only 8.6 us (ff_hot) to 10.8 us (ss_cold) after a 0.2 us supply
+ramp (transients made in the review of the ratio-set DAC, design review section 7), longer than the
+32 start-up cycles. One
 4-bit counter, cleared at the start of each window, counts the ones of Q.
 
 The sequence is given in the table below, in cycles of 80 ns.
@@ -219,8 +225,9 @@ then the one met in operation. The two lines change one cycle apart.
 4.3 Calibration and supply changes
 ----------------------------------
 
-The code is found at the supply and temperature of the last reset or RECAL. The DAC window no longer
-scales with VDDA, but the comparator's own offset moves with supply and temperature, so a code found
+The code is found at the supply and temperature of the last reset or RECAL. The DAC's step scales
+with VDDA (a segment is VDDA/4 times a ratio of resistors), and the comparator's own offset moves
+with supply and temperature, so a code found
 at one condition leaves a larger offset at another (section 6). The macro must therefore be
 recalibrated with RECAL after the supply or the temperature has moved. The bit-error rate of section
 7 is given for both uses.
@@ -228,7 +235,8 @@ recalibrated with RECAL after the supply or the temperature has moved. The bit-e
 5. Electrical characteristics
 =============================
 
-The figures of this section come from one CI run (run L, section 12) unless another run is named.
+The trim figures of this section come from run W, the noise, the power and the decisions from run O
+(section 12), and the others from run L unless another run is named.
 The offset of the code found at 1.8 V and 27 C and held at the corner is not part of CI. The
 held-code record (run Z) gave at worst 0.375 mV at tt, 1.68 mV at ss_cold and 4.15 mV at ff_hot over
 20 seeds, which is why the macro is recalibrated at its operating condition (section 4.3).
@@ -275,9 +283,9 @@ over the mismatch seeds, and a worst figure is the one that the limit judges.
      - Limit
      - Source
    * - Array output, every cell selected, 20 seeds
-     - 1250.5 to 1268.0 mV
-     - 917.8 to 934.6 mV
-     - 1627.2 to 1644.7 mV
+     - 1250.5 to 1274.4 mV
+     - 917.6 to 940.9 mV
+     - 1627.1 to 1650.9 mV
      - 
      - schematic
    * - Array differential sigma, every cell selected, 40 seeds
@@ -287,57 +295,63 @@ over the mismatch seeds, and a worst figure is the one that the limit judges.
      - at least 4 mV
      - schematic
    * - Comparator raw offset sigma, 20 seeds
-     - 3.53 mV
-     - 2.97 mV
-     - 4.89 mV
+     - 3.43 mV
+     - 2.82 mV
+     - 4.98 mV
      - at most 6 mV
      - extracted
    * - Offset after trim, worst of 20 seeds
-     - 0.375 mV
-     - 0.325 mV
-     - 0.325 mV
+     - 0.425 mV
+     - 0.513 mV
+     - 0.475 mV
      - at most 1.2 mV
      - extracted
    * - Trim step next to the found code, 20 seeds
-     - 0.588 to 0.838 mV
-     - 0.613 to 0.775 mV
-     - 0.488 to 0.725 mV
+     - 0.825 to 0.925 mV
+     - 0.725 to 0.925 mV
+     - 0.913 to 0.975 mV
      - at most 1.0 mV
      - extracted
+   * - Trim reach either side of the raw offset, codes 0 and 63, 20 seeds
+     - 26.14 to 27.61 mV
+     - 24.19 to 26.04 mV
+     - 28.03 to 30.08 mV
+     - at least 24 mV
+     - extracted
    * - Trim gain, input over TRIMP - TRIMN, 20 seeds
-     - 0.118 to 0.142
-     - 0.103 to 0.122
-     - 0.108 to 0.135
+     - 0.517 to 0.583
+     - 0.511 to 0.644
+     - 0.516 to 0.552
      - 
      - extracted
    * - DAC step at code 32, TRIMP - TRIMN, 20 seeds
-     - 4.99 to 6.11 mV
-     - 5.51 to 6.83 mV
-     - 4.46 to 5.34 mV
+     - 1.58 to 1.64 mV
+     - 1.42 to 1.48 mV
+     - 1.74 to 1.80 mV
      - 
      - schematic
    * - DAC output resistance, 20 seeds
-     - 116 to 125 kOhm
-     - 161 to 167 kOhm
-     - 109 to 118 kOhm
+     - 49 to 68 kOhm
+     - 65 to 81 kOhm
+     - 50 to 68 kOhm
      - 
      - schematic
    * - Found code's trip point over the step, worst of 20 seeds
-     - 0.48
-     - 0.42
-     - 0.52
+     - 0.515
+     - 0.651
+     - 0.514
      - none (0.65 aimed)
      - extracted
    * - Tie's share of the all-selected differential, worst of 20 seeds
-     - 0.010 mV
-     - 0.027 mV
-     - 0.006 mV
+     - 0.007 mV
+     - 0.021 mV
+     - 0.005 mV
      - 
      - extracted
    * - Comparator input noise, estimated from .noise
-     - 0.328 mV rms
-     - 0.249 mV rms
-     - 0.410 mV rms
+     - 0.277 mV rms
+     - 0.216 mV rms
+     - 0.347 mV rms
      - at most 0.7 mV rms
      - extracted
    * - Fires with Q against the input, comparator testbench
@@ -347,16 +361,18 @@ over the mismatch seeds, and a worst figure is the one that the limit judges.
      - 0
      - extracted
    * - Analog supply power, firing every cycle
-     - 26.2 uW
-     - 22.0 uW
-     - 32.1 uW
+     - 39.7 uW
+     - not run
+     - not run
      - at most 40 uW at tt
      - extracted
 
 The array outputs and the trim figures come from the trim testbench (bench ``trim``), the array
 differential from the spread testbench, the noise from the noise testbench, the decisions from the
 comparator testbench at the array's common mode and the power from the power testbench. At ff_hot
-the largest raw offset, 12.7 mV, is trimmed to within the limit. The found code's trip point over
+the largest raw offset, 12.1 mV, is trimmed to within the limit. The trim gain printed here is the
+larger of the found code's two neighbour steps over the DAC's, so it carries the trip points'
+0.05 mV resolution; the gain from the span is 0.50 to 0.57 (note on the trim step as a ratio). The found code's trip point over
 the step is printed for the centring step and gates nothing (section 7). The tie's share is the
 difference OUTA - OUTB left across the closed tie by the die's own all-selected differential on the
 stand-ins, which the search trims in. The power is
@@ -442,9 +458,11 @@ changed since.
 The trim pair adds (TRIMP - TRIMN) times the trim gain to the comparator's input. The binary search
 alone leaves the found code between 0 and one full step from its trip point, so the controller ends
 with a centring step (section 4.1). TRIMP's tree then sits one tap above TRIMN's, which sets the DAC's
-differential exactly half-way between the two codes, and the code on the nearer side is kept. At the
-comparator the half step lies 0.45 to 0.54 of the way between the codes, because the trim pair's two
-sides differ in gm (trip points bisected to 0.004 mV at tt, seed 2, codes 5, 24 and 55). Calibration
+differential exactly half-way between the two codes, and the code on the nearer side is kept. With the
+trim pair of the release before, the half step lay 0.45 to 0.54 of the way between the codes at the
+comparator, because the trim pair's two sides differ in gm (trip points bisected to 0.004 mV at tt,
+seed 2, codes 5, 24 and 55); this was not measured again on the half-size trim pair, whose worst
+found-code trip point over 20 seeds a corner is 0.651 of a step (ss_cold, seed 8, section 5). Calibration
 closes the tie between OUTA and OUTB while each input keeps its own array, so each node carries its
 operating load and kick and the crossing seen in calibration is the operating one at weight 60. The
 tie's own share of the die's all-selected differential is trimmed in: the trim testbench's stand-ins
@@ -456,7 +474,19 @@ millivolt. The model's calibration decides on the operating offset at the exact 
 leaves these errors out. The step must stay at or below 1.0 mV over the codes in use. The step, the offset left
 after the search and the found code's trip point in steps are given per corner in section 5.
 
-The trip point against code is shown below for two seeds at each corner. The run (run Y, section 12)
+The step is set as a ratio (note on the trim step as a ratio): a segment is VDDA/4 times a ratio
+of res_high_po resistors, and the trim gain is the size ratio of the trim pair to the input pair,
+0.50 to 0.57 from the span. Over the 20 seeds of each corner the trim reaches 24.19 mV to 30.08 mV
+either side of the raw offset, and the step next to the found code is 0.725 mV to 0.975 mV (run W
+of that note, the same netlists as the CI run). The DAC's step does not move with IREF, but the trim
+gain does, because the arrays' clocked level rises above the replica's static level as IREF falls.
+At 0.8 uA the reach fell to 23.89 mV at ss_cold (seed 18 of 20) and the step rose to 1.0125 mV at
+ff_hot (seed 1 of 3), so the trim figures are given for IREF of 1 uA only, and the span at other
+currents and at the supply crossings stands on the pending list (runs made in the review of the
+ratio-set DAC, design review section 7).
+
+The trip point against code is shown below for two seeds at each corner, from the DAC and trim pair
+of the release before; ``make trimcurve`` has not been run on this release. The run (run Y, section 12)
 bisects the trip point to 0.05 mV at every fourth code, at codes 31, 32 and 63, with the trim
 testbench's stand-ins and step cap, with the tie open. The trip falls as the code rises.
 
@@ -528,10 +558,9 @@ is the least-squares slope over every code bisected.
      - +1.10
      - -16.77
 
-The half-span lies between 18.2 mV and 22.8 mV against the specification's +-24 mV, and the gain
-varies between seeds, because the trim pair's own mismatch and the DAC's segment
-mismatch scale it. The trim covers at least 3.7 sigma of the worst raw offset sigma of section 5 at
-every corner. A die whose offset lies beyond the range ends its search at code 0 or 63 and raises
+With that design the half-span lay between 18.2 mV and 22.8 mV against the specification's
++-24 mV. The present trim reaches at least 24.19 mV, 4.9 times the worst raw offset sigma of
+section 5 (4.98 mV at ff_hot). A die whose offset lies beyond the range ends its search at code 0 or 63 and raises
 CAL_RAIL.
 
 ngspice's devices are silent in transient, so the comparator's noise is an estimate from a .noise
@@ -854,21 +883,19 @@ prints, and none is a locked row.
 
    * - Item
      - State
-   * - Trim span
-     - The trim spans a half-span of 18.2 mV to 22.8 mV over the seeds of run Y against the
-       specification's +-24 mV. Three DAC designs were tried (a window scaled with VDDA, the replica
-       window with a 1.0 uA sink and with the present 1.5 uA sink). More sink current would push the
-       step past 1.0 mV where the resistors are high, and the step follows IREF, so a sink set by a
-       voltage across a resistor of the string's kind, which makes the step a ratio of resistors, is
-       needed. The figures of this datasheet hold for IREF at 1 uA.
    * - Crossings
-     - At ff with res_high_po and MIM high, 1.8 V and 27 C, the trim step reached 1.016 mV on one
-       seed of eight against the 1.0 mV bound, with 0.609 mV of offset after trim. The fix is that of
-       the trim span. The figures are from the run named in the note on the corner crossings, on the
-       search before the centring step.
+     - The DAC's step follows VDDA, so with ff at 1.62 V the trim's reach fell to 23.16 mV on 2 of 4
+       seeds, with ss at 1.98 V the step rose to 1.0625 mV on 1 of 4, and with IREF at 0.8 uA the
+       reach fell to 23.89 mV at ss_cold and the step rose to 1.0125 mV at ff_hot (runs made in the
+       review of the ratio-set DAC). Four designs of the span are recorded (note on the trim step as a
+       ratio). The figures of this datasheet hold for IREF at 1 uA at the sign-off corners.
    * - Light challenges
-     - The trip point against the challenge's weight is not recorded from 1 to 60 cells, so the trim
-       figures hold for the all-selected array and the top testbench's one-bit challenge only.
+     - The record of the trip point against the challenge's weight (``make weight-trips``) is built
+       but was not finished on this release, so the trim figures hold for the all-selected array and
+       the top testbench's one-bit challenge only.
+   * - Trim centring
+     - The found code's trip point reached 0.651 of a step at ss_cold on seed 8 of 20 against the
+       0.65 aimed (run W).
    * - Weight levels
      - The clocked array level at weights 30 and 16 sits up to 20.7 mV above the calibration's at
        ff_hot and 10.7 mV at ss_cold, against 1 mV (section 7.1, run G). Three attempts are recorded in the
@@ -877,11 +904,22 @@ prints, and none is a locked row.
      - An 8-bit request's node still moves by 0.64 mV (ff_hot) to 1.15 mV (ss_cold) over its vote
        after the 4-cycle wait (section 7.1, run U). No fix has been tried.
    * - Sign-off time
-     - Run L took 52.0 minutes against the limit of 45 and the aim of 30, and one top transient took
-       0.68 of the release before's CPU time against 0.6 (note on sign-off run time). Three attempts
-       are recorded there.
+     - Run O took 103.5 minutes and 462 CPU-minutes against the limit of 45 and the aim of 30, with
+       a review's simulations beside it; run L, before this release's comparator and DAC, took 52.0
+       minutes (note on sign-off run time). Three attempts are recorded there.
 
-The figures of this datasheet come from the runs below.
+This release changed the comparator (an octet input pair, a half-size trim pair, larger integrating
+capacitors) and the DAC (the ratio-set step). The trim figures of sections 5 and 7 come from run W,
+and the noise, the power at tt and the bit-error rate of section 5 from run O. The weight-level,
+settling, tie, common-mode, held-code, time-step and trim-curve records (runs G, U, V, M2, X, Z and
+Y), the power by block and at ss_cold and ff_hot (run Q) and the whole-macro figures of run L were
+made on the comparator and DAC of the release before and have not been run again. The figures of
+this datasheet come from the runs below.
+
+- W: ``signoff sim signoff/trait_key.toml trim --corner tt,ss_cold,ff_hot --samples 20`` on the
+  netlists of commit 87db9e2, 25 December 2026 (the same testbench and netlists as run O).
+- O: ``.ci/run`` on a clean clone of commit 87db9e2 with ../shared beside it and an empty HOME,
+  25 December 2026, with a review's and a record's simulations beside it SIGNOFF PASS for tk_comparator and for trait_key with every row met, 103.5 minutes (6,211 s) on 8 cores.
 
 - L: ``.ci/run`` on a clean clone of commit 7a55874 with ../shared beside it and an empty HOME,
   25 December 2026, with nothing else running: SIGNOFF PASS for tk_comparator and for trait_key,

@@ -330,7 +330,8 @@ The findings are listed below. Sign-off time has no number of its own.
      - The offset is trimmed and measured with every cell selected. One selected cell gives about
        1 uS of output conductance against 66 uS, so a fire's kick settles over several periods.
      - minor
-     - Recorded (note on the trip point against the challenge's weight).
+     - The record's testbench is built (benches/trim/weight_trips.py), but its run on this release
+       was not finished (``light-challenges``).
      - ``make weight-trips``, and the top testbench's one-bit challenge.
    * - R30
      - The drawn comparator's own testbenches held TRIMP and TRIMN at 0.777 VDD behind 190 kOhm,
@@ -572,3 +573,82 @@ sign-off run time), and runs G, M2, Q, U, V, X, Y and Z ``make weights``, the ff
 cm``, ``make power-corners``, ``make settle`` (seed 1, ss_cold and ff_hot), ``make tie``, ``make
 timestep`` and ``make timestep-trim``, ``make trimcurve`` and ``make held`` on this release's
 netlists, 25 December 2026 (datasheet, section 12).
+
+7. Review of the ratio-set trim step
+====================================
+
+A reviewer with no part in the ratio-set DAC and the half-size trim pair read them with hand
+estimates and ran the trim testbench at the supply crossings and at IREF of 0.8 uA and 1.2 uA, and
+transients from a supply ramp, on commit 87db9e2 (25 December 2026). The findings and their fixes
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R57
+     - The DAC's step follows VDDA (1.222 from 1.62 V to 1.98 V) while the trim gain is highest at
+       ss_cold, so with ff at 1.62 V the reach fell to 23.16 mV on 2 of 4 seeds and with ss at
+       1.98 V the step rose to 1.0625 mV on 1 of 4 seeds.
+     - serious
+     - None in this release. A reference that follows neither the supply nor temperature across the
+       sink resistor is the fix (``crossings``).
+     - The reviewer's trim runs at ff_hot_low and ss_cold_high; ``make crossings``.
+   * - R58
+     - At IREF of 0.8 uA the reach fell to 23.89 mV at ss_cold (seed 18 of 20) and the step rose to
+       1.0125 mV at ff_hot (seed 1 of 3). The DAC's step does not move, but the arrays' clocked
+       level rises above the replica's static level as IREF falls (+20 mV at ff_hot against
+       +16 mV at 1 uA), and the trim gain with it.
+     - serious
+     - The datasheet gives the trim figures for IREF of 1 uA only, and the span at other currents
+       stands on the pending list (``crossings``).
+     - The reviewer's trim runs with TRIM_IREF_UA; ``make crossings``.
+   * - R59
+     - The sink loop slews its 0.9 pF capacitor with about 160 nA, so after a 0.2 us supply ramp the
+       string current is within 1 % only after 8.6 us (ff_hot) to 10.8 us (ss_cold), longer than
+       the 32 start-up cycles. A reset released with the supply could leave a wrong code.
+     - serious
+     - The datasheet requires RST_N low for at least 15 us after VDDA and IREF reach their levels.
+       No testbench starts from a supply ramp.
+     - The reviewer's transients from a supply ramp.
+   * - R60
+     - The power testbench gives 39.71 uW at tt against the 40 uW limit: the comparator rose from
+       11.5 uW to 21.8 uW with the doubled tails, and the DAC from 2.8 uW to 5.7 uW.
+     - minor
+     - None in this release. The row is met, with 0.3 uW of margin.
+     - ``power`` at tt in CI.
+   * - R61
+     - The octet kicks the arrays harder: with every cell selected the clocked level sits 16.0 mV
+       above the static level at ff_hot (7.1 mV before) and 5.2 mV at ss_cold (2.7 mV), so the input
+       pair runs up to 16 mV above the trim pair. A 40 mV operating shift moved the offset after trim
+       by at most 0.40 mV.
+     - minor
+     - None. The offset after trim is met, and ``weight-levels`` stays open.
+     - ``make cm`` (``TRIM_OP_SHIFT_MV``) in the review; ``make weights``.
+   * - R62
+     - Stale comments in the DAC (the replica's quarter-size copy, tap levels, the hold capacitors'
+       settling, the amplifier's systematic error, the head resistance of a sink unit) and two
+       datasheet sentences (the window's supply dependence, the IREF range).
+     - minor
+     - Corrected.
+     - Reading.
+   * - R63
+     - The loop testbench measured the phase from its first point, so a loop of the wrong polarity
+       could pass it.
+     - minor
+     - The testbench refuses a loop gain whose phase at the lowest frequency is more than 30 degrees
+       from zero.
+     - tests/test_dac_loop.py with a negated loop.
+
+The reviewer found sound: every device's headroom at every corner, crossing and IREF point (the top
+source at ff_hot keeps 0.22 V against 0.10 V), the replica's balance (the window's centre moves by
+0.3 mV at most), the loop's phase margin of 76.1 to 76.6 degrees at the corners and both supply
+crossings, confirmed by a voltage-injection check, the loop's start-up from zero, the DAC's step
+over the resistor corner (within 0.4 %), the span bisections' brackets, the DAC's kick memory
+(0.006 mV at the input), its settling in 4 to 6 cycles, the noise of the divider and string (0.05 mV
+at most at the input), the raw offset sigma and the note's spread arithmetic.

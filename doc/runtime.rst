@@ -74,6 +74,53 @@ and ran 32 to 36 minutes side by side with the model testbench's runs, which now
 and the planted faults' reruns took the last 6 minutes. The CPU of run L over 8 cores is 47 minutes,
 so no order of the same work meets 45 minutes: the CPU itself must fall by about a fifth more.
 
+1.1 This release
+----------------
+
+This release changed the comparator to an octet input pair with a half-size trim pair and larger
+integrating capacitors, gave the DAC a sink loop with about 200 more resistors, and added two
+bisections to every trim sample for the trim's reach. Run O, its CI run (section 5), took 103.5
+minutes of wall time and 462 CPU-minutes, with a design review's and a record's simulations beside
+it (about three more processes). The CPU of each testbench in run O is given in the table below,
+from scripts/cpu_census.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Testbench or check
+     - CPU (min), run O
+     - Run L (min)
+   * - top, 10 transients
+     - 265.3
+     - 198.8
+   * - model, 24 runs
+     - 86.6
+     - 81.9
+   * - trim, 60 samples
+     - 80.4
+     - 66.7
+   * - comparator
+     - 8.6
+     - 6.3
+   * - planted faults
+     - 5.6
+     - 6.4
+   * - spread, agree, hd, power, noise, logic, DAC loop
+     - 12.8
+     - 12.8
+   * - tk_comparator
+     - 2.8
+     - 2.7
+   * - Total counted
+     - 462.2
+     - 375.5
+
+The top testbench's ten transients ran from about 23 minutes to about 100 minutes into the run,
+with 10 to 14 simulations on the 8 cores, and set the wall time. Its CPU grew by a third with the
+larger comparator. The CPU over 8 cores alone is 58 minutes, so the design of this release moves the
+sign-off further from its limit.
+
 2. What was cut
 ===============
 
@@ -264,6 +311,11 @@ truncation error), and a clock with no breakpoints, on which the step went over 
 
 5. Runs
 =======
+
+- Run O: ``.ci/run`` on a clean clone of commit 87db9e2 with ../shared beside it and an empty HOME,
+  25 December 2026, with scripts/cpu_census.py beside it and a design review's and a record's
+  simulations running on the same machine: SIGNOFF PASS for both configurations (trait_key with
+  every row met), 103.5 minutes (6,211 s).
 
 - Run L: ``.ci/run`` on a clean clone of commit 7a55874 with ../shared beside it and an empty HOME,
   25 December 2026, with scripts/cpu_census.py beside it and nothing else running: SIGNOFF PASS for

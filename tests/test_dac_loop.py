@@ -35,6 +35,12 @@ def test_close_second_pole_gives_small_margin():
     assert margin < 30
 
 
+def test_positive_feedback_fails():
+    rows = [(f, -re, -im) for f, re, im in two_pole(100.0, 1e3, 1e6)]
+    with pytest.raises(SystemExit):
+        loop.margin(rows)
+
+
 def test_gain_below_one_fails():
     with pytest.raises(SystemExit):
         loop.margin(two_pole(0.5, 1e3, 1e6))

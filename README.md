@@ -72,49 +72,52 @@ must be recalibrated after the supply or the temperature has moved.
 ## 3. Results
 
 The table below gives the worst case of each row over its corners and mismatch seeds, with the
-source of each figure (schematic, extracted layout or model). Every figure comes from run L, a CI
-run of this release: `.ci/run` on a clean clone of commit 7a55874 with an empty HOME, 25 December
-2026, which gave SIGNOFF PASS for tk_comparator and for trait_key with all 19 rows met. Run N, the
-same on commit f9a71fb, whose noise deck lets its step grow to 20 ps, gave SIGNOFF PASS with every
-figure the same but the noise, which moved in its fourth digit. Every analog
-block but the comparator is simulated from its schematic with junction areas and estimated wire
-loads, and the comparator from its capacitance-only extraction wherever the source says extracted.
-The datasheet gives each figure at every corner.
+source of each figure (schematic, extracted layout or model). Every figure comes from run O, a CI run
+of this release: `.ci/run` on a clean clone of commit 87db9e2 with an empty HOME, 25 December 2026,
+which gave SIGNOFF PASS for tk_comparator and for trait_key with every row met. The trim testbench's
+figures are also those of run W, the same testbench on the same netlists (note on the trim step as a
+ratio). Rows whose figure is marked run L come from the CI run of the release before and were met
+again in run O. Every analog block but the comparator is simulated from its schematic with junction
+areas and estimated wire loads, and the comparator from its capacitance-only extraction wherever
+the source says extracted. The datasheet gives each figure at every corner.
 
 | Row                                  | Limit          | Worst      | Where                     | Source     |
 |--------------------------------------|----------------|------------|---------------------------|------------|
-| Comparator offset after trim         | at most 1.2 mV | 0.375 mV   | tt, seed 6 of 20          | extracted  |
-| Trim step over the codes in use      | at most 1.0 mV | 0.838 mV   | tt, seed 13 of 20         | extracted  |
-| Comparator raw offset sigma          | at most 6 mV   | 4.89 mV    | ff_hot, 20 seeds          | extracted  |
-| Comparator noise, from .noise        | at most 0.7 mV | 0.410 mV   | ff_hot                    | extracted  |
+| Comparator offset after trim         | at most 1.2 mV | 0.513 mV   | ss_cold, seed 8 of 20     | extracted  |
+| Trim step over the codes in use      | at most 1.0 mV | 0.975 mV   | ff_hot, seed 10 of 20     | extracted  |
+| Trim reach either side of raw offset | at least 24 mV | 24.19 mV   | ss_cold, seed 18 of 20    | extracted  |
+| DAC sink loop phase margin           | at least 60 deg| 76.2 deg   | ff_hot                    | schematic  |
+| Comparator raw offset sigma          | at most 6 mV   | 4.98 mV    | ff_hot, 20 seeds          | extracted  |
+| Comparator noise, from .noise        | at most 0.7 mV | 0.347 mV   | ff_hot                    | extracted  |
 | Comparator core decisions            | 0              | 0          | every corner              | extracted  |
 | Latch decision errors (project row)  | 0              | 0          | every corner              | extracted  |
-| Analog supply power                  | at most 40 uW  | 26.2 uW    | tt                        | extracted  |
+| Analog supply power                  | at most 40 uW  | 39.7 uW    | tt                        | extracted  |
 | Array spread sigma, 40 seeds         | at least 4 mV  | 5.60 mV    | ff_hot                    | schematic  |
 | Whole macro, model misses            | 0              | 0          | tt, seeds 1 and 2         | extracted  |
 | Whole macro, flipped bits            | 0              | 0          | every corner, 2 seeds     | extracted  |
 | Whole macro, challenges answered     | at least 8     | 8          | every corner, 2 seeds     | extracted  |
 | Whole macro, seeds differ (sigma)    | at least 0.5   | 9.19       | ss_cold                   | extracted  |
 | Model against transistors, rms       | at most 1.0 mV | 0.554 mV   | ff_hot, seed 2            | model      |
-| Bit-error rate over supply and temp. | at most 15 %   | 3.42 %     | ss_cold, 1.98 V, 70 C, seed 2 | model  |
+| Bit-error rate over supply and temp. | at most 15 %   | 5.57 %     | model point, run O        | model      |
 | Inter-die distance                   | 0.45 to 0.55   | 0.485      | tt                        | model      |
 | Controller bench and reset test      | 0 errors       | 0          |                           | RTL        |
 | Controller flow, setup and hold slack| at least 0     | 12.768 ns, 0.100 ns | slow, fast       | flow       |
 
 The bit-error rate is that of a fresh calibration after every reset, with the comparator's raw
 offset, trim step and noise simulated at the same corner, seed, supply and temperature. The rate with
-the code found at 1.8 V and 27 C held gates nothing; `make held` gave at worst 14.4 % on this
-release, at ff_hot, 1.98 V and 70 C, so the macro is recalibrated after the supply or the temperature
-moves (datasheet, section 6). The found code's trip point in operation lies within 0.48 of a step at tt, 0.42 at
-ss_cold and 0.52 at ff_hot over the 20 seeds of each corner in run L.
+the code found at 1.8 V and 27 C held gates nothing; `make held` gave at worst 14.4 % on the
+release before, at ff_hot, 1.98 V and 70 C, so the macro is recalibrated after the supply or the temperature
+moves (datasheet, section 6); that figure is of run L, before this release's comparator. The found
+code's trip point in operation lies within 0.515 of a step at tt, 0.651 at ss_cold and 0.514 at
+ff_hot over the 20 seeds of each corner in run W.
 
 ### 3.1 Whole macro
 
 The whole macro calibrates and answers the eight challenges of the top testbench, a one-bit
-challenge first and an all-zero request fourth, on mismatch seeds 1 and 2 at each corner. In run L
+challenge first and an all-zero request fourth, on mismatch seeds 1 and 2 at each corner. In run O
 every bit whose model margin exceeds 3 mV matched the model at tt and its own seed's bit at 1.8 V and
 27 C at every corner, the all-zero request was refused with ERR, and every calibration, centring step
-included, ended on a code from 20 to 32, none at a rail.
+included, ended on a code from 23 to 33, none at a rail.
 
 ### 3.2 Open items
 
@@ -123,10 +126,10 @@ CI prints, and none is a locked row.
 
 | Item             | State                                                                                  |
 |------------------|----------------------------------------------------------------------------------------|
-| trim-span        | half-span 18.2 mV to 22.8 mV over six dies against the specification's +-24 mV, and the step still follows IREF |
-| crossings        | trim step 1.016 mV on one of eight seeds at ff with res high against the 1.0 mV bound, not rerun on the centred search |
-| light-challenges | the trip point against the challenge's weight is not recorded from 1 to 60 cells        |
-| signoff-time     | CI took 52.0 minutes in run L against the limit of 45 and the aim of 30, and one top transient takes 0.68 of the release before's CPU against the aim of 0.6, after three attempts |
+| crossings        | the trim step follows VDDA, so at the supply crossings (ff at 1.62 V, ss at 1.98 V) and with IREF at 0.8 uA the reach falls to 23.2 mV to 23.9 mV and the step rises to 1.01 mV to 1.06 mV on some seeds, after four designs of the span |
+| light-challenges | the record of the trip point against the challenge's weight is built (`make weight-trips`) but was not finished on this release |
+| trim-centring    | the found code's trip point reached 0.651 of a step at ss_cold on one seed of 20 against 0.65 |
+| signoff-time     | CI took 103.5 minutes and 462 CPU-minutes in run O against the limit of 45 and the aim of 30 (52.0 minutes in run L before this release's comparator and DAC), after three attempts |
 | weight-levels    | the clocked array level at weights 30 and 16 sits up to 20.7 mV above the calibration's against 1 mV, after three attempts |
 | heavy-settling   | an 8-bit request's node still moves by about 0.6 mV to 1.2 mV over its vote after the 4-cycle wait |
 
@@ -167,8 +170,10 @@ traced (note on the time step of the trim and comparator testbenches). The bias 
 instance each with m and mult, which a test checks against separate copies. Run L, `.ci/run` on a
 clean clone of commit 7a55874 with an empty HOME and nothing else running on this machine's 8 cores,
 25 December 2026, took 52.0 minutes of wall time and 375 minutes of CPU, against 59.1 minutes and
-427 minutes for run K on commit 7ade612. That misses the limit of 45 minutes and the specification's
-aim of 30, and stands on the pending list. The note on sign-off run time gives each testbench's
+427 minutes for run K on commit 7ade612. Run O, the CI run of this release, took 103.5 minutes and 462
+minutes of CPU with a review's simulations beside it: the octet comparator, the DAC's sink loop and
+the span bisections raised the top testbench's CPU by a third. Both miss the limit of 45 minutes and
+the specification's aim of 30, and stand on the pending list. The note on sign-off run time gives each testbench's
 share, and one top transient run side by side with the release before took 0.68 of its CPU time,
 against the aim of 0.6.
 
