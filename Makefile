@@ -89,8 +89,8 @@ settle:
 # The trimmed offset with the operating level raised by the largest
 # clocked-level gap of the weights record at each corner
 cm:
-	TRIM_OP_SHIFT_MV=21 signoff sim $(CONFIG) trim --corner ff_hot --samples 20 -j 2 --out $(BUILD)/cm-ff_hot
-	TRIM_OP_SHIFT_MV=11 signoff sim $(CONFIG) trim --corner ss_cold --samples 20 -j 2 --out $(BUILD)/cm-ss_cold
+	TRIM_OP_SHIFT_MV=46 signoff sim $(CONFIG) trim --corner ff_hot --samples 20 -j 2 --out $(BUILD)/cm-ff_hot
+	TRIM_OP_SHIFT_MV=14 signoff sim $(CONFIG) trim --corner ss_cold --samples 20 -j 2 --out $(BUILD)/cm-ss_cold
 
 # The tie's share of a 3-sigma all-selected differential. The stand-ins
 # have 30 kOhm a side against the arrays' 15 kOhm, so 36 mV on them

@@ -121,9 +121,10 @@ The macro has the pins below. VDDA and VDDD are held at the same voltage.
 The comparator evaluates while its clock is high, and the SR latch holds its decision through the
 low phase. Its clock is CLK through a clock-gating cell of the kit (sky130_fd_sc_hd__dlclkp_1),
 whose enable the controller launches on the falling edge of CLK, so the comparator fires only for
-the decisions that are counted and for 4 warm-up fires before each counted window. The warm-up fires
-bring the array nodes to the level that the comparator's kick holds them at before the first
-counted fire, in calibration and in operation alike. The controller (rtl/tk_ctrl.sv) samples Q, RECAL, START and CHALLENGE on the falling edge of
+the decisions that are counted, for 4 warm-up fires before each counted window of calibration and
+through the whole wait of a request. These uncounted fires bring the array nodes to the level that
+the comparator's kick holds them at before the first counted fire, in calibration and in operation
+alike. The controller (rtl/tk_ctrl.sv) samples Q, RECAL, START and CHALLENGE on the falling edge of
 CLK and changes every output on that edge. RST_N is asserted asynchronously, and its release passes
 through a two-stage synchroniser, so start-up begins on the third falling edge after RST_N rises.
 RST_N must stay low for at least 15 us after VDDA and IREF have reached their levels at power-up: the
@@ -166,20 +167,23 @@ The sequence is given in the table below, in cycles of 80 ns.
      - CAL_DONE high, every cell selected, waiting for START or RECAL. The comparator does not
        fire.
    * - Response
-     - 4 or 64, then 7
-     - SELN takes the inverse of CHALLENGE. After a wait of 4 cycles for 8 or more set bits, or 64
+     - 9 or 64, then 7
+     - SELN takes the inverse of CHALLENGE. After a wait of 9 cycles for 8 or more set bits, or 64
        cycles for 1 to 7, the ones of 7 fires are counted, and RESPONSE is 1 for 4 or more. The
-       comparator fires through the whole wait, so a one-bit node, whose time constant is 2 to 9
-       cycles, reaches its clocked level before the vote.
+       comparator fires through the whole wait, so the node reaches its clocked level before the
+       vote.
 
 BUSY falls 210 falling edges after RST_N rises (2 + 32 + 7 x 24 + 8), or 186 when the search ends
 at code 63. A recalibration also passes through the start-up and takes 208 cycles (184) from the
-edge that takes RECAL. A response takes 11 cycles with 8 or
+edge that takes RECAL. A response takes 16 cycles with 8 or
 more set bits and 71 cycles with 1 to 7, from the edge that takes START to the edge that raises VALID.
 At the end of every response SELN returns to every cell selected, so every challenge starts from the
 same state. The waits follow the arrays' settling: a one-bit challenge drives OUTA from a single cell,
 whose output resistance and the 200 fF of the output need about 45 cycles to settle a 50 mV step to
-0.1 mV, while 8 or more cells settle within 4 cycles. Each trim step waits 16 cycles because the DAC's
+0.1 mV. An 8-cell node closes about half its distance to the clocked level each cycle after the
+select step (0.53 a cycle at ss_cold and 0.50 at ff_hot, note on the settling of the array nodes),
+so 9 fired cycles bring its vote's drift under 0.07 mV (run SN, section 7.1), where a 4-cycle wait
+left 1.1 mV to 1.5 mV (run SL). Each trim step waits 16 cycles because the DAC's
 outputs see up to about 250 kOhm into their 1 pF hold capacitors.
 
 4.2 Requests and flags
@@ -576,8 +580,9 @@ the noise figures of section 5.
 ----------------------------------------------------
 
 Calibration is made with every cell selected, so its clocked level is that of weight 60. The weights
-record (``make weights``, run G, seeds 1 and 2) gives the operating clocked level less the calibration's in the table below,
-in mV, against the aim of 1 mV.
+record (``make weights``, run WN, seeds 1 and 2, with the 9 fires of a heavy request before the
+counted window) gives the operating clocked level less the calibration's in the table below, in mV,
+against the aim of 1 mV.
 
 .. list-table::
    :header-rows: 1
@@ -588,23 +593,24 @@ in mV, against the aim of 1 mV.
      - Weight 30
      - Weight 16
    * - ss_cold
-     - -0.44 to -0.37
-     - +4.5 to +10.7
-     - +5.3 to +7.3
+     - -0.63 to -0.60
+     - +7.4 to +14.0
+     - +10.5 to +12.7
    * - ff_hot
-     - -0.96 to -0.82
-     - +11.4 to +18.3
-     - +18.5 to +20.7
+     - -0.15 to +0.42
+     - +26.6 to +34.8
+     - +43.4 to +45.6
 
 Most of the gap is the comparator's reset kick, which a node of few selected cells has not shed by
-the next fire, and the rest is the mismatch of the selected cells themselves (7.4 mV at
-weight 30 on seed 1 with no clock). The comparator's trip point moved by -0.022 mV and +0.009 mV per
-mV of common mode at ss_cold (seeds 1 and 2), so the gap costs a few tenths of a millivolt of offset
-at most.
-The common-mode record (``make cm``, run M2) ran the trim testbench on the 20 seeds of ff_hot with
-the operating level 21 mV above the clocked level of weight 60, about the worst gap of the table.
-The offset after trim moved by at most 0.40 mV (seed 7) and stayed at or below 0.54 mV, against
-1.2 mV, and the found code's trip point reached 0.93 of a step.
+the next fire, and the rest is the mismatch of the selected cells themselves (7.4 mV at weight 30 on
+seed 1 with no clock). The octet input pair of this release kicks harder than the pair of the release
+before, whose gaps were at most 10.7 mV at ss_cold and 20.7 mV at ff_hot (run G). On the release
+before, the comparator's trip point moved by -0.022 mV and +0.009 mV per mV of common mode at ss_cold
+(seeds 1 and 2), so at that rate the 45.6 mV gap costs up to about 1 mV of offset in operation at
+weight 16. The common-mode record (``make cm``) runs the trim testbench on 20 seeds with the
+operating level raised by the worst gap of each corner, 46 mV at ff_hot and 14 mV at ss_cold (run
+CM2). With 21 mV at ff_hot on the release before (run M2) the offset after trim moved by at most
+0.40 mV and stayed at or below 0.54 mV, against 1.2 mV.
 
 The tie's share of a 3-sigma all-selected differential was recorded with ``make tie`` (run V): 36 mV
 across the trim testbench's 30 kOhm stand-ins drives the tie current of 18 mV across the arrays'
@@ -612,13 +618,15 @@ across the trim testbench's 30 kOhm stand-ins drives the tie current of 18 mV ac
 against 0.075 mV. Both seeds kept their codes (26 and 36) and their offsets after trim (0.075 mV and
 0.175 mV).
 
-The settling record (``make settle``, seed 1) runs the whole macro with the controller: calibration,
-an 8-bit request on the first cycle with BUSY low, RECAL, a one-bit request on the first cycle with
-BUSY low, requests of weights 2 and 4, and the 8-bit and one-bit requests again. It reads OUTA - OUTB
-1 ns before each counted rising edge. The figures of run U are given in the table below, in mV.
-The first-fire gap compares the first counted fire of a request started on the first cycle with
-BUSY low against the same word's first counted fire later in the run, and the drift is the range of
-OUTA - OUTB over a vote's seven counted fires.
+The settling record (``make settle``, seed 1) runs the whole macro with the controller in two
+transients from reset at each corner: calibration, an 8-bit request on the first cycle with BUSY low,
+a request of weight 2 and the 8-bit request again, and calibration, a one-bit request on the first
+cycle with BUSY low, a request of weight 4 and the one-bit request again. It reads OUTA - OUTB 1 ns
+before each counted rising edge. The figures of run SN, with the 9-cycle wait of a heavy request,
+are given in the table below in mV, with the 8-bit drift of run SL (4-cycle wait) beside them. The
+first-fire gap compares the first counted fire of a request started on the first cycle with BUSY low
+against the same word's first counted fire later in the run, and the drift is the range of OUTA -
+OUTB over a vote's seven counted fires.
 
 .. list-table::
    :header-rows: 1
@@ -629,38 +637,43 @@ OUTA - OUTB over a vote's seven counted fires.
      - ff_hot
      - Aim
    * - First-fire gap, 8-bit request after the tie opens
+     - 0.000
      - 0.001
-     - 0.009
      - at most 0.1
    * - First-fire gap, one-bit request after the tie opens
+     - 0.007
      - 0.002
-     - 0.004
      - at most 0.1
    * - Drift over the vote, weight 1 (two requests)
-     - 0.047 and 0.058
-     - 0.059 and 0.046
+     - 0.102 and 0.099
+     - 0.064 and 0.063
      - at most 0.3
    * - Drift over the vote, weight 2
-     - 0.023
-     - 0.049
+     - 0.010
+     - 0.011
      - at most 0.3
    * - Drift over the vote, weight 4
-     - 0.012
-     - 0.033
+     - 0.017
+     - 0.066
      - at most 0.3
    * - Drift over the vote, weight 8 (two requests)
-     - 1.15 and 1.15
-     - 0.64 and 0.62
+     - 0.062 and 0.064
+     - 0.051 and 0.048
+     - at most 0.3
+   * - The same with the 4-cycle wait (run SL)
+     - 1.54 and 1.55
+     - 1.07 and 1.06
      -
    * - TRIMP - TRIMN, spread over every counted fire
-     - 0.011
-     - 0.077
+     - 0.005
+     - 0.010
      -
 
-A light request fires through its whole wait, so its node is at its clocked level when the vote
-begins. An 8-bit request has only its 4-cycle wait, and its node is still moving by about 0.6 mV to
-1.2 mV over the vote. That is well inside the 3 mV margin that the model's figures use, but it is
-open (design review, R53). The spread of the trim holds is under 0.03 mV at the input.
+Every request fires through its whole wait, so its node is at its clocked level when the vote
+begins. With the 4-cycle wait of the release before, an 8-bit node was still closing on that level
+at about half its distance a cycle over the vote (note on the settling of the array nodes), and the
+9-cycle wait brings its drift to the light requests' figures. The spread of the trim holds is under
+0.002 mV at the input.
 
 8. Power
 ========
@@ -670,8 +683,8 @@ clocked at 12.5 MHz through its clock gate, the gate enabled so that the compara
 cycle as in a vote, code 32 and every second cell selected (benches/power.sp). Every block hangs on
 its own ammeter, and VDDA carries the reference current too. The idle figure is taken after the gate
 has closed, as between requests. The controller runs from VDDD and is not included. The table below
-gives the power of run Q in uW at the corner voltages and temperatures. The limit of 40 uW applies
-at tt, where run L gave the same 26.2 uW.
+gives the power of run PB in uW at the corner voltages and temperatures. The limit of 40 uW applies
+at tt, where run O gave the same 39.7 uW.
 
 .. list-table::
    :header-rows: 1
@@ -690,39 +703,42 @@ at tt, where run L gave the same 26.2 uW.
      - 1.62
      - 1.98
    * - Trim DAC
-     - 2.75
-     - 2.46
-     - 3.51
+     - 5.65
+     - 4.68
+     - 7.33
    * - Input multiplexer and tie
      - 0.00
      - 0.00
      - 0.00
    * - Comparator, firing every cycle
-     - 11.48
-     - 8.93
-     - 15.04
+     - 21.84
+     - 17.79
+     - 26.91
    * - Comparator clock gate
-     - 1.52
-     - 1.18
-     - 1.97
+     - 1.77
+     - 1.37
+     - 2.27
    * - Latch
-     - 0.003
-     - 0.000
-     - 0.081
+     - 0.001
+     - 0.001
+     - 0.083
    * - Total, firing every cycle
-     - 26.19
-     - 21.96
-     - 32.10
+     - 39.71
+     - 33.23
+     - 48.09
    * - Total, clock gated off
-     - 13.34
-     - 11.98
-     - 15.36
+     - 16.23
+     - 14.19
+     - 19.14
 
-The comparator takes 44 % of the power at tt while it fires, and the arrays 33 %. With the clock
-gated off the comparator draws next to nothing. A recalibration fires it on 84 of its 208 cycles and
-a heavy request on all 11 of its cycles, so over a calibration followed by requests the average lies
-between the two totals. The bias draws no current of its own from VDDA, and its row is the reference
-current. The clock gate runs from VDDA beside the comparator.
+The comparator takes 55 % of the power at tt while it fires, and the arrays 22 %. The octet input
+pair and its larger integrating capacitors draw about twice the comparator power of the release
+before, which leaves 0.3 uW of margin at tt. With the clock gated off the comparator draws next to
+nothing. A recalibration fires it on 84 of its 208 cycles and a heavy request on all 16 of its
+cycles, so over a calibration followed by requests the average lies between the two totals. The
+bias draws no current of its own from VDDA, and its row is the reference current. The clock gate
+runs from VDDA beside the comparator. At ff_hot the figure firing every cycle is 48.1 uW, which the
+specification does not bound.
 
 9. Whole macro
 ==============
@@ -897,12 +913,10 @@ prints, and none is a locked row.
      - The found code's trip point reached 0.651 of a step at ss_cold on seed 8 of 20 against the
        0.65 aimed (run W).
    * - Weight levels
-     - The clocked array level at weights 30 and 16 sits up to 20.7 mV above the calibration's at
-       ff_hot and 10.7 mV at ss_cold, against 1 mV (section 7.1, run G). Three attempts are recorded in the
-       note on the clocked array level moved by the comparator kick.
-   * - Heavy settling
-     - An 8-bit request's node still moves by 0.64 mV (ff_hot) to 1.15 mV (ss_cold) over its vote
-       after the 4-cycle wait (section 7.1, run U). No fix has been tried.
+     - The clocked array level at weights 30 and 16 sits up to 45.6 mV above the calibration's at
+       ff_hot and 14.0 mV at ss_cold, against 1 mV (section 7.1, run WN). Three attempts, made on the
+       release before, are recorded in the note on the clocked array level moved by the comparator
+       kick.
    * - Sign-off time
      - Run O took 103.5 minutes and 462 CPU-minutes against the limit of 45 and the aim of 30, with
        a review's simulations beside it; run L, before this release's comparator and DAC, took 52.0

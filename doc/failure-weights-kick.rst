@@ -17,7 +17,7 @@ calibration's level (all 60 cells selected, tie closed) at weights 60, 30 and 16
 ff_hot. The weights testbench prints the gap for each weight.
 
 With always-on input switches the gap grew as the weight fell. The table below gives the range over
-seeds 1 and 2 (runs W0).
+seeds 1 and 2 on the comparator of the release before (runs W0).
 
 .. list-table::
    :header-rows: 1
@@ -35,6 +35,135 @@ seeds 1 and 2 (runs W0).
      - -0.36 to -0.30
      - +4.6 to +11.0
      - +5.3 to +7.5
+
+The octet input pair of this release kicks the arrays harder, and the gap at weights 30 and 16 is
+about twice as large at ff_hot. The table below gives the gap of run WL, range over seeds 1 and 2,
+read as in runs W0 (the larger of the two counted reads). With 9 fires before the counted window,
+as a heavy request now has, in place of 4, every figure moved by less than 0.1 mV (run WN), so the
+gap is the kick's and not a settling that a longer wait would close.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Weight 60 (mV)
+     - Weight 30 (mV)
+     - Weight 16 (mV)
+   * - ff_hot
+     - -0.15 to +0.42
+     - +26.6 to +34.8
+     - +43.4 to +45.6
+   * - ss_cold
+     - -0.63 to -0.61
+     - +7.4 to +14.0
+     - +10.5 to +12.7
+
+The table below splits each gap of run WL into the part that the operating points alone give (the
+unclocked level of the weight less that of calibration, which is the selected cells' mismatch) and
+the kick part, which is the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 10 16 16 16 20
+
+   * - Corner
+     - Seed
+     - Weight
+     - Gap (mV)
+     - Operating points (mV)
+     - Kick part (mV)
+     - Clocked less unclocked level (mV)
+   * - ff_hot
+     - 1
+     - 60
+     - +0.42
+     - -0.07
+     - +0.50
+     - +17.9
+   * - ff_hot
+     - 1
+     - 30
+     - +34.80
+     - +7.28
+     - +27.52
+     - +45.0
+   * - ff_hot
+     - 1
+     - 16
+     - +45.60
+     - +1.47
+     - +44.13
+     - +61.6
+   * - ff_hot
+     - 2
+     - 60
+     - -0.15
+     - -0.01
+     - -0.14
+     - +16.2
+   * - ff_hot
+     - 2
+     - 30
+     - +26.59
+     - +1.65
+     - +24.94
+     - +41.3
+   * - ff_hot
+     - 2
+     - 16
+     - +43.41
+     - -0.40
+     - +43.81
+     - +60.2
+   * - ss_cold
+     - 1
+     - 60
+     - -0.63
+     - -0.11
+     - -0.51
+     - +5.0
+   * - ss_cold
+     - 1
+     - 30
+     - +14.04
+     - +7.41
+     - +6.63
+     - +12.2
+   * - ss_cold
+     - 1
+     - 16
+     - +12.73
+     - +1.70
+     - +11.03
+     - +16.6
+   * - ss_cold
+     - 2
+     - 60
+     - -0.61
+     - -0.02
+     - -0.59
+     - +4.7
+   * - ss_cold
+     - 2
+     - 30
+     - +7.40
+     - +1.66
+     - +5.74
+     - +11.0
+   * - ss_cold
+     - 2
+     - 16
+     - +10.51
+     - -0.12
+     - +10.63
+     - +15.9
+
+In calibration the clocked level sits 17.4 mV and 16.3 mV above the unclocked level at ff_hot and
+5.6 mV and 5.2 mV at ss_cold. The level of weight 16 still rose by 0.12 mV to 0.18 mV between the
+two counted reads, so its gap after a longer run of fires is slightly larger than the table gives.
+The operating-point part is the same as in runs W0 (7.3 mV and 1.5 mV to 1.7 mV on seed 1), while
+the kick part at ff_hot grew from about 12 mV and 19 mV to about 25 mV to 28 mV and 44 mV.
 
 2. Cause
 ========
@@ -78,8 +207,10 @@ conduction.
 3. Attempts
 ===========
 
-Each attempt below was run on the decks of runs W0 with only tk_inmux changed. The kick part is the gap less the gap between the operating points, which
-belongs to the cells' mismatch (section 5). Figures are the worse of the two seeds at ff_hot.
+Each attempt below was run on the decks of runs W0, on the comparator of the release before, with
+only tk_inmux changed. None has been run with the octet input pair. The kick part is the gap less
+the gap between the operating points, which belongs to the cells' mismatch (section 5). Figures
+are the worse of the two seeds at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +281,7 @@ overshoots further after a select change (+9.5 mV against +5.6 mV one cycle afte
 ff_hot). From every cell to the weight-16 challenge of seed 1, the level four cycles after the change
 was 0.52 mV off its final value at ff_hot and 0.13 mV at ss_cold, against 0.17 mV and 0.03 mV with
 always-on switches. The held inputs also add about 0.13 mV rms of sampled thermal noise at 27 C.
-The netlist was therefore not adopted in this release, which keeps the always-on switches.
+The netlist was therefore not adopted, and this release still has the always-on switches.
 
 5. What the gap costs, and what is open
 =======================================
@@ -158,22 +289,32 @@ The netlist was therefore not adopted in this release, which keeps the always-on
 The trip point at the found code was bisected again on the trim testbench's decks (ss_cold, seeds 1
 and 2, run T3), to 0.03 mV, with the stand-ins' common level 10 mV above and 10 mV below the clocked
 operating level. It moved by -0.022 mV and +0.009 mV per mV of common mode, so the 21 mV of the
-worst gap at ff_hot shifts the trimmed offset by about 0.5 mV on a die like seed 1, and the 7.5 mV
-that the cells alone give at weight 30 by about 0.17 mV. The item stands on the pending list as
-``weight-levels``. The record ``make cm`` runs the trim testbench on 20 seeds with the operating
-level raised by the worst gap of each corner. Its ff_hot half (21 mV, always-on switches, 24
-December 2026) moved the offset after trim by at most 0.35 mV, and the worst offset stayed at
-0.425 mV against the 1.2 mV limit.
+worst gap at ff_hot of runs W0 shifts the trimmed offset by about 0.5 mV on a die like seed 1, and
+the 7.5 mV that the cells alone give at weight 30 by about 0.17 mV. At the same rate the 45.6 mV of
+run WL would shift it by about 1.0 mV, but the rate has not been measured on the octet input pair.
+The item stands on the pending list as ``weight-levels``. The record ``make cm`` runs the trim
+testbench on 20 seeds with the operating level raised by the worst gap of each corner. Its ff_hot
+half (21 mV, always-on switches, 24 December 2026) moved the offset after trim by at most 0.35 mV,
+and the worst offset stayed at 0.425 mV against the 1.2 mV limit. Run T3 and this record were both
+made before the octet input pair. The record's shifts (21 mV at ff_hot and 11 mV at ss_cold) are
+below the worst gaps of run WL (45.6 mV and 14.0 mV), and it has not been run with those.
 
 To the weight-8 challenge at ss_cold neither input path settles in four cycles (6.5 mV and 5.7 mV
 off the final level). The node decays by a factor of about 0.67 a cycle and needs 15 cycles for
-0.1 mV, so the first counted fires of an 8-bit vote see part of the select step.
+0.1 mV, so the first counted fires of an 8-bit vote see part of the select step. The settling of an
+8-bit request with the octet input pair is given in the note on the settling of the array nodes.
 
 6. Runs
 =======
 
-- Runs W0: ``make weights`` (weights testbench, seeds 1 and 2, ss_cold and ff_hot) on this release's
-  netlist, 24 December 2026.
+- Runs W0: ``make weights`` (weights testbench, seeds 1 and 2, ss_cold and ff_hot) on the netlist of
+  the release before the octet input pair, 24 December 2026.
+- Run WL: ``make weights`` on commit cb1e354, 25 December 2026, with ``-j 1`` in place of ``-j 2``
+  and other simulations on the machine. Its four transients took 7.2 minutes of wall time and
+  7.2 CPU-minutes. The attempts of section 3, the gated-switch netlist of section 4, the trip point
+  against common mode of run T3 and ``make cm`` were not run again on this release.
+- Run WN: ``make weights`` with 9 fires before the counted window, on the tree that changes the
+  heavy request's wait to 9 cycles, 25 December 2026, beside other simulations.
 - Runs W1 to W3: the decks of runs W0 with tk_inmux replaced by each attempt's netlist, and W3 also
   through ``signoff sim`` with that netlist in place.
 - Run T3: the trim testbench at ss_cold, seeds 1 and 2, with the gated-switch netlist, and its decks

@@ -85,7 +85,7 @@ which sets the window's length by process.
 The windows follow the controller's timing constants, which the testbench reads from rtl/tk_ctrl.sv.
 Reset is released on the second falling edge after RST_N rises, and the falling edge that closes
 cycle k samples the decision of cycle k. The first search step therefore counts cycles 55 to 62 and
-the last cycles 175 to 182, the centring step counts cycles 199 to 206, and a heavy challenge started in cycle c counts cycles c + 5 to c + 11
+the last cycles 175 to 182, the centring step counts cycles 199 to 206, and a heavy challenge started in cycle c counts cycles c + 10 to c + 16
 (c + 65 to c + 71 for a light one). tests/test_top.py runs the RTL in Icarus with the testbench's
 schedule and checks that the cycles in which the sequencer counts are exactly these.
 

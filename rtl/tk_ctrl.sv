@@ -33,7 +33,7 @@ module tk_ctrl (
     localparam int STEP_FIRES     = 8;
     localparam int STEP_ONES      = 5;
     localparam int HEAVY_BITS     = 8;
-    localparam int HEAVY_WAIT     = 4;
+    localparam int HEAVY_WAIT     = 9;
     localparam int LIGHT_WAIT     = 64;
     localparam int VOTE_FIRES     = 7;
     localparam int VOTE_ONES      = 4;
@@ -106,11 +106,11 @@ module tk_ctrl (
                                      : ticks == (long_wait ? 7'(LIGHT_WAIT - 1) : 7'(HEAVY_WAIT - 1));
     assign last_fire   = calibrating ? ticks == 7'(STEP_FIRES - 1) : ticks == 7'(VOTE_FIRES - 1);
 
-    // A one-bit array node has a time constant of 2 to 9 cycles and must
-    // reach its clocked level before the vote, so a light request fires
-    // through its whole wait.
-    assign first_fire  = calibrating ? 7'(STEP_WAIT - WARMUP_FIRES)
-                                     : (long_wait ? 7'd0 : 7'(HEAVY_WAIT - WARMUP_FIRES));
+    // A request fires through its whole wait. A one-bit array node has a
+    // time constant of 2 to 9 cycles, and an eight-bit node closes about
+    // half its distance to the clocked level each cycle after the select
+    // step, so both must be fired to that level before the vote.
+    assign first_fire  = calibrating ? 7'(STEP_WAIT - WARMUP_FIRES) : 7'd0;
 
     // A majority of ones means the trim pushes the decision high, so the
     // bit under test is cleared. Both trees hold the same code during the
@@ -264,7 +264,7 @@ module tk_ctrl (
                             ticks     <= '0;
                             seln      <= ~challenge;
                             busy      <= 1'b1;
-                            clk_en    <= !heavy || (HEAVY_WAIT <= WARMUP_FIRES);
+                            clk_en    <= 1'b1;
                         end
                     end
                 end

@@ -35,8 +35,8 @@ def test_search_fires_known():
 
 def test_vote_fires_known():
     light, heavy = 1 << 17, (1 << 20) - 1
-    _, votes = top.decision_cycles([(190, 78, light), (268, 16, heavy), (284, 4, 0)], TIMING)
-    assert votes == [list(range(255, 262)), list(range(273, 280))]
+    _, votes = top.decision_cycles([(190, 78, light), (268, 21, heavy), (289, 4, 0)], TIMING)
+    assert votes == [list(range(255, 262)), list(range(278, 285))]
 
 
 def test_missing_constant_fails(monkeypatch, tmp_path):
@@ -326,3 +326,21 @@ def test_top_bench_gets_past_the_controller_check_under_capitals(tmp_path, monke
     with pytest.raises(StopAfterCheck):
         top.main()
     assert checked == [True]
+
+
+def test_clock_edge_is_centred_on_the_window_opening():
+    line = top.clock_source("Vclk", "clk", 1.8)
+    rise, ramp = (float(value) for value in re.search(r"PULSE\(0 1\.8 ([\d.]+)n ([\d.]+)n", line).groups())
+    assert rise + ramp / 2 == pytest.approx(top.WINDOW_OPEN_NS)
+    assert ramp <= 0.2
+
+
+def test_every_wrapper_output_has_one_driver():
+    text = (ROOT / "benches/include/tk_ctrl_cosim.spice").read_text()
+    resistive = [f"SELN{i}" for i in range(60)] + ["RESPONSE", "VALID", "BUSY", "CAL_DONE", "CAL_RAIL", "ERR"]
+    buffered = ["CAL"] + [f"D{side}{bit}" for side in "PN" for bit in range(6)] + ["CLK_EN"]
+    for pin in resistive + buffered:
+        resistors = re.findall(rf"(?m)^Rdrv_\w+\s+\w+\s+{pin}\s+1k\s*$", text)
+        cells = re.findall(rf"(?m)^Xbuf_\w+\s+\w+\s+VSSD VSSD VDDD VDDD\s+{pin}\s+sky130_fd_sc_hd__buf_2\s*$", text)
+        assert (len(resistors), len(cells)) == ((1, 0) if pin in resistive else (0, 1)), pin
+    assert re.search(r"(?m)^X\w+\s+\w+\s+VSSD VSSD VDDD VDDD\s+CALN\s+sky130_fd_sc_hd__inv_2", text)

@@ -23,16 +23,16 @@ def trial_log(q=(1.62,) * 7, dv_first=-0.0793, dv_last=-0.0795, level=0.9508, ex
     return "\n".join(lines)
 
 
-def simulated(trip_x_mv, static_mv=-10.0, dv_mv=-10.4):
+def simulated(trip_x_mv, centre_mv=10.4, dv_mv=-10.4):
     """Search whose trials vote high above trip_x_mv, with a fixed clocked differential."""
-    low, high = weight_trips.bracket(static_mv)
+    low, high = weight_trips.bracket(centre_mv)
     trials = []
     for _ in range(weight_trips.trial_count()):
         x_mv = (low + high) / 2
         fires = "1111111" if x_mv > trip_x_mv else "0000000"
         trials.append(weight_trips.Trial(x_mv, fires, dv_mv, dv_mv + 0.3, 950.0))
         low, high = weight_trips.next_bracket(low, high, x_mv > trip_x_mv)
-    return weight_trips.Search(60, static_mv, tuple(trials))
+    return weight_trips.Search(60, centre_mv, tuple(trials))
 
 
 # ========================================================================
@@ -50,10 +50,9 @@ def test_timing_is_the_controller_own():
     assert weight_trips.LIGHT_WAIT == localparam("LIGHT_WAIT")
     assert weight_trips.VOTE_FIRES == localparam("VOTE_FIRES")
     assert weight_trips.VOTE_ONES == localparam("VOTE_ONES")
-    assert weight_trips.HEAVY_WAIT == localparam("WARMUP_FIRES")
 
 
-@pytest.mark.parametrize("weight, first, last", [(1, 65, 71), (4, 65, 71), (8, 5, 11), (60, 5, 11)])
+@pytest.mark.parametrize("weight, first, last", [(1, 65, 71), (4, 65, 71), (8, 10, 16), (60, 10, 16)])
 def test_counted_fires(weight, first, last):
     fires = weight_trips.counted_fires(weight)
     assert (fires[0], fires[-1], len(fires)) == (first, last, 7)
@@ -70,10 +69,17 @@ def test_majority_vote(ones, high):
 # ========================================================================
 
 def test_bracket_is_centred_on_the_grid():
-    low, high = weight_trips.bracket(78.9034)
+    low, high = weight_trips.bracket(-78.9034)
     assert (low + high) / 2 == pytest.approx(-78.9)
     assert high - low == pytest.approx(51.2)
     assert weight_trips.trial_count() == 10
+
+
+def test_probe_centres_the_bracket_on_the_clocked_differential():
+    assert weight_trips.probe_x(0.0021) == pytest.approx(0.0)
+    assert weight_trips.probe_x(21.786) == pytest.approx(-21.8)
+    probe = weight_trips.Trial(0.0, "0000000", -81.48, -81.88, 962.6)
+    assert weight_trips.centre_x(probe) == pytest.approx(81.5)
 
 
 def test_bisection_reaches_the_resolution():
@@ -93,12 +99,12 @@ def test_trip_takes_the_clocked_differential_of_the_last_two_trials():
     search = simulated(0.4)
     trials = list(search.trials)
     trials[-1] = weight_trips.Trial(trials[-1].x_mv, trials[-1].fires, -10.0, -9.0, 950.0)
-    moved = weight_trips.crossing(weight_trips.Search(60, search.static_mv, tuple(trials)))
+    moved = weight_trips.crossing(weight_trips.Search(60, search.centre_mv, tuple(trials)))
     assert moved.trip - weight_trips.trip_mv(search) == pytest.approx(0.2)
     assert moved.drift == pytest.approx(0.65)
 
 
-@pytest.mark.parametrize("trip_x", [40.0, -50.0, 35.58])
+@pytest.mark.parametrize("trip_x", [40.0, -50.0, 35.98])
 def test_trip_at_bracket_end_fails(trip_x):
     with pytest.raises(SimulationError, match="end of its bracket"):
         weight_trips.trip_mv(simulated(trip_x))
@@ -107,12 +113,12 @@ def test_trip_at_bracket_end_fails(trip_x):
 def test_short_search_fails():
     search = simulated(0.4)
     with pytest.raises(SimulationError, match="trials"):
-        weight_trips.trip_mv(weight_trips.Search(60, search.static_mv, search.trials[:-1]))
+        weight_trips.trip_mv(weight_trips.Search(60, search.centre_mv, search.trials[:-1]))
 
 
 def test_predicted_path_is_the_bisection():
     search = simulated(5.55)
-    low, high = weight_trips.bracket(search.static_mv)
+    low, high = weight_trips.bracket(search.centre_mv)
     path = weight_trips.predicted_path(low, high, search.word())
     assert path == pytest.approx([trial.x_mv for trial in search.trials])
 
@@ -159,15 +165,21 @@ def test_static_read():
         weight_trips.read_static(log, (1, 8))
 
 
-def test_words_read():
-    text = "trip_w1_mv = -4.1\nword_w1 = 693\nword_w60 = 12\n"
-    assert weight_trips.read_words(text, (1, 60)) == {1: 693, 60: 12}
+def test_followed_read():
+    text = "trip_w1_mv = -4.1\ncentre_w1_mv = 81.50\nword_w1 = 693\nword_w60 = 12\ncentre_w60_mv = -4.05\n"
+    assert weight_trips.read_followed(text, (1, 60)) == {1: (81.5, 693), 60: (-4.05, 12)}
 
 
 @pytest.mark.parametrize("text", ["trip_w1_mv = -4.1\n", "word_w1 = 6.5\n", "word_w1 = 3\nword_w1 = 3\n"])
 def test_missing_or_garbled_word_fails(text):
     with pytest.raises(SimulationError, match="word_w1"):
-        weight_trips.read_words(text, (1,))
+        weight_trips.read_followed(text + "centre_w1_mv = 0.00\n", (1,))
+
+
+@pytest.mark.parametrize("text", ["", "centre_w1_mv = x\n", "centre_w1_mv = 1.5\ncentre_w1_mv = 1.5\n"])
+def test_missing_or_garbled_centre_fails(text):
+    with pytest.raises(SimulationError, match="centre_w1_mv"):
+        weight_trips.read_followed(text + "word_w1 = 3\n", (1,))
 
 
 # ========================================================================
@@ -197,18 +209,23 @@ def test_bad_setting_fails(monkeypatch, variable, value, reader):
 # Whole bench on a stand-in simulator
 # ========================================================================
 
-STATIC_MV = {1: -78.9, 2: -27.2, 4: 14.1, 8: 27.0, 16: -8.6, 30: 7.8, 60: -4.6}
+STATIC_MV = {1: -0.1, 2: -27.2, 4: 14.1, 8: 27.0, 16: -8.6, 30: 7.8, 60: -4.6}
 TRIP_MV = {1: -4.1, 2: -4.3, 4: -4.4, 8: -8.0, 16: -4.4, 30: -4.5, 60: -4.4}
 
 
+def clocked_mv(weight):
+    """Clocked differential, 81 mV below the static one at weight 1 and 0.4 mV above it elsewhere."""
+    return STATIC_MV[weight] + (-81.0 if weight == 1 else 0.4)
+
+
 def fake_run(text, folder, name):
-    """Logs of a die whose vote flips at TRIP_MV, with the clocked differential 0.4 mV above the static."""
+    """Logs of a die whose vote flips at TRIP_MV, with a clocked differential that does not follow x."""
     if name == "static":
         return "".join(f"section static_w{weight}\nstatic_w{weight} = {value / 1e3:.9e}\n"
                        for weight, value in STATIC_MV.items())
-    weight = int(re.match(r"w(\d+)_x", name)[1])
+    weight = int(re.match(r"w(\d+)_", name)[1])
     x_mv = float(re.search(r"(?m)^Vxa\s+muxa\s+outa\s+(\S+)", text)[1]) * 2000
-    dv_mv = STATIC_MV[weight] + 0.4
+    dv_mv = clocked_mv(weight)
     q = (1.62,) * 7 if x_mv + dv_mv > TRIP_MV[weight] else (0.0,) * 7
     return trial_log(q=q, dv_first=dv_mv / 1e3, dv_last=(dv_mv + 0.1) / 1e3)
 
@@ -235,25 +252,58 @@ def test_bench_prints_every_weight(signoff_run, capsys):
     for weight, trip in TRIP_MV.items():
         assert figures[f"trip_w{weight}_mv"] == pytest.approx(trip, abs=0.03)
         assert figures[f"shift_w{weight}_mv"] == pytest.approx(trip - TRIP_MV[60], abs=0.051)
-        assert figures[f"dv_w{weight}_mv"] == pytest.approx(STATIC_MV[weight] + 0.4)
+        assert figures[f"dv_w{weight}_mv"] == pytest.approx(clocked_mv(weight))
+        assert figures[f"centre_w{weight}_mv"] == pytest.approx(-clocked_mv(weight), abs=0.026)
         assert figures[f"drift_w{weight}_mv"] == pytest.approx(0.1)
     assert figures["shift_worst_mv"] == pytest.approx(3.6, abs=0.051)
     assert figures["shifts_over_limit"] == 1
     lines = (signoff_run / weight_trips.TRIALS_FILE).read_text().splitlines()
-    assert len(lines) == len(TRIP_MV) * weight_trips.trial_count()
+    assert len(lines) == len(TRIP_MV) * (1 + weight_trips.trial_count())
+    assert sum(line.startswith("probe_w1 0.100 ") for line in lines) == 1
 
 
 def test_bench_follows_a_word(signoff_run, capsys, monkeypatch):
     weight_trips.main()
     first = capsys.readouterr().out
     (signoff_run / "bench.log").write_text(first)
+    names = []
+    monkeypatch.setattr(weight_trips.characterise, "run",
+                        lambda text, folder, name: names.append(name) or fake_run(text, folder, name))
     monkeypatch.setenv("TRIP_FOLLOW", str(signoff_run / "bench.log"))
     monkeypatch.setenv("TRIP_JOBS", "3")
     monkeypatch.setenv("TRIP_WEIGHTS", "1")
     weight_trips.main()
     figures = printed(capsys)
     assert f"word_w1 = {int(figures['word_w1'])}" in first
+    assert f"centre_w1_mv = {figures['centre_w1_mv']:.2f}" in first
     assert "shift_w1_mv" not in figures
+    assert len(names) == 1 + weight_trips.trial_count()
+
+
+def test_fine_step_follows_its_own_bench_search(signoff_run, capsys, monkeypatch):
+    names = []
+    monkeypatch.setattr(weight_trips.characterise, "run",
+                        lambda text, folder, name: names.append(name) or fake_run(text, folder, name))
+    monkeypatch.setenv("TRIM_STEP", "fine")
+    monkeypatch.setenv("TRIP_FOLLOW", "bench")
+    monkeypatch.setenv("TRIP_JOBS", "2")
+    monkeypatch.setenv("TRIP_WEIGHTS", "1")
+    weight_trips.main()
+    figures = printed(capsys)
+    assert figures["word_w1"] == figures["bench_word_w1"]
+    assert figures["trip_w1_mv"] == figures["bench_trip_w1_mv"]
+    count = weight_trips.trial_count()
+    assert sum(name.endswith("_fine") for name in names) == count
+    assert len(names) == 2 + 2 * count and "w1_probe" in names
+    text = (signoff_run / weight_trips.TRIALS_FILE).read_text()
+    assert text.count("bench_probe_w1 ") == 1 and "\nprobe_w1 " not in text
+    assert text.count("bench_w1 ") == count and text.count("\nw1 ") == count
+
+
+def test_following_the_bench_at_the_bench_step_fails(signoff_run, monkeypatch):
+    monkeypatch.setenv("TRIP_FOLLOW", "bench")
+    with pytest.raises(SimulationError, match="another step mode"):
+        weight_trips.main()
 
 
 def test_bench_leaves_out_an_unlisted_seed(signoff_run, capsys, monkeypatch):
@@ -262,10 +312,14 @@ def test_bench_leaves_out_an_unlisted_seed(signoff_run, capsys, monkeypatch):
     assert printed(capsys) == {"seed_left_out": 1}
 
 
-def test_bench_without_a_trip_fails(signoff_run, monkeypatch):
+def test_bench_without_a_trip_fails_after_every_other_weight(signoff_run, capsys, monkeypatch):
     monkeypatch.setitem(TRIP_MV, 4, 40.0)
     with pytest.raises(SimulationError, match="weight 4 .* end of its bracket"):
         weight_trips.main()
+    figures = printed(capsys)
+    assert "trip_w4_mv" not in figures
+    assert figures["trip_w1_mv"] == pytest.approx(TRIP_MV[1], abs=0.03)
+    assert figures["shift_w8_mv"] == pytest.approx(-3.6, abs=0.051)
 
 
 def test_bench_with_a_garbled_log_fails(signoff_run, monkeypatch):

@@ -28,7 +28,9 @@
 + rise_delay=10p fall_delay=10p
 
 * output bridges
-* Each bridge drives only the input of a kit buffer, which drives the pin.
+* A bridge drives a kit buffer where the pin has a real load (the tie, the
+* DAC's bit drivers and the clock gate), and the pin itself through a
+* buffer's output resistance elsewhere.
 .model tk_ctrl_out dac_bridge out_low=0 out_high={supply} out_undef={supply/2}
 + input_load=1f t_rise=200p t_fall=200p
 
@@ -158,67 +160,71 @@ Aout [ seln59_d seln58_d seln57_d seln56_d seln55_d seln54_d seln53_d seln52_d
 
 * output drivers
 * CALN comes from an inverter, so it is high while d_cosim holds its initial
-* 0 on every output.
-Xbuf_seln59    seln59_a    VSSD VSSD VDDD VDDD SELN59    sky130_fd_sc_hd__buf_2
-Xbuf_seln58    seln58_a    VSSD VSSD VDDD VDDD SELN58    sky130_fd_sc_hd__buf_2
-Xbuf_seln57    seln57_a    VSSD VSSD VDDD VDDD SELN57    sky130_fd_sc_hd__buf_2
-Xbuf_seln56    seln56_a    VSSD VSSD VDDD VDDD SELN56    sky130_fd_sc_hd__buf_2
-Xbuf_seln55    seln55_a    VSSD VSSD VDDD VDDD SELN55    sky130_fd_sc_hd__buf_2
-Xbuf_seln54    seln54_a    VSSD VSSD VDDD VDDD SELN54    sky130_fd_sc_hd__buf_2
-Xbuf_seln53    seln53_a    VSSD VSSD VDDD VDDD SELN53    sky130_fd_sc_hd__buf_2
-Xbuf_seln52    seln52_a    VSSD VSSD VDDD VDDD SELN52    sky130_fd_sc_hd__buf_2
-Xbuf_seln51    seln51_a    VSSD VSSD VDDD VDDD SELN51    sky130_fd_sc_hd__buf_2
-Xbuf_seln50    seln50_a    VSSD VSSD VDDD VDDD SELN50    sky130_fd_sc_hd__buf_2
-Xbuf_seln49    seln49_a    VSSD VSSD VDDD VDDD SELN49    sky130_fd_sc_hd__buf_2
-Xbuf_seln48    seln48_a    VSSD VSSD VDDD VDDD SELN48    sky130_fd_sc_hd__buf_2
-Xbuf_seln47    seln47_a    VSSD VSSD VDDD VDDD SELN47    sky130_fd_sc_hd__buf_2
-Xbuf_seln46    seln46_a    VSSD VSSD VDDD VDDD SELN46    sky130_fd_sc_hd__buf_2
-Xbuf_seln45    seln45_a    VSSD VSSD VDDD VDDD SELN45    sky130_fd_sc_hd__buf_2
-Xbuf_seln44    seln44_a    VSSD VSSD VDDD VDDD SELN44    sky130_fd_sc_hd__buf_2
-Xbuf_seln43    seln43_a    VSSD VSSD VDDD VDDD SELN43    sky130_fd_sc_hd__buf_2
-Xbuf_seln42    seln42_a    VSSD VSSD VDDD VDDD SELN42    sky130_fd_sc_hd__buf_2
-Xbuf_seln41    seln41_a    VSSD VSSD VDDD VDDD SELN41    sky130_fd_sc_hd__buf_2
-Xbuf_seln40    seln40_a    VSSD VSSD VDDD VDDD SELN40    sky130_fd_sc_hd__buf_2
-Xbuf_seln39    seln39_a    VSSD VSSD VDDD VDDD SELN39    sky130_fd_sc_hd__buf_2
-Xbuf_seln38    seln38_a    VSSD VSSD VDDD VDDD SELN38    sky130_fd_sc_hd__buf_2
-Xbuf_seln37    seln37_a    VSSD VSSD VDDD VDDD SELN37    sky130_fd_sc_hd__buf_2
-Xbuf_seln36    seln36_a    VSSD VSSD VDDD VDDD SELN36    sky130_fd_sc_hd__buf_2
-Xbuf_seln35    seln35_a    VSSD VSSD VDDD VDDD SELN35    sky130_fd_sc_hd__buf_2
-Xbuf_seln34    seln34_a    VSSD VSSD VDDD VDDD SELN34    sky130_fd_sc_hd__buf_2
-Xbuf_seln33    seln33_a    VSSD VSSD VDDD VDDD SELN33    sky130_fd_sc_hd__buf_2
-Xbuf_seln32    seln32_a    VSSD VSSD VDDD VDDD SELN32    sky130_fd_sc_hd__buf_2
-Xbuf_seln31    seln31_a    VSSD VSSD VDDD VDDD SELN31    sky130_fd_sc_hd__buf_2
-Xbuf_seln30    seln30_a    VSSD VSSD VDDD VDDD SELN30    sky130_fd_sc_hd__buf_2
-Xbuf_seln29    seln29_a    VSSD VSSD VDDD VDDD SELN29    sky130_fd_sc_hd__buf_2
-Xbuf_seln28    seln28_a    VSSD VSSD VDDD VDDD SELN28    sky130_fd_sc_hd__buf_2
-Xbuf_seln27    seln27_a    VSSD VSSD VDDD VDDD SELN27    sky130_fd_sc_hd__buf_2
-Xbuf_seln26    seln26_a    VSSD VSSD VDDD VDDD SELN26    sky130_fd_sc_hd__buf_2
-Xbuf_seln25    seln25_a    VSSD VSSD VDDD VDDD SELN25    sky130_fd_sc_hd__buf_2
-Xbuf_seln24    seln24_a    VSSD VSSD VDDD VDDD SELN24    sky130_fd_sc_hd__buf_2
-Xbuf_seln23    seln23_a    VSSD VSSD VDDD VDDD SELN23    sky130_fd_sc_hd__buf_2
-Xbuf_seln22    seln22_a    VSSD VSSD VDDD VDDD SELN22    sky130_fd_sc_hd__buf_2
-Xbuf_seln21    seln21_a    VSSD VSSD VDDD VDDD SELN21    sky130_fd_sc_hd__buf_2
-Xbuf_seln20    seln20_a    VSSD VSSD VDDD VDDD SELN20    sky130_fd_sc_hd__buf_2
-Xbuf_seln19    seln19_a    VSSD VSSD VDDD VDDD SELN19    sky130_fd_sc_hd__buf_2
-Xbuf_seln18    seln18_a    VSSD VSSD VDDD VDDD SELN18    sky130_fd_sc_hd__buf_2
-Xbuf_seln17    seln17_a    VSSD VSSD VDDD VDDD SELN17    sky130_fd_sc_hd__buf_2
-Xbuf_seln16    seln16_a    VSSD VSSD VDDD VDDD SELN16    sky130_fd_sc_hd__buf_2
-Xbuf_seln15    seln15_a    VSSD VSSD VDDD VDDD SELN15    sky130_fd_sc_hd__buf_2
-Xbuf_seln14    seln14_a    VSSD VSSD VDDD VDDD SELN14    sky130_fd_sc_hd__buf_2
-Xbuf_seln13    seln13_a    VSSD VSSD VDDD VDDD SELN13    sky130_fd_sc_hd__buf_2
-Xbuf_seln12    seln12_a    VSSD VSSD VDDD VDDD SELN12    sky130_fd_sc_hd__buf_2
-Xbuf_seln11    seln11_a    VSSD VSSD VDDD VDDD SELN11    sky130_fd_sc_hd__buf_2
-Xbuf_seln10    seln10_a    VSSD VSSD VDDD VDDD SELN10    sky130_fd_sc_hd__buf_2
-Xbuf_seln9     seln9_a     VSSD VSSD VDDD VDDD SELN9     sky130_fd_sc_hd__buf_2
-Xbuf_seln8     seln8_a     VSSD VSSD VDDD VDDD SELN8     sky130_fd_sc_hd__buf_2
-Xbuf_seln7     seln7_a     VSSD VSSD VDDD VDDD SELN7     sky130_fd_sc_hd__buf_2
-Xbuf_seln6     seln6_a     VSSD VSSD VDDD VDDD SELN6     sky130_fd_sc_hd__buf_2
-Xbuf_seln5     seln5_a     VSSD VSSD VDDD VDDD SELN5     sky130_fd_sc_hd__buf_2
-Xbuf_seln4     seln4_a     VSSD VSSD VDDD VDDD SELN4     sky130_fd_sc_hd__buf_2
-Xbuf_seln3     seln3_a     VSSD VSSD VDDD VDDD SELN3     sky130_fd_sc_hd__buf_2
-Xbuf_seln2     seln2_a     VSSD VSSD VDDD VDDD SELN2     sky130_fd_sc_hd__buf_2
-Xbuf_seln1     seln1_a     VSSD VSSD VDDD VDDD SELN1     sky130_fd_sc_hd__buf_2
-Xbuf_seln0     seln0_a     VSSD VSSD VDDD VDDD SELN0     sky130_fd_sc_hd__buf_2
+* 0 on every output. Each select line drives two switch gates and each flag
+* only its pin, so these take the bridge's 200 ps edge through 1 kOhm, near
+* a buf_2's output resistance, at every corner. Sixty-six kit buffers there
+* held a fifth of the top transient's equations. Without them the array
+* outputs moved by 0.2 mV in common mode and at most 0.11 mV apart at tt.
+Rdrv_seln59     seln59_a    SELN59    1k
+Rdrv_seln58     seln58_a    SELN58    1k
+Rdrv_seln57     seln57_a    SELN57    1k
+Rdrv_seln56     seln56_a    SELN56    1k
+Rdrv_seln55     seln55_a    SELN55    1k
+Rdrv_seln54     seln54_a    SELN54    1k
+Rdrv_seln53     seln53_a    SELN53    1k
+Rdrv_seln52     seln52_a    SELN52    1k
+Rdrv_seln51     seln51_a    SELN51    1k
+Rdrv_seln50     seln50_a    SELN50    1k
+Rdrv_seln49     seln49_a    SELN49    1k
+Rdrv_seln48     seln48_a    SELN48    1k
+Rdrv_seln47     seln47_a    SELN47    1k
+Rdrv_seln46     seln46_a    SELN46    1k
+Rdrv_seln45     seln45_a    SELN45    1k
+Rdrv_seln44     seln44_a    SELN44    1k
+Rdrv_seln43     seln43_a    SELN43    1k
+Rdrv_seln42     seln42_a    SELN42    1k
+Rdrv_seln41     seln41_a    SELN41    1k
+Rdrv_seln40     seln40_a    SELN40    1k
+Rdrv_seln39     seln39_a    SELN39    1k
+Rdrv_seln38     seln38_a    SELN38    1k
+Rdrv_seln37     seln37_a    SELN37    1k
+Rdrv_seln36     seln36_a    SELN36    1k
+Rdrv_seln35     seln35_a    SELN35    1k
+Rdrv_seln34     seln34_a    SELN34    1k
+Rdrv_seln33     seln33_a    SELN33    1k
+Rdrv_seln32     seln32_a    SELN32    1k
+Rdrv_seln31     seln31_a    SELN31    1k
+Rdrv_seln30     seln30_a    SELN30    1k
+Rdrv_seln29     seln29_a    SELN29    1k
+Rdrv_seln28     seln28_a    SELN28    1k
+Rdrv_seln27     seln27_a    SELN27    1k
+Rdrv_seln26     seln26_a    SELN26    1k
+Rdrv_seln25     seln25_a    SELN25    1k
+Rdrv_seln24     seln24_a    SELN24    1k
+Rdrv_seln23     seln23_a    SELN23    1k
+Rdrv_seln22     seln22_a    SELN22    1k
+Rdrv_seln21     seln21_a    SELN21    1k
+Rdrv_seln20     seln20_a    SELN20    1k
+Rdrv_seln19     seln19_a    SELN19    1k
+Rdrv_seln18     seln18_a    SELN18    1k
+Rdrv_seln17     seln17_a    SELN17    1k
+Rdrv_seln16     seln16_a    SELN16    1k
+Rdrv_seln15     seln15_a    SELN15    1k
+Rdrv_seln14     seln14_a    SELN14    1k
+Rdrv_seln13     seln13_a    SELN13    1k
+Rdrv_seln12     seln12_a    SELN12    1k
+Rdrv_seln11     seln11_a    SELN11    1k
+Rdrv_seln10     seln10_a    SELN10    1k
+Rdrv_seln9      seln9_a     SELN9     1k
+Rdrv_seln8      seln8_a     SELN8     1k
+Rdrv_seln7      seln7_a     SELN7     1k
+Rdrv_seln6      seln6_a     SELN6     1k
+Rdrv_seln5      seln5_a     SELN5     1k
+Rdrv_seln4      seln4_a     SELN4     1k
+Rdrv_seln3      seln3_a     SELN3     1k
+Rdrv_seln2      seln2_a     SELN2     1k
+Rdrv_seln1      seln1_a     SELN1     1k
+Rdrv_seln0      seln0_a     SELN0     1k
 Xbuf_cal       cal_a       VSSD VSSD VDDD VDDD CAL       sky130_fd_sc_hd__buf_2
 Xinv_caln      caln_inverse_a VSSD VSSD VDDD VDDD CALN      sky130_fd_sc_hd__inv_2
 Xbuf_dp5       dp5_a       VSSD VSSD VDDD VDDD DP5       sky130_fd_sc_hd__buf_2
@@ -233,12 +239,12 @@ Xbuf_dn3       dn3_a       VSSD VSSD VDDD VDDD DN3       sky130_fd_sc_hd__buf_2
 Xbuf_dn2       dn2_a       VSSD VSSD VDDD VDDD DN2       sky130_fd_sc_hd__buf_2
 Xbuf_dn1       dn1_a       VSSD VSSD VDDD VDDD DN1       sky130_fd_sc_hd__buf_2
 Xbuf_dn0       dn0_a       VSSD VSSD VDDD VDDD DN0       sky130_fd_sc_hd__buf_2
-Xbuf_response  response_a  VSSD VSSD VDDD VDDD RESPONSE  sky130_fd_sc_hd__buf_2
-Xbuf_valid     valid_a     VSSD VSSD VDDD VDDD VALID     sky130_fd_sc_hd__buf_2
-Xbuf_busy      busy_a      VSSD VSSD VDDD VDDD BUSY      sky130_fd_sc_hd__buf_2
-Xbuf_cal_done  cal_done_a  VSSD VSSD VDDD VDDD CAL_DONE  sky130_fd_sc_hd__buf_2
-Xbuf_cal_rail  cal_rail_a  VSSD VSSD VDDD VDDD CAL_RAIL  sky130_fd_sc_hd__buf_2
-Xbuf_err       err_a       VSSD VSSD VDDD VDDD ERR       sky130_fd_sc_hd__buf_2
+Rdrv_response   response_a  RESPONSE  1k
+Rdrv_valid      valid_a     VALID     1k
+Rdrv_busy       busy_a      BUSY      1k
+Rdrv_cal_done   cal_done_a  CAL_DONE  1k
+Rdrv_cal_rail   cal_rail_a  CAL_RAIL  1k
+Rdrv_err        err_a       ERR       1k
 Xbuf_clk_en    clk_en_a    VSSD VSSD VDDD VDDD CLK_EN    sky130_fd_sc_hd__buf_2
 
 * output wire loads

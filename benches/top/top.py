@@ -36,6 +36,12 @@ SLOW_PROCESS = os.environ.get("SIGNOFF_PROCESS", "") == "ss"
 STEP_CAP_NS = 0.04 if SLOW_PROCESS else 0.02
 WINDOW_OPEN_NS = 40.5
 WINDOW_NS = 4.5 if SLOW_PROCESS else 2.5
+# Clock source. A fast ramp into the kit's clock buffer, as a clock tree
+# delivers it, with its midpoint where the decision window opens. With a
+# 1 ns ramp the buffer sat in its linear region through each edge, which
+# cost a fifth of the transient's Newton iterations.
+CLOCK_RAMP_NS = 0.2
+CLOCK_RISE_NS = WINDOW_OPEN_NS - CLOCK_RAMP_NS / 2
 # KLU solves the same matrices as Sparse, about 1.5 times faster on this
 # netlist. The XSPICE bridges lower trtol to 1, and xtrtol sets ngspice's
 # own 7 back. Device bypass skips a device whose terminal voltages moved by
@@ -285,6 +291,12 @@ def pwl(name, node, events, vdd):
     return f"{name} {node} 0 PWL({text})"
 
 
+def clock_source(name, node, vdd):
+    high_ns = PERIOD_NS / 2 - CLOCK_RAMP_NS
+    return (f"{name} {node} 0 PULSE(0 {vdd:g} {CLOCK_RISE_NS:g}n {CLOCK_RAMP_NS:g}n {CLOCK_RAMP_NS:g}n "
+            f"{high_ns:g}n {PERIOD_NS:g}n)")
+
+
 def transient_circuit(header, netlist, requests, vdd, wrapper, cap_ns=STEP_CAP_NS,
                       options=TRANSIENT_OPTIONS, limiter=True, recal_cycles=(), decisions=None):
     """The macro, its controller and the stimulus; cap_ns None leaves the step free.
@@ -317,7 +329,7 @@ def transient_circuit(header, netlist, requests, vdd, wrapper, cap_ns=STEP_CAP_N
              "Vdda vdda 0 {vdd}",
              "Vddd vddd 0 {vdd}",
              "Iref vdda iref 1u",
-             f"Vclkin clkin 0 PULSE(0 {vdd:g} 40n 1n 1n 39n {PERIOD_NS:g}n)",
+             clock_source("Vclkin", "clkin", vdd),
              "Xclk clkin 0 0 vddd vddd clk sky130_fd_sc_hd__clkbuf_4",
              *stimulus,
              control,
@@ -442,7 +454,7 @@ def load_check_deck(header, netlist, vdd, wrapper):
         f".include {wrapper}",
         "Vddd vddd 0 {vdd}",
         "Vlo lo 0 0",
-        f"Vclk clk 0 PULSE(0 {vdd:g} 40n 1n 1n 39n {PERIOD_NS:g}n)",
+        clock_source("Vclk", "clk", vdd),
         pwl("Vrstn", "rst_n", [(0, 0), (RESET_CYCLES, 1)], vdd),
         control,
         ".control",

@@ -25,12 +25,13 @@ REFERENCE_WEIGHT = CELLS
 WEIGHTS_VARIABLE = "TRIP_WEIGHTS"
 SEEDS_VARIABLE = "TRIP_SEEDS"
 FOLLOW_VARIABLE = "TRIP_FOLLOW"
+FOLLOW_BENCH = "bench"
 JOBS_VARIABLE = "TRIP_JOBS"
 MOST_JOBS = 3
 
 # Request timing of rtl/tk_ctrl.sv
 HEAVY_BITS = 8
-HEAVY_WAIT = 4
+HEAVY_WAIT = 9
 LIGHT_WAIT = 64
 VOTE_FIRES = 7
 VOTE_ONES = 4
@@ -40,11 +41,13 @@ VOTE_ONES = 4
 REQUEST_DELAY_NS = 0.1
 EDGE_NS = 0.2
 
-# Bracket. The trip point at code 32 sits at the die's raw offset (-9.3 mV
-# to +2.7 mV over seeds 1 and 2 of the trim curve), and the clocked
-# differential differs from the unclocked one, on which the bracket is
-# centred, by the arrays' unequal kick of a few millivolts. +-25.6 mV
-# holds both with margin and takes 10 trials to the resolution.
+# Bracket. The clocked differential of a light challenge can sit tens of
+# millivolts from the unclocked one (-81 mV against 0 at weight 1 on one
+# seed at ss_cold), so the bracket is centred on the clocked differential
+# of a probe trial at the unclocked centre. That differential hardly moves
+# with x, and the trip point at code 32 sits at the die's raw offset,
+# within 10 mV of zero on the trim curve's seeds. +-25.6 mV holds both
+# with margin in 10 trials.
 HALF_WIDTH_MV = 25.6
 RESOLUTION_MV = 0.05
 SHIFT_LIMIT_MV = 0.5
@@ -60,7 +63,7 @@ def heavy(weight):
 
 
 def wait_fires(weight):
-    """Fires before the counted window: the warm-up of a heavy request, the whole wait of a light one."""
+    """Fires before the counted window, the whole wait of the request."""
     return HEAVY_WAIT if heavy(weight) else LIGHT_WAIT
 
 
@@ -129,9 +132,19 @@ def on_grid(value_mv):
     return round(value_mv / RESOLUTION_MV) * RESOLUTION_MV
 
 
-def bracket(static_mv):
-    """(low, high) of x in mV, about the x that cancels the unclocked differential."""
-    centre = on_grid(-static_mv)
+def probe_x(static_mv):
+    """x of the probe trial, the grid point that cancels the unclocked differential."""
+    return on_grid(-static_mv)
+
+
+def centre_x(probe):
+    """x at the bracket's centre, the grid point that cancels the probe's clocked differential."""
+    return on_grid(-probe.dv_first_mv)
+
+
+def bracket(centre_mv):
+    """(low, high) of x in mV, about centre_mv."""
+    centre = on_grid(centre_mv)
     return centre - HALF_WIDTH_MV, centre + HALF_WIDTH_MV
 
 
@@ -163,11 +176,11 @@ def predicted_path(low, high, word):
 @dataclass(frozen=True)
 class Search:
     weight: int
-    static_mv: float
+    centre_mv: float
     trials: tuple
 
     def ends(self):
-        low, high = bracket(self.static_mv)
+        low, high = bracket(self.centre_mv)
         for trial in self.trials:
             low, high = next_bracket(low, high, trial.high)
         return low, high
@@ -197,7 +210,7 @@ def crossing(search):
     never crossed."""
     if len(search.trials) != trial_count():
         raise SimulationError(f"weight {search.weight} has {len(search.trials)} trials, not {trial_count()}")
-    first, last = bracket(search.static_mv)
+    first, last = bracket(search.centre_mv)
     low, high = search.ends()
     x_mv = (low + high) / 2
     if not first + RESOLUTION_MV < x_mv < last - RESOLUTION_MV:
@@ -338,25 +351,24 @@ def read_worst_step(log):
     return characterise.pick(values, [stepcap.WORST_VECTOR], "trial")[0]
 
 
-def read_words(text, chosen_weights, source="log"):
-    """{weight: word} that an earlier run of this bench printed."""
-    words = {}
+def printed_once(text, name, pattern, kind, source):
+    found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise SimulationError(f"{source} prints {name} {len(found)} times, not once")
+    if not re.fullmatch(pattern, found[0]):
+        raise SimulationError(f"{source}: {name} = {found[0]} is not {kind}")
+    return found[0]
+
+
+def read_followed(text, chosen_weights, source="log"):
+    """{weight: (bracket centre in mV, word)} that an earlier run of this bench printed."""
+    followed = {}
     for weight in chosen_weights:
-        found = re.findall(rf"(?m)^\s*word_w{weight}\s*=\s*(\S+)\s*$", text)
-        if len(found) != 1:
-            raise SimulationError(f"{source} prints word_w{weight} {len(found)} times, not once")
-        if not re.fullmatch(r"\d+", found[0]):
-            raise SimulationError(f"{source}: word_w{weight} = {found[0]} is not a word")
-        words[weight] = int(found[0])
-    return words
-
-
-def followed_words(chosen_weights):
-    """Words of the run that TRIP_FOLLOW names, or None."""
-    path = os.environ.get(FOLLOW_VARIABLE, "")
-    if not path:
-        return None
-    return read_words(Path(path).read_text(), chosen_weights, path)
+        word = printed_once(text, f"word_w{weight}", r"\d+", "a word", source)
+        centre = printed_once(text, f"centre_w{weight}_mv", r"[-+]?\d+(\.\d*)?", "a value in mV",
+                              source)
+        followed[weight] = (float(centre), int(word))
+    return followed
 
 
 def jobs():
@@ -378,12 +390,13 @@ def read_static(log, chosen_weights):
 # Main
 # ========================================================================
 
-def run_trial(setting, mode, weight, x_mv):
+def run_trial(setting, mode, weight, x_mv, label=None):
     """One transient at x_mv; the trial and its longest windowed step, 0 where the step is not limited."""
     text = characterise.deck(f"trait-key weight trips: weight {weight}, x = {x_mv:g} mV", setting.header,
                              setting.netlist, trial_body(setting, weight, x_mv, mode),
                              trial_control(weight, mode))
-    log = characterise.run(text, setting.folder, f"w{weight}_x{x_mv:.3f}")
+    name = f"w{weight}_{label or f'x{x_mv:.3f}'}" + ("" if mode == "bench" else f"_{mode}")
+    log = characterise.run(text, setting.folder, name)
     trial = read_trial(log, x_mv, setting.vdd)
     if not trim.limited(mode):
         return trial, 0.0
@@ -393,7 +406,12 @@ def run_trial(setting, mode, weight, x_mv):
         raise SimulationError(str(error)) from None
 
 
-def search(setting, mode, weight, static_mv, predicted=None, jobs=1):
+def probe(setting, mode, weight, static_mv):
+    """Trial at the unclocked centre, whose clocked differential centres the bracket."""
+    return run_trial(setting, mode, weight, probe_x(static_mv), "probe")
+
+
+def search(setting, mode, weight, centre_mv, predicted=None, jobs=1):
     """Bisection of x over trial_count() trials.
 
     With a predicted word, the trials on its path are run first, jobs at a
@@ -401,7 +419,7 @@ def search(setting, mode, weight, static_mv, predicted=None, jobs=1):
     first decision that differs it runs its own trials one by one, so the
     result is that of the plain bisection.
     """
-    low, high = bracket(static_mv)
+    low, high = bracket(centre_mv)
     done = {}
     if predicted is not None:
         path = predicted_path(low, high, predicted)
@@ -415,7 +433,7 @@ def search(setting, mode, weight, static_mv, predicted=None, jobs=1):
         trials.append(trial)
         longest = max(longest, step)
         low, high = next_bracket(low, high, trial.high)
-    return Search(weight, static_mv, tuple(trials)), longest
+    return Search(weight, on_grid(centre_mv), tuple(trials)), longest
 
 
 def main():
@@ -433,20 +451,52 @@ def main():
                              static_control(setting.vdd, chosen_weights))
     static = read_static(characterise.run(text, setting.folder, "static"), chosen_weights)
 
-    # one bisection a weight, each trial its own run
-    predicted = followed_words(chosen_weights)
+    # Bracket centres and predicted words, from an earlier run's log or
+    # from this run's own searches at the bench step. The step check takes
+    # the latter, since both then simulate exactly the same netlist.
+    source, followed, reference, probes = os.environ.get(FOLLOW_VARIABLE, ""), None, {}, {}
+    if source == FOLLOW_BENCH:
+        if mode == "bench":
+            raise SimulationError(f"{FOLLOW_VARIABLE}={FOLLOW_BENCH} needs another step mode")
+        for weight in chosen_weights:
+            probes[f"bench_probe_w{weight}"], _ = probe(setting, "bench", weight, static[weight])
+            reference[weight], _ = search(setting, "bench", weight,
+                                          centre_x(probes[f"bench_probe_w{weight}"]))
+        followed = {weight: (found.centre_mv, found.word()) for weight, found in reference.items()}
+    elif source:
+        followed = read_followed(Path(source).read_text(), chosen_weights, source)
+
+    # one probe and one bisection a weight, each trial its own run
     searches, longest = {}, 0.0
     for weight in chosen_weights:
-        searches[weight], worst = search(setting, mode, weight, static[weight],
-                                         None if predicted is None else predicted[weight], jobs())
+        if followed is None:
+            probes[f"probe_w{weight}"], worst = probe(setting, mode, weight, static[weight])
+            longest = max(longest, worst)
+            centre, word = centre_x(probes[f"probe_w{weight}"]), None
+        else:
+            centre, word = followed[weight]
+        searches[weight], worst = search(setting, mode, weight, centre, word, jobs())
         longest = max(longest, worst)
 
     # every trial, for the waveforms and the step check
+    runs = [(name, [trial]) for name, trial in probes.items()]
+    runs += [(f"bench_w{weight}", found.trials) for weight, found in reference.items()]
+    runs += [(f"w{weight}", found.trials) for weight, found in searches.items()]
     (setting.folder / TRIALS_FILE).write_text("".join(
-        f"w{weight} {trial.x_mv:.3f} {trial.fires} {trial.dv_first_mv:.4f} {trial.dv_last_mv:.4f} "
-        f"{trial.level_mv:.3f}\n" for weight, found in searches.items() for trial in found.trials))
+        f"{name} {trial.x_mv:.3f} {trial.fires} {trial.dv_first_mv:.4f} {trial.dv_last_mv:.4f} "
+        f"{trial.level_mv:.3f}\n" for name, trials in runs for trial in trials))
 
-    crossings = {weight: crossing(found) for weight, found in searches.items()}
+    # A weight whose trip point leaves its bracket fails the run only after
+    # every other weight is printed, since a run takes hours.
+    crossings, failures = {}, []
+    for weight, found in searches.items():
+        try:
+            crossings[weight] = crossing(found)
+            if weight in reference:
+                crossing(reference[weight])
+        except SimulationError as error:
+            crossings.pop(weight, None)
+            failures.append(str(error))
     moved = shifts({weight: found.trip for weight, found in crossings.items()}) \
         if REFERENCE_WEIGHT in crossings else {}
     for weight, found in crossings.items():
@@ -454,15 +504,21 @@ def main():
         if moved:
             print(f"shift_w{weight}_mv = {moved[weight]:.4f}")
         print(f"static_w{weight}_mv = {static[weight]:.4f}")
+        print(f"centre_w{weight}_mv = {searches[weight].centre_mv:.2f}")
         print(f"dv_w{weight}_mv = {found.clocked:.4f}")
         print(f"drift_w{weight}_mv = {found.drift:.4f}")
         print(f"level_w{weight}_mv = {searches[weight].trials[-1].level_mv:.3f}")
         print(f"word_w{weight} = {searches[weight].word()}")
+        if weight in reference:
+            print(f"bench_trip_w{weight}_mv = {trip_mv(reference[weight]):.4f}")
+            print(f"bench_word_w{weight} = {reference[weight].word()}")
     if moved:
         print(f"shift_worst_mv = {max(abs(value) for value in moved.values()):.4f}")
         print(f"shifts_over_limit = {sum(abs(value) > SHIFT_LIMIT_MV for value in moved.values())}")
     if trim.limited(mode):
         print(f"step_max_ps = {longest * 1e12:.1f}")
+    if failures:
+        raise SimulationError("; ".join(failures))
 
 
 if __name__ == "__main__":

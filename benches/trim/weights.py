@@ -17,9 +17,12 @@ from harness.characterise import SimulationError  # noqa: E402
 
 CELLS = characterise.CELLS
 WEIGHTS = (60, 30, 16)
-# The controller fires WARMUP_FIRES times before a heavy vote or a search
-# step's window, then counts. Both ends of the counted window are read.
-WARMUP_FIRES = 4
+# A heavy request fires through its 9-cycle wait before the vote, and a
+# search step 4 times before its window. The all-selected node settles by
+# the third fire, and with 4 or 9 lead fires every level agreed within
+# 0.1 mV, so every weight takes the request's lead. Both ends of the
+# counted window are read.
+LEAD_FIRES = 9
 COUNTED_FIRES = 7
 CHALLENGE_SEED = 20261224
 LIMIT_MV = 1.0
@@ -57,8 +60,8 @@ def deck(setting):
 
 
 def control(vdd):
-    fires = WARMUP_FIRES + COUNTED_FIRES
-    first, last = trim.sample_ns(WARMUP_FIRES + 1), trim.sample_ns(fires)
+    fires = LEAD_FIRES + COUNTED_FIRES
+    first, last = trim.sample_ns(LEAD_FIRES + 1), trim.sample_ns(fires)
     lines = []
 
     def levels(name):

@@ -45,8 +45,9 @@ The input multiplexer (tk_inmux) keeps INP on OUTA and INN on OUTB in every mode
 it closes a low-threshold tie of about 112 Ohm at ss_cold between OUTA and OUTB, so the comparator
 sees zero while each input keeps its own array's load, kick and common mode, and the offset trimmed
 is the one met in operation. The comparator's clock passes through a clock-gating cell of the kit,
-which the controller opens for the counted fires and for 4 warm-up fires before each counted window
-(the whole wait of a request), so the comparator does not fire while the macro idles.
+which the controller opens for the counted fires, for 4 warm-up fires before each counted window of
+calibration and for the whole wait of a request (9 cycles with 8 or more set bits, 64 with fewer),
+so the comparator does not fire while the macro idles.
 
 The comparator (tk_comparator) is a StrongARM latch with a 12/0.5 nfet input pair in four 3 um
 fingers a side and a trim pair that is its half-size copy (two 3 um fingers a side, a tail of half
@@ -130,8 +131,7 @@ CI prints, and none is a locked row.
 | light-challenges | the record of the trip point against the challenge's weight is built (`make weight-trips`) but was not finished on this release |
 | trim-centring    | the found code's trip point reached 0.651 of a step at ss_cold on one seed of 20 against 0.65 |
 | signoff-time     | CI took 103.5 minutes and 462 CPU-minutes in run O against the limit of 45 and the aim of 30 (52.0 minutes in run L before this release's comparator and DAC), after three attempts |
-| weight-levels    | the clocked array level at weights 30 and 16 sits up to 20.7 mV above the calibration's against 1 mV, after three attempts |
-| heavy-settling   | an 8-bit request's node still moves by about 0.6 mV to 1.2 mV over its vote after the 4-cycle wait |
+| weight-levels    | the clocked array level at weights 30 and 16 sits up to 45.6 mV above the calibration's at ff_hot against 1 mV (run WN), after three attempts on the release before |
 
 ## 4. Verification
 
