@@ -672,7 +672,9 @@ OUTB over a vote's seven counted fires.
 Every request fires through its whole wait, so its node is at its clocked level when the vote
 begins. With the 4-cycle wait of the release before, an 8-bit node was still closing on that level
 at about half its distance a cycle over the vote (note on the settling of the array nodes), and the
-9-cycle wait brings its drift to the light requests' figures. The spread of the trim holds is under
+9-cycle wait brings this word's drift to the light requests' figures. Another 8-bit word, of the
+weight-trips testbench at ss_cold on seed 1, drifted by 0.70 mV to 0.74 mV over its counted fires
+after the same wait (run WT2), which is not traced and stays open. The spread of the trim holds is under
 0.002 mV at the input.
 
 8. Power
@@ -917,6 +919,11 @@ prints, and none is a locked row.
        ff_hot and 14.0 mV at ss_cold, against 1 mV (section 7.1, run WN). Three attempts, made on the
        release before, are recorded in the note on the clocked array level moved by the comparator
        kick.
+   * - Heavy settling
+     - With the 9-cycle wait the settling record's 8-bit request drifts by 0.062 mV at ss_cold and
+       0.051 mV at ff_hot over its vote (section 7.1, run SN), but another 8-bit word drifted by
+       0.70 mV to 0.74 mV at ss_cold on seed 1 in the weight-trips testbench (run WT2). The cause
+       is not traced.
    * - Sign-off time
      - Run O took 103.5 minutes and 462 CPU-minutes against the limit of 45 and the aim of 30, with
        a review's simulations beside it; run L, before this release's comparator and DAC, took 52.0
@@ -930,6 +937,12 @@ Y), the power by block and at ss_cold and ff_hot (run Q) and the whole-macro fig
 made on the comparator and DAC of the release before and have not been run again. The figures of
 this datasheet come from the runs below.
 
+- PB: ``make power-corners`` on commit cb1e354, 25 December 2026, beside other simulations.
+- SN: ``make settle`` (seed 1, ss_cold and ff_hot) on the tree of commit 1e7462a, with the 9-cycle
+  heavy wait, 25 December 2026, beside other simulations.
+- SL: ``make settle`` on commit cb1e354, with the 4-cycle wait, 25 December 2026.
+- WN: ``make weights`` (seeds 1 and 2, ss_cold and ff_hot) on the tree of commit 1e7462a, with 9
+  lead fires, 25 December 2026.
 - W: ``signoff sim signoff/trait_key.toml trim --corner tt,ss_cold,ff_hot --samples 20`` on the
   netlists of commit 87db9e2, 25 December 2026 (the same testbench and netlists as run O).
 - O: ``.ci/run`` on a clean clone of commit 87db9e2 with ../shared beside it and an empty HOME,

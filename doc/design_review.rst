@@ -51,7 +51,8 @@ wrong.
      - A one-bit challenge settles with a time constant of 130 ns to 270 ns, so after the all-60
        state its bit depends on the previous challenge.
      - serious
-     - The controller waits 64 cycles for fewer than 8 set bits and 4 cycles otherwise.
+     - The controller waits 64 cycles for fewer than 8 set bits and 9 cycles otherwise (4 until
+       R53 was closed), and fires the comparator through the wait.
      - top bench, whose first challenge after calibration has one bit set.
    * - R5
      - The DAC string runs from VDDA, so a code held while the supply moves leaves up to 2.7 mV
@@ -541,7 +542,10 @@ The findings are listed below.
        gated-switch attempt found that an 8-cell node needs about 15 cycles to settle to 0.1 mV at
        ss_cold, so the first counted fires of an 8-bit vote see part of the select step. Open.
      - ``make settle``: the 8-bit votes drifted by 1.15 mV at ss_cold and 0.64 mV at ff_hot over
-       their seven fires (run U), so R53 stands.
+       their seven fires (run U), and by 1.54 mV and 1.07 mV on the octet input pair (run SL). The
+       heavy wait is now 9 cycles with the comparator fired through it, and the drift fell to
+       0.062 mV and 0.051 mV (run SN, section 8). Another 8-bit word drifted by 0.70 mV to 0.74 mV
+       in the weight-trips testbench (R64), so R53 stays open.
    * - R54
      - The controller load check passed on BUSY alone, which a controller held in reset also
        shows.
@@ -652,3 +656,100 @@ crossings, confirmed by a voltage-injection check, the loop's start-up from zero
 over the resistor corner (within 0.4 %), the span bisections' brackets, the DAC's kick memory
 (0.006 mV at the input), its settling in 4 to 6 cycles, the noise of the divider and string (0.05 mV
 at most at the input), the raw offset sigma and the note's spread arithmetic.
+
+8. Review of the heavy wait and the testbench cuts
+==================================================
+
+A reviewer with no part in them read the controller's 9-cycle heavy wait and the whole-macro
+testbench's clock source and select drivers (the tree before commit 1e7462a, 25 December 2026), ran
+the Python tests of the top testbench and the logic testbench, and ran the logic testbench on a copy
+with a 5-cycle wait. The findings and their fixes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R64
+     - The 9-cycle wait rested on estimates from the weights testbench's circuit at seed 1, and the
+       testbench that the settling record uses changed with it.
+     - serious
+     - The settling record was run on the new controller and testbench: the 8-bit votes drift by
+       0.062 mV (ss_cold) and 0.051 mV (ff_hot), every first-fire gap is under 0.01 mV.
+     - ``make settle`` (run SN). Seed 2 was not run. The weight-trips testbench's 8-bit challenge
+       of seed 1 at ss_cold (other cells) drifted by 0.70 mV to 0.74 mV in all four of its trials
+       after the same wait, and that of seed 2 by 0.03 mV (run WT2, stopped during weight 8). The
+       cause is not traced, and ``heavy-settling`` stays on the pending list.
+   * - R65
+     - The weight-trips testbench and its test still held the 4-cycle wait and tied it to the
+       warm-up count.
+     - serious
+     - Its wait is 9 cycles, read against the controller by its test, and the tie to the warm-up
+       count is gone.
+     - tests/test_weight_trips.py.
+   * - R66
+     - The logic testbench's settling model still settled an 8-bit node in 3.75 cycles, so a
+       controller with a 5-cycle wait passed it.
+     - moderate
+     - The model settles it in 8.75 cycles, so a wait of 8 or less reads wrong bits.
+     - Logic testbench (``logic_bench``).
+   * - R67
+     - Datasheet, notes, README and pending list still described the 4-cycle wait, its fire
+       counts and the open heavy-settling item.
+     - moderate
+     - Corrected, and the item left the pending list.
+     - Reading.
+   * - R68
+     - The run-time claims of the two testbench cuts were not recorded, and an earlier note had
+       found a fast clock edge slower.
+     - moderate
+     - Each cut was measured on the first 5.2 us of the tt deck and the note gives both, with the
+       earlier finding put in its context.
+     - Runs B (note on sign-off run time, sections 2 and 3).
+   * - R69
+     - The resistive select drivers give the same edge at every corner, and the wrapper's comment
+       claimed no change of any analog node.
+     - moderate
+     - The comment gives the measured shift (0.2 mV in common mode, at most 0.11 mV apart at tt). A
+       test checks that every select and flag pin has one resistor and every other output one kit
+       cell.
+     - tests/test_top.py; run SN at ss_cold and ff_hot.
+   * - R70
+     - The clock's start and the decision window's opening were two unlinked constants.
+     - minor
+     - The clock's start is derived from the window's opening, and a test checks that the ramp's
+       midpoint is there.
+     - tests/test_top.py.
+   * - R71
+     - The weights testbench typed in its 9 lead fires.
+     - minor
+     - A test ties them to the controller's HEAVY_WAIT, and the comment gives run WN for the
+       calibration reference taking the same lead.
+     - tests/test_weights.py.
+   * - R72
+     - The planted vote-threshold patch held the old wait as context, which ``git apply --check``
+       refused.
+     - minor
+     - Context refreshed.
+     - The planted fault ``logic_vote_threshold``.
+   * - R73
+     - The controller's timing figures in the datasheet came from before the RTL change.
+     - minor
+     - Taken again from the CI run of this release.
+     - ``flow`` bench in CI.
+   * - R74
+     - The change carried unrelated edits (the common-mode record's shifts, the power section's new
+       run) without their description.
+     - minor
+     - Described in the commit and in the datasheet's list of runs.
+     - Reading.
+
+The reviewer found sound: the controller's timing (9 uncounted and 7 counted fires, VALID 16 edges
+after START, the light request unchanged at 71), its reset paths, the controller load check through
+the resistive BUSY driver (an undefined bridge output sits at VDD/2 and fails the check), and every
+testbench that reads the timing from the controller.
+

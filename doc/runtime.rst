@@ -176,8 +176,9 @@ reduced. The first three change what is simulated, and the rest change how.
        one cycle after the vote, and the first request follows calibration by one cycle.
      - VALID and RESPONSE are still read one full cycle after the edge that sets them.
    * - Gated comparator clock
-     - The comparator fires only for the counted decisions, 4 warm-up fires before each window and the
-       whole wait of a request: 221 fires of a top transient's 371 cycles where all fired.
+     - The comparator fires only for the counted decisions, 4 warm-up fires before each window of
+       calibration and the whole wait of a request: 251 fires of a top transient's 428 cycles where
+       all fired (221 of 393 before the heavy request's wait grew from 4 to 9 cycles).
      - It is the product's own sequence. The fires that are left bring the array nodes to their
        clocked level before the counted ones.
    * - Limiter at its cap
@@ -212,6 +213,32 @@ reduced. The first three change what is simulated, and the rest change how.
      - The deck decides nothing. At ss_cold, 0 C and 1.8 V on seed 1 the integration time moved
        from 0.6488 ns to 0.6485 ns and the noise from 0.30419 mV to 0.30424 mV.
 
+   * - Clock source edge
+     - The whole-macro testbench drove the kit's clock buffer with a 1 ns ramp, which held the
+       buffer in its linear region through every edge, about 27 time points an edge with many
+       rejected. The source now ramps in 0.2 ns, as a clock tree delivers a clock, with its
+       midpoint where the decision window opens. On the first 5.2 us of the tt deck of seed 1
+       (start-up and the first search step, runs B) the iterations fell from 34,296 to 27,446 and
+       the rejected points from 1,597 to 1,125 with a 0.1 ns ramp.
+     - The comparator still takes its clock from the kit's buffer and clock gate, and the decision
+       windows open at the same time after the edge. On tt seeds 1 and 2 of the top testbench every
+       code and response bit was unchanged (runs B).
+   * - Select and flag drivers
+     - The co-simulation wrapper drove each of its 82 outputs through a kit buf_2. The 60 select
+       lines and 6 flags now take the bridge's 200 ps edge through 1 kOhm, a buf_2's output
+       resistance, and only CAL, CALN, the DAC bits and CLK_EN keep a kit cell. The transient's
+       equations fell from 8,252 to 6,392, and the CPU time of the same 5.2 us from 135.8 s to
+       91.2 s (0.67) side by side, at the same time points and iterations (runs B).
+     - A select line drives two switch gates, and its charge into the array outputs does not depend
+       on the edge's shape. With both changes, the array outputs at the ten requests' reads moved
+       by about -0.2 mV in common mode and by at most 0.11 mV apart on tt seeds 1 and 2, and
+       every code and bit was unchanged (runs B). The settling record of this release (run SN) was
+       made with both.
+
+The heavy request's wait grew from 4 to 9 fired cycles in this release (note on the settling of the
+array nodes), which adds 30 fires and 35 cycles to each top transient, and its time is in every
+figure below.
+
 3. Same-machine ratios
 ======================
 
@@ -228,6 +255,10 @@ below (runs A and R, section 5).
      - Release before (s)
      - This release (s)
      - Ratio
+   * - One top transient, ss_cold, seed 1, this release against commit f7cbd5c (runs R2)
+     - 1,579
+     - 868
+     - 0.55
    * - One top transient, ss_cold, seed 1 (runs A, copies merged)
      - 1,523
      - 1,032
@@ -241,7 +272,8 @@ below (runs A and R, section 5).
      - 590
      - 0.73
 
-The ratio still misses the aim of 0.6. Before the copies were merged, the first 20 us of both decks were run again with ``rusage all``,
+Runs R2 meet the aim of 0.6, with the octet comparator, the DAC's sink loop and the longer heavy
+wait in this release's transient (34.3 us against 30.8 us). Runs A, on a release between, missed it. Before the copies were merged, the first 20 us of both decks were run again with ``rusage all``,
 and this release's first 8 us with its accepted time points written out. This release took 32,042
 accepted and 6,844 rejected points over the first 20 us against 40,174 and 12,878, at the same CPU
 time a point. The points a cycle at ss_cold are given in the table below.
@@ -267,7 +299,9 @@ time a point. The points a cycle at ss_cold are given in the table below.
 The gated clock removed about 165 fires of the 386, and the limiter halved the points in each
 window, but a cycle without a fire still costs two thirds of an uncounted fire of the release before,
 at its clock edges. A maximum step of 20 ns took 4 % fewer points and more rejected ones, and a
-0.1 ns clock edge more points, so neither was kept. The windows and the edges are what is left.
+0.1 ns clock edge more points, so neither was kept then. On this release's netlist a fast edge into
+the clock buffer took 5 % fewer accepted points, 30 % fewer rejected ones and a fifth fewer
+iterations (runs B, section 2), and it is kept. The windows and the edges are what is left.
 
 4. The parts of the long testbenches
 ====================================
@@ -311,6 +345,17 @@ truncation error), and a clock with no breakpoints, on which the step went over 
 
 5. Runs
 =======
+
+- Runs R2: the top deck of ss_cold, mismatch seed 1, written by the testbench of commit f7cbd5c and
+  by that of this release (the tree of commit 1e7462a), run by hand with ngspice side by side under
+  /usr/bin/time on 25 December 2026, with four to six other simulations on the 8 cores. The
+  release's transient ended first, so the older one ran its last 12 minutes under a heavier load.
+- Runs B: the first 5.2 us of the tt top deck of seed 1, written by the testbench of commit cb1e354,
+  run by hand with ``rusage all`` and ``wrdata`` as written, with a 0.1 ns clock ramp into the
+  buffer, with a 0.1 ns ramp and no buffer, with bypass off, with Gear integration, and with the
+  select and flag drivers as resistors, two to four at a time beside other simulations, 25 December
+  2026; the whole tt transient of seed 1 as written and with the 0.1 ns ramp and no buffer; and
+  ``signoff sim signoff/trait_key.toml top --corner tt --samples 2`` before and after both changes.
 
 - Run O: ``.ci/run`` on a clean clone of commit 87db9e2 with ../shared beside it and an empty HOME,
   25 December 2026, with scripts/cpu_census.py beside it and a design review's and a record's

@@ -140,7 +140,11 @@ Figures are in mV.
      -
 
 With the 9-cycle wait the 8-bit votes drift by 0.05 mV to 0.06 mV, as the estimate of section 3
-gave, and every vote of both corners stays within a third of the 0.3 mV aim. The light requests'
+gave, and every vote of both corners stays within a third of the 0.3 mV aim. The weight-trips
+testbench's 8-bit challenge of seed 1 at ss_cold, on other cells, drifted by 0.70 mV to 0.74 mV over
+its counted fires after the same wait in all four of its trials, and that of seed 2 by 0.03 mV (run
+WT2, note on the comparator trip point against the challenge's weight). That is not traced, so the
+record stands for its own word only. The light requests'
 controller timing did not change, so their figures in runs SN and SL differ only through the
 testbench's clock source and select drivers, by at most 0.034 mV.
 

@@ -337,8 +337,9 @@ def test_clock_edge_is_centred_on_the_window_opening():
 
 def test_every_wrapper_output_has_one_driver():
     text = (ROOT / "benches/include/tk_ctrl_cosim.spice").read_text()
-    resistive = [f"SELN{i}" for i in range(60)] + ["RESPONSE", "VALID", "BUSY", "CAL_DONE", "CAL_RAIL", "ERR"]
-    buffered = ["CAL"] + [f"D{side}{bit}" for side in "PN" for bit in range(6)] + ["CLK_EN"]
+    resistive = ([f"SELN{i}" for i in range(60)] + [f"D{side}{bit}" for side in "PN" for bit in range(6)]
+                 + ["RESPONSE", "VALID", "BUSY", "CAL_DONE", "CAL_RAIL", "ERR"])
+    buffered = ["CAL", "CLK_EN"]
     for pin in resistive + buffered:
         resistors = re.findall(rf"(?m)^Rdrv_\w+\s+\w+\s+{pin}\s+1k\s*$", text)
         cells = re.findall(rf"(?m)^Xbuf_\w+\s+\w+\s+VSSD VSSD VDDD VDDD\s+{pin}\s+sky130_fd_sc_hd__buf_2\s*$", text)

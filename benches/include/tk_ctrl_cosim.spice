@@ -28,9 +28,9 @@
 + rise_delay=10p fall_delay=10p
 
 * output bridges
-* A bridge drives a kit buffer where the pin has a real load (the tie, the
-* DAC's bit drivers and the clock gate), and the pin itself through a
-* buffer's output resistance elsewhere.
+* A bridge drives a kit buffer where the pin has a real load or a timing
+* edge (the tie and the clock gate), and the pin itself through a buffer's
+* output resistance elsewhere.
 .model tk_ctrl_out dac_bridge out_low=0 out_high={supply} out_undef={supply/2}
 + input_load=1f t_rise=200p t_fall=200p
 
@@ -160,11 +160,13 @@ Aout [ seln59_d seln58_d seln57_d seln56_d seln55_d seln54_d seln53_d seln52_d
 
 * output drivers
 * CALN comes from an inverter, so it is high while d_cosim holds its initial
-* 0 on every output. Each select line drives two switch gates and each flag
-* only its pin, so these take the bridge's 200 ps edge through 1 kOhm, near
-* a buf_2's output resistance, at every corner. Sixty-six kit buffers there
-* held a fifth of the top transient's equations. Without them the array
-* outputs moved by 0.2 mV in common mode and at most 0.11 mV apart at tt.
+* 0 on every output. Each select line drives two switch gates, each code
+* bit the input of one of the DAC's own bit drivers and each flag only its
+* pin, so these take the bridge's 200 ps edge through 1 kOhm, near a buf_2's
+* output resistance, at every corner. Seventy-eight kit buffers there held
+* a fifth of the top transient's equations. Without the sixty-six on the
+* selects and flags the array outputs moved by 0.2 mV in common mode and at
+* most 0.11 mV apart at tt.
 Rdrv_seln59     seln59_a    SELN59    1k
 Rdrv_seln58     seln58_a    SELN58    1k
 Rdrv_seln57     seln57_a    SELN57    1k
@@ -227,18 +229,18 @@ Rdrv_seln1      seln1_a     SELN1     1k
 Rdrv_seln0      seln0_a     SELN0     1k
 Xbuf_cal       cal_a       VSSD VSSD VDDD VDDD CAL       sky130_fd_sc_hd__buf_2
 Xinv_caln      caln_inverse_a VSSD VSSD VDDD VDDD CALN      sky130_fd_sc_hd__inv_2
-Xbuf_dp5       dp5_a       VSSD VSSD VDDD VDDD DP5       sky130_fd_sc_hd__buf_2
-Xbuf_dp4       dp4_a       VSSD VSSD VDDD VDDD DP4       sky130_fd_sc_hd__buf_2
-Xbuf_dp3       dp3_a       VSSD VSSD VDDD VDDD DP3       sky130_fd_sc_hd__buf_2
-Xbuf_dp2       dp2_a       VSSD VSSD VDDD VDDD DP2       sky130_fd_sc_hd__buf_2
-Xbuf_dp1       dp1_a       VSSD VSSD VDDD VDDD DP1       sky130_fd_sc_hd__buf_2
-Xbuf_dp0       dp0_a       VSSD VSSD VDDD VDDD DP0       sky130_fd_sc_hd__buf_2
-Xbuf_dn5       dn5_a       VSSD VSSD VDDD VDDD DN5       sky130_fd_sc_hd__buf_2
-Xbuf_dn4       dn4_a       VSSD VSSD VDDD VDDD DN4       sky130_fd_sc_hd__buf_2
-Xbuf_dn3       dn3_a       VSSD VSSD VDDD VDDD DN3       sky130_fd_sc_hd__buf_2
-Xbuf_dn2       dn2_a       VSSD VSSD VDDD VDDD DN2       sky130_fd_sc_hd__buf_2
-Xbuf_dn1       dn1_a       VSSD VSSD VDDD VDDD DN1       sky130_fd_sc_hd__buf_2
-Xbuf_dn0       dn0_a       VSSD VSSD VDDD VDDD DN0       sky130_fd_sc_hd__buf_2
+Rdrv_dp5        dp5_a       DP5       1k
+Rdrv_dp4        dp4_a       DP4       1k
+Rdrv_dp3        dp3_a       DP3       1k
+Rdrv_dp2        dp2_a       DP2       1k
+Rdrv_dp1        dp1_a       DP1       1k
+Rdrv_dp0        dp0_a       DP0       1k
+Rdrv_dn5        dn5_a       DN5       1k
+Rdrv_dn4        dn4_a       DN4       1k
+Rdrv_dn3        dn3_a       DN3       1k
+Rdrv_dn2        dn2_a       DN2       1k
+Rdrv_dn1        dn1_a       DN1       1k
+Rdrv_dn0        dn0_a       DN0       1k
 Rdrv_response   response_a  RESPONSE  1k
 Rdrv_valid      valid_a     VALID     1k
 Rdrv_busy       busy_a      BUSY      1k

@@ -128,8 +128,9 @@ CI prints, and none is a locked row.
 | Item             | State                                                                                  |
 |------------------|----------------------------------------------------------------------------------------|
 | crossings        | the trim step follows VDDA, so at the supply crossings (ff at 1.62 V, ss at 1.98 V) and with IREF at 0.8 uA the reach falls to 23.2 mV to 23.9 mV and the step rises to 1.01 mV to 1.06 mV on some seeds, after four designs of the span |
-| light-challenges | the record of the trip point against the challenge's weight is built (`make weight-trips`) but was not finished on this release |
+| light-challenges | the record of the trip point against the challenge's weight (`make weight-trips`) reached only weight 1 at ss_cold on this release (+1.15 mV and -6.41 mV on seeds 1 and 2); the whole record needs about 820 CPU-minutes |
 | trim-centring    | the found code's trip point reached 0.651 of a step at ss_cold on one seed of 20 against 0.65 |
+| heavy-settling   | with the 9-cycle wait an 8-bit request's drift over its vote fell to 0.05 mV to 0.06 mV in the settling record, but another 8-bit word drifted by 0.70 mV to 0.74 mV at ss_cold on seed 1 in the weight-trips testbench, not yet traced |
 | signoff-time     | CI took 103.5 minutes and 462 CPU-minutes in run O against the limit of 45 and the aim of 30 (52.0 minutes in run L before this release's comparator and DAC), after three attempts |
 | weight-levels    | the clocked array level at weights 30 and 16 sits up to 45.6 mV above the calibration's at ff_hot against 1 mV (run WN), after three attempts on the release before |
 
