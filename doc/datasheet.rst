@@ -239,8 +239,8 @@ recalibrated with RECAL after the supply or the temperature has moved. The bit-e
 5. Electrical characteristics
 =============================
 
-The trim figures of this section come from run W, the noise, the power and the decisions from run O
-(section 12), and the others from run L unless another run is named.
+The trim figures of this section come from run W, the noise, the power and the decisions from run
+D2 (section 12), and the others from run L unless another run is named.
 The offset of the code found at 1.8 V and 27 C and held at the corner is not part of CI. The
 held-code record (run Z) gave at worst 0.375 mV at tt, 1.68 mV at ss_cold and 4.15 mV at ff_hot over
 20 seeds, which is why the macro is recalibrated at its operating condition (section 4.3).
@@ -686,7 +686,7 @@ cycle as in a vote, code 32 and every second cell selected (benches/power.sp). E
 its own ammeter, and VDDA carries the reference current too. The idle figure is taken after the gate
 has closed, as between requests. The controller runs from VDDD and is not included. The table below
 gives the power of run PB in uW at the corner voltages and temperatures. The limit of 40 uW applies
-at tt, where run O gave the same 39.7 uW.
+at tt, where run D2 gave the same 39.7 uW.
 
 .. list-table::
    :header-rows: 1
@@ -748,7 +748,8 @@ specification does not bound.
 The whole macro runs at transistor level in ngspice with the controller in d_cosim (benches/top/
 top.py): it calibrates, then answers eight challenges with voting, a one-bit challenge first and an
 all-zero request fourth, on mismatch seeds 1 and 2 at each corner and at 1.8 V and 27 C on the same
-seeds. The results of run L are given in the table below. A model miss is a bit at tt that differs
+seeds. The results of run D2, the same as those of run D, are given in the table
+below. A model miss is a bit at tt that differs
 from the model where the model's margin exceeds 3 mV, and a flipped bit one that differs from the
 seed's own bit at 1.8 V and 27 C where the margin exceeds 3 mV. Every all-zero request was refused
 with ERR, and the two seeds' responses differ at every corner.
@@ -767,31 +768,31 @@ with ERR, and the two seeds' responses differ at every corner.
      - Response word
    * - tt
      - 1
-     - 31
+     - 27
+     - 0
+     - 8
+     - 0
+     - 0
+     - 118
+   * - tt
+     - 2
+     - 33
+     - 0
+     - 8
+     - 0
+     - 0
+     - 7
+   * - ss_cold
+     - 1
+     - 30
      - 0
      - 8
      - 0
      - 0
      - 86
-   * - tt
-     - 2
-     - 28
-     - 0
-     - 8
-     - 0
-     - 0
-     - 71
-   * - ss_cold
-     - 1
-     - 32
-     - 0
-     - 8
-     - 0
-     - 0
-     - 84
    * - ss_cold
      - 2
-     - 32
+     - 33
      - 0
      - 8
      - 0
@@ -799,7 +800,7 @@ with ERR, and the two seeds' responses differ at every corner.
      - 71
    * - ff_hot
      - 1
-     - 29
+     - 23
      - 0
      - 8
      - 0
@@ -807,16 +808,16 @@ with ERR, and the two seeds' responses differ at every corner.
      - 118
    * - ff_hot
      - 2
-     - 20
+     - 33
      - 0
      - 8
      - 0
      - 0
-     - 7
+     - 3
 
-The comparator fires on 221 of the transient's 371 cycles: 84 in calibration, 71 for the one-bit
-request and 11 for each of six heavy requests. The longest step inside a decision window was 18.7 ps
-at tt and ff_hot against the 20 ps cap and 37.3 ps at ss_cold against 40 ps.
+The comparator fires on 251 of the transient's 428 cycles: 84 in calibration, 71 for the one-bit
+request and 16 for each of six heavy requests. The longest step inside a decision window was 18.7 ps
+at tt and ff_hot against the 20 ps cap and 37.7 ps at ss_cold against 40 ps.
 
 10. Controller timing
 =====================
@@ -835,20 +836,20 @@ early, 1.05 late) at both corners. The slack at each corner is given in the tabl
      - Setup slack
      - Hold slack
    * - slow
-     - 12.768 ns
-     - 0.709 ns
+     - 12.439 ns
+     - 0.801 ns
    * - fast
-     - 20.888 ns
-     - 0.100 ns
+     - 20.886 ns
+     - 0.092 ns
 
 The routed controller has no detailed-route violation, with a core margin of 4 um that keeps the
 edge pins clear of the power straps (note on the controller routing stuck at the edge pins). The
-figures are those of run L. The logic
+figures are those of run D2, on the controller with the 9-cycle heavy wait. The logic
 testbench (Icarus and Verilator, around a comparator model with noise and settling) compares every
 output with a reference model of the sequence after every falling edge and reported 0 failures, and
 the Icarus reset test reported 0 unknown outputs.
 
-The flow's hold repair works to a margin of 0.1 ns, and the fast corner's hold slack ends close to it.
+The flow's hold repair works to a margin of 0.1 ns, and the fast corner's hold slack ends 8 ps short of it.
 It is positive with the derate, so the limit is met.
 
 11. Comparator core layout
@@ -862,7 +863,7 @@ symmetrically, and the kickback and integrating capacitors are MIM capacitors.
 .. image:: tk_comparator_layout.png
    :width: 550
 
-The results of the drawn core in run L are given in the table below. The analog configuration
+The results of the drawn core in run D2 are given in the table below. The analog configuration
 (signoff/tk_comparator.toml) runs DRC, LVS and the capacitance-only extraction, and its core
 testbench fires the extracted comparator at each corner. Both of its testbenches hold TRIMP and TRIMN
 at the DAC's mean of taps 31 and 32 behind the DAC's output resistance at code 32, at each corner
@@ -876,7 +877,7 @@ scripts/comparator_levels.py on the bias and the DAC without mismatch).
    * - Check or figure
      - Result
    * - Area
-     - 2438.6 um2 (51.60 um by 47.26 um)
+     - 2635 um2 (51.60 um by 51.06 um)
    * - DRC, the PDK's KLayout deck and Magic
      - no violation (density and antenna rules not run)
    * - LVS, Magic and netgen
@@ -884,8 +885,9 @@ scripts/comparator_levels.py on the bias and the DAC without mismatch).
    * - Fires with Q against the input's sign, 1 mV a side, every corner
      - 0
    * - Trip point without mismatch (stretch row, +-0.5 mV)
-     - -0.026 mV to -0.231 mV over the corners, -0.231 mV at ff_hot (-0.062 mV to -0.226 mV in
-       run E, with the trim inputs at 0.777 VDD)
+     - -0.073 mV to -0.548 mV over the corners, -0.548 mV at ff_hot, outside the stretch aim
+       (-0.026 mV to -0.231 mV on the pair of the release before, run L). The trim takes it in
+       with the die's own offset.
    * - Planted layout fault (the dp integrating capacitor taken to the dn trunk)
      - caught by LVS
 
@@ -925,18 +927,25 @@ prints, and none is a locked row.
        0.70 mV to 0.74 mV at ss_cold on seed 1 in the weight-trips testbench (run WT2). The cause
        is not traced.
    * - Sign-off time
-     - Run O took 103.5 minutes and 462 CPU-minutes against the limit of 45 and the aim of 30, with
-       a review's simulations beside it; run L, before this release's comparator and DAC, took 52.0
-       minutes (note on sign-off run time). Three attempts are recorded there.
+     - Run D2 took 48.2 minutes and 349 CPU-minutes with nothing else running, against the limit of
+       45 and the aim of 30, down from 103.5 minutes in run O (note on sign-off run time), where the
+       attempts are recorded.
 
 This release changed the comparator (an octet input pair, a half-size trim pair, larger integrating
-capacitors) and the DAC (the ratio-set step). The trim figures of sections 5 and 7 come from run W,
-and the noise, the power at tt and the bit-error rate of section 5 from run O. The weight-level,
-settling, tie, common-mode, held-code, time-step and trim-curve records (runs G, U, V, M2, X, Z and
-Y), the power by block and at ss_cold and ff_hot (run Q) and the whole-macro figures of run L were
-made on the comparator and DAC of the release before and have not been run again. The figures of
-this datasheet come from the runs below.
+capacitors), the DAC (the ratio-set step) and the heavy request's wait (9 fired cycles). The trim
+figures of sections 5 and 7 come from run W, and the noise, the power at tt, the bit-error rate, the
+whole-macro figures and the controller's timing from run D2. The power by block and at every corner
+(run PB), the weight levels (run WN) and the settling (run SN) are of this release. The tie,
+held-code, time-step and trim-curve records (runs V, Z, X and Y) were made on the comparator and DAC
+of the release before and have not been run again@RECORDS@. The figures of this datasheet come from the
+runs below.
 
+- D2: ``.ci/run`` on a clean clone of commit 8f11443 with ../shared beside it and an empty HOME,
+  25 December 2026, with nothing else running: SIGNOFF PASS for tk_comparator and for trait_key
+  with every row met, 48.2 minutes on 8 cores.
+- D: ``.ci/run`` on a clean clone of commit 1e7462a in the same way, 25 December 2026, with two
+  record simulations beside it for five minutes: SIGNOFF PASS for both, every figure that of run
+  D2, 47.6 minutes.
 - PB: ``make power-corners`` on commit cb1e354, 25 December 2026, beside other simulations.
 - SN: ``make settle`` (seed 1, ss_cold and ff_hot) on the tree of commit 1e7462a, with the 9-cycle
   heavy wait, 25 December 2026, beside other simulations.

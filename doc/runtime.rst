@@ -121,6 +121,62 @@ with 10 to 14 simulations on the 8 cores, and set the wall time. Its CPU grew by
 larger comparator. The CPU over 8 cores alone is 58 minutes, so the design of this release moves the
 sign-off further from its limit.
 
+1.2 Run D
+---------
+
+Run D, the CI run of the heavy wait and the two testbench cuts of section 2, took 47.6 minutes of
+wall time and 333 CPU-minutes, with the weight-trips record's two simulations beside it for its
+minutes 18 to 23. The CPU of each testbench is given in the table below, from scripts/cpu_census.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Testbench or check
+     - CPU (min), run D
+     - Run O (min)
+   * - top, 10 transients
+     - 151.1
+     - 265.3
+   * - trim, 60 samples
+     - 87.0
+     - 80.4
+   * - model, 24 runs
+     - 68.0
+     - 86.6
+   * - comparator
+     - 6.2
+     - 8.6
+   * - planted faults
+     - 4.8
+     - 5.6
+   * - spread, agree, hd, power, noise, logic, DAC loop
+     - 12.3
+     - 12.8
+   * - tk_comparator
+     - 3.2
+     - 2.8
+   * - Total counted
+     - 332.5
+     - 462.2
+
+Run D2, the CI run of commit 8f11443, which also drives the code bits through a buffer's resistance,
+took 48.2 minutes of wall time and 349 CPU-minutes with nothing else running: top 159.8, model 79.8,
+trim 79.7, comparator 8.3, planted faults 6.3, the short testbenches 12.2 and tk_comparator 2.8
+CPU-minutes. Its figures are those of run D to the last digit, and its phases were alike: trim
+10.6 minutes, the top transients 27.6 minutes from minute 11.8, and the tail 9 minutes. Each of its
+top transients took 15.8 to 16.0 CPU-minutes against 14.8 to 15.3 in run D, although the same deck
+of 5.2 us took 0.87 of the time side by side (runs B), so the machine itself ran slower in run D2,
+as section 3's note on machines warns.
+
+Each top transient of run D took 14.8 to 15.3 CPU-minutes. The run's phases were set by the order of the
+locked rows: the Python tests, the drawn comparator and the start of trait_key took the first 2
+minutes, the trim testbench's 60 samples the next 11.6 with the spread and noise runs, the top
+testbench's ten transients the next 27.5 beside the model testbench's runs (about 14 simulations on
+the 8 cores), and the model's last runs, the controller's flow and the planted faults the last 7.
+The CPU over 8 cores alone is 41.6 minutes, so the run can meet 45 minutes only with little
+left idle.
+
 2. What was cut
 ===============
 
@@ -223,12 +279,14 @@ reduced. The first three change what is simulated, and the rest change how.
      - The comparator still takes its clock from the kit's buffer and clock gate, and the decision
        windows open at the same time after the edge. On tt seeds 1 and 2 of the top testbench every
        code and response bit was unchanged (runs B).
-   * - Select and flag drivers
+   * - Select, code and flag drivers
      - The co-simulation wrapper drove each of its 82 outputs through a kit buf_2. The 60 select
        lines and 6 flags now take the bridge's 200 ps edge through 1 kOhm, a buf_2's output
-       resistance, and only CAL, CALN, the DAC bits and CLK_EN keep a kit cell. The transient's
-       equations fell from 8,252 to 6,392, and the CPU time of the same 5.2 us from 135.8 s to
-       91.2 s (0.67) side by side, at the same time points and iterations (runs B).
+       resistance, and so do the 12 code bits after run D, which each drive one of the DAC's own
+       bit drivers. Only CAL, CALN and CLK_EN keep a kit cell. The transient's equations fell from
+       8,252 to 6,392 with the selects and flags and to 6,020 with the code bits, and the CPU time
+       of the same 5.2 us from 135.8 s to 91.2 s (0.67) and then from 70.7 s to 61.3 s (0.87), each
+       pair side by side, at the same time points and iterations and the same code (runs B).
      - A select line drives two switch gates, and its charge into the array outputs does not depend
        on the edge's shape. With both changes, the array outputs at the ten requests' reads moved
        by about -0.2 mV in common mode and by at most 0.11 mV apart on tt seeds 1 and 2, and
@@ -346,14 +404,21 @@ truncation error), and a clock with no breakpoints, on which the step went over 
 5. Runs
 =======
 
+- Run D2: ``.ci/run`` on a clean clone of commit 8f11443 with ../shared beside it and an empty HOME,
+  25 December 2026, with scripts/cpu_census.py beside it and nothing else running: SIGNOFF PASS for
+  both configurations (trait_key 22 of 22 items), 48.2 minutes (2,894 s).
+- Run D: ``.ci/run`` on a clean clone of commit 1e7462a with ../shared beside it and an empty HOME,
+  25 December 2026, with scripts/cpu_census.py beside it and, for its minutes 18 to 23, two
+  simulations of the weight-trips record: SIGNOFF PASS for both configurations (trait_key 22 of 22
+  items), 47.6 minutes (2,855 s).
 - Runs R2: the top deck of ss_cold, mismatch seed 1, written by the testbench of commit f7cbd5c and
   by that of this release (the tree of commit 1e7462a), run by hand with ngspice side by side under
   /usr/bin/time on 25 December 2026, with four to six other simulations on the 8 cores. The
   release's transient ended first, so the older one ran its last 12 minutes under a heavier load.
 - Runs B: the first 5.2 us of the tt top deck of seed 1, written by the testbench of commit cb1e354,
   run by hand with ``rusage all`` and ``wrdata`` as written, with a 0.1 ns clock ramp into the
-  buffer, with a 0.1 ns ramp and no buffer, with bypass off, with Gear integration, and with the
-  select and flag drivers as resistors, two to four at a time beside other simulations, 25 December
+  buffer, with a 0.1 ns ramp and no buffer, with bypass off, with Gear integration, with the
+  select and flag drivers as resistors and with the code bits too, two to four at a time beside other simulations, 25 December
   2026; the whole tt transient of seed 1 as written and with the 0.1 ns ramp and no buffer; and
   ``signoff sim signoff/trait_key.toml top --corner tt --samples 2`` before and after both changes.
 

@@ -73,14 +73,14 @@ must be recalibrated after the supply or the temperature has moved.
 ## 3. Results
 
 The table below gives the worst case of each row over its corners and mismatch seeds, with the
-source of each figure (schematic, extracted layout or model). Every figure comes from run O, a CI run
-of this release: `.ci/run` on a clean clone of commit 87db9e2 with an empty HOME, 25 December 2026,
-which gave SIGNOFF PASS for tk_comparator and for trait_key with every row met. The trim testbench's
-figures are also those of run W, the same testbench on the same netlists (note on the trim step as a
-ratio). Rows whose figure is marked run L come from the CI run of the release before and were met
-again in run O. Every analog block but the comparator is simulated from its schematic with junction
-areas and estimated wire loads, and the comparator from its capacitance-only extraction wherever
-the source says extracted. The datasheet gives each figure at every corner.
+source of each figure (schematic, extracted layout or model). Every figure comes from run D2, a CI
+run of this release: `.ci/run` on a clean clone of commit 8f11443 with an empty HOME, 25 December
+2026, which gave SIGNOFF PASS for tk_comparator and for trait_key with every row met. Run D, on the
+commit before, gave the same figure for every row. The trim testbench's figures are also those of run
+W, the same testbench on the same netlists (note on the trim step as a ratio). Every analog block but
+the comparator is simulated from its schematic with junction areas and estimated wire loads, and the
+comparator from its capacitance-only extraction wherever the source says extracted. The datasheet
+gives each figure at every corner.
 
 | Row                                  | Limit          | Worst      | Where                     | Source     |
 |--------------------------------------|----------------|------------|---------------------------|------------|
@@ -97,12 +97,12 @@ the source says extracted. The datasheet gives each figure at every corner.
 | Whole macro, model misses            | 0              | 0          | tt, seeds 1 and 2         | extracted  |
 | Whole macro, flipped bits            | 0              | 0          | every corner, 2 seeds     | extracted  |
 | Whole macro, challenges answered     | at least 8     | 8          | every corner, 2 seeds     | extracted  |
-| Whole macro, seeds differ (sigma)    | at least 0.5   | 9.19       | ss_cold                   | extracted  |
+| Whole macro, seeds differ (sigma)    | at least 0.5   | 10.6       | ss_cold                   | extracted  |
 | Model against transistors, rms       | at most 1.0 mV | 0.554 mV   | ff_hot, seed 2            | model      |
-| Bit-error rate over supply and temp. | at most 15 %   | 5.57 %     | model point, run O        | model      |
+| Bit-error rate over supply and temp. | at most 15 %   | 5.57 %     | tt, 1.98 V, 70 C, seed 2  | model      |
 | Inter-die distance                   | 0.45 to 0.55   | 0.485      | tt                        | model      |
 | Controller bench and reset test      | 0 errors       | 0          |                           | RTL        |
-| Controller flow, setup and hold slack| at least 0     | 12.768 ns, 0.100 ns | slow, fast       | flow       |
+| Controller flow, setup and hold slack| at least 0     | 12.439 ns, 0.092 ns | slow, fast       | flow       |
 
 The bit-error rate is that of a fresh calibration after every reset, with the comparator's raw
 offset, trim step and noise simulated at the same corner, seed, supply and temperature. The rate with
@@ -110,12 +110,12 @@ the code found at 1.8 V and 27 C held gates nothing; `make held` gave at worst 1
 release before, at ff_hot, 1.98 V and 70 C, so the macro is recalibrated after the supply or the temperature
 moves (datasheet, section 6); that figure is of run L, before this release's comparator. The found
 code's trip point in operation lies within 0.515 of a step at tt, 0.651 at ss_cold and 0.514 at
-ff_hot over the 20 seeds of each corner in run W.
+ff_hot over the 20 seeds of each corner in runs W and D2.
 
 ### 3.1 Whole macro
 
 The whole macro calibrates and answers the eight challenges of the top testbench, a one-bit
-challenge first and an all-zero request fourth, on mismatch seeds 1 and 2 at each corner. In run O
+challenge first and an all-zero request fourth, on mismatch seeds 1 and 2 at each corner. In run D2
 every bit whose model margin exceeds 3 mV matched the model at tt and its own seed's bit at 1.8 V and
 27 C at every corner, the all-zero request was refused with ERR, and every calibration, centring step
 included, ended on a code from 23 to 33, none at a rail.
@@ -131,7 +131,7 @@ CI prints, and none is a locked row.
 | light-challenges | the record of the trip point against the challenge's weight (`make weight-trips`) reached only weight 1 at ss_cold on this release (+1.15 mV and -6.41 mV on seeds 1 and 2); the whole record needs about 820 CPU-minutes |
 | trim-centring    | the found code's trip point reached 0.651 of a step at ss_cold on one seed of 20 against 0.65 |
 | heavy-settling   | with the 9-cycle wait an 8-bit request's drift over its vote fell to 0.05 mV to 0.06 mV in the settling record, but another 8-bit word drifted by 0.70 mV to 0.74 mV at ss_cold on seed 1 in the weight-trips testbench, not yet traced |
-| signoff-time     | CI took 103.5 minutes and 462 CPU-minutes in run O against the limit of 45 and the aim of 30 (52.0 minutes in run L before this release's comparator and DAC), after three attempts |
+| signoff-time     | CI took 48.2 minutes and 349 CPU-minutes in run D2 with nothing else running, against the limit of 45 and the aim of 30 (103.5 minutes in run O before this release's testbench cuts) |
 | weight-levels    | the clocked array level at weights 30 and 16 sits up to 45.6 mV above the calibration's at ff_hot against 1 mV (run WN), after three attempts on the release before |
 
 ## 4. Verification
@@ -168,15 +168,16 @@ timestep-trim` does the same for the trim and comparator testbenches (run X, dat
 comparator fire is the same; seven bisections of three of the four trim seeds ended within two resolution steps
 of the finer run's trips, one of them after a trial that parted 0.76 mV from its trip, which was not
 traced (note on the time step of the trim and comparator testbenches). The bias and the DAC write their parallel copies of the unit cell's devices as one
-instance each with m and mult, which a test checks against separate copies. Run L, `.ci/run` on a
-clean clone of commit 7a55874 with an empty HOME and nothing else running on this machine's 8 cores,
-25 December 2026, took 52.0 minutes of wall time and 375 minutes of CPU, against 59.1 minutes and
-427 minutes for run K on commit 7ade612. Run O, the CI run of this release, took 103.5 minutes and 462
-minutes of CPU with a review's simulations beside it: the octet comparator, the DAC's sink loop and
-the span bisections raised the top testbench's CPU by a third. Both miss the limit of 45 minutes and
-the specification's aim of 30, and stand on the pending list. The note on sign-off run time gives each testbench's
-share, and one top transient run side by side with the release before took 0.68 of its CPU time,
-against the aim of 0.6.
+instance each with m and mult, which a test checks against separate copies. Run D2, `.ci/run` on a clean clone of commit 8f11443 with an
+empty HOME and nothing else running on this machine's 8 cores, 25 December 2026, took 48.2 minutes
+of wall time and 349 CPU-minutes, against 103.5 minutes and 462 CPU-minutes for run O, the CI run
+of the octet comparator, and 52.0 minutes for run L before it. Run D, one commit earlier, took 47.6
+minutes with two other simulations beside it for five minutes. The whole-macro testbench's clock now
+reaches the kit's clock buffer with a 0.2 ns edge, and the controller's select lines, code bits and
+flags leave the co-simulation through a buffer's output resistance rather than 78 transistor-level
+buffers, which cut its CPU from 265 CPU-minutes in run O to 151 in run D. One top transient of ss_cold run side by side with the same
+transient of commit f7cbd5c took 0.55 of its CPU time (runs R2), against the aim of 0.6. The note on
+sign-off run time gives each testbench's share and each measure with its evidence.
 
 The records below run outside CI. Each is written up in a note in doc/, named in the table.
 
@@ -191,7 +192,7 @@ The records below run outside CI. Each is written up in a note in doc/, named in
 | `make held`           | offset and bit-error rate with the code found at 1.8 V and 27 C held | sign-off run time                         |
 | `make power-corners`  | analog power by block at every corner                    | datasheet, section 8                                  |
 | `make weights`        | clocked array level against the challenge's weight       | clocked array level moved by the comparator kick      |
-| `make settle`         | array nodes after the tie opens and in every vote        | datasheet, section 7.1                                |
+| `make settle`         | array nodes after the tie opens and in every vote        | settling of the array nodes                           |
 | `make tie`            | the tie's share of a 3-sigma all-selected differential   | datasheet, section 7.1                                |
 | `make cm`             | offset after trim with the operating level raised        | clocked array level moved by the comparator kick      |
 
