@@ -607,10 +607,13 @@ seed 1 with no clock). The octet input pair of this release kicks harder than th
 before, whose gaps were at most 10.7 mV at ss_cold and 20.7 mV at ff_hot (run G). On the release
 before, the comparator's trip point moved by -0.022 mV and +0.009 mV per mV of common mode at ss_cold
 (seeds 1 and 2), so at that rate the 45.6 mV gap costs up to about 1 mV of offset in operation at
-weight 16. The common-mode record (``make cm``) runs the trim testbench on 20 seeds with the
-operating level raised by the worst gap of each corner, 46 mV at ff_hot and 14 mV at ss_cold (run
-CM2). With 21 mV at ff_hot on the release before (run M2) the offset after trim moved by at most
-0.40 mV and stayed at or below 0.54 mV, against 1.2 mV.
+weight 16. The common-mode record (``make cm``, run CM2) ran the trim testbench on the 20 seeds of
+each corner with the operating level raised by the worst gap, 46 mV at ff_hot and 14 mV at ss_cold.
+Every seed kept its code, and the offset after trim moved by at most 0.58 mV at ff_hot (seed 18)
+and 0.26 mV at ss_cold (seed 5), to at most 0.84 mV and 0.59 mV against 1.2 mV, with the found
+code's trip point up to 0.87 and 0.75 of a step. At ss_cold the reach measured at the raised level
+fell to 23.3 mV on 11 of 20 seeds. A challenge of weight 16 at ff_hot therefore keeps the offset
+limit with 0.36 mV to spare, but not the half step that the centring aims at.
 
 The tie's share of a 3-sigma all-selected differential was recorded with ``make tie`` (run V): 36 mV
 across the trim testbench's 30 kOhm stand-ins drives the tie current of 18 mV across the arrays'
@@ -952,6 +955,8 @@ runs below.
 - SL: ``make settle`` on commit cb1e354, with the 4-cycle wait, 25 December 2026.
 - WN: ``make weights`` (seeds 1 and 2, ss_cold and ff_hot) on the tree of commit 1e7462a, with 9
   lead fires, 25 December 2026.
+- CM2: ``make cm`` (the trim testbench on 20 seeds with the operating level raised by 46 mV at
+  ff_hot and 14 mV at ss_cold) on commit 8f11443, 25 December 2026, beside the time-step record.
 - W: ``signoff sim signoff/trait_key.toml trim --corner tt,ss_cold,ff_hot --samples 20`` on the
   netlists of commit 87db9e2, 25 December 2026 (the same testbench and netlists as run O).
 - O: ``.ci/run`` on a clean clone of commit 87db9e2 with ../shared beside it and an empty HOME,

@@ -291,13 +291,20 @@ and 2, run T3), to 0.03 mV, with the stand-ins' common level 10 mV above and 10 
 operating level. It moved by -0.022 mV and +0.009 mV per mV of common mode, so the 21 mV of the
 worst gap at ff_hot of runs W0 shifts the trimmed offset by about 0.5 mV on a die like seed 1, and
 the 7.5 mV that the cells alone give at weight 30 by about 0.17 mV. At the same rate the 45.6 mV of
-run WL would shift it by about 1.0 mV, but the rate has not been measured on the octet input pair.
+run WL would shift it by about 1.0 mV. On the octet input pair run CM2 measured about 0.58 mV for it
+(below).
 The item stands on the pending list as ``weight-levels``. The record ``make cm`` runs the trim
 testbench on 20 seeds with the operating level raised by the worst gap of each corner. Its ff_hot
 half (21 mV, always-on switches, 24 December 2026) moved the offset after trim by at most 0.35 mV,
 and the worst offset stayed at 0.425 mV against the 1.2 mV limit. Run T3 and this record were both
 made before the octet input pair. The record's shifts (21 mV at ff_hot and 11 mV at ss_cold) are
-below the worst gaps of run WL (45.6 mV and 14.0 mV), and it has not been run with those.
+below the worst gaps of run WL (45.6 mV and 14.0 mV). Run CM2 ran it again on the octet input pair
+with 46 mV at ff_hot and 14 mV at ss_cold. Every seed kept its code, and the offset after trim moved
+by at most 0.58 mV at ff_hot and 0.26 mV at ss_cold, to at most 0.84 mV and 0.59 mV against the
+1.2 mV limit, with the found code's trip point up to 0.87 and 0.75 of a step. The worst rate is then
+about 0.013 mV per mV at ff_hot. At ss_cold the reach measured at the raised level fell to 23.3 mV
+on 11 of 20 seeds, so the trim pair's reach also shrinks as the inputs' common mode rises above
+the trim holds.
 
 To the weight-8 challenge at ss_cold neither input path settles in four cycles (6.5 mV and 5.7 mV
 off the final level). The node decays by a factor of about 0.67 a cycle and needs 15 cycles for
@@ -313,6 +320,8 @@ off the final level). The node decays by a factor of about 0.67 a cycle and need
   and other simulations on the machine. Its four transients took 7.2 minutes of wall time and
   7.2 CPU-minutes. The attempts of section 3, the gated-switch netlist of section 4, the trip point
   against common mode of run T3 and ``make cm`` were not run again on this release.
+- Run CM2: ``make cm`` with 46 mV at ff_hot and 14 mV at ss_cold on commit 8f11443, 25 December
+  2026, beside the time-step record.
 - Run WN: ``make weights`` with 9 fires before the counted window, on the tree that changes the
   heavy request's wait to 9 cycles, 25 December 2026, beside other simulations.
 - Runs W1 to W3: the decks of runs W0 with tk_inmux replaced by each attempt's netlist, and W3 also

@@ -195,6 +195,7 @@ The records below run outside CI. Each is written up in a note in doc/, named in
 | `make settle`         | array nodes after the tie opens and in every vote        | settling of the array nodes                           |
 | `make tie`            | the tie's share of a 3-sigma all-selected differential   | datasheet, section 7.1                                |
 | `make cm`             | offset after trim with the operating level raised        | clocked array level moved by the comparator kick      |
+| `make weight-trips`   | operating trip point against the challenge's weight      | comparator trip point against the challenge's weight  |
 
 ## 5. Files
 
