@@ -938,9 +938,10 @@ This release changed the comparator (an octet input pair, a half-size trim pair,
 capacitors), the DAC (the ratio-set step) and the heavy request's wait (9 fired cycles). The trim
 figures of sections 5 and 7 come from run W, and the noise, the power at tt, the bit-error rate, the
 whole-macro figures and the controller's timing from run D2. The power by block and at every corner
-(run PB), the weight levels (run WN) and the settling (run SN) are of this release. The tie,
-held-code, time-step and trim-curve records (runs V, Z, X and Y) were made on the comparator and DAC
-of the release before and have not been run again@RECORDS@. The figures of this datasheet come from the
+(run PB), the weight levels (run WN) and the settling (run SN) are of this release. The whole-macro
+time-step record (run X2) and the common-mode record (run CM2) are of this release too. The tie,
+held-code, trim-testbench time-step and trim-curve records (runs V, Z, X and Y) were made on the
+comparator and DAC of the release before and have not been run again. The figures of this datasheet come from the
 runs below.
 
 - D2: ``.ci/run`` on a clean clone of commit 8f11443 with ../shared beside it and an empty HOME,
@@ -955,6 +956,8 @@ runs below.
 - SL: ``make settle`` on commit cb1e354, with the 4-cycle wait, 25 December 2026.
 - WN: ``make weights`` (seeds 1 and 2, ss_cold and ff_hot) on the tree of commit 1e7462a, with 9
   lead fires, 25 December 2026.
+- X2: ``make timestep`` (seed 1, ff_hot and ss_cold) on commit c99d40e, 25 December 2026, beside
+  other simulations.
 - CM2: ``make cm`` (the trim testbench on 20 seeds with the operating level raised by 46 mV at
   ff_hot and 14 mV at ss_cold) on commit 8f11443, 25 December 2026, beside the time-step record.
 - W: ``signoff sim signoff/trait_key.toml trim --corner tt,ss_cold,ff_hot --samples 20`` on the

@@ -119,11 +119,11 @@ outside them. For each fire the record takes Q 1 ns before the sampling edge, LP
 the window, the time points in the window and the longest step there, and it checks that LP and LN
 are still precharged at the window's start.
 
-The record below was made with ``make timestep`` on this release's netlist (the tie, the gated
-comparator clock, the limiter of four sine pairs and the bias and DAC copies merged into one instance
-each), 25 December 2026, on the drawn comparator's extraction (run X). The machine ran 12 to 20 other
-simulations beside it, so the elapsed times are only a guide. The counted fires are those of the top
-testbench, and the warm-up fires run uncapped in both runs.
+The record below was made with ``make timestep`` on commit c99d40e (run X2, 25 December 2026): the
+octet comparator's extraction, the ratio-set DAC, the 9-cycle heavy wait fired through, the 0.2 ns
+clock source and the resistive select, code and flag drivers of the whole-macro testbench. Three
+to eight other simulations shared the 8 cores, so the elapsed times are only a guide. The counted
+fires are those of the top testbench, and the uncounted fires run uncapped in both runs.
 
 .. list-table::
    :header-rows: 1
@@ -139,44 +139,49 @@ testbench, and the warm-up fires run uncapped in both runs.
      - Elapsed (min)
    * - ff_hot
      - fine
-     - 29
+     - 23
      -
-     - 1,099 and more
+     - 1,100 and more
      - 5.3 ps
-     - 122,520
-     - 81
+     - 125,533
+     - 24
    * - ff_hot
      - bench
-     - 29
+     - 23
      - 0 of 77
      - 149 and more
      - 18.7 ps
-     - 38,199
-     - 30
+     - 39,359
+     - 7
    * - ss_cold
      - fine
-     - 32
+     - 30
      -
-     - 991 and more
-     - 10.7 ps
-     - 114,860
-     - 75
+     - 993 and more
+     - 10.6 ps
+     - 118,959
+     - 23
    * - ss_cold
      - bench
-     - 32
+     - 30
      - 0 of 77
-     - 136 and more
+     - 137 and more
      - 37.3 ps
-     - 36,257
-     - 26
+     - 37,589
+     - 8
 
 Every one of the 77 fires gave the same Q and the same sign of LP - LN in both runs, at both corners,
-and both runs ended on the same code. At ss_cold 31 fires end their 4.5 ns window with LP - LN short
-of the VDD/2 that the record counts as resolved, the same 31 in both runs, and each gives the same Q
-in both. The two runs follow the same slow regeneration there, which is the input pair's small input
-near the trip point and not a step artefact. The limiter takes 136 to 149 points a window, with its
-longest step at 0.93 of the cap. The record of the netlist before the copies were merged (24 December
-2026, codes 24 and 25) also gave 0 of 77 fires unlike the fine run at both corners.
+and both runs ended on the code that the top testbench found in runs D and D2 (23 and 30). At
+ss_cold 15 fires end their 4.5 ns window with LP - LN short of the VDD/2 that the record counts as
+resolved, the same 15 in both runs, and each gives the same Q in both. The two runs follow the same
+slow regeneration there, which is the input pair's small input near the trip point and not a step
+artefact. The limiter takes 137 to 149 points a window, with its longest step at 0.93 of the cap.
+
+Run X, on the comparator and DAC of the release before (with the gated clock and the merged copies,
+25 December 2026), gave the same: 0 of 77 fires unlike the fine run at both corners,
+codes 29 and 32, and 31 unresolved fires at ss_cold in both runs. The record of the netlist before
+the copies were merged (24 December 2026, codes 24 and 25) also gave 0 of 77 fires unlike the fine
+run at both corners.
 
 4. Earlier record
 =================

@@ -163,9 +163,10 @@ step under a cap over each comparator decision (20 ps over 2.5 ns at the tt and 
 over 4.5 ns at the ss process), which they measure after every transient. The top testbench also
 uses the KLU solver, sets xtrtol back to ngspice's own 7 and turns on device bypass. The record
 `make timestep` compares its decisions with a finer run that has neither option, and `make
-timestep-trim` does the same for the trim and comparator testbenches (run X, datasheet, section 12):
-0 of 77 whole-macro fires differ at ff_hot and ss_cold, and every search, centring and
-comparator fire is the same; seven bisections of three of the four trim seeds ended within two resolution steps
+timestep-trim` does the same for the trim and comparator testbenches: 0 of 77 whole-macro fires
+differ at ff_hot and ss_cold on this release (run X2, note on the time step across the comparator's
+decisions), and on the release before (run X) every search, centring and comparator fire of the
+trim testbenches was the same; seven bisections of three of the four trim seeds ended within two resolution steps
 of the finer run's trips, one of them after a trial that parted 0.76 mV from its trip, which was not
 traced (note on the time step of the trim and comparator testbenches). The bias and the DAC write their parallel copies of the unit cell's devices as one
 instance each with m and mult, which a test checks against separate copies. Run D2, `.ci/run` on a clean clone of commit 8f11443 with an
