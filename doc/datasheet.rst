@@ -958,6 +958,9 @@ runs below.
   lead fires, 25 December 2026.
 - X2: ``make timestep`` (seed 1, ff_hot and ss_cold) on commit c99d40e, 25 December 2026, beside
   other simulations.
+- WT, WT3: ``make weight-trips`` (weight 1 at ss_cold, seeds 1 and 2, on commit cb1e354 with the
+  testbench's probe-centred bracket, stopped after weight 1) and its heavy weights 8 to 60 at
+  ss_cold on commit c99d40e, 25 December 2026.
 - CM2: ``make cm`` (the trim testbench on 20 seeds with the operating level raised by 46 mV at
   ff_hot and 14 mV at ss_cold) on commit 8f11443, 25 December 2026, beside the time-step record.
 - W: ``signoff sim signoff/trait_key.toml trim --corner tt,ss_cold,ff_hot --samples 20`` on the

@@ -62,6 +62,46 @@ any other difference, including any search fire and any comparator fire.
 3. Results
 ==========
 
+3.1 This release
+----------------
+
+``make timestep-trim`` was run on commit 2a7375d (run X3, 25 December 2026, the octet comparator's
+extraction and the ratio-set DAC, with the span bisections at codes 0 and 63), beside the
+weight-trips record. Each trim seed now holds 91 decisions. The ff_hot runs finished and were
+compared with ``--compare-only``; the ss_cold runs were stopped unfinished to keep the session's
+time, so ss_cold is not recorded on this release. The comparison is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 8 12 56
+
+   * - Testbench
+     - Corner
+     - Seed
+     - Decisions
+     - Differing with the finer step
+   * - trim
+     - ff_hot
+     - 1
+     - 91
+     - Near its trip only: the code-63 span bisection parted at a trial 0.050 mV from its trip, and
+       its two trips lie 0.100 mV apart, one resolution step of that bisection.
+   * - trim
+     - ff_hot
+     - 2
+     - 91
+     - none
+   * - comparator
+     - ff_hot
+     - (none)
+     - 16
+     - none
+
+The script printed "same decisions with the finer step" at ff_hot.
+
+3.2 The release before
+----------------------
+
 The results below come from ``make timestep-trim`` on this release's netlists (the tie, both real
 arrays in the levels deck and the bias and DAC copies merged), 25 December 2026, on the extraction
 (run X of the datasheet). Each trim seed holds 79 decisions: 7 search and centring steps of 7 fires

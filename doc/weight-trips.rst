@@ -71,43 +71,102 @@ inside a window is measured after every trial, and the testbench fails above the
 2. Results
 ==========
 
-The record is not complete. Two runs were made (section 5), and both were terminated before they
-finished. Weight 1 was bisected at ss_cold on seeds 1 and 2, and weight 60 was not reached, so no
-shift from weight 60 is known and the 0.5 mV criterion could not be applied to any weight. The
-trip points found are given in the table below (run WT, section 5).
+The record is not complete. At ss_cold weights 1, 8, 16, 30 and 60 were bisected on seeds 1 and 2,
+weight 1 in run WT and the others in run WT3, on the controller with the 9-cycle heavy wait (weight
+1's decks are the same on both commits). The trip points, their shifts from weight 60 on the same
+seed and the drift of OUTA - OUTB over the vote at the trip point are given in the table below, in
+mV, with the clocked level.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 10 16 18 14 14 14
+   :widths: 8 8 14 14 14 14 10
 
-   * - Corner
-     - Seed
+   * - Seed
      - Weight
-     - Trip point (mV)
-     - Shift from weight 60 (mV)
-     - Drift (mV)
-     - Clocked level (mV)
-   * - ss_cold
-     - 1
+     - Trip point
+     - Shift from weight 60
+     - Drift
+     - Clocked level
+     - Run
+   * - 1
      - 1
      - +1.147
-     - not known
+     - +0.733
      - -0.342
      - 963.0
-   * - ss_cold
-     - 2
+     - WT
+   * - 1
+     - 8
+     - +0.479
+     - +0.065
+     - +0.590
+     - 968.0
+     - WT3
+   * - 1
+     - 16
+     - +0.635
+     - +0.221
+     - +0.002
+     - 945.6
+     - WT3
+   * - 1
+     - 30
+     - +0.665
+     - +0.252
+     - 0.000
+     - 947.0
+     - WT3
+   * - 1
+     - 60
+     - +0.414
+     - 0
+     - 0.000
+     - 932.3
+     - WT3
+   * - 2
      - 1
      - -6.414
-     - not known
+     - -0.122
      - -0.013
      - 948.3
+     - WT
+   * - 2
+     - 8
+     - -6.376
+     - -0.085
+     - -0.017
+     - 945.5
+     - WT3
+   * - 2
+     - 16
+     - -6.331
+     - -0.039
+     - +0.049
+     - 936.9
+     - WT3
+   * - 2
+     - 30
+     - -6.307
+     - -0.015
+     - 0.000
+     - 933.8
+     - WT3
+   * - 2
+     - 60
+     - -6.292
+     - 0
+     - 0.000
+     - 925.8
+     - WT3
 
-The drift is the change of OUTA - OUTB from the first to the last counted fire, as the mean of the
-two trials either side of the trip point. On seed 1 the votes next to the trip point read 1110000
-and 1111000, so the decision changes within the vote as the differential drifts by 0.34 mV over
-its seven fires.
+At ss_cold every heavy weight stays within 0.26 mV of weight 60, and weight 1 moves by 0.73 mV on
+seed 1, beyond the 0.5 mV criterion, and by 0.12 mV on seed 2. The figures of the datasheet
+therefore cover the heavy challenges (8 set bits or more) at ss_cold on these seeds, and a one-bit
+challenge may trip up to 0.73 mV away from the calibrated point. The 8-bit challenge of seed 1 drifts
+by 0.59 mV over its vote at the trip point even after the 9-cycle wait, the drift that the
+settling record's own 8-bit word does not show (pending item heavy-settling).
 
-The weights that were not bisected are listed below, with what was run for each.
+The weights that were not bisected are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -120,11 +179,8 @@ The weights that were not bisected are listed below, with what was run for each.
      - 2
      - The probe and the first 2 of 10 trials on each seed (run WT)
    * - ss_cold
-     - 4, 16, 30, 60
+     - 4
      - Not run
-   * - ss_cold
-     - 8
-     - The probe and 4 trials on seed 1, and the probe and 3 trials on seed 2 (run WT2)
    * - ff_hot
      - 1, 2, 4, 8, 16, 30, 60
      - Not run
@@ -227,7 +283,9 @@ The CPU time of each run is given in the table below.
 
 5. Runs
 =======
-
+- WT3: ``TRIP_WEIGHTS=8,16,30,60 TRIP_JOBS=3 signoff sim signoff/trait_key.toml weighttrips
+  --corner ss_cold --samples 2 -j 2`` on commit c99d40e, 25 December 2026, beside the time-step
+  records. It ended on its own, and its longest step inside a window was 37.4 ps.
 - WT: ``make weight-trips`` (``signoff sim signoff/trait_key.toml weighttrips --corner
   ss_cold,ff_hot --samples 2 -j 2 --out build/weight-trips``) on commit cb1e354 with this
   testbench's edits in the working tree (the probe-centred bracket and the fine-step follow mode),
@@ -239,6 +297,6 @@ The CPU time of each run is given in the table below.
   --samples 2 -j 2 --out build/weight-trips-heavy`` on commit 1e7462a, 25 December 2026. It was
   terminated after 5.2 minutes, in weight 8 on both seeds.
 
-Neither run ended on its own, so the CPU time of each is the CPU time of its testbench processes'
+Runs WT and WT2 did not end on their own, so the CPU time of each is the CPU time of its testbench processes'
 finished ngspice children, as the kernel accounts it, plus that of the transients cut off, sampled
 every 5 s.

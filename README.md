@@ -128,7 +128,7 @@ CI prints, and none is a locked row.
 | Item             | State                                                                                  |
 |------------------|----------------------------------------------------------------------------------------|
 | crossings        | the trim step follows VDDA, so at the supply crossings (ff at 1.62 V, ss at 1.98 V) and with IREF at 0.8 uA the reach falls to 23.2 mV to 23.9 mV and the step rises to 1.01 mV to 1.06 mV on some seeds, after four designs of the span |
-| light-challenges | the record of the trip point against the challenge's weight (`make weight-trips`) reached only weight 1 at ss_cold on this release (+1.15 mV and -6.41 mV on seeds 1 and 2); the whole record needs about 820 CPU-minutes |
+| light-challenges | weights 8 to 30 trip within 0.26 mV of weight 60 at ss_cold on two seeds (run WT3), but weight 1 moves 0.73 mV on seed 1; weights 2 and 4 and ff_hot were not run |
 | trim-centring    | the found code's trip point reached 0.651 of a step at ss_cold on one seed of 20 against 0.65 |
 | heavy-settling   | with the 9-cycle wait an 8-bit request's drift over its vote fell to 0.05 mV to 0.06 mV in the settling record, but another 8-bit word drifted by 0.70 mV to 0.74 mV at ss_cold on seed 1 in the weight-trips testbench, not yet traced |
 | signoff-time     | CI took 48.2 minutes and 349 CPU-minutes in run D2 with nothing else running, against the limit of 45 and the aim of 30 (103.5 minutes in run O before this release's testbench cuts) |
