@@ -331,9 +331,11 @@ The findings are listed below. Sign-off time has no number of its own.
      - The offset is trimmed and measured with every cell selected. One selected cell gives about
        1 uS of output conductance against 66 uS, so a fire's kick settles over several periods.
      - minor
-     - The record's testbench is built (benches/trim/weight_trips.py), but its run on this release
-       was not finished (``light-challenges``).
-     - ``make weight-trips``, and the top testbench's one-bit challenge.
+     - Recorded in part: at ss_cold on seeds 1 and 2 weights 8 to 30 trip within 0.26 mV of weight
+       60, and weight 1 moved by 0.73 mV on seed 1 and 0.12 mV on seed 2. Weights 2 and 4 and ff_hot
+       were not run, and the datasheet's figures cover challenges of 8 or more set bits
+       (``light-challenges``).
+     - ``make weight-trips`` (runs WT and WT3), and the top testbench's one-bit challenge.
    * - R30
      - The drawn comparator's own testbenches held TRIMP and TRIMN at 0.777 VDD behind 190 kOhm,
        0.3 V to 0.5 V above where the DAC holds them.
