@@ -178,7 +178,9 @@ reaches the kit's clock buffer with a 0.2 ns edge, and the controller's select l
 flags leave the co-simulation through a buffer's output resistance rather than 78 transistor-level
 buffers, which cut its CPU from 265 CPU-minutes in run O to 151 in run D. One top transient of ss_cold run side by side with the same
 transient of commit f7cbd5c took 0.55 of its CPU time (runs R2), against the aim of 0.6. The note on
-sign-off run time gives each testbench's share and each measure with its evidence.
+sign-off run time gives each testbench's share and each measure with its evidence. Both runs still
+miss the limit of 45 minutes and the specification's aim of 30, and the item stands on the pending
+list.
 
 The records below run outside CI. Each is written up in a note in doc/, named in the table.
 
