@@ -75,3 +75,17 @@ from run to run. The table gives the CPU time of one transient, which the testbe
      - 40 to 41 min at tt, 37 to 39 min at ss_cold and ff_hot
      - run H of the datasheet: ``.ci/run`` on a clean clone of commit 4d03f10, with only the other
        testbenches of CI on the machine (load average 12 on 8 cores while the top testbench ran)
+
+4. The clock edge and the controller's output buffers
+=====================================================
+
+With the octet comparator each transient again took about 26 CPU-minutes (run O of the note on
+sign-off run time). Two parts of the testbench itself, not of the macro, caused a large share of it.
+The clock source ramped in 1 ns into the kit's clock buffer, which then sat in its linear region
+through every edge and took about a fifth of the Newton iterations and a third more rejected points.
+The co-simulation wrapper drove every controller output through a kit buf_2, 78 of them on lines
+whose only loads are switch gates, the DAC's own bit drivers or a pin, and they held a fifth of the
+circuit's equations. The source now ramps in 0.2 ns with its midpoint where the decision window
+opens, and those lines take the bridge's edge through a buffer's 1 kOhm output resistance. Every
+code and bit stayed the same, each transient took 15 to 16 CPU-minutes in runs D and D2, and the
+whole-macro time-step record gave the same 77 decisions with a finer step (run X2).
