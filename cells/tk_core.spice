@@ -32,7 +32,7 @@ Xarrb VDDA VSSA vb vc SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8
 Xbias  VDDA VSSA IREF vb vc  tk_bias
 
 * input multiplexer
-Xmux   VDDA VSSA outa outb CAL CALN inp inn  tk_inmux
+Xmux   VDDA VSSA outa outb CAL CALN clkc inp inn  tk_inmux
 
 * trim DAC and comparator
 * The DAC's sink copies the cells' cascode and tail, so it takes the

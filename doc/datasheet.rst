@@ -122,9 +122,8 @@ The comparator evaluates while its clock is high, and the SR latch holds its dec
 low phase. Its clock is CLK through a clock-gating cell of the kit (sky130_fd_sc_hd__dlclkp_1),
 whose enable the controller launches on the falling edge of CLK, so the comparator fires only for
 the decisions that are counted, for 4 warm-up fires before each counted window of calibration and
-through the whole wait of a request. These uncounted fires bring the array nodes to the level that
-the comparator's kick holds them at before the first counted fire, in calibration and in operation
-alike. The controller (rtl/tk_ctrl.sv) samples Q, RECAL, START and CHALLENGE on the falling edge of
+through the whole wait of a request. These uncounted fires bring the comparator's inputs and internal
+nodes to the state of a counted fire, in calibration and in operation alike. The controller (rtl/tk_ctrl.sv) samples Q, RECAL, START and CHALLENGE on the falling edge of
 CLK and changes every output on that edge. RST_N is asserted asynchronously, and its release passes
 through a two-stage synchroniser, so start-up begins on the third falling edge after RST_N rises.
 RST_N must stay low for at least 15 us after VDDA and IREF have reached their levels at power-up: the
@@ -220,10 +219,13 @@ The flags are set and cleared as listed below. A reset clears all of them and ra
      - on the next accepted START or RECAL
 
 RESPONSE holds the last voted bit while VALID is high, and both are kept through a recalibration.
-The input multiplexer (tk_inmux) connects INP to OUTA and INN to OUTB in every mode. In
-calibration, CAL high and CALN low close a tie between OUTA and OUTB (a low-threshold 160/0.35 pfet
-beside a 20/0.15 nfet, 112 Ohm at ss_cold and 41 Ohm at tt), so the comparator sees zero while each
-of its inputs keeps its own array's load, kick and common mode. The offset trimmed in calibration is
+The input multiplexer (tk_inmux) connects INP to OUTA and INN to OUTB in every mode, through
+0.42/0.35 low-threshold pfet switches whose gates take the comparator's gated clock. The switches
+are open while the comparator decides and resets, so each input decides on the sample held on its
+200 fF, and the comparator's kick does not reach the array nodes. In calibration, CAL high and CALN
+low close a tie between OUTA and OUTB (a low-threshold 160/0.35 pfet beside a 20/0.15 nfet, 112 Ohm
+at ss_cold and 41 Ohm at tt), so the comparator sees zero while each of its inputs keeps its own
+array's load and common mode. The offset trimmed in calibration is
 then the one met in operation. The two lines change one cycle apart.
 
 4.3 Calibration and supply changes
@@ -467,8 +469,9 @@ trim pair of the release before, the half step lay 0.45 to 0.54 of the way betwe
 comparator, because the trim pair's two sides differ in gm (trip points bisected to 0.004 mV at tt,
 seed 2, codes 5, 24 and 55); this was not measured again on the half-size trim pair, whose worst
 found-code trip point over 20 seeds a corner is 0.651 of a step (ss_cold, seed 8, section 5). Calibration
-closes the tie between OUTA and OUTB while each input keeps its own array, so each node carries its
-operating load and kick and the crossing seen in calibration is the operating one at weight 60. The
+closes the tie between OUTA and OUTB while each input keeps its own array and its gated switch, so
+each input carries its operating load and the crossing seen in calibration is the operating one at
+weight 60. The
 tie's own share of the die's all-selected differential is trimmed in: the trim testbench's stand-ins
 carry that differential through the search, and ``make tie`` gives the share at a 3-sigma
 differential. The residual in operation is therefore bounded by half a step plus the half step's own
@@ -580,7 +583,7 @@ the noise figures of section 5.
 ----------------------------------------------------
 
 Calibration is made with every cell selected, so its clocked level is that of weight 60. The weights
-record (``make weights``, run WN, seeds 1 and 2, with the 9 fires of a heavy request before the
+record (``make weights``, run WG, seeds 1 and 2, with the 9 fires of a heavy request before the
 counted window) gives the operating clocked level less the calibration's in the table below, in mV,
 against the aim of 1 mV.
 
@@ -593,27 +596,23 @@ against the aim of 1 mV.
      - Weight 30
      - Weight 16
    * - ss_cold
-     - -0.63 to -0.60
-     - +7.4 to +14.0
-     - +10.5 to +12.7
+     - -0.02 to +0.06
+     - +1.97 to +7.70
+     - +0.22 to +2.06
    * - ff_hot
-     - -0.15 to +0.42
-     - +26.6 to +34.8
-     - +43.4 to +45.6
+     - +0.14 to +0.18
+     - +2.01 to +7.63
+     - -0.16 to +1.62
 
-Most of the gap is the comparator's reset kick, which a node of few selected cells has not shed by
-the next fire, and the rest is the mismatch of the selected cells themselves (7.4 mV at weight 30 on
-seed 1 with no clock). The octet input pair of this release kicks harder than the pair of the release
-before, whose gaps were at most 10.7 mV at ss_cold and 20.7 mV at ff_hot (run G). On the release
-before, the comparator's trip point moved by -0.022 mV and +0.009 mV per mV of common mode at ss_cold
-(seeds 1 and 2), so at that rate the 45.6 mV gap costs up to about 1 mV of offset in operation at
-weight 16. The common-mode record (``make cm``, run CM2) ran the trim testbench on the 20 seeds of
-each corner with the operating level raised by the worst gap, 46 mV at ff_hot and 14 mV at ss_cold.
-Every seed kept its code, and the offset after trim moved by at most 0.58 mV at ff_hot (seed 18)
-and 0.26 mV at ss_cold (seed 5), to at most 0.84 mV and 0.59 mV against 1.2 mV, with the found
-code's trip point up to 0.87 and 0.75 of a step. At ss_cold the reach measured at the raised level
-fell to 23.3 mV on 11 of 20 seeds. A challenge of weight 16 at ff_hot therefore keeps the offset
-limit with 0.36 mV to spare, but not the half step that the centring aims at.
+The gated input switches keep the comparator's kick off the array nodes, so the clocked level of
+every weight lies within 0.8 mV of its unclocked operating point. The gap that is left is the
+mismatch of the selected cells themselves, which sets an array's level with the tie open (7.4 mV at
+weight 30 on seed 1). With always-on switches the gap reached +45.6 mV at ff_hot (run WN, note on
+the clocked array level moved by the comparator kick). The comparator's trip point moved by
+-0.022 mV and +0.009 mV per mV of common mode at ss_cold on an earlier release, and the common-mode
+record (``make cm``, run CM2, always-on switches) moved the offset after trim by at most 0.58 mV for
+a 46 mV rise at ff_hot, so the 7.7 mV left costs about 0.1 mV. The record was not run again on the
+gated switches.
 
 The tie's share of a 3-sigma all-selected differential was recorded with ``make tie`` (run V): 36 mV
 across the trim testbench's 30 kOhm stand-ins drives the tie current of 18 mV across the arrays'

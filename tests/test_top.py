@@ -345,3 +345,50 @@ def test_every_wrapper_output_has_one_driver():
         cells = re.findall(rf"(?m)^Xbuf_\w+\s+\w+\s+VSSD VSSD VDDD VDDD\s+{pin}\s+sky130_fd_sc_hd__buf_2\s*$", text)
         assert (len(resistors), len(cells)) == ((1, 0) if pin in resistive else (0, 1)), pin
     assert re.search(r"(?m)^X\w+\s+\w+\s+VSSD VSSD VDDD VDDD\s+CALN\s+sky130_fd_sc_hd__inv_2", text)
+
+
+# ========================================================================
+# Near-margin words
+# ========================================================================
+
+def random_cells(seed, shift_volts=0.0):
+    generator = np.random.default_rng(seed)
+    volts = {array: 1.3 + 0.02 * generator.standard_normal(top.CELLS) for array in "ab"}
+    volts["a"] = volts["a"] + shift_volts
+    amps = {array: 40e-9 * np.exp(0.3 * generator.standard_normal(top.CELLS)) for array in "ab"}
+    return volts, amps, {"a": 0.035, "b": 0.035}
+
+
+def test_near_words_lie_in_the_band_at_both_conditions():
+    point, nominal = random_cells(1), random_cells(1)
+    nominal[0]["a"] = nominal[0]["a"] + 0.0005
+    words = top.near_margin_words(point, nominal)
+    assert len(words) == top.NEAR_WORDS == len(set(words))
+    low, high = top.NEAR_BAND_MV
+    for word in words:
+        at_point = top.model_differential_mv(point, word)
+        at_nominal = top.model_differential_mv(nominal, word)
+        assert low < abs(at_point) <= high and low < abs(at_nominal) <= high
+        assert at_point * at_nominal > 0
+
+
+def test_near_words_missing_fails():
+    far = random_cells(2, shift_volts=0.05)
+    with pytest.raises(top.BenchError, match="model margin"):
+        top.near_margin_words(far, far, count=2)
+
+
+def test_near_words_follow_the_eight():
+    timing = TIMING
+    near = [(1 << 30) - 1, (1 << 40) - 1]
+    requests, _ = top.schedule(top.challenges(), timing, near)
+    assert [word for _, _, word in requests][-2:] == near
+    assert [word for _, _, word in requests][3] == 0
+    assert len(requests) == 11
+
+
+def test_settled_deck_selects_each_word():
+    text = top.settled_deck("header.spice", "cells.spice", [0b101, 1 << 59], 1.8)
+    assert text.count("\nop\n") == 3
+    assert "alter vs0 dc = 0\nalter vs1 dc = 1.8\nalter vs2 dc = 0" in text
+    assert "alter vs59 dc = 0\nop\nlet settled1" in text

@@ -28,6 +28,12 @@ RESET_CYCLES = 5
 SEARCH_STEPS = 7
 REQUEST_GAP_CYCLES = 1
 MARGIN_MV = 3.0
+# Near-margin words: model margin within this band at the point and at
+# 1.8 V and 27 C, where a shift of the clocked differential from the
+# settled one first turns bits.
+NEAR_BAND_MV = (3.0, 4.5)
+NEAR_WORDS = 8
+NEAR_CANDIDATES = 20000
 IREF_STEP = 1.1
 # Decision windows. The latch grows by e every 27 ps at ff_hot, 31 ps at tt
 # and 76 ps at ss_cold, and the drawn comparator decides 3.7 ns after the
@@ -76,21 +82,45 @@ def challenges():
     return words
 
 
+def near_margin_words(cells_point, cells_nominal, count=NEAR_WORDS, seed=20261226):
+    """The first count words of a fixed random stream whose model margin lies in NEAR_BAND_MV at both conditions.
+
+    Both margins must have the same sign. Fewer than count such words among
+    NEAR_CANDIDATES fails the bench.
+    """
+    low, high = NEAR_BAND_MV
+    generator = np.random.default_rng(seed)
+    words = []
+    for _ in range(NEAR_CANDIDATES):
+        word = int.from_bytes(generator.bytes(8), "little") & ((1 << CELLS) - 1)
+        if bin(word).count("1") < 8:
+            continue
+        point = model_differential_mv(cells_point, word)
+        nominal = model_differential_mv(cells_nominal, word)
+        if low < abs(point) <= high and low < abs(nominal) <= high and point * nominal > 0:
+            words.append(word)
+            if len(words) == count:
+                return words
+    raise BenchError(f"only {len(words)} of {count} words with {low:g} to {high:g} mV of model margin "
+                     f"among {NEAR_CANDIDATES} candidates")
+
+
 def first_request_cycle(timing):
     """A few cycles after the tie has settled, when BUSY has fallen."""
     calibration = timing["STARTUP_CYCLES"] + SEARCH_STEPS * (timing["STEP_WAIT"] + timing["STEP_FIRES"])
     return RESET_CYCLES + 3 + calibration + timing["TIE_SETTLE"] + REQUEST_GAP_CYCLES
 
 
-def schedule(words, timing):
+def schedule(words, timing, near=()):
     """Requests as (start cycle, slot cycles, challenge); the all-zero request sits fourth.
 
-    A slot ends a few cycles after the vote's last fire, so VALID is read
-    and the next START is taken in IDLE.
+    The near-margin words follow the eight challenges. A slot ends a few
+    cycles after the vote's last fire, so VALID is read and the next START
+    is taken in IDLE.
     """
     requests = []
     cycle = first_request_cycle(timing)
-    order = words[:3] + [0] + words[3:]
+    order = words[:3] + [0] + words[3:] + list(near)
     for word in order:
         slot = 4 if word == 0 else 2 + settle_cycles(word, timing) + timing["VOTE_FIRES"] + REQUEST_GAP_CYCLES
         requests.append((cycle, slot, word))
@@ -264,6 +294,44 @@ def characterise(header, netlist, workdir):
             raise BenchError(f"array {array} slope n*VT of {slope * 1e3:.1f} mV is not credible")
         slopes[array] = slope
     return volts, amps, slopes
+
+
+def settled_deck(header, netlist, words, vdd):
+    """The core idle, clock low and tie open, at one operating point for each word."""
+    drivers = [f"Xs{i} s{i} 0 0 vddd vddd seln{i} sky130_fd_sc_hd__buf_1" for i in range(CELLS)]
+    drivers += [f"Vs{i} s{i} 0 {{vdd}}" for i in range(CELLS)]
+    drivers += [f"Xdp{i} lo 0 0 vddd vddd dp{i} sky130_fd_sc_hd__buf_1" for i in range(6)]
+    drivers += [f"Xdn{i} lo 0 0 vddd vddd dn{i} sky130_fd_sc_hd__buf_1" for i in range(6)]
+    control = []
+    for index, word in enumerate(words):
+        for i in range(CELLS):
+            control.append(f"alter vs{i} dc = {0 if (word >> i) & 1 else vdd:g}")
+        control += ["op", f"let settled{index} = v(xcore.outa) - v(xcore.outb)", f"print settled{index}"]
+    return "\n".join([
+        "trait-key top: settled array differential of each word",
+        preamble(header, netlist),
+        core_instance("vdda"),
+        "Vdda vdda 0 {vdd}",
+        "Vddd vddd 0 {vdd}",
+        "Iref vdda iref 1u",
+        "Vclk clk 0 0",
+        "Vlo lo 0 0",
+        "Vhi hi 0 {vdd}",
+        "Xcal lo 0 0 vddd vddd cal sky130_fd_sc_hd__buf_1",
+        "Xcaln hi 0 0 vddd vddd caln sky130_fd_sc_hd__buf_1",
+        *drivers,
+        ".control",
+        "op",
+        *control,
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def settled_differentials_mv(header, netlist, words, vdd, workdir, name):
+    log = run(settled_deck(header, netlist, words, vdd), workdir, name)
+    values = read_measures(log, [f"settled{index}" for index in range(len(words))])
+    return [1e3 * values[f"settled{index}"] for index in range(len(words))]
 
 
 def model_differential_mv(cells, word):
@@ -513,18 +581,26 @@ def main():
     wrapper = build_controller(workdir)
     check_controller(header_path, netlist, vdd, wrapper, workdir)
 
-    words = challenges()
-    requests, end_cycle = schedule(words, controller_timing())
-
     # point and typical condition, same process and seed
     # The two transients are independent, so they run side by side.
-    cells = characterise(header_path, netlist, workdir)
-    before = cpu_seconds()
     jobs = {"point": (header_path, vdd)}
+    cells = characterise(header_path, netlist, workdir)
+    cells_nominal = cells
     if header_condition(header_text) != (NOMINAL_VDD, NOMINAL_TEMP):
         nominal_path = workdir / "header_nominal.spice"
         nominal_path.write_text(header_at(header_text, NOMINAL_VDD, NOMINAL_TEMP))
         jobs["nominal"] = (nominal_path, NOMINAL_VDD)
+        nominal_dir = workdir / "nominal"
+        nominal_dir.mkdir(exist_ok=True)
+        cells_nominal = characterise(nominal_path, netlist, nominal_dir)
+
+    words = challenges()
+    near = near_margin_words(cells, cells_nominal)
+    requests, end_cycle = schedule(words, controller_timing(), near)
+    settled = {name: settled_differentials_mv(header, netlist, near, supply, workdir, f"settled_{name}")
+               for name, (header, supply) in jobs.items()}
+    settled.setdefault("nominal", settled["point"])
+    before = cpu_seconds()
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         logs = {name: pool.submit(run, transient_deck(header, netlist, requests, end_cycle, supply, wrapper),
                                   workdir, f"top_{name}")
@@ -536,9 +612,10 @@ def main():
     print(f"# transients took {cpu_seconds() - before:.0f} s of CPU")
 
     # figures
+    count = len(words) + 1
     answered = misses = flipped = 0
     word_bits = []
-    for request, nominal in zip(point["requests"], typical["requests"]):
+    for request, nominal in zip(point["requests"][:count], typical["requests"][:count]):
         word = request["word"]
         if word == 0:
             refused = request["err"] == 1 and request["valid"] == 0
@@ -559,6 +636,28 @@ def main():
         print(f"# challenge {word:015x}: bit {bit}, typical {nominal['bit']}, "
               f"model {model_mv:+.2f} mV, transistors {request['dv_mv']:+.2f} mV")
 
+    # near-margin words, judged like the eight
+    # The shift is the differential read before the fourth counted fire
+    # less the settled one of the same word with the comparator idle.
+    near_misses = near_flipped = 0
+    shifts = []
+    for index, (request, nominal) in enumerate(zip(point["requests"][count:], typical["requests"][count:])):
+        word = request["word"]
+        model_mv = model_differential_mv(cells, word)
+        model_nominal_mv = model_differential_mv(cells_nominal, word)
+        answered_near = request["valid"] and not request["err"]
+        bit = request["bit"] if answered_near else -1
+        near_misses += int(bit != int(model_mv > 0))
+        near_flipped += int(bit != nominal["bit"] or not nominal["valid"])
+        shift = request["dv_mv"] - settled["point"][index]
+        shift_nominal = nominal["dv_mv"] - settled["nominal"][index]
+        shifts += [shift, shift_nominal]
+        print(f"# near-margin challenge {word:015x}: bit {bit}, typical {nominal['bit']}, "
+              f"model {model_mv:+.2f} mV ({model_nominal_mv:+.2f} mV typical), "
+              f"settled {settled['point'][index]:+.2f} mV ({settled['nominal'][index]:+.2f} mV typical), "
+              f"clocked {request['dv_mv']:+.2f} mV ({nominal['dv_mv']:+.2f} mV typical), "
+              f"shift {shift:+.2f} mV ({shift_nominal:+.2f} mV typical)")
+
     print(f"step_max_ps = {max(one['step_max_ps'] for one in found.values()):.1f}")
     print(f"trim_code = {point['code']}")
     print(f"cal_done = {point['cal_done']}")
@@ -567,6 +666,9 @@ def main():
     print(f"model_misses = {misses}")
     print(f"flipped_bits = {flipped}")
     print(f"response_word = {sum(b << i for i, b in enumerate(word_bits))}")
+    print(f"near_model_misses = {near_misses}")
+    print(f"near_flipped_bits = {near_flipped}")
+    print(f"near_shift_max_mv = {max(abs(value) for value in shifts):.3f}")
 
 
 if __name__ == "__main__":

@@ -41,10 +41,13 @@ that draws about 40 nA, with a pfet challenge switch to the array output. The ne
 the entropy source. A challenge connects the selected cells of both arrays, and each output
 settles where the selected diodes together carry the selected tails' current.
 
-The input multiplexer (tk_inmux) keeps INP on OUTA and INN on OUTB in every mode. For calibration
-it closes a low-threshold tie of about 112 Ohm at ss_cold between OUTA and OUTB, so the comparator
-sees zero while each input keeps its own array's load, kick and common mode, and the offset trimmed
-is the one met in operation. The comparator's clock passes through a clock-gating cell of the kit,
+The input multiplexer (tk_inmux) takes INP from OUTA and INN from OUTB in every mode, through
+low-threshold pfet switches that the comparator's clock opens while it is high. Each input then holds
+its sample on the comparator's 200 fF through the decision and the reset edge, and the kick of each
+fire stays off the subthreshold array nodes, which would rectify it by their own selected cells.
+For calibration it closes a low-threshold tie of about 112 Ohm at ss_cold between OUTA and OUTB, so
+the comparator sees zero while each input keeps its own array's load and common mode, and the offset
+trimmed is the one met in operation. The comparator's clock passes through a clock-gating cell of the kit,
 which the controller opens for the counted fires, for 4 warm-up fires before each counted window of
 calibration and for the whole wait of a request (9 cycles with 8 or more set bits, 64 with fewer),
 so the comparator does not fire while the macro idles.
