@@ -80,10 +80,49 @@ The same switches were tried on the release before for the clocked array level (
 array level moved by the comparator kick, section 4) and set aside for their settling four cycles
 after a select change. A heavy request now fires through a 9-cycle wait before its vote.
 
-4. Runs
+4. Trim gain with held inputs
+=============================
+
+With the inputs held, the rising CLK edge pulls each held gate down through the input pair's gate
+charge by more than it did through always-on switches, so the input pair integrates at a lower
+common mode than the trim pair, whose gates sit on 1 pF. The trim gain measured from the span rose
+by about 6 % at ss_cold, 3.5 % at tt and 1.5 % at ff_hot, and the trim testbench on 20 seeds a
+corner (run V1) gave steps next to the found code of up to 1.025 mV at ss_cold and 1.0125 mV at
+ff_hot against 1.0 mV, with the reach at least 25.67 mV. The attempts are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Change
+     - Worst step (mV)
+     - Worst reach (mV)
+   * - Gated switches alone (run V1, 60 seeds)
+     - 1.025
+     - 25.67
+   * - 200 fF MIM hold capacitor beside each input (run H2, 20 seeds at tt, 4 at ss_cold)
+     - 0.9625
+     - 24.09
+   * - Sink and copy resistor units of the DAC from 56 um to 58 um (run S1, the six worst seeds of run V1)
+     - 0.9625
+     - 24.80
+
+The hold capacitors bring the gain back, but they sit before the DAC and the comparator in the
+netlist and change every seed's comparator and DAC draw, and four new dies at ss_cold already
+reached 24.09 mV against the 24 mV limit. The longer sink and copy units lower the string current,
+and so the step and the reach, by 3.4 % on the same dies, which leaves the gain that the held inputs
+give at ss_cold to the reach.
+
+5. Runs
 =======
 
 - Run NB: ``signoff sim signoff/trait_key.toml top --corner ff_hot --samples 2`` on the release
   before, with the near-margin words added to the testbench, 26 December 2026.
 - Runs P0 and P1: the transient of section 2 on the signoff netlists of run NB's seed 2, P0 with
   those netlists and P1 with the gated tk_inmux in their place, 26 December 2026.
+- Run V1: ``signoff run signoff/trait_key.toml`` on the tree with the gated switches and the DAC
+  unchanged, 26 December 2026, beside other simulations.
+- Run H2: ``signoff sim signoff/trait_key.toml trim --corner tt,ss_cold,ff_hot --samples 20`` with
+  200 fF hold capacitors in tk_inmux, stopped after 20 tt and 4 ss_cold seeds.
+- Run S1: the trim testbench on run V1's netlists of seeds 10, 11, 18 and 19 at ss_cold and 10 and 20
+  at ff_hot, with the lengthened sink and copy units.
