@@ -49,4 +49,14 @@ Xgate  CLK CLK_EN VSSA VSSA VDDA VDDA clkc  sky130_fd_sc_hd__dlclkp_1
 
 * response latch
 Xlat   VDDA VSSA outp_n outn_n Q QN  tk_latch
+
+* wire load estimates
+* CLKC runs from the gate to the comparator's clock and on to the two
+* input switches, 2 fF a leg, as tk_inmux carries for each comparator
+* input. The comparator's outputs run 2 fF each to the latch beside it.
+* All three nets swing from VDDA every cycle, and the power bench reads
+* these values from here.
+Cw1   clkc    VSSA  4f
+Cw2   outp_n  VSSA  2f
+Cw3   outn_n  VSSA  2f
 .ends tk_core
