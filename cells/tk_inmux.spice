@@ -1,30 +1,27 @@
 * ------------------------------------------------------------------------
 * tk_inmux.spice  Comparator input switches and calibration tie
 * ------------------------------------------------------------------------
-.subckt tk_inmux VDDA VSSA OUTA OUTB CAL CALN CLK INP INN
+.subckt tk_inmux VDDA VSSA OUTA OUTB CAL CALN INP INN
 
 * input switches
-* Open while the comparator's clock is high, so each input holds its
-* sample on the comparator's 200 fF through the evaluation and the reset
-* edge, and the kick of each fire returns to the capacitor it came from.
-* Always-on switches passed that kick to the arrays, whose nodes relax
-* from an upward step only at their tails' current, so each array's
-* clocked level rose by its own selected cells and the differential moved
-* by up to 3 mV from its settled value. Low-threshold 0.42/0.35 pfets
-* pass a 0.92 V node at ss_cold, and their own channel charge is small.
-XMP   INP  CLK   OUTA  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.35 nf=1
-+ AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMN   INN  CLK   OUTB  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.35 nf=1
-+ AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+* Always on, so each comparator input sees its own array through the same
+* switch in calibration and in operation. Every switch is a low-threshold
+* 2/0.35 pfet. At the array's 0.92 V common mode at ss_cold a standard
+* 0.84/0.15 pfet passes with hundreds of kOhm, and the input kick of each
+* fire was rectified into a level shift.
+XMP   INP  VSSA  OUTA  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=2 L=0.35 nf=1
++ AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMN   INN  VSSA  OUTB  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=2 L=0.35 nf=1
++ AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
 * cross dummies
 * Always off. Each input also sees an off switch to the other array, so
 * both inputs carry equal junction load and coupling, and the
 * comparator's kickback stays common-mode.
-XMPD  INP  VDDA  OUTB  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.35 nf=1
-+ AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMND  INN  VDDA  OUTA  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.35 nf=1
-+ AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMPD  INP  VDDA  OUTB  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=2 L=0.35 nf=1
++ AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMND  INN  VDDA  OUTA  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=2 L=0.35 nf=1
++ AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
 * calibration tie
 * CAL high and CALN low tie OUTA to OUTB, so the comparator sees zero
