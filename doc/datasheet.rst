@@ -107,7 +107,8 @@ The macro has the pins below. VDDA and VDDD are held at the same voltage.
      - High once a trim code has been found
    * - CAL_RAIL
      - output
-     - High when the search ended at code 0 or 63, so the offset may exceed the trim range
+     - High when the search ends at code 63 or the centring step keeps code 0, so the offset may
+       exceed the trim range
    * - ERR
      - output
      - High when the last request had an all-zero CHALLENGE
@@ -122,15 +123,16 @@ The comparator evaluates while its clock is high, and the SR latch holds its dec
 low phase. Its clock is CLK through a clock-gating cell of the kit (sky130_fd_sc_hd__dlclkp_1),
 whose enable the controller launches on the falling edge of CLK, so the comparator fires only for
 the decisions that are counted, for 4 warm-up fires before each counted window of calibration and
-through the whole wait of a request. These uncounted fires bring the comparator's inputs and internal
-nodes to the state of a counted fire, in calibration and in operation alike. The controller (rtl/tk_ctrl.sv) samples Q, RECAL, START and CHALLENGE on the falling edge of
+through the whole wait of a request. These uncounted fires bring the array nodes to the level that
+the comparator's kick holds them at before the first counted fire, in calibration and in operation
+alike. The controller (rtl/tk_ctrl.sv) samples Q, RECAL, START and CHALLENGE on the falling edge of
 CLK and changes every output on that edge. RST_N is asserted asynchronously, and its release passes
 through a two-stage synchroniser, so start-up begins on the third falling edge after RST_N rises.
 RST_N must stay low for at least 15 us after VDDA and IREF have reached their levels at power-up: the
 DAC's sink loop slews its 0.9 pF compensation capacitor with about 160 nA, and its string current
-is within 1 % of its final value only 8.6 us (ff_hot) to 10.8 us (ss_cold) after a 0.2 us supply
-ramp (transients made in the review of the ratio-set DAC, design review section 7), longer than the
-32 start-up cycles. One
+is within 1 % of its final value only 9.2 us (ff_hot) to 11.7 us (ss_cold) after a 0.2 us supply
+ramp (transients of the DAC and bias with the reference divider of this release, note on the analog
+power with the clock gate's loads), longer than the 32 start-up cycles. One
 4-bit counter, cleared at the start of each window, counts the ones of Q.
 
 The sequence is given in the table below, in cycles of 80 ns.
@@ -209,7 +211,7 @@ The flags are set and cleared as listed below. A reset clears all of them and ra
      - at the end of calibration
      - on an accepted RECAL
    * - CAL_RAIL
-     - at the end of calibration, when the code kept after centring is 0 or 63
+     - at the end of calibration, when the search ends at code 63 or the centring step keeps code 0
      - on an accepted RECAL
    * - VALID
      - at the end of a response
@@ -219,13 +221,10 @@ The flags are set and cleared as listed below. A reset clears all of them and ra
      - on the next accepted START or RECAL
 
 RESPONSE holds the last voted bit while VALID is high, and both are kept through a recalibration.
-The input multiplexer (tk_inmux) connects INP to OUTA and INN to OUTB in every mode, through
-0.42/0.35 low-threshold pfet switches whose gates take the comparator's gated clock. The switches
-are open while the comparator decides and resets, so each input decides on the sample held on its
-200 fF, and the comparator's kick does not reach the array nodes. In calibration, CAL high and CALN
-low close a tie between OUTA and OUTB (a low-threshold 160/0.35 pfet beside a 20/0.15 nfet, 112 Ohm
-at ss_cold and 41 Ohm at tt), so the comparator sees zero while each of its inputs keeps its own
-array's load and common mode. The offset trimmed in calibration is
+The input multiplexer (tk_inmux) connects INP to OUTA and INN to OUTB in every mode. In
+calibration, CAL high and CALN low close a tie between OUTA and OUTB (a low-threshold 160/0.35 pfet
+beside a 20/0.15 nfet, 112 Ohm at ss_cold and 41 Ohm at tt), so the comparator sees zero while each
+of its inputs keeps its own array's load, kick and common mode. The offset trimmed in calibration is
 then the one met in operation. The two lines change one cycle apart.
 
 4.3 Calibration and supply changes
@@ -241,8 +240,8 @@ recalibrated with RECAL after the supply or the temperature has moved. The bit-e
 5. Electrical characteristics
 =============================
 
-The trim figures of this section come from run W, the noise, the power and the decisions from run
-D2 (section 12), and the others from run L unless another run is named.
+The trim figures, the noise, the power and the decisions of this section come from run CB (section
+12), and the others from run L unless another run is named.
 The offset of the code found at 1.8 V and 27 C and held at the corner is not part of CI. The
 held-code record (run Z) gave at worst 0.375 mV at tt, 1.68 mV at ss_cold and 4.15 mV at ff_hot over
 20 seeds, which is why the macro is recalibrated at its operating condition (section 4.3).
@@ -313,20 +312,20 @@ over the mismatch seeds, and a worst figure is the one that the limit judges.
      - at most 1.2 mV
      - extracted
    * - Trim step next to the found code, 20 seeds
-     - 0.825 to 0.925 mV
+     - 0.838 to 0.925 mV
      - 0.725 to 0.925 mV
      - 0.913 to 0.975 mV
      - at most 1.0 mV
      - extracted
    * - Trim reach either side of the raw offset, codes 0 and 63, 20 seeds
-     - 26.14 to 27.61 mV
-     - 24.19 to 26.04 mV
-     - 28.03 to 30.08 mV
+     - 26.16 to 27.61 mV
+     - 24.01 to 26.10 mV
+     - 27.98 to 30.08 mV
      - at least 24 mV
      - extracted
    * - Trim gain, input over TRIMP - TRIMN, 20 seeds
-     - 0.517 to 0.583
-     - 0.511 to 0.644
+     - 0.518 to 0.588
+     - 0.512 to 0.644
      - 0.516 to 0.552
      - 
      - extracted
@@ -343,13 +342,13 @@ over the mismatch seeds, and a worst figure is the one that the limit judges.
      - 
      - schematic
    * - Found code's trip point over the step, worst of 20 seeds
-     - 0.515
+     - 0.508
      - 0.651
      - 0.514
      - none (0.65 aimed)
      - extracted
    * - Tie's share of the all-selected differential, worst of 20 seeds
-     - 0.007 mV
+     - 0.008 mV
      - 0.021 mV
      - 0.005 mV
      - 
@@ -390,8 +389,11 @@ bounded at tt only, and section 8 gives it at every corner.
 The PUF figures come from the Python model (model/tkmodel), which takes each unit cell's diode voltage,
 current and slope from one-hot runs of the real arrays at the corner and seed, and the comparator's raw
 offset, trim step, residual and noise from the trim and noise testbenches at the same corner, seed,
-supply and temperature. The model agrees with the transistors on the array's differential output
-within the figure below.
+supply and temperature. The model agrees with the transistors on the settled array output, with
+the comparator idle, within the figure below. While the comparator fires, as in a request, each array
+rectifies its kick by its own selected cells, and the differential at the comparator's inputs moves
+from the settled value by a shift that depends on the challenge and the corner. The table gives the
+largest shift over the near-margin challenges of the whole-macro testbench beside the agreement.
 
 .. list-table::
    :header-rows: 1
@@ -402,20 +404,26 @@ within the figure below.
      - ss_cold
      - ff_hot
      - Limit
-   * - Model against transistors, rms over 64 challenges, 2 seeds
+   * - Model against transistors, settled array output, comparator idle, rms over 64 challenges,
+       2 seeds
      - 0.105 mV
      - 0.307 mV
      - 0.554 mV
      - at most 1.0 mV
+   * - Clocked differential less settled, largest over 8 near-margin challenges, 2 seeds (transistors)
+     - 4.02 mV
+     - 2.63 mV
+     - 5.43 mV
+     - 
    * - Mean inter-die Hamming distance, 32 instances, 1,024 challenges
-     - 0.485
+     - 0.486
      -
      -
      - 0.45 to 0.55
    * - Bit-error rate, freshly calibrated, worst over 1.62 V to 1.98 V and 0 C to 70 C, 2 seeds
-     - 2.54 %
-     - 3.42 %
-     - 3.13 %
+     - 5.57 %
+     - 6.64 %
+     - 3.91 %
      - at most 15 % (11 % stretch)
    * - Bit-error rate without noise, same points
      - 1.17 %
@@ -423,14 +431,14 @@ within the figure below.
      - 0.59 %
      -
    * - Comparator noise at the points
-     - 0.28 to 0.39 mV
-     - 0.25 to 0.37 mV
-     - 0.30 to 0.41 mV
+     - 0.23 to 0.33 mV
+     - 0.21 to 0.31 mV
+     - 0.25 to 0.35 mV
      -
 
 The inter-die distance is taken at the typical corner on 1,024 challenges, as the specification
-defines it. The figures are those of run N. The worst freshly calibrated rate, 3.42 %, is that of
-seed 2 at ss_cold, 1.98 V and 70 C.
+defines it. The figures are those of run CB. The worst freshly calibrated rate, 6.64 %, is that
+of seed 2 at ss_cold, 1.98 V and 70 C.
 The rate with the code found at 1.8 V and 27 C held is not part of CI. The held-code record (``make
 held``, run Z) gave at worst 12.5 % at tt, 8.79 % at ss_cold and 14.4 % at ff_hot, each on seed 1 at
 1.98 V and 70 C, where the comparator's offset has moved furthest from the code found at 1.8 V and
@@ -469,9 +477,8 @@ trim pair of the release before, the half step lay 0.45 to 0.54 of the way betwe
 comparator, because the trim pair's two sides differ in gm (trip points bisected to 0.004 mV at tt,
 seed 2, codes 5, 24 and 55); this was not measured again on the half-size trim pair, whose worst
 found-code trip point over 20 seeds a corner is 0.651 of a step (ss_cold, seed 8, section 5). Calibration
-closes the tie between OUTA and OUTB while each input keeps its own array and its gated switch, so
-each input carries its operating load and the crossing seen in calibration is the operating one at
-weight 60. The
+closes the tie between OUTA and OUTB while each input keeps its own array, so each node carries its
+operating load and kick and the crossing seen in calibration is the operating one at weight 60. The
 tie's own share of the die's all-selected differential is trimmed in: the trim testbench's stand-ins
 carry that differential through the search, and ``make tie`` gives the share at a 3-sigma
 differential. The residual in operation is therefore bounded by half a step plus the half step's own
@@ -483,9 +490,10 @@ after the search and the found code's trip point in steps are given per corner i
 
 The step is set as a ratio (note on the trim step as a ratio): a segment is VDDA/4 times a ratio
 of res_high_po resistors, and the trim gain is the size ratio of the trim pair to the input pair,
-0.50 to 0.57 from the span. Over the 20 seeds of each corner the trim reaches 24.19 mV to 30.08 mV
-either side of the raw offset, and the step next to the found code is 0.725 mV to 0.975 mV (run W
-of that note, the same netlists as the CI run). The DAC's step does not move with IREF, but the trim
+0.50 to 0.57 from the span. Over the 20 seeds of each corner the trim reaches 24.01 mV to 30.08 mV
+either side of the raw offset, and the step next to the found code is 0.725 mV to 0.975 mV (run
+CB). The reach of seed 18 at ss_cold was 24.19 mV on the release before, and the DAC's reference
+divider and amplifier bias of this release moved it to 24.01 mV, 0.0125 mV above its limit. The DAC's step does not move with IREF, but the trim
 gain does, because the arrays' clocked level rises above the replica's static level as IREF falls.
 At 0.8 uA the reach fell to 23.89 mV at ss_cold (seed 18 of 20) and the step rose to 1.0125 mV at
 ff_hot (seed 1 of 3), so the trim figures are given for IREF of 1 uA only, and the span at other
@@ -567,8 +575,8 @@ is the least-squares slope over every code bisected.
 
 With that design the half-span lay between 18.2 mV and 22.8 mV against the specification's
 +-24 mV. The present trim reaches at least 24.19 mV, 4.9 times the worst raw offset sigma of
-section 5 (4.98 mV at ff_hot). A die whose offset lies beyond the range ends its search at code 0 or 63 and raises
-CAL_RAIL.
+section 5 (4.98 mV at ff_hot). A die whose offset lies beyond the range ends its search at code 63, or at code 0, which
+the centring step then keeps, and raises CAL_RAIL.
 
 ngspice's devices are silent in transient, so the comparator's noise is an estimate from a .noise
 analysis (benches/noise.sp). A second comparator is held in its integration phase at the array's
@@ -583,7 +591,7 @@ the noise figures of section 5.
 ----------------------------------------------------
 
 Calibration is made with every cell selected, so its clocked level is that of weight 60. The weights
-record (``make weights``, run WG, seeds 1 and 2, with the 9 fires of a heavy request before the
+record (``make weights``, run WN, seeds 1 and 2, with the 9 fires of a heavy request before the
 counted window) gives the operating clocked level less the calibration's in the table below, in mV,
 against the aim of 1 mV.
 
@@ -596,23 +604,27 @@ against the aim of 1 mV.
      - Weight 30
      - Weight 16
    * - ss_cold
-     - -0.02 to +0.06
-     - +1.97 to +7.70
-     - +0.22 to +2.06
+     - -0.63 to -0.60
+     - +7.4 to +14.0
+     - +10.5 to +12.7
    * - ff_hot
-     - +0.14 to +0.18
-     - +2.01 to +7.63
-     - -0.16 to +1.62
+     - -0.15 to +0.42
+     - +26.6 to +34.8
+     - +43.4 to +45.6
 
-The gated input switches keep the comparator's kick off the array nodes, so the clocked level of
-every weight lies within 0.8 mV of its unclocked operating point. The gap that is left is the
-mismatch of the selected cells themselves, which sets an array's level with the tie open (7.4 mV at
-weight 30 on seed 1). With always-on switches the gap reached +45.6 mV at ff_hot (run WN, note on
-the clocked array level moved by the comparator kick). The comparator's trip point moved by
--0.022 mV and +0.009 mV per mV of common mode at ss_cold on an earlier release, and the common-mode
-record (``make cm``, run CM2, always-on switches) moved the offset after trim by at most 0.58 mV for
-a 46 mV rise at ff_hot, so the 7.7 mV left costs about 0.1 mV. The record was not run again on the
-gated switches.
+Most of the gap is the comparator's reset kick, which a node of few selected cells has not shed by
+the next fire, and the rest is the mismatch of the selected cells themselves (7.4 mV at weight 30 on
+seed 1 with no clock). The octet input pair of this release kicks harder than the pair of the release
+before, whose gaps were at most 10.7 mV at ss_cold and 20.7 mV at ff_hot (run G). On the release
+before, the comparator's trip point moved by -0.022 mV and +0.009 mV per mV of common mode at ss_cold
+(seeds 1 and 2), so at that rate the 45.6 mV gap costs up to about 1 mV of offset in operation at
+weight 16. The common-mode record (``make cm``, run CM2) ran the trim testbench on the 20 seeds of
+each corner with the operating level raised by the worst gap, 46 mV at ff_hot and 14 mV at ss_cold.
+Every seed kept its code, and the offset after trim moved by at most 0.58 mV at ff_hot (seed 18)
+and 0.26 mV at ss_cold (seed 5), to at most 0.84 mV and 0.59 mV against 1.2 mV, with the found
+code's trip point up to 0.87 and 0.75 of a step. At ss_cold the reach measured at the raised level
+fell to 23.3 mV on 11 of 20 seeds. A challenge of weight 16 at ff_hot therefore keeps the offset
+limit with 0.36 mV to spare, but not the half step that the centring aims at.
 
 The tie's share of a 3-sigma all-selected differential was recorded with ``make tie`` (run V): 36 mV
 across the trim testbench's 30 kOhm stand-ins drives the tie current of 18 mV across the arrays'
@@ -684,11 +696,15 @@ after the same wait (run WT2), which is not traced and stays open. The spread of
 
 The analog supply power is taken from VDDA's average current over eight cycles, with the core
 clocked at 12.5 MHz through its clock gate, the gate enabled so that the comparator fires every
-cycle as in a vote, code 32 and every second cell selected (benches/power.sp). Every block hangs on
-its own ammeter, and VDDA carries the reference current too. The idle figure is taken after the gate
-has closed, as between requests. The controller runs from VDDD and is not included. The table below
-gives the power of run PB in uW at the corner voltages and temperatures. The limit of 40 uW applies
-at tt, where run D2 gave the same 39.7 uW.
+cycle as in a vote, code 32 and every second cell selected (benches/power.py). Every block hangs on
+its own ammeter, and VDDA carries the reference current too. The clock gate is the kit's layout of
+sky130_fd_sc_hd__dlclkp_1 as Magic extracts it in the testbench's run folder, with junction areas
+and its own capacitance, and the gated clock and the comparator's outputs carry the wire loads of
+tk_core (2 fF each), since all three swing from VDDA every cycle. The other testbenches take the
+gate from the kit's netlist. The idle figure is taken after the gate has closed, as between
+requests. The controller runs from VDDD and is not included. The table below gives the power of run
+PW in uW at the corner voltages and temperatures. The limit of 40 uW applies at tt, where run CB
+gave the same figure.
 
 .. list-table::
    :header-rows: 1
@@ -707,42 +723,43 @@ at tt, where run D2 gave the same 39.7 uW.
      - 1.62
      - 1.98
    * - Trim DAC
-     - 5.65
-     - 4.68
-     - 7.33
+     - 4.97
+     - 4.15
+     - 6.44
    * - Input multiplexer and tie
      - 0.00
      - 0.00
      - 0.00
    * - Comparator, firing every cycle
-     - 21.84
-     - 17.79
-     - 26.91
+     - 21.91
+     - 17.85
+     - 26.98
    * - Comparator clock gate
-     - 1.77
-     - 1.37
-     - 2.27
+     - 2.10
+     - 1.66
+     - 2.66
    * - Latch
+     - 0.002
      - 0.001
-     - 0.001
-     - 0.083
+     - 0.084
    * - Total, firing every cycle
-     - 39.71
-     - 33.23
-     - 48.09
+     - 39.42
+     - 33.05
+     - 47.67
    * - Total, clock gated off
-     - 16.23
-     - 14.19
-     - 19.14
+     - 15.73
+     - 13.79
+     - 18.47
 
-The comparator takes 55 % of the power at tt while it fires, and the arrays 22 %. The octet input
-pair and its larger integrating capacitors draw about twice the comparator power of the release
-before, which leaves 0.3 uW of margin at tt. With the clock gated off the comparator draws next to
-nothing. A recalibration fires it on 84 of its 208 cycles and a heavy request on all 16 of its
-cycles, so over a calibration followed by requests the average lies between the two totals. The
-bias draws no current of its own from VDDA, and its row is the reference current. The clock gate
-runs from VDDA beside the comparator. At ff_hot the figure firing every cycle is 48.1 uW, which the
-specification does not bound.
+The comparator takes 56 % of the power at tt while it fires, and the arrays 22 %. Counted with its
+junctions and wiring, the clock gate draws 2.10 uW against 1.77 uW from its plain netlist, and the
+DAC's reference divider (3 MOhm units) and sink amplifier bias (two units) draw 0.69 uW less than on
+the release before, which leaves 0.58 uW of margin at tt. With the clock gated off the comparator
+draws next to nothing. A recalibration fires it on 84 of its 208 cycles and a heavy request on all
+16 of its cycles, so over a calibration followed by requests the average lies between the two
+totals. The bias draws no current of its own from VDDA, and its row is the reference current. The
+clock gate runs from VDDA beside the comparator. At ff_hot the figure firing every cycle is 47.7 uW,
+which the specification does not bound.
 
 9. Whole macro
 ==============
@@ -750,7 +767,7 @@ specification does not bound.
 The whole macro runs at transistor level in ngspice with the controller in d_cosim (benches/top/
 top.py): it calibrates, then answers eight challenges with voting, a one-bit challenge first and an
 all-zero request fourth, on mismatch seeds 1 and 2 at each corner and at 1.8 V and 27 C on the same
-seeds. The results of run D2, the same as those of run D, are given in the table
+seeds. The results of run CB are given in the table
 below. A model miss is a bit at tt that differs
 from the model where the model's margin exceeds 3 mV, and a flipped bit one that differs from the
 seed's own bit at 1.8 V and 27 C where the margin exceeds 3 mV. Every all-zero request was refused
@@ -817,9 +834,57 @@ with ERR, and the two seeds' responses differ at every corner.
      - 0
      - 3
 
-The comparator fires on 251 of the transient's 428 cycles: 84 in calibration, 71 for the one-bit
-request and 16 for each of six heavy requests. The longest step inside a decision window was 18.7 ps
-at tt and ff_hot against the 20 ps cap and 37.7 ps at ss_cold against 40 ps.
+After the eight challenges the testbench answers eight near-margin challenges on each seed, the
+first eight words of a fixed random stream whose model margin lies between 3 mV and 4.5 mV, with the
+same sign, at the point and at 1.8 V and 27 C, and it reads each word's settled differential from an
+operating point of the idle core. The table below gives their flipped bits and model misses, which
+the rows ``function_near_margin`` and ``function_near_margin_model`` hold to zero at every corner,
+and the largest shift of the differential read before the fourth counted fire from the settled one.
+Both rows stand on the pending list (section 12).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 20 20 36
+
+   * - Corner
+     - Seed
+     - Flipped bits
+     - Model misses
+     - Largest shift, clocked less settled, in magnitude
+   * - tt
+     - 1
+     - 0
+     - 0
+     - 2.07 mV
+   * - tt
+     - 2
+     - 0
+     - 0
+     - 4.02 mV
+   * - ss_cold
+     - 1
+     - 0
+     - 0
+     - 1.55 mV
+   * - ss_cold
+     - 2
+     - 0
+     - 0
+     - 2.63 mV
+   * - ff_hot
+     - 1
+     - 0
+     - 0
+     - 2.83 mV
+   * - ff_hot
+     - 2
+     - 1
+     - 0
+     - 5.43 mV
+
+The comparator fires on 379 of the transient's 580 cycles: 84 in calibration, 71 for the one-bit
+request and 16 for each of six heavy and eight near-margin requests. The longest step inside a decision window was 18.7 ps
+at tt and ff_hot against the 20 ps cap and 37.6 ps at ss_cold against 40 ps.
 
 10. Controller timing
 =====================
@@ -918,6 +983,12 @@ prints, and none is a locked row.
    * - Trim centring
      - The found code's trip point reached 0.651 of a step at ss_cold on seed 8 of 20 against the
        0.65 aimed (run W).
+   * - Near-margin challenges
+     - On eight challenges a seed with 3 mV to 4.5 mV of model margin, one bit flipped at ff_hot on
+       seed 2 (run NB, and again in run CB, section 9), because each array rectifies the comparator's
+       reset kick by its own selected cells. Input switches gated by the comparator clock remove the
+       shift but raised the trim step past 1.0 mV at ss_cold, and three attempts are recorded in the
+       note on the clocked array differential moved by the kick.
    * - Weight levels
      - The clocked array level at weights 30 and 16 sits up to 45.6 mV above the calibration's at
        ff_hot and 14.0 mV at ss_cold, against 1 mV (section 7.1, run WN). Three attempts, made on the
@@ -929,20 +1000,30 @@ prints, and none is a locked row.
        0.70 mV to 0.74 mV at ss_cold on seed 1 in the weight-trips testbench (run WT2). The cause
        is not traced.
    * - Sign-off time
-     - Run D2 took 48.2 minutes and 349 CPU-minutes with nothing else running, against the limit of
-       45 and the aim of 30, down from 103.5 minutes in run O (note on sign-off run time), where the
-       attempts are recorded.
+     - Run CB took 81.2 minutes against the limit of 45 and the aim of 30, with the near-margin
+       challenges that lengthen the whole-macro transients by a third, and run D2 48.2 minutes
+       without them (note on sign-off run time, where the attempts are recorded).
 
-This release changed the comparator (an octet input pair, a half-size trim pair, larger integrating
-capacitors), the DAC (the ratio-set step) and the heavy request's wait (9 fired cycles). The trim
-figures of sections 5 and 7 come from run W, and the noise, the power at tt, the bit-error rate, the
-whole-macro figures and the controller's timing from run D2. The power by block and at every corner
-(run PB), the weight levels (run WN) and the settling (run SN) are of this release. The whole-macro
-time-step record (run X2) and the common-mode record (run CM2) are of this release too. The tie,
-held-code, trim-testbench time-step and trim-curve records (runs V, Z, X and Y) were made on the
-comparator and DAC of the release before and have not been run again. The figures of this datasheet come from the
-runs below.
+This release adds the near-margin challenges to the whole-macro testbench, simulates the clock gate
+from its extracted layout with wire loads on the nets that swing from VDDA in the power testbench,
+and lowers the trim DAC's reference divider and amplifier bias current. The trim figures of sections
+5 and 7, the noise, the power at tt, the bit-error rate, the model agreement, the whole-macro figures
+and the controller's timing come from run CB, and the power at every corner from run PW. The weight
+levels (run WN), the settling (run SN), the whole-macro time-step record (run X2) and the common-mode
+record (run CM2) were made on the release before, whose input path and comparator are those of this
+release. The tie, held-code, trim-testbench time-step and trim-curve records (runs V, Z, X and Y)
+were made on the comparator and DAC of an earlier release and have not been run again. The figures
+of this datasheet come from the runs below.
 
+- CB: ``.ci/run`` on a clean clone of commit bc602af with an empty HOME, 26 December 2026, with the
+  power corner record beside it for its first minutes: SIGNOFF OPEN for trait_key, with every
+  row met but the near-margin flipped bits, which are on the pending list, and SIGNOFF PASS for tk_comparator,
+  81.2 minutes on 8 cores.
+- PW: ``make power-corners`` on commit bc602af, 26 December 2026, beside run CB.
+- PH: the power testbench of this release on the tree of commit eb1d616, 26 December 2026.
+- NB: the whole-macro testbench with the near-margin challenges on the tree of commit eb1d616 at
+  ff_hot, 26 December 2026. Runs P0, P1, V1, H2, S1, RC and M1, the attempts on the near-margin
+  fault, are described in the note on the clocked array differential moved by the kick.
 - D2: ``.ci/run`` on a clean clone of commit 8f11443 with ../shared beside it and an empty HOME,
   25 December 2026, with nothing else running: SIGNOFF PASS for tk_comparator and for trait_key
   with every row met, 48.2 minutes on 8 cores.

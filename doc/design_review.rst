@@ -755,3 +755,29 @@ after START, the light request unchanged at 71), its reset paths, the controller
 the resistive BUSY driver (an undefined bridge output sits at VDD/2 and fails the check), and every
 testbench that reads the timing from the controller.
 
+
+9. Findings in verification
+===========================
+
+The faults below were found by testbenches after the heavy-wait release, not by a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R75
+     - Each array rectified the reset kick by its own cells, so a near-margin bit flipped at ff_hot.
+     - serious
+     - Open. Clock-gated input switches fixed it but raised the trim step past 1.0 mV.
+     - ``function_near_margin`` rows; run NB.
+   * - R76
+     - The power testbench left out the clock gate's junctions and the wire on nets swinging from
+       VDDA: 40.11 uW, not 39.71 uW.
+     - moderate
+     - Gate extracted, wire loads in tk_core, less DAC bias current.
+     - ``power`` row; run PH.

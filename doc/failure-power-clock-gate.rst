@@ -21,36 +21,32 @@ the loads that cost power. Its 39.71 uW left 0.3 uW of margin.
 
 The power testbench (benches/power.py) now extracts the gate from the kit's layout with Magic in
 its run folder, with junction areas and its own parasitic capacitance, and takes the wire loads of
-tk_core: 4 fF on the gated clock (2 fF to the comparator and 2 fF on to the two input switches) and
-2 fF on each comparator output. The table below gives the power at tt in uW.
+tk_core: 2 fF on the gated clock, as tk_inmux carries for each comparator input, and 2 fF on each
+comparator output. The table below gives the power at tt in uW.
 
 .. list-table::
    :header-rows: 1
    :widths: 52 16 16 16
 
-   * - Tree and testbench
+   * - Testbench and circuit
      - Total
      - Trim DAC
      - Clock gate
-   * - Release before, gate from its plain netlist, no wire loads (run D2)
+   * - Gate from its plain netlist, no wire loads, release before (run D2)
      - 39.71
      - 5.65
      - 1.77
-   * - Release before, extracted gate and wire loads (run PH)
+   * - Extracted gate and wire loads, release before (run PH)
      - 40.11
      - 5.65
      - 2.10
-   * - Gated input switches, extracted gate, no wire loads (run PC0)
-     - 39.68
-     - 5.65
-     - 2.07
-   * - Gated input switches, extracted gate and wire loads (run PC1)
-     - 39.93
-     - 5.65
-     - 2.23
+   * - Extracted gate and wire loads, this release (run PW)
+     - 39.42
+     - 4.97
+     - 2.10
 
-On the release before, the testbench with the gate and its wiring counted reads 40.11 uW. Each
-femtofarad on the gated clock costs about 0.03 uW.
+With the gate and its wiring counted, the release before reads 40.11 uW. Each femtofarad on the
+gated clock costs about 0.03 uW.
 
 3. Fix
 ======
@@ -58,9 +54,12 @@ femtofarad on the gated clock costs about 0.03 uW.
 The trim DAC spends less. Its quarter-VDDA reference divider takes units of 3000 um in place of
 1000 um, which cuts its current to about 0.15 uA at tt, and the sink amplifier's bias branch takes
 two units of the cells' cascode and tail in place of four, with two copies of its pfet diode setting
-the amplifier's tail, so the tail current stays at about 160 nA. The attempts are listed below, at
-tt, with the loop's phase margin at ff_hot and the string's power-up settling to 1 % at ss_cold after
-a 0.2 us supply ramp.
+the amplifier's tail, so the tail current stays at about 160 nA. The attempts are listed below, with the
+power at tt, the loop's phase margin at ff_hot and the string's power-up settling to 1 % at ss_cold
+after a 0.2 us supply ramp. They were made on a tree whose input switches were gated by the
+comparator clock and whose gated clock carried 4 fF (run PC1, note on the clocked array differential
+moved by the kick), whose total sat 0.18 uW below that of this release's circuit. Both changes
+together saved 0.69 uW on that tree and on this release's (runs PH and PW).
 
 .. list-table::
    :header-rows: 1
@@ -115,19 +114,19 @@ a 0.2 us supply ramp.
 The longer divider lets the reference follow the amplifier's tail through the input device's gate
 capacitance, which costs 6 degrees of phase margin and 0.9 us of power-up settling, both inside
 their limits (60 degrees, and the 15 us reset hold of the datasheet's section 4.1). Every figure of
-the DAC testbench was unchanged at every corner. With the longer sink units that the gated input
-switches brought (note on the clocked array differential moved by the kick), the power at tt is the
-figure of the datasheet's section 8.
+the DAC testbench was unchanged at every corner, and the trim testbench gave the same step and reach
+on two seeds at ss_cold and ff_hot. With both changes the power at tt is 39.42 uW (run PW).
 
 4. Runs
 =======
 
-- Run PH: the power testbench of this release on the tree of the release before (commit eb1d616),
-  with 2 fF on the gated clock, since that tree's clock reaches the comparator alone, 26 December
-  2026.
-- Runs PC0 and PC1: ``signoff sim signoff/trait_key.toml power --corner tt`` on the tree with the
-  gated input switches and the unchanged DAC, with the wire loads of tk_core set to zero (PC0) and
-  as drawn (PC1), 26 December 2026.
+- Run PH: the power testbench of this release on the tree of commit eb1d616, the release before,
+  26 December 2026.
+- Run PC1: ``signoff sim signoff/trait_key.toml power --corner tt`` on a tree with the gated input
+  switches and the DAC of the release before, 26 December 2026.
 - The attempts: the same testbench at tt, the ``dac`` and ``dacloop`` testbenches at each corner,
-  and a transient of the DAC and bias from a 0.2 us ramp of VDDA and IREF, on copies of the tree of
-  run PC1 with each change, 26 December 2026.
+  a transient of the DAC and bias from a 0.2 us ramp of VDDA and IREF, and the trim testbench on
+  seeds 1 and 2 at ss_cold and ff_hot, on copies of the tree of run PC1 with each change, 26 December
+  2026.
+- Run PW: ``signoff sim signoff/trait_key.toml power --corner tt,ss_cold,ff_hot`` on commit bc602af,
+  26 December 2026, beside the CI run of that commit.

@@ -281,30 +281,14 @@ overshoots further after a select change (+9.5 mV against +5.6 mV one cycle afte
 ff_hot). From every cell to the weight-16 challenge of seed 1, the level four cycles after the change
 was 0.52 mV off its final value at ff_hot and 0.13 mV at ss_cold, against 0.17 mV and 0.03 mV with
 always-on switches. The held inputs also add about 0.13 mV rms of sampled thermal noise at 27 C.
-The netlist was therefore not adopted on that release.
+The netlist was therefore not adopted, and this release still has the always-on switches.
 
-The gated switches were adopted later, when the kick was found to move the clocked differential
-between the arrays as well as their common level (note on the clocked array differential moved by
-the kick). The table below gives the weights testbench with them (run WG, seeds 1 and 2, with the 9
-fires of a heavy request before the counted window), in mV. The clocked level of every weight lies
-within 0.8 mV of its unclocked operating point, and what is left is the selected cells' mismatch.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 28 28 28
-
-   * - Corner
-     - Weight 60 (mV)
-     - Weight 30 (mV)
-     - Weight 16 (mV)
-   * - ff_hot
-     - +0.14 to +0.18
-     - +2.01 to +7.63
-     - -0.16 to +1.62
-   * - ss_cold
-     - -0.02 to +0.06
-     - +1.97 to +7.70
-     - +0.22 to +2.06
+The same switches were tried again on the octet input pair (note on the clocked array differential
+moved by the kick). Run WG gave the weights testbench with them, seeds 1 and 2, with the 9 fires of
+a heavy request before the counted window, in mV: at ff_hot +0.14 to +0.18 at weight 60, +2.01 to
++7.63 at weight 30 and -0.16 to +1.62 at weight 16, and at ss_cold -0.02 to +0.06, +1.97 to +7.70 and
++0.22 to +2.06. Every clocked level lay within 0.8 mV of its unclocked operating point, so what was
+left is the selected cells' mismatch. They were set aside again for the trim step that they raised.
 
 5. What the gap costs, and what is open
 =======================================
@@ -351,5 +335,5 @@ off the final level). The node decays by a factor of about 0.67 a cycle and need
   through ``signoff sim`` with that netlist in place.
 - Run T3: the trim testbench at ss_cold, seeds 1 and 2, with the gated-switch netlist, and its decks
   bisected again at the shifted common levels.
-- Run WG: ``make weights`` with the input switches gated by the comparator clock, on the tree that
-  adopted them, 26 December 2026, beside other simulations.
+- Run WG: ``make weights`` with the input switches gated by the comparator clock on the octet input
+  pair, 26 December 2026, beside other simulations.

@@ -177,6 +177,22 @@ the 8 cores), and the model's last runs, the controller's flow and the planted f
 The CPU over 8 cores alone is 41.6 minutes, so the run can meet 45 minutes only with little
 left idle.
 
+1.3 Run CB
+----------
+
+Run CB, the CI run of this release, took 81.2 minutes of wall time and 589 CPU-minutes
+(scripts/cpu_census.py, started with the run's Python tests, which it does not count). The whole-macro testbench now answers
+eight near-margin challenges after its eight challenges, which lengthens each transient from 428 to
+580 cycles and adds 56 capped decisions, and it runs the characterisation and an operating point
+of each near-margin word at 1.8 V and 27 C as well. Its ten transients took 331.6 CPU-minutes
+against 159.8 in run D2. The power testbench now extracts the clock gate with Magic before its
+transient, which takes about half a second. It took 146.6 CPU-seconds at tt in run CB, and side by
+side with the deck that it replaces it took 0.93 of that deck's CPU (110.9 s against 119.0 s). The
+CPU of every testbench in run CB is about a third above run D2's (trim 108.0 against 79.7 and model
+104.6 against 79.8 CPU-minutes, on decks that changed only in the DAC), so this machine ran slower than in run D2 or was
+more loaded. The run misses the limit of 45 minutes
+by more than run D2 did, and the item stays on the pending list.
+
 2. What was cut
 ===============
 
@@ -403,6 +419,10 @@ truncation error), and a clock with no breakpoints, on which the step went over 
 
 5. Runs
 =======
+
+- Run CB: ``.ci/run`` on a clean clone of commit bc602af with an empty HOME, 26 December 2026, with
+  scripts/cpu_census.py beside it and the power testbench's corner record running beside it for its
+  first 8 minutes.
 
 - Run D2: ``.ci/run`` on a clean clone of commit 8f11443 with ../shared beside it and an empty HOME,
   25 December 2026, with scripts/cpu_census.py beside it and nothing else running: SIGNOFF PASS for

@@ -47,12 +47,12 @@ of a finer step. The testbenches stand as follows.
      - Time step across decisions
    * - benches/top/top.py
      - Configuration tolerance. Step held under 20 ps over 2.5 ns at the tt and ff processes, and
-       under 40 ps over 4.5 ns at the ss process, by the step limiter at each of the 105 counted
-       decisions (48 search fires, 8 centring fires and 7 votes for each of 7 challenges), and
+       under 40 ps over 4.5 ns at the ss process, by the step limiter at each of the 161 counted
+       decisions (48 search fires, 8 centring fires and 7 votes for each of 15 challenges), and
        measured after the transient. KLU solver, xtrtol 7 and device bypass
    * - benches/top/timestep.py
      - The record of section 3
-   * - benches/power.sp
+   * - benches/power.py
      - Configuration tolerance, maximum step 5 ns. No decision is judged, only the mean supply
        current
    * - benches/ctrl_smoke.sp

@@ -41,13 +41,10 @@ that draws about 40 nA, with a pfet challenge switch to the array output. The ne
 the entropy source. A challenge connects the selected cells of both arrays, and each output
 settles where the selected diodes together carry the selected tails' current.
 
-The input multiplexer (tk_inmux) takes INP from OUTA and INN from OUTB in every mode, through
-low-threshold pfet switches that the comparator's clock opens while it is high. Each input then holds
-its sample on the comparator's 200 fF through the decision and the reset edge, and the kick of each
-fire stays off the subthreshold array nodes, which would rectify it by their own selected cells.
-For calibration it closes a low-threshold tie of about 112 Ohm at ss_cold between OUTA and OUTB, so
-the comparator sees zero while each input keeps its own array's load and common mode, and the offset
-trimmed is the one met in operation. The comparator's clock passes through a clock-gating cell of the kit,
+The input multiplexer (tk_inmux) keeps INP on OUTA and INN on OUTB in every mode. For calibration
+it closes a low-threshold tie of about 112 Ohm at ss_cold between OUTA and OUTB, so the comparator
+sees zero while each input keeps its own array's load, kick and common mode, and the offset trimmed
+is the one met in operation. The comparator's clock passes through a clock-gating cell of the kit,
 which the controller opens for the counted fires, for 4 warm-up fires before each counted window of
 calibration and for the whole wait of a request (9 cycles with 8 or more set bits, 64 with fewer),
 so the comparator does not fire while the macro idles.
@@ -76,52 +73,65 @@ must be recalibrated after the supply or the temperature has moved.
 ## 3. Results
 
 The table below gives the worst case of each row over its corners and mismatch seeds, with the
-source of each figure (schematic, extracted layout or model). Every figure comes from run D2, a CI
-run of this release: `.ci/run` on a clean clone of commit 8f11443 with an empty HOME, 25 December
-2026, which gave SIGNOFF PASS for tk_comparator and for trait_key with every row met. Run D, on the
-commit before, gave the same figure for every row. The trim testbench's figures are also those of run
-W, the same testbench on the same netlists (note on the trim step as a ratio). Every analog block but
-the comparator is simulated from its schematic with junction areas and estimated wire loads, and the
-comparator from its capacitance-only extraction wherever the source says extracted. The datasheet
-gives each figure at every corner.
+source of each figure (schematic, extracted layout or model). Every figure comes from run CB, the CI
+run of this release: `.ci/run` on a clean clone of commit bc602af with an empty HOME, 26 December
+2026, which gave SIGNOFF PASS for tk_comparator and SIGNOFF OPEN for trait_key, with every row
+met but the near-margin flipped bits, which stand on the pending list. Every analog block but the
+comparator is simulated from its schematic with junction areas and estimated wire loads, and the
+comparator from its capacitance-only extraction wherever the source says extracted. The comparator's
+clock-gating cell is the kit's: the power testbench simulates it as Magic extracts the kit's layout,
+with junction areas and its own capacitance, and the other testbenches take the kit's netlist of it.
+The datasheet gives each figure at every corner.
 
 | Row                                  | Limit          | Worst      | Where                     | Source     |
 |--------------------------------------|----------------|------------|---------------------------|------------|
 | Comparator offset after trim         | at most 1.2 mV | 0.513 mV   | ss_cold, seed 8 of 20     | extracted  |
 | Trim step over the codes in use      | at most 1.0 mV | 0.975 mV   | ff_hot, seed 10 of 20     | extracted  |
-| Trim reach either side of raw offset | at least 24 mV | 24.19 mV   | ss_cold, seed 18 of 20    | extracted  |
-| DAC sink loop phase margin           | at least 60 deg| 76.2 deg   | ff_hot                    | schematic  |
-| Comparator raw offset sigma          | at most 6 mV   | 4.98 mV    | ff_hot, 20 seeds          | extracted  |
-| Comparator noise, from .noise        | at most 0.7 mV | 0.347 mV   | ff_hot                    | extracted  |
+| Trim reach either side of raw offset | at least 24 mV | 24.01 mV   | ss_cold, seed 18 of 20    | extracted  |
+| DAC sink loop phase margin           | at least 60 deg| 70.5 deg     | ff_hot                    | schematic  |
+| Comparator raw offset sigma          | at most 6 mV   | 4.97 mV    | ff_hot, 20 seeds          | extracted  |
+| Comparator noise, from .noise        | at most 0.7 mV | 0.347 mV  | ff_hot                    | extracted  |
 | Comparator core decisions            | 0              | 0          | every corner              | extracted  |
 | Latch decision errors (project row)  | 0              | 0          | every corner              | extracted  |
-| Analog supply power                  | at most 40 uW  | 39.7 uW    | tt                        | extracted  |
-| Array spread sigma, 40 seeds         | at least 4 mV  | 5.60 mV    | ff_hot                    | schematic  |
-| Whole macro, model misses            | 0              | 0          | tt, seeds 1 and 2         | extracted  |
-| Whole macro, flipped bits            | 0              | 0          | every corner, 2 seeds     | extracted  |
-| Whole macro, challenges answered     | at least 8     | 8          | every corner, 2 seeds     | extracted  |
-| Whole macro, seeds differ (sigma)    | at least 0.5   | 10.6       | ss_cold                   | extracted  |
-| Model against transistors, rms       | at most 1.0 mV | 0.554 mV   | ff_hot, seed 2            | model      |
-| Bit-error rate over supply and temp. | at most 15 %   | 5.57 %     | tt, 1.98 V, 70 C, seed 2  | model      |
-| Inter-die distance                   | 0.45 to 0.55   | 0.485      | tt                        | model      |
+| Analog supply power                  | at most 40 uW  | 39.4 uW  | tt                        | extracted  |
+| Array spread sigma, 40 seeds         | at least 4 mV  | 5.60 mV | ff_hot                    | schematic  |
+| Whole macro, model misses            | 0              | 0     | tt, seeds 1 and 2         | extracted  |
+| Whole macro, flipped bits            | 0              | 0     | every corner, 2 seeds     | extracted  |
+| Whole macro, challenges answered     | at least 8     | 8    | every corner, 2 seeds     | extracted  |
+| Whole macro, seeds differ (sigma)    | at least 0.5   | 10.6     | ss_cold                   | extracted  |
+| Near-margin challenges, flipped bits (not met) | 0    | 1    | ff_hot, seed 2            | extracted  |
+| Near-margin challenges, model misses | 0              | 0    | every corner, 2 seeds                  | extracted  |
+| Model against transistors, settled array output, comparator idle, rms | at most 1.0 mV | 0.554 mV | ff_hot, seed 2 | model |
+| Bit-error rate, freshly calibrated, over supply and temp. | at most 15 % | 6.64 % | ss_cold, 1.98 V, 70 C, seed 2 | model |
+| Inter-die distance                   | 0.45 to 0.55   | 0.486     | tt                        | model      |
 | Controller bench and reset test      | 0 errors       | 0          |                           | RTL        |
-| Controller flow, setup and hold slack| at least 0     | 12.439 ns, 0.092 ns | slow, fast       | flow       |
+| Controller flow, setup and hold slack| at least 0     | 12.439 ns, 0.092 ns  | slow, fast                | flow       |
 
 The bit-error rate is that of a fresh calibration after every reset, with the comparator's raw
 offset, trim step and noise simulated at the same corner, seed, supply and temperature. The rate with
-the code found at 1.8 V and 27 C held gates nothing; `make held` gave at worst 14.4 % on the
-release before, at ff_hot, 1.98 V and 70 C, so the macro is recalibrated after the supply or the temperature
-moves (datasheet, section 6); that figure is of run L, before this release's comparator. The found
-code's trip point in operation lies within 0.515 of a step at tt, 0.651 at ss_cold and 0.514 at
-ff_hot over the 20 seeds of each corner in runs W and D2.
+the code found at 1.8 V and 27 C held gates nothing; `make held` gave at worst 14.4 % at ff_hot,
+1.98 V and 70 C on an earlier release (run L), so the macro is recalibrated after the supply or the
+temperature moves (datasheet, section 6). The model agreement compares the model with the arrays'
+settled differential, with the comparator idle. While the comparator fires, the differential at its
+inputs moves from that value by the kick that each array rectifies (section 3.1). The found code's
+trip point in operation lies within 0.508 of a step at tt, 0.651 at ss_cold and 0.514 at ff_hot over
+the 20 seeds of each corner. The reach at ss_cold is 0.0125 mV above its limit on seed 18, against
+24.19 mV on the release before; the DAC's lower bias current moved it.
 
 ### 3.1 Whole macro
 
 The whole macro calibrates and answers the eight challenges of the top testbench, a one-bit
-challenge first and an all-zero request fourth, on mismatch seeds 1 and 2 at each corner. In run D2
+challenge first and an all-zero request fourth, on mismatch seeds 1 and 2 at each corner. In run CB
 every bit whose model margin exceeds 3 mV matched the model at tt and its own seed's bit at 1.8 V and
 27 C at every corner, the all-zero request was refused with ERR, and every calibration, centring step
 included, ended on a code from 23 to 33, none at a rail.
+
+After them the testbench answers eight near-margin challenges on each seed, the first eight words of
+a fixed random stream whose model margin lies between 3 mV and 4.5 mV, with the same sign, at the
+point and at 1.8 V and 27 C. There the comparator's reset kick, which each array rectifies by its own
+selected cells, moves the differential at the comparator by up to 5.43 mV from the settled one,
+and 1 of the 48 near-margin bits flipped (ff_hot, seed 2), with no model miss (datasheet, sections 6 and
+9).
 
 ### 3.2 Open items
 
@@ -134,7 +144,8 @@ CI prints, and none is a locked row.
 | light-challenges | weights 8 to 30 trip within 0.26 mV of weight 60 at ss_cold on two seeds (run WT3), but weight 1 moves 0.73 mV on seed 1; weights 2 and 4 and ff_hot were not run |
 | trim-centring    | the found code's trip point reached 0.651 of a step at ss_cold on one seed of 20 against 0.65 |
 | heavy-settling   | with the 9-cycle wait an 8-bit request's drift over its vote fell to 0.05 mV to 0.06 mV in the settling record, but another 8-bit word drifted by 0.70 mV to 0.74 mV at ss_cold on seed 1 in the weight-trips testbench, not yet traced |
-| signoff-time     | CI took 48.2 minutes and 349 CPU-minutes in run D2 with nothing else running, against the limit of 45 and the aim of 30 (103.5 minutes in run O before this release's testbench cuts) |
+| signoff-time     | CI took 81.2 minutes in run CB, against the limit of 45 and the aim of 30, with the near-margin challenges that lengthen the whole-macro transients by a third (48.2 minutes in run D2 without them) |
+| near-margin      | on challenges with 3 mV to 4.5 mV of model margin, 1 of 48 bits flipped in run CB (ff_hot seed 2); input switches opened by the comparator clock keep the kick off the arrays but raised the trim step past 1.0 mV at ss_cold, after three attempts |
 | weight-levels    | the clocked array level at weights 30 and 16 sits up to 45.6 mV above the calibration's at ff_hot against 1 mV (run WN), after three attempts on the release before |
 
 ## 4. Verification
@@ -172,7 +183,10 @@ decisions), and on the release before (run X) every search, centring and compara
 trim testbenches was the same; seven bisections of three of the four trim seeds ended within two resolution steps
 of the finer run's trips, one of them after a trial that parted 0.76 mV from its trip, which was not
 traced (note on the time step of the trim and comparator testbenches). The bias and the DAC write their parallel copies of the unit cell's devices as one
-instance each with m and mult, which a test checks against separate copies. Run D2, `.ci/run` on a clean clone of commit 8f11443 with an
+instance each with m and mult, which a test checks against separate copies. Run CB, `.ci/run` on
+a clean clone of commit bc602af with an empty HOME, 26 December 2026, took 81.2 minutes of wall
+time and 589 CPU-minutes, with the whole-macro testbench's eight near-margin challenges a seed,
+which lengthen each of its transients from 428 to 580 cycles. Run D2, `.ci/run` on a clean clone of commit 8f11443 with an
 empty HOME and nothing else running on this machine's 8 cores, 25 December 2026, took 48.2 minutes
 of wall time and 349 CPU-minutes, against 103.5 minutes and 462 CPU-minutes for run O, the CI run
 of the octet comparator, and 52.0 minutes for run L before it. Run D, one commit earlier, took 47.6
@@ -181,7 +195,7 @@ reaches the kit's clock buffer with a 0.2 ns edge, and the controller's select l
 flags leave the co-simulation through a buffer's output resistance rather than 78 transistor-level
 buffers, which cut its CPU from 265 CPU-minutes in run O to 151 in run D. One top transient of ss_cold run side by side with the same
 transient of commit f7cbd5c took 0.55 of its CPU time (runs R2), against the aim of 0.6. The note on
-sign-off run time gives each testbench's share and each measure with its evidence. Both runs still
+sign-off run time gives each testbench's share and each measure with its evidence. All three runs
 miss the limit of 45 minutes and the specification's aim of 30, and the item stands on the pending
 list.
 
