@@ -840,7 +840,7 @@ same sign, at the point and at 1.8 V and 27 C, and it reads each word's settled 
 operating point of the idle core. The table below gives their flipped bits and model misses, which
 the rows ``function_near_margin`` and ``function_near_margin_model`` hold to zero at every corner,
 and the largest shift of the differential read before the fourth counted fire from the settled one.
-Both rows stand on the pending list (section 12).
+The flipped-bits row stands on the pending list (section 12), and the model-miss row is met.
 
 .. list-table::
    :header-rows: 1

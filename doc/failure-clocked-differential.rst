@@ -68,7 +68,7 @@ challenge and the corner. Calibration closes the tie between OUTA and OUTB and c
 3. Attempts
 ===========
 
-The fault is not mended in this release, and both near-margin rows stand on the pending list. The
+The fault is not mended in this release, and the near-margin flipped-bits row stands on the pending list. The
 attempts are given below.
 
 The first attempt made the input switches of tk_inmux 0.42/0.35 low-threshold pfets whose gates take

@@ -190,7 +190,42 @@ transient, which takes about half a second. It took 146.6 CPU-seconds at tt in r
 side with the deck that it replaces it took 0.93 of that deck's CPU (110.9 s against 119.0 s). The
 CPU of every testbench in run CB is about a third above run D2's (trim 108.0 against 79.7 and model
 104.6 against 79.8 CPU-minutes, on decks that changed only in the DAC), so this machine ran slower than in run D2 or was
-more loaded. The run misses the limit of 45 minutes
+more loaded. The CPU of each testbench in run CB is given in the table below, from
+scripts/cpu_census.py. The controller's flow runs outside the clone and is not counted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Testbench or check
+     - CPU (min), run CB
+     - Run D2 (min)
+   * - top, 10 transients
+     - 331.6
+     - 159.8
+   * - trim, 60 samples
+     - 108.0
+     - 79.7
+   * - model, 24 runs
+     - 104.6
+     - 79.8
+   * - comparator
+     - 14.9
+     - 8.3
+   * - planted faults
+     - 8.3
+     - 6.3
+   * - spread 4.9, agree 4.5, hd 4.0, power 2.4, noise 1.0, logic 0.8, DAC loop 0.1
+     - 17.7
+     - 12.2
+   * - tk_comparator
+     - 3.5
+     - 2.8
+   * - Total counted
+     - 588.7
+     - 349
+
+The run misses the limit of 45 minutes
 by more than run D2 did, and the item stays on the pending list.
 
 2. What was cut
