@@ -177,7 +177,7 @@ def deck(header, netlist, gate, loads):
 
 * bias, switches, DAC, comparator and latch
 Xbias  vdda_bias  0 iref vb vc  tk_bias
-Xmux   vdda_inmux 0 outa outb cal caln inp inn  tk_inmux
+Xmux   vdda_inmux 0 outa outb cal caln clkc inp inn  tk_inmux
 Xdac   vdda_dac   0 vb vc d0 d1 d2 d3 d4 d5 d0 d1 d2 d3 d4 d5 trimp trimn  tk_dac
 Xcmp   vdda_comparator 0 clkc inp inn trimp trimn outp_n outn_n  tk_comparator
 Xlat   vdda_latch 0 outp_n outn_n q qn  tk_latch

@@ -100,7 +100,7 @@ Vcal   calin   0  0
 Vcaln  calnin  0  {vdd}
 Xdcal  calin  0 0 vddd vddd cal   sky130_fd_sc_hd__buf_1
 Xdcaln calnin 0 0 vddd vddd caln  sky130_fd_sc_hd__buf_1
-Xmux   vdda 0 outa outb cal caln inp inn  tk_inmux
+Xmux   vdda 0 outa outb cal caln 0 inp inn  tk_inmux
 Cinp   inp  0  30f
 Cinn   inn  0  30f
 

@@ -32,7 +32,7 @@ Xarrb VDDA VSSA vb vc SELN0 SELN1 SELN2 SELN3 SELN4 SELN5 SELN6 SELN7 SELN8
 Xbias  VDDA VSSA IREF vb vc  tk_bias
 
 * input multiplexer
-Xmux   VDDA VSSA outa outb CAL CALN inp inn  tk_inmux
+Xmux   VDDA VSSA outa outb CAL CALN clkc inp inn  tk_inmux
 
 * trim DAC and comparator
 * The DAC's sink copies the cells' cascode and tail, so it takes the
@@ -51,11 +51,12 @@ Xgate  CLK CLK_EN VSSA VSSA VDDA VDDA clkc  sky130_fd_sc_hd__dlclkp_1
 Xlat   VDDA VSSA outp_n outn_n Q QN  tk_latch
 
 * wire load estimates
-* CLKC runs from the gate to the comparator's clock, about as long as a
-* comparator input's route. The comparator's outputs run to the latch
-* beside it. All three swing from VDDA every cycle, and the power bench
-* reads these values from here.
-Cw1   clkc    VSSA  2f
+* CLKC runs from the gate to the comparator's clock and on to the two
+* input switches, 2 fF a leg, as tk_inmux carries for each comparator
+* input. The comparator's outputs run 2 fF each to the latch beside it.
+* All three nets swing from VDDA every cycle, and the power bench reads
+* these values from here.
+Cw1   clkc    VSSA  4f
 Cw2   outp_n  VSSA  2f
 Cw3   outn_n  VSSA  2f
 .ends tk_core

@@ -1,17 +1,21 @@
 * ------------------------------------------------------------------------
 * tk_inmux.spice  Comparator input switches and calibration tie
 * ------------------------------------------------------------------------
-.subckt tk_inmux VDDA VSSA OUTA OUTB CAL CALN INP INN
+.subckt tk_inmux VDDA VSSA OUTA OUTB CAL CALN CLK INP INN
 
 * input switches
-* Always on, so each comparator input sees its own array through the same
-* switch in calibration and in operation. Every switch is a low-threshold
-* 2/0.35 pfet. At the array's 0.92 V common mode at ss_cold a standard
-* 0.84/0.15 pfet passes with hundreds of kOhm, and the input kick of each
-* fire was rectified into a level shift.
-XMP   INP  VSSA  OUTA  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=2 L=0.35 nf=1
+* Open while the comparator's clock is high, so each input decides on
+* its sample held on the comparator's 200 fF, and the reset edge returns
+* the charge that the rising edge took from the same capacitor. Switches
+* that stayed on passed the reset kick to the arrays, whose nodes relax
+* from an upward step only at their tails' current, so each array kept
+* its own part of the kick and the differential moved by up to 5 mV from
+* its settled value. Low-threshold 2/0.35 pfets pass a 0.92 V node at
+* ss_cold. With 0.42/0.35 switches the trip point's step next to the
+* found code spread further at ss_cold and reached 1.025 mV.
+XMP   INP  CLK   OUTA  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=2 L=0.35 nf=1
 + AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XMN   INN  VSSA  OUTB  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=2 L=0.35 nf=1
+XMN   INN  CLK   OUTB  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=2 L=0.35 nf=1
 + AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
 * cross dummies

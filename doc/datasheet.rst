@@ -221,8 +221,10 @@ The flags are set and cleared as listed below. A reset clears all of them and ra
      - on the next accepted START or RECAL
 
 RESPONSE holds the last voted bit while VALID is high, and both are kept through a recalibration.
-The input multiplexer (tk_inmux) connects INP to OUTA and INN to OUTB in every mode. In
-calibration, CAL high and CALN low close a tie between OUTA and OUTB (a low-threshold 160/0.35 pfet
+The input multiplexer (tk_inmux) connects INP to OUTA and INN to OUTB in every mode, through
+low-threshold 2/0.35 pfets that open while the comparator's clock is high. Each input then decides on
+its sample held on the comparator's 200 fF input capacitor, and the comparator's kick stays on that
+capacitor instead of reaching the arrays. In calibration, CAL high and CALN low close a tie between OUTA and OUTB (a low-threshold 160/0.35 pfet
 beside a 20/0.15 nfet, 112 Ohm at ss_cold and 41 Ohm at tt), so the comparator sees zero while each
 of its inputs keeps its own array's load, kick and common mode. The offset trimmed in calibration is
 then the one met in operation. The two lines change one cycle apart.
@@ -390,10 +392,11 @@ The PUF figures come from the Python model (model/tkmodel), which takes each uni
 current and slope from one-hot runs of the real arrays at the corner and seed, and the comparator's raw
 offset, trim step, residual and noise from the trim and noise testbenches at the same corner, seed,
 supply and temperature. The model agrees with the transistors on the settled array output, with
-the comparator idle, within the figure below. While the comparator fires, as in a request, each array
-rectifies its kick by its own selected cells, and the differential at the comparator's inputs moves
-from the settled value by a shift that depends on the challenge and the corner. The table gives the
-largest shift over the near-margin challenges of the whole-macro testbench beside the agreement.
+the comparator idle, within the figure below. While the comparator fires, as in a request, its input
+switches are open through each evaluation and reset, so its kick stays off the arrays and the
+differential that it decides on stays close to the settled one. The table gives the largest shift
+of the clocked differential from the settled one over the near-margin challenges of the whole-macro
+testbench beside the agreement.
 
 .. list-table::
    :header-rows: 1

@@ -773,8 +773,8 @@ The faults below were found by testbenches after the heavy-wait release, not by 
    * - R75
      - Each array rectified the reset kick by its own cells, so a near-margin bit flipped at ff_hot.
      - serious
-     - Open. Clock-gated input switches fixed it but raised the trim step past 1.0 mV.
-     - ``function_near_margin`` rows; run NB.
+     - Input switches opened by the comparator clock, 2/0.35, so the kick stays on the held inputs.
+     - ``function_near_margin`` rows; runs NB and G6.
    * - R76
      - The power testbench left out the clock gate's junctions and the wire on nets swinging from
        VDDA: 40.11 uW, not 39.71 uW.

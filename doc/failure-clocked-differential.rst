@@ -17,7 +17,7 @@ each seed, the first eight words of a fixed random stream whose model margin lie
 ``function_near_margin`` and ``function_near_margin_model`` hold their flipped bits and model
 misses to zero at every corner.
 
-With input switches that stay on through every fire, as in this release, the testbench at ff_hot
+With input switches that stayed on through every fire, the testbench at ff_hot
 (run NB) gave one flipped bit on seed 2: 0x0ab8f6a4af61aac, with a model margin of
 +3.55 mV (+3.34 mV at 1.8 V and 27 C), answered 1 at ff_hot and 0 at 1.8 V and 27 C, with +1.04 mV
 and +0.86 mV at the comparator. Across the sixteen near-margin words of both seeds, the differential
@@ -27,10 +27,11 @@ model.
 2. Cause
 ========
 
-A transient of the core without the controller (runs P0 and P1: ff_hot, seed 2, code 32, the
+A transient of the core without the controller (runs P0, P1 and P2: ff_hot, seed 2, code 32, the
 clock enabled, each word held for 16 cycles and read 30 ns into the 14th) compared the clocked
 OUTA - OUTB with the settled one of the same word, clock low. The table below gives three of the
-eight words that were used to show the fault on seed 2.
+eight words that were used to show the fault on seed 2, with the input switches always on (P0) and
+opened by the comparator clock at 0.42/0.35 (P1) and at 2/0.35 (P2).
 
 .. list-table::
    :header-rows: 1
@@ -38,109 +39,119 @@ eight words that were used to show the fault on seed 2.
 
    * - Word
      - Settled (mV)
-     - Clocked, switches always on (mV)
-     - Clocked, switches gated (mV)
-     - Shift, gated (mV)
+     - Clocked, always on (mV)
+     - Clocked, gated 0.42/0.35 (mV)
+     - Clocked, gated 2/0.35 (mV)
    * - 0x8fa9f5cccd008ae
      - +3.238
      - +0.012
      - +3.233
-     - -0.005
+     - +3.476
    * - 0x4e59dc5c2a62f31
      - +3.326
      - +1.084
      - +3.305
-     - -0.021
+     - +3.466
    * - 0x6e2957043953e4f
      - +3.555
      - +1.251
      - +3.532
-     - -0.023
+     - +3.701
 
 With always-on switches the clocked differential of the eight words sat 0.64 mV to 3.23 mV below
-the settled one. The comparator's reset edge pushes each array node up through the input pair's gate
+the settled one, and with the gated switches within 0.06 mV (0.42/0.35) and -0.04 mV to +0.24 mV
+(2/0.35) of it. The comparator's reset edge pushes each array node up through the input pair's gate
 charge, and a subthreshold node relaxes from an upward step only through its tails at their fixed
 current (note on the clocked array level moved by the comparator kick). Each node still carries
 part of the step when the next fire starts, and how much depends on its own selected cells'
 current, so the two arrays keep different parts of the kick and the differential moves with the
 challenge and the corner. Calibration closes the tie between OUTA and OUTB and cannot trim it out.
 
-3. Attempts
-===========
+3. Fix
+======
 
-The fault is not mended in this release, and the near-margin flipped-bits row stands on the pending list. The
-attempts are given below.
+The input switches of tk_inmux are low-threshold 2/0.35 pfets whose gates take the comparator's
+gated clock, so they are open while the comparator decides and resets. Each input then decides on
+the sample held on the comparator's 200 fF input capacitor, and the reset edge returns the charge
+that the rising edge took from the same capacitor, so the kick no longer reaches the array nodes.
+The comparator, its layout and the DAC are unchanged, so every seed keeps its dies.
 
-The first attempt made the input switches of tk_inmux 0.42/0.35 low-threshold pfets whose gates take
-the comparator's gated clock, so they are open while the comparator decides and resets. Each input
-then decides on the sample held on its 200 fF capacitor, and the reset edge returns the charge that
-the rising edge took from the same capacitor, so the kick no longer reaches the array nodes. In run
-P1 the clocked differential of each of the eight words lay within 0.06 mV of the settled one, and
-the sign-off run of that tree (run V1) kept every near-margin bit at tt and ff_hot, with shifts of at
-most 0.11 mV against up to 5.5 mV from the model in run NB. The same switches had been tried on the
-release before for the clocked array level (note on the clocked array level moved by the
-comparator kick, section 4).
-
-With the inputs held, however, the rising CLK edge pulls each held gate down through the input
-pair's gate charge by more than it did through always-on switches, so the input pair integrates at
-a lower common mode than the trim pair, whose gates sit on 1 pF. The trim gain measured from the span
-rose by about 6 % at ss_cold, 3.5 % at tt and 1.5 % at ff_hot, and run V1 gave steps next to the
-found code of up to 1.025 mV at ss_cold and 1.0125 mV at ff_hot against the 1.0 mV row, with the
-reach at least 25.67 mV. The two further attempts are listed below with the first.
+The held inputs raise the trim gain, by about 6 % at ss_cold and less at the other corners, which
+lifts the reach at ss_cold, where it was lowest (24.01 mV in run CB, 25.48 mV in run G6 on the same
+20 seeds). The width of the switches sets how far the step next to the found code spreads at
+ss_cold. The table below gives the worst figures of the trim testbench, 20 seeds a corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 27 27
+   :widths: 46 18 18 18
 
-   * - Change
-     - Worst step (mV)
-     - Worst reach (mV)
-   * - Gated switches alone (run V1, 60 seeds)
+   * - Input switches
+     - Step, ss_cold (mV)
+     - Step, ff_hot (mV)
+     - Reach, ss_cold (mV)
+   * - Always on, 2/0.35 (base run T0, run CB at ff_hot)
+     - 0.925
+     - 0.975
+     - 24.01
+   * - Gated, 0.42/0.35 (run G7 at ss_cold, 17 seeds with figures; run V1 at ff_hot)
      - 1.025
-     - 25.67
-   * - With a 200 fF MIM hold capacitor beside each input (run H2, 20 seeds at tt, 4 at ss_cold)
-     - 0.9625
-     - 24.09
-   * - With the DAC's sink and copy resistor units lengthened from 56 um to 58 um (run RC, 55 seeds)
      - 1.0125
-     - 24.84
+     - 25.94
+   * - Gated, 2/0.35 (run G6)
+     - 0.9625
+     - 0.9625
+     - 25.48
 
-The hold capacitors bring the gain back, but they sit before the DAC and the comparator in the
-netlist, so every seed's comparator and DAC draw changed, and four new dies at ss_cold already
-reached 24.09 mV against the 24 mV reach limit. The longer sink units lower the step and the reach
-by 3.4 % on the same dies, and the worst seeds of run V1 fell to 0.81 mV to 0.96 mV (run S1), but the
-sign-off run of that tree (run RC) gave 1.0125 mV on seed 12 at ss_cold, which had given 0.925 mV
-with the larger step. That seed's search starts next to its trip. Seven fires of one trial at its
-code-33 trip point decided 1101001 with the testbench's step cap and 1110000 with the step held at
-5 ps (runs M1), and two inputs 0.09 mV apart gave the same first five decisions, so the fires near the
-trip carry about 0.1 mV of memory from one fire to the next, and the bisected step moves by as much.
-That memory is not traced.
+The step next to the found code is the larger of two differences of bisected trip points, and at
+ss_cold it spreads more than at the other corners. On one die of the attempt with 400 fF hold
+capacitors below (seed 13 at ss_cold), the same bisections read 1.0125 mV with the testbench's
+40 ps step cap, 0.775 mV with a 20 ps cap and 0.9625 mV with a 5 ps corner every window (runs F4),
+while the reach stayed within 0.05 mV, so a finer step does not narrow that spread. Its cause at
+ss_cold is not traced. With the 0.42/0.35 switches, 3 of the 20 seeds of run G7 also failed their
+bisection at code 0, whose trip point fell below its bracket, and gave no figures.
 
-4. What is open
-===============
+4. Attempts
+===========
 
-The gated switches remove the cause but leave the trim step with no margin at ss_cold, where the
-bisection's own spread is about 0.1 mV. Tracing the fire-to-fire memory, or a hold capacitance that
-keeps the seeds' draws (placed after the comparator in the netlist), are the next steps. The
-testbench prints each near-margin word's clocked differential less its settled one, both from the
-transistors, and the datasheet gives the largest at each corner (section 6).
+Four attempts came before the fix, each with input switches gated by the comparator clock.
+
+- Gated 0.42/0.35 switches (runs P1 and V1). The clocked differential of the eight words of
+  section 2 lay within 0.06 mV of the settled one, and every near-margin bit held at tt and ff_hot,
+  but the step next to the found code reached 1.025 mV at ss_cold and 1.0125 mV at ff_hot.
+- The same switches with 200 fF MIM hold capacitors added in tk_inmux (run H2). They sit before the comparator and the DAC
+  in the netlist, so every seed's draws changed, and four new dies at ss_cold reached 24.09 mV.
+- The gated 0.42/0.35 switches with the DAC's sink and copy units lengthened from 56 um to 58 um
+  (run RC). The step still reached 1.0125 mV on seed 12 at ss_cold.
+- Gated 0.42/0.35 switches with the comparator's input capacitors drawn at 10 by 20 um and
+  10 by 26 um, about 400 fF and 530 fF (runs A4 and A5). The larger capacitors bring the trim gain
+  back down at ss_cold, so the reach fell to 23.95 mV and 23.09 mV, and the step still reached
+  1.0125 mV at 400 fF. Each new drawing also reorders the extracted comparator, which changes every
+  seed's comparator draws.
 
 5. Runs
 =======
 
 - Run NB: ``signoff sim signoff/trait_key.toml top --corner ff_hot --samples 2`` on commit eb1d616,
   with the near-margin words added to the testbench, 26 December 2026.
-- Runs P0 and P1: the transient of section 2 on the signoff netlists of run NB's seed 2, P0 with
-  those netlists and P1 with the gated tk_inmux in their place, 26 December 2026.
+- Runs P0, P1 and P2: the transient of section 2 on the signoff netlists of run NB's seed 2, P0
+  with those netlists, P1 and P2 with the gated tk_inmux at 0.42/0.35 and at 2/0.35 in their
+  place, 26 December 2026.
 - Run V1: ``signoff run signoff/trait_key.toml`` on the tree with the gated switches and the DAC
   unchanged, 26 December 2026, beside other simulations. Its trim, tt and ff_hot whole-macro
   figures are quoted; it was stopped before its ss_cold whole-macro transients ended.
 - Run H2: ``signoff sim signoff/trait_key.toml trim --corner tt,ss_cold,ff_hot --samples 20`` with
   200 fF hold capacitors in tk_inmux, stopped after 20 tt and 4 ss_cold seeds.
-- Run S1: the trim testbench on run V1's netlists of seeds 10, 11, 18 and 19 at ss_cold and 10 and 20
-  at ff_hot, with the lengthened sink and copy units.
 - Run RC: ``.ci/run`` on a clean clone of commit 18fb50a (gated switches, lengthened sink units),
   26 December 2026, stopped after the trim testbench's 60 seeds (55 with figures) once seed 12 at
   ss_cold had missed.
-- Runs M1: one trial of seven fires at code 33 of run RC's seed 12 at ss_cold, at -0.8875 mV and
-  -0.80 mV, with the trim testbench's step cap and with the step held at 5 ps, 26 December 2026.
+- Run T0: ``signoff sim signoff/trait_key.toml trim --corner ss_cold --samples 20`` on commit
+  a6ba886 (always-on switches), 26 December 2026.
+- Runs A4 and A5: the trim testbench at ss_cold and ff_hot, 20 seeds each, with the gated
+  0.42/0.35 switches and the comparator's input capacitors drawn at 10 by 20 um and 10 by 26 um,
+  26 December 2026.
+- Runs F4: seeds 2, 3 and 13 of run A4 at ss_cold, again with a 20 ps step cap, and seeds 2 and 13
+  with the 5 ps corners of ``TRIM_STEP=fine``, 26 December 2026.
+- Run G7: the trim testbench at ss_cold, 20 seeds, with the gated 0.42/0.35 switches and the
+  comparator of commit a6ba886, 26 December 2026.
+- Run G6: ``signoff sim signoff/trait_key.toml trim --corner ss_cold,ff_hot --samples 20`` with the
+  gated 2/0.35 switches of this release, 26 December 2026.

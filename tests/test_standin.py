@@ -35,7 +35,7 @@ def core_deck(standins=STANDIN_LINES):
     return "\n".join([
         "trait-key trim: search and trip points", ".include header.spice", ".include cells.spice",
         "Vdda vdda 0 {vdd}", standins,
-        "Xmux vdda 0 outa outb cal caln inp inn tk_inmux",
+        "Xmux vdda 0 outa outb cal caln clk inp inn tk_inmux",
         "XCtp trimp 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22",
         "XCtn trimn 0 sky130_fd_pr__cap_mim_m3_1 W=22 L=22",
         "Xcmp vdda 0 clk inp inn trimp trimn outp_n outn_n",

@@ -220,10 +220,10 @@ def read_differential(log):
 def read_clocked(log):
     """Mean level of OUTA and OUTB just before a rising CLK edge while the comparator fires.
 
-    Each fire kicks both arrays through the input switches, and the
-    arrays' outputs rectify the kick, so the clocked level sits off the
-    operating point by some millivolts at ss_cold. The stand-ins are set
-    to these levels, with the tie closed and then open.
+    The input switches' own charge and the part of each fire's kick that
+    reaches the arrays move their outputs, and the arrays rectify it, so
+    the clocked level can sit off the operating point. The stand-ins are
+    set to these levels, with the tie closed and then open.
     """
     found = characterise.sections(log)
     levels = {mode: characterise.pick(characterise.section(found, f"clocked_{mode}"), [f"clocked_{mode}"],
@@ -333,7 +333,7 @@ def clocked_lines():
         "Vcal   calin   0  0", "Vcaln  calnin  0  {vdd}",
         "Xdcal  calin  0 0 vddd vddd cal   sky130_fd_sc_hd__buf_1",
         "Xdcaln calnin 0 0 vddd vddd caln  sky130_fd_sc_hd__buf_1",
-        "Xmux   vdda 0 outa outb cal caln inp inn  tk_inmux",
+        "Xmux   vdda 0 outa outb cal caln clk inp inn  tk_inmux",
         f"Vclk   clkin  0  PULSE(0 {{vdd}} {FIRST_RISE_NS:g}n 0.2n 0.2n {PERIOD_NS / 2 - 0.2:g}n {PERIOD_NS:g}n)",
         "Xdclk  clkin vddd 0 0 vddd vddd clk  sky130_fd_sc_hd__dlclkp_1",
         "Xcmp   vdda 0 clk inp inn trimp trimn outp_n outn_n  tk_comparator",
@@ -459,7 +459,7 @@ def core_body(common, taps, ohms, mode):
         "Vcal   calin   0  {vdd}", "Vcaln  calnin  0  0",
         "Xdcal  calin  0 0 vddd vddd cal   sky130_fd_sc_hd__buf_1",
         "Xdcaln calnin 0 0 vddd vddd caln  sky130_fd_sc_hd__buf_1",
-        "Xmux   vdda 0 outa outb cal caln inp inn  tk_inmux", "",
+        "Xmux   vdda 0 outa outb cal caln clk inp inn  tk_inmux", "",
         "* DAC outputs at the code's levels, behind its own resistance and hold capacitors",
         f"Vtc    tc  0   {tap_common:.9g}",
         "Vtpd   tp  tc  0", "Vtnd   tn  tc  0",
@@ -508,10 +508,6 @@ def fire_word_lines(word):
 def bisection_lines(job, code_expression, mode):
     """Control lines of one bisection. Each trial starts from the operating
     point and reads Q after the last of TRIAL_FIRES fires.
-
-    The kick of every fire shifts INP and INN through the mux switches, and
-    at ss_cold that shift takes about six fires to settle, so earlier fires
-    decide on another offset than operation does.
     """
     last = fall_ns(TRIAL_FIRES - 1)
     centre = centre_expression(job)
