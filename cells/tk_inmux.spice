@@ -29,7 +29,7 @@ XMND  INN  VDDA  OUTA  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=2 L=0.35 nf=1
 
 * calibration tie
 * CAL high and CALN low tie OUTA to OUTB, so the comparator sees zero
-* while each array node keeps its operating load, kick and common mode.
+* while each array node keeps its operating load and common mode.
 * The all-selected differential (about 6 mV sigma) drives a current
 * through the tie and about 15 kOhm of output resistance a side, and the
 * tie's share of it is trimmed in. The pair is sized for 112 Ohm at

@@ -224,10 +224,11 @@ RESPONSE holds the last voted bit while VALID is high, and both are kept through
 The input multiplexer (tk_inmux) connects INP to OUTA and INN to OUTB in every mode, through
 low-threshold 2/0.35 pfets that open while the comparator's clock is high. Each input then decides on
 its sample held on the comparator's 200 fF input capacitor, and the comparator's kick stays on that
-capacitor instead of reaching the arrays. In calibration, CAL high and CALN low close a tie between OUTA and OUTB (a low-threshold 160/0.35 pfet
-beside a 20/0.15 nfet, 112 Ohm at ss_cold and 41 Ohm at tt), so the comparator sees zero while each
-of its inputs keeps its own array's load, kick and common mode. The offset trimmed in calibration is
-then the one met in operation. The two lines change one cycle apart.
+capacitor instead of reaching the arrays. In calibration, CAL high and CALN low close a tie between
+OUTA and OUTB (a low-threshold 160/0.35 pfet beside a 20/0.15 nfet, 112 Ohm at ss_cold and 41 Ohm at
+tt), so the comparator sees zero while each of its inputs keeps its own array's load and common mode
+and its own switch and hold capacitor. The offset trimmed in calibration is then the one met in
+operation. The two lines change one cycle apart.
 
 4.3 Calibration and supply changes
 ----------------------------------
@@ -242,7 +243,7 @@ recalibrated with RECAL after the supply or the temperature has moved. The bit-e
 5. Electrical characteristics
 =============================
 
-The trim figures, the noise, the power and the decisions of this section come from run CB (section
+The trim figures, the noise, the power and the decisions of this section come from run GS (section
 12), and the others from run L unless another run is named.
 The offset of the code found at 1.8 V and 27 C and held at the corner is not part of CI. The
 held-code record (run Z) gave at worst 0.375 mV at tt, 1.68 mV at ss_cold and 4.15 mV at ff_hot over
@@ -303,32 +304,32 @@ over the mismatch seeds, and a worst figure is the one that the limit judges.
      - schematic
    * - Comparator raw offset sigma, 20 seeds
      - 3.43 mV
-     - 2.82 mV
-     - 4.98 mV
+     - 2.92 mV
+     - 4.72 mV
      - at most 6 mV
      - extracted
    * - Offset after trim, worst of 20 seeds
-     - 0.425 mV
-     - 0.513 mV
      - 0.475 mV
+     - 0.375 mV
+     - 0.425 mV
      - at most 1.2 mV
      - extracted
    * - Trim step next to the found code, 20 seeds
-     - 0.838 to 0.925 mV
-     - 0.725 to 0.925 mV
-     - 0.913 to 0.975 mV
+     - 0.863 to 0.963 mV
+     - 0.813 to 0.963 mV
+     - 0.888 to 0.963 mV
      - at most 1.0 mV
      - extracted
    * - Trim reach either side of the raw offset, codes 0 and 63, 20 seeds
-     - 26.16 to 27.61 mV
-     - 24.01 to 26.10 mV
-     - 27.98 to 30.08 mV
+     - 26.66 to 28.18 mV
+     - 25.48 to 27.48 mV
+     - 27.88 to 30.21 mV
      - at least 24 mV
      - extracted
    * - Trim gain, input over TRIMP - TRIMN, 20 seeds
-     - 0.518 to 0.588
-     - 0.512 to 0.644
-     - 0.516 to 0.552
+     - 0.536 to 0.605
+     - 0.567 to 0.672
+     - 0.511 to 0.551
      - 
      - extracted
    * - DAC step at code 32, TRIMP - TRIMN, 20 seeds
@@ -344,14 +345,14 @@ over the mismatch seeds, and a worst figure is the one that the limit judges.
      - 
      - schematic
    * - Found code's trip point over the step, worst of 20 seeds
-     - 0.508
-     - 0.651
      - 0.514
+     - 0.429
+     - 0.466
      - none (0.65 aimed)
      - extracted
    * - Tie's share of the all-selected differential, worst of 20 seeds
-     - 0.008 mV
-     - 0.021 mV
+     - 0.007 mV
+     - 0.022 mV
      - 0.005 mV
      - 
      - extracted
@@ -368,7 +369,7 @@ over the mismatch seeds, and a worst figure is the one that the limit judges.
      - 0
      - extracted
    * - Analog supply power, firing every cycle
-     - 39.7 uW
+     - 39.4 uW
      - not run
      - not run
      - at most 40 uW at tt
@@ -377,9 +378,9 @@ over the mismatch seeds, and a worst figure is the one that the limit judges.
 The array outputs and the trim figures come from the trim testbench (bench ``trim``), the array
 differential from the spread testbench, the noise from the noise testbench, the decisions from the
 comparator testbench at the array's common mode and the power from the power testbench. At ff_hot
-the largest raw offset, 12.1 mV, is trimmed to within the limit. The trim gain printed here is the
+the largest raw offset, 11.5 mV, is trimmed to within the limit. The trim gain printed here is the
 larger of the found code's two neighbour steps over the DAC's, so it carries the trip points'
-0.05 mV resolution; the gain from the span is 0.50 to 0.57 (note on the trim step as a ratio). The found code's trip point over
+0.05 mV resolution; the gain from the span is 0.50 to 0.60 (note on the trim step as a ratio). The found code's trip point over
 the step is printed for the centring step and gates nothing (section 7). The tie's share is the
 difference OUTA - OUTB left across the closed tie by the die's own all-selected differential on the
 stand-ins, which the search trims in. The power is
@@ -414,19 +415,19 @@ testbench beside the agreement.
      - 0.554 mV
      - at most 1.0 mV
    * - Clocked differential less settled, largest over 8 near-margin challenges, 2 seeds (transistors)
-     - 4.02 mV
-     - 2.63 mV
-     - 5.43 mV
+     - 0.31 mV
+     - 0.23 mV
+     - 0.46 mV
      - 
    * - Mean inter-die Hamming distance, 32 instances, 1,024 challenges
-     - 0.486
+     - 0.485
      -
      -
      - 0.45 to 0.55
    * - Bit-error rate, freshly calibrated, worst over 1.62 V to 1.98 V and 0 C to 70 C, 2 seeds
+     - 2.83 %
      - 5.57 %
-     - 6.64 %
-     - 3.91 %
+     - 4.10 %
      - at most 15 % (11 % stretch)
    * - Bit-error rate without noise, same points
      - 1.17 %
@@ -434,14 +435,14 @@ testbench beside the agreement.
      - 0.59 %
      -
    * - Comparator noise at the points
-     - 0.23 to 0.33 mV
+     - 0.24 to 0.33 mV
      - 0.21 to 0.31 mV
      - 0.25 to 0.35 mV
      -
 
 The inter-die distance is taken at the typical corner on 1,024 challenges, as the specification
-defines it. The figures are those of run CB. The worst freshly calibrated rate, 6.64 %, is that
-of seed 2 at ss_cold, 1.98 V and 70 C.
+defines it. The figures are those of run GS. The worst freshly calibrated rate, 5.57 %, is that
+of seed 2 at ss_cold, 1.62 V and 0 C.
 The rate with the code found at 1.8 V and 27 C held is not part of CI. The held-code record (``make
 held``, run Z) gave at worst 12.5 % at tt, 8.79 % at ss_cold and 14.4 % at ff_hot, each on seed 1 at
 1.98 V and 70 C, where the comparator's offset has moved furthest from the code found at 1.8 V and
@@ -479,9 +480,9 @@ differential exactly half-way between the two codes, and the code on the nearer 
 trim pair of the release before, the half step lay 0.45 to 0.54 of the way between the codes at the
 comparator, because the trim pair's two sides differ in gm (trip points bisected to 0.004 mV at tt,
 seed 2, codes 5, 24 and 55); this was not measured again on the half-size trim pair, whose worst
-found-code trip point over 20 seeds a corner is 0.651 of a step (ss_cold, seed 8, section 5). Calibration
+found-code trip point over 20 seeds a corner is 0.514 of a step (tt, seed 13, section 5). Calibration
 closes the tie between OUTA and OUTB while each input keeps its own array, so each node carries its
-operating load and kick and the crossing seen in calibration is the operating one at weight 60. The
+operating load and the crossing seen in calibration is the operating one at weight 60. The
 tie's own share of the die's all-selected differential is trimmed in: the trim testbench's stand-ins
 carry that differential through the search, and ``make tie`` gives the share at a 3-sigma
 differential. The residual in operation is therefore bounded by half a step plus the half step's own
@@ -493,10 +494,10 @@ after the search and the found code's trip point in steps are given per corner i
 
 The step is set as a ratio (note on the trim step as a ratio): a segment is VDDA/4 times a ratio
 of res_high_po resistors, and the trim gain is the size ratio of the trim pair to the input pair,
-0.50 to 0.57 from the span. Over the 20 seeds of each corner the trim reaches 24.01 mV to 30.08 mV
-either side of the raw offset, and the step next to the found code is 0.725 mV to 0.975 mV (run
-CB). The reach of seed 18 at ss_cold was 24.19 mV on the release before, and the DAC's reference
-divider and amplifier bias of this release moved it to 24.01 mV, 0.0125 mV above its limit. The DAC's step does not move with IREF, but the trim
+0.50 to 0.60 from the span. Over the 20 seeds of each corner the trim reaches 25.48 mV to 30.21 mV
+either side of the raw offset, and the step next to the found code is 0.813 mV to 0.963 mV (run
+GS). The gain is highest at ss_cold, where the inputs held through each evaluation raise it by about
+6 % over always-on input switches, whose reach fell to 24.01 mV on seed 18 at ss_cold (run CB). The DAC's step does not move with IREF, but the trim
 gain does, because the arrays' clocked level rises above the replica's static level as IREF falls.
 At 0.8 uA the reach fell to 23.89 mV at ss_cold (seed 18 of 20) and the step rose to 1.0125 mV at
 ff_hot (seed 1 of 3), so the trim figures are given for IREF of 1 uA only, and the span at other
@@ -577,8 +578,8 @@ is the least-squares slope over every code bisected.
      - -16.77
 
 With that design the half-span lay between 18.2 mV and 22.8 mV against the specification's
-+-24 mV. The present trim reaches at least 24.19 mV, 4.9 times the worst raw offset sigma of
-section 5 (4.98 mV at ff_hot). A die whose offset lies beyond the range ends its search at code 63, or at code 0, which
++-24 mV. The present trim reaches at least 25.48 mV, 5.4 times the worst raw offset sigma of
+section 5 (4.72 mV at ff_hot). A die whose offset lies beyond the range ends its search at code 63, or at code 0, which
 the centring step then keeps, and raises CAL_RAIL.
 
 ngspice's devices are silent in transient, so the comparator's noise is an estimate from a .noise
@@ -596,7 +597,8 @@ the noise figures of section 5.
 Calibration is made with every cell selected, so its clocked level is that of weight 60. The weights
 record (``make weights``, run WN, seeds 1 and 2, with the 9 fires of a heavy request before the
 counted window) gives the operating clocked level less the calibration's in the table below, in mV,
-against the aim of 1 mV.
+against the aim of 1 mV. It was made with always-on input switches, which passed the comparator's
+kick to the arrays, and has not been run with the gated switches of this release.
 
 .. list-table::
    :header-rows: 1
@@ -703,10 +705,11 @@ cycle as in a vote, code 32 and every second cell selected (benches/power.py). E
 its own ammeter, and VDDA carries the reference current too. The clock gate is the kit's layout of
 sky130_fd_sc_hd__dlclkp_1 as Magic extracts it in the testbench's run folder, with junction areas
 and its own capacitance, and the gated clock and the comparator's outputs carry the wire loads of
-tk_core (2 fF each), since all three swing from VDDA every cycle. The other testbenches take the
+tk_core (4 fF on the gated clock, which also drives the two input switches, and 2 fF on each
+output), since all three swing from VDDA every cycle. The other testbenches take the
 gate from the kit's netlist. The idle figure is taken after the gate has closed, as between
 requests. The controller runs from VDDD and is not included. The table below gives the power of run
-PW in uW at the corner voltages and temperatures. The limit of 40 uW applies at tt, where run CB
+PG in uW at the corner voltages and temperatures. The limit of 40 uW applies at tt, where run GS
 gave the same figure.
 
 .. list-table::
@@ -734,35 +737,35 @@ gave the same figure.
      - 0.00
      - 0.00
    * - Comparator, firing every cycle
-     - 21.91
-     - 17.85
-     - 26.98
-   * - Comparator clock gate
-     - 2.10
-     - 1.66
-     - 2.66
+     - 21.60
+     - 17.71
+     - 26.43
+   * - Comparator clock gate, with the input switches' gates
+     - 2.42
+     - 1.84
+     - 3.20
    * - Latch
-     - 0.002
-     - 0.001
-     - 0.084
+     - 0.000
+     - 0.000
+     - 0.083
    * - Total, firing every cycle
-     - 39.42
-     - 33.05
-     - 47.67
+     - 39.43
+     - 33.09
+     - 47.65
    * - Total, clock gated off
      - 15.73
      - 13.79
-     - 18.47
+     - 18.48
 
-The comparator takes 56 % of the power at tt while it fires, and the arrays 22 %. Counted with its
-junctions and wiring, the clock gate draws 2.10 uW against 1.77 uW from its plain netlist, and the
-DAC's reference divider (3 MOhm units) and sink amplifier bias (two units) draw 0.69 uW less than on
-the release before, which leaves 0.58 uW of margin at tt. With the clock gated off the comparator
-draws next to nothing. A recalibration fires it on 84 of its 208 cycles and a heavy request on all
-16 of its cycles, so over a calibration followed by requests the average lies between the two
-totals. The bias draws no current of its own from VDDA, and its row is the reference current. The
-clock gate runs from VDDA beside the comparator. At ff_hot the figure firing every cycle is 47.7 uW,
-which the specification does not bound.
+The comparator takes 55 % of the power at tt while it fires, and the arrays 22 %. Counted with its
+junctions and wiring and with the input switches' gates on its output, the clock gate draws
+2.42 uW, 0.32 uW more than with always-on switches (run PW on the release before), and the
+comparator 0.31 uW less, which leaves 0.57 uW of margin at tt. With the clock gated off
+the comparator draws next to nothing. A recalibration fires it on 84 of its 208 cycles and a heavy
+request on all 16 of its cycles, so over a calibration followed by requests the average lies between
+the two totals. The bias draws no current of its own from VDDA, and its row is the reference current.
+The clock gate runs from VDDA beside the comparator. At ff_hot the figure firing every cycle is
+47.6 uW, which the specification does not bound.
 
 9. Whole macro
 ==============
@@ -770,7 +773,7 @@ which the specification does not bound.
 The whole macro runs at transistor level in ngspice with the controller in d_cosim (benches/top/
 top.py): it calibrates, then answers eight challenges with voting, a one-bit challenge first and an
 all-zero request fourth, on mismatch seeds 1 and 2 at each corner and at 1.8 V and 27 C on the same
-seeds. The results of run CB are given in the table
+seeds. The results of run GS are given in the table
 below. A model miss is a bit at tt that differs
 from the model where the model's margin exceeds 3 mV, and a flipped bit one that differs from the
 seed's own bit at 1.8 V and 27 C where the margin exceeds 3 mV. Every all-zero request was refused
@@ -795,7 +798,7 @@ with ERR, and the two seeds' responses differ at every corner.
      - 8
      - 0
      - 0
-     - 118
+     - 86
    * - tt
      - 2
      - 33
@@ -803,15 +806,15 @@ with ERR, and the two seeds' responses differ at every corner.
      - 8
      - 0
      - 0
-     - 7
+     - 71
    * - ss_cold
      - 1
-     - 30
+     - 29
      - 0
      - 8
      - 0
      - 0
-     - 86
+     - 84
    * - ss_cold
      - 2
      - 33
@@ -822,12 +825,12 @@ with ERR, and the two seeds' responses differ at every corner.
      - 71
    * - ff_hot
      - 1
-     - 23
+     - 24
      - 0
      - 8
      - 0
      - 0
-     - 118
+     - 84
    * - ff_hot
      - 2
      - 33
@@ -835,7 +838,7 @@ with ERR, and the two seeds' responses differ at every corner.
      - 8
      - 0
      - 0
-     - 3
+     - 71
 
 After the eight challenges the testbench answers eight near-margin challenges on each seed, the
 first eight words of a fixed random stream whose model margin lies between 3 mV and 4.5 mV, with the
@@ -843,7 +846,8 @@ same sign, at the point and at 1.8 V and 27 C, and it reads each word's settled 
 operating point of the idle core. The table below gives their flipped bits and model misses, which
 the rows ``function_near_margin`` and ``function_near_margin_model`` hold to zero at every corner,
 and the largest shift of the differential read before the fourth counted fire from the settled one.
-The flipped-bits row stands on the pending list (section 12), and the model-miss row is met.
+Both rows are met. With always-on input switches (run CB) the shift reached 5.43 mV and one bit
+flipped at ff_hot on seed 2.
 
 .. list-table::
    :header-rows: 1
@@ -858,36 +862,36 @@ The flipped-bits row stands on the pending list (section 12), and the model-miss
      - 1
      - 0
      - 0
-     - 2.07 mV
+     - 0.28 mV
    * - tt
      - 2
      - 0
      - 0
-     - 4.02 mV
+     - 0.31 mV
    * - ss_cold
      - 1
      - 0
      - 0
-     - 1.55 mV
+     - 0.21 mV
    * - ss_cold
      - 2
      - 0
      - 0
-     - 2.63 mV
+     - 0.23 mV
    * - ff_hot
      - 1
      - 0
      - 0
-     - 2.83 mV
+     - 0.36 mV
    * - ff_hot
      - 2
-     - 1
      - 0
-     - 5.43 mV
+     - 0
+     - 0.46 mV
 
 The comparator fires on 379 of the transient's 580 cycles: 84 in calibration, 71 for the one-bit
 request and 16 for each of six heavy and eight near-margin requests. The longest step inside a decision window was 18.7 ps
-at tt and ff_hot against the 20 ps cap and 37.6 ps at ss_cold against 40 ps.
+at tt and ff_hot against the 20 ps cap and 37.4 ps at ss_cold against 40 ps.
 
 10. Controller timing
 =====================
@@ -983,50 +987,52 @@ prints, and none is a locked row.
      - The record of the trip point against the challenge's weight (``make weight-trips``) is built
        but was not finished on this release, so the trim figures hold for the all-selected array and
        the top testbench's one-bit challenge only.
-   * - Trim centring
-     - The found code's trip point reached 0.651 of a step at ss_cold on seed 8 of 20 against the
-       0.65 aimed (run W).
-   * - Near-margin challenges
-     - On eight challenges a seed with 3 mV to 4.5 mV of model margin, one bit flipped at ff_hot on
-       seed 2 (run NB, and again in run CB, section 9), because each array rectifies the comparator's
-       reset kick by its own selected cells. Input switches gated by the comparator clock remove the
-       shift but raised the trim step past 1.0 mV at ss_cold, and three attempts are recorded in the
-       note on the clocked array differential moved by the kick.
    * - Weight levels
      - The clocked array level at weights 30 and 16 sits up to 45.6 mV above the calibration's at
-       ff_hot and 14.0 mV at ss_cold, against 1 mV (section 7.1, run WN). Three attempts, made on the
-       release before, are recorded in the note on the clocked array level moved by the comparator
-       kick.
+       ff_hot and 14.0 mV at ss_cold, against 1 mV (section 7.1, run WN, made with always-on input
+       switches). Three attempts, made on the release before, are recorded in the note on the
+       clocked array level moved by the comparator kick. The weights record has not been run with
+       the gated input switches of this release.
    * - Heavy settling
      - With the 9-cycle wait the settling record's 8-bit request drifts by 0.062 mV at ss_cold and
        0.051 mV at ff_hot over its vote (section 7.1, run SN), but another 8-bit word drifted by
        0.70 mV to 0.74 mV at ss_cold on seed 1 in the weight-trips testbench (run WT2). The cause
        is not traced.
    * - Sign-off time
-     - Run CB took 81.2 minutes against the limit of 45 and the aim of 30, with the near-margin
-       challenges that lengthen the whole-macro transients by a third, and run D2 48.2 minutes
-       without them (note on sign-off run time, where the attempts are recorded).
+     - Run GS took 52.8 minutes against the limit of 45 and the aim of 30, run CB 81.2 minutes
+       with always-on input switches, and run D2 48.2 minutes before the near-margin challenges
+       lengthened the whole-macro transients by a third (note on sign-off run time, where the
+       attempts are recorded).
 
-This release adds the near-margin challenges to the whole-macro testbench, simulates the clock gate
-from its extracted layout with wire loads on the nets that swing from VDDA in the power testbench,
-and lowers the trim DAC's reference divider and amplifier bias current. The trim figures of sections
-5 and 7, the noise, the power at tt, the bit-error rate, the model agreement, the whole-macro figures
-and the controller's timing come from run CB, and the power at every corner from run PW. The weight
-levels (run WN), the settling (run SN), the whole-macro time-step record (run X2) and the common-mode
-record (run CM2) were made on the release before, whose input path and comparator are those of this
-release. The tie, held-code, trim-testbench time-step and trim-curve records (runs V, Z, X and Y)
-were made on the comparator and DAC of an earlier release and have not been run again. The figures
-of this datasheet come from the runs below.
+This release opens the comparator's input switches while its clock is high, so the comparator's
+kick stays on its held inputs and no longer moves the array nodes, which had flipped a near-margin
+bit at ff_hot (runs NB and CB). The trim figures of sections 5 and 7, the noise, the power at tt,
+the bit-error rate, the model agreement, the whole-macro figures and the controller's timing come
+from run GS, and the power at every corner from run PG. The weight levels (run WN), the settling
+(run SN), the whole-macro time-step record (run X2) and the common-mode record (run CM2) were made
+with always-on input switches on an earlier release, whose comparator is that of this release. The
+tie, held-code, trim-testbench time-step and trim-curve records (runs V, Z, X and Y) were made on the
+comparator and DAC of an earlier release and have not been run again. The figures of this datasheet
+come from the runs below.
 
-- CB: ``.ci/run`` on a clean clone of commit bc602af with an empty HOME, 26 December 2026, with the
-  power corner record beside it for its first minutes: SIGNOFF OPEN for trait_key, with every
-  row met but the near-margin flipped bits, which are on the pending list, and SIGNOFF PASS for tk_comparator,
-  81.2 minutes on 8 cores.
-- PW: ``make power-corners`` on commit bc602af, 26 December 2026, beside run CB.
+- GS: ``.ci/run`` on a clean clone of commit 29f08ef with an empty HOME, 26 December 2026:
+  SIGNOFF PASS for tk_comparator and for trait_key with every row met, 52.8 minutes and 376
+  CPU-minutes on 8 cores, with run PG beside it for its first minutes.
+- PG: ``signoff sim signoff/trait_key.toml power --corner tt,ss_cold,ff_hot`` on commit 29f08ef,
+  26 December 2026, beside run GS.
+- G6, GT and P2: the trim testbench at ss_cold and ff_hot (20 seeds), the whole-macro testbench at
+  ss_cold and ff_hot (seeds 1 and 2) and the core transient of the near-margin words with the
+  gated 2/0.35 switches, 26 December 2026. These runs and the attempts before them (runs P0, P1,
+  V1, H2, RC, A4, A5, F4 and G7) are described in the note on the clocked array differential moved
+  by the kick.
+- CB: ``.ci/run`` on a clean clone of commit bc602af with an empty HOME, 26 December 2026, with
+  always-on input switches: SIGNOFF OPEN for trait_key, with every row met but the near-margin
+  flipped bits, and SIGNOFF PASS for tk_comparator, 81.2 minutes on 8 cores.
+- PW: ``make power-corners`` on commit bc602af, 26 December 2026, beside run CB, with always-on
+  input switches.
 - PH: the power testbench of this release on the tree of commit eb1d616, 26 December 2026.
 - NB: the whole-macro testbench with the near-margin challenges on the tree of commit eb1d616 at
-  ff_hot, 26 December 2026. Runs P0, P1, V1, H2, S1, RC and M1, the attempts on the near-margin
-  fault, are described in the note on the clocked array differential moved by the kick.
+  ff_hot, 26 December 2026.
 - D2: ``.ci/run`` on a clean clone of commit 8f11443 with ../shared beside it and an empty HOME,
   25 December 2026, with nothing else running: SIGNOFF PASS for tk_comparator and for trait_key
   with every row met, 48.2 minutes on 8 cores.

@@ -315,7 +315,7 @@ The findings are listed below. Sign-off time has no number of its own.
        between the two codes, and keeps the nearer. The DAC takes a code for each tree. The
        controller, its logic testbench and reference model, the trim testbench's search and the
        model's calibration follow. The residual in operation is bounded by half a step plus the
-       difference between the calibration and operating offsets (``trim-centring``).
+       difference between the calibration and operating offsets (``trim-centring``, met in run GS).
      - The logic testbench (crossings at 0.3 and 0.7 of a step, codes 0, 62 and 63), the trim
        testbench's ``trim_centring`` at every corner, and the top testbench's calibration.
    * - R28
@@ -371,7 +371,7 @@ CPU on one core. The findings are listed below.
        errors out.
      - minor
      - Stated in the datasheet (section 7) and the note on the centred trim residual in operation,
-       with the item on the pending list (``trim-centring``). The trim testbench prints the found
+       with the item on the pending list (``trim-centring``) until run GS met it. The trim testbench prints the found
        code's trip point in steps.
      - The trim testbench's ``trim_centring`` at every corner and seed.
    * - R37

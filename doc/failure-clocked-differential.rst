@@ -74,7 +74,9 @@ The input switches of tk_inmux are low-threshold 2/0.35 pfets whose gates take t
 gated clock, so they are open while the comparator decides and resets. Each input then decides on
 the sample held on the comparator's 200 fF input capacitor, and the reset edge returns the charge
 that the rising edge took from the same capacitor, so the kick no longer reaches the array nodes.
-The comparator, its layout and the DAC are unchanged, so every seed keeps its dies.
+The comparator, its layout and the DAC are unchanged, so every seed keeps its dies. The whole-macro
+testbench at ss_cold and ff_hot (run GT) and the CI run (run GS) kept every near-margin bit on both
+seeds at every corner, with the clocked differential at most 0.46 mV from the settled one.
 
 The held inputs raise the trim gain, by about 6 % at ss_cold and less at the other corners, which
 lifts the reach at ss_cold, where it was lowest (24.01 mV in run CB, 25.48 mV in run G6 on the same
@@ -155,3 +157,7 @@ Four attempts came before the fix, each with input switches gated by the compara
   comparator of commit a6ba886, 26 December 2026.
 - Run G6: ``signoff sim signoff/trait_key.toml trim --corner ss_cold,ff_hot --samples 20`` with the
   gated 2/0.35 switches of this release, 26 December 2026.
+- Run GT: ``signoff sim signoff/trait_key.toml top --corner ff_hot,ss_cold --samples 2`` with the
+  gated 2/0.35 switches of this release, 26 December 2026.
+- Run GS: ``.ci/run`` on a clean clone of commit 29f08ef with an empty HOME, 26 December 2026:
+  SIGNOFF PASS for trait_key with every row met.

@@ -74,10 +74,10 @@ and ran 32 to 36 minutes side by side with the model testbench's runs, which now
 and the planted faults' reruns took the last 6 minutes. The CPU of run L over 8 cores is 47 minutes,
 so no order of the same work meets 45 minutes: the CPU itself must fall by about a fifth more.
 
-1.1 This release
-----------------
+1.1 Run O
+---------
 
-This release changed the comparator to an octet input pair with a half-size trim pair and larger
+The release of run O changed the comparator to an octet input pair with a half-size trim pair and larger
 integrating capacitors, gave the DAC a sink loop with about 200 more resistors, and added two
 bisections to every trim sample for the trim's reach. Run O, its CI run (section 5), took 103.5
 minutes of wall time and 462 CPU-minutes, with a design review's and a record's simulations beside
@@ -177,10 +177,55 @@ the 8 cores), and the model's last runs, the controller's flow and the planted f
 The CPU over 8 cores alone is 41.6 minutes, so the run can meet 45 minutes only with little
 left idle.
 
-1.3 Run CB
+1.3 Run GS
 ----------
 
-Run CB, the CI run of this release, took 81.2 minutes of wall time and 589 CPU-minutes
+Run GS, the CI run of this release, took 52.8 minutes of wall time and 376 CPU-minutes
+(scripts/cpu_census.py, started with the run's Python tests, which it does not count). The input
+switches now open while the comparator's clock is high, and no deck, row, sample or step cap
+changed. The ten whole-macro transients took 195.9 CPU-minutes against 331.6 in run CB, and every
+other testbench less as well (trim 84.6 against 108.0 and model 70.5 against 104.6, where the
+model's decks did not change), so part of the drop is the machine, which was more loaded in run
+CB. The CPU of each testbench is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Testbench or check
+     - CPU (min), run GS
+     - Run CB (min)
+   * - top, 10 transients
+     - 195.9
+     - 331.6
+   * - trim, 60 samples
+     - 84.6
+     - 108.0
+   * - model, 24 runs
+     - 70.5
+     - 104.6
+   * - comparator
+     - 7.2
+     - 14.9
+   * - planted faults
+     - 5.6
+     - 8.3
+   * - spread 2.9, agree 2.5, hd 2.3, power 1.3, noise 0.5, logic 0.5, DAC loop 0.1
+     - 10.1
+     - 17.7
+   * - tk_comparator
+     - 2.3
+     - 3.5
+   * - Total counted
+     - 376.2
+     - 588.7
+
+The run misses the limit of 45 minutes, and the item stays on the pending list.
+
+1.4 Run CB
+----------
+
+Run CB, the CI run of the release before, with always-on input switches, took 81.2 minutes of wall time and 589 CPU-minutes
 (scripts/cpu_census.py, started with the run's Python tests, which it does not count). The whole-macro testbench now answers
 eight near-margin challenges after its eight challenges, which lengthens each transient from 428 to
 580 cycles and adds 56 capped decisions, and it runs the characterisation and an operating point
@@ -455,6 +500,10 @@ truncation error), and a clock with no breakpoints, on which the step went over 
 5. Runs
 =======
 
+- Run GS: ``.ci/run`` on a clean clone of commit 29f08ef with an empty HOME, 26 December 2026, with
+  scripts/cpu_census.py beside it and the power testbench's corner record running beside it for its
+  first minutes: SIGNOFF PASS for both configurations (trait_key 24 of 24 items), 52.8 minutes
+  (3,166 s).
 - Run CB: ``.ci/run`` on a clean clone of commit bc602af with an empty HOME, 26 December 2026, with
   scripts/cpu_census.py beside it and the power testbench's corner record running beside it for its
   first 8 minutes.

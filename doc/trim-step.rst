@@ -85,6 +85,12 @@ corners' means, and the half-span 1.243 over every seed, against the 1.31 that a
 a 1.0 mV step allow. The half-span is 24.19 mV at worst (ss_cold) and the step 0.975 mV at worst
 (ff_hot), so the margins are about 1 % and 2.5 %.
 
+The input switches of the current release open while the comparator's clock is high, so each input
+is held through the evaluation. That raises G by about 6 % at ss_cold and less at the other corners,
+which offsets part of D's fall at ss_cold. In run GS (the CI run of that release, same
+testbench and seeds) G from the span lies between 0.498 and 0.601, the half-span is 25.48 mV at
+worst (ss_cold) and the step 0.963 mV at worst (every corner), so the margins are about 6 % and 4 %.
+
 The supply is the term that is left. At the crossings the process and the supply no longer move
 together: ss with 1.98 V keeps ss_cold's higher G with ff_hot's larger D, and ff with 1.62 V the
 opposite, so the step and the span there move outside the corners' range: with ff at 1.62 V the
@@ -135,3 +141,5 @@ showed.
   the same commit give the same figures.
 - The designs of section 3 were run in the same way on the working tree before that commit, with the
   sink resistor of 25 to 78 units as each trim pair needed, 25 December 2026.
+- Run GS: ``.ci/run`` on a clean clone of commit 29f08ef, with the input switches opened by the
+  comparator clock, 26 December 2026.

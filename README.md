@@ -41,10 +41,11 @@ that draws about 40 nA, with a pfet challenge switch to the array output. The ne
 the entropy source. A challenge connects the selected cells of both arrays, and each output
 settles where the selected diodes together carry the selected tails' current.
 
-The input multiplexer (tk_inmux) keeps INP on OUTA and INN on OUTB in every mode. For calibration
-it closes a low-threshold tie of about 112 Ohm at ss_cold between OUTA and OUTB, so the comparator
-sees zero while each input keeps its own array's load, kick and common mode, and the offset trimmed
-is the one met in operation. The comparator's clock passes through a clock-gating cell of the kit,
+The input multiplexer (tk_inmux) keeps INP on OUTA and INN on OUTB in every mode, through switches
+that open while the comparator's clock is high, so the comparator decides on held samples and its
+kick stays off the arrays. For calibration it closes a low-threshold tie of about 112 Ohm at ss_cold
+between OUTA and OUTB, so the comparator sees zero while each input keeps its own array's load and
+common mode, and the offset trimmed is the one met in operation. The comparator's clock passes through a clock-gating cell of the kit,
 which the controller opens for the counted fires, for 4 warm-up fires before each counted window of
 calibration and for the whole wait of a request (9 cycles with 8 or more set bits, 64 with fewer),
 so the comparator does not fire while the macro idles.
@@ -73,10 +74,9 @@ must be recalibrated after the supply or the temperature has moved.
 ## 3. Results
 
 The table below gives the worst case of each row over its corners and mismatch seeds, with the
-source of each figure (schematic, extracted layout or model). Every figure comes from run CB, the CI
-run of this release: `.ci/run` on a clean clone of commit bc602af with an empty HOME, 26 December
-2026, which gave SIGNOFF PASS for tk_comparator and SIGNOFF OPEN for trait_key, with every row
-met but the near-margin flipped bits, which stand on the pending list. Every analog block but the
+source of each figure (schematic, extracted layout or model). Every figure comes from run GS, the CI
+run of this release: `.ci/run` on a clean clone of commit 29f08ef with an empty HOME, 26 December
+2026, which gave SIGNOFF PASS for tk_comparator and for trait_key, with every row met. Every analog block but the
 comparator is simulated from its schematic with junction areas and estimated wire loads, and the
 comparator from its capacitance-only extraction wherever the source says extracted. The comparator's
 clock-gating cell is the kit's: the power testbench simulates it as Magic extracts the kit's layout,
@@ -85,11 +85,11 @@ The datasheet gives each figure at every corner.
 
 | Row                                  | Limit          | Worst      | Where                     | Source     |
 |--------------------------------------|----------------|------------|---------------------------|------------|
-| Comparator offset after trim         | at most 1.2 mV | 0.513 mV   | ss_cold, seed 8 of 20     | extracted  |
-| Trim step over the codes in use      | at most 1.0 mV | 0.975 mV   | ff_hot, seed 10 of 20     | extracted  |
-| Trim reach either side of raw offset | at least 24 mV | 24.01 mV   | ss_cold, seed 18 of 20    | extracted  |
+| Comparator offset after trim         | at most 1.2 mV | 0.475 mV   | tt, seed 13 of 20         | extracted  |
+| Trim step over the codes in use      | at most 1.0 mV | 0.963 mV   | every corner              | extracted  |
+| Trim reach either side of raw offset | at least 24 mV | 25.48 mV   | ss_cold, seed 18 of 20    | extracted  |
 | DAC sink loop phase margin           | at least 60 deg| 70.5 deg     | ff_hot                    | schematic  |
-| Comparator raw offset sigma          | at most 6 mV   | 4.97 mV    | ff_hot, 20 seeds          | extracted  |
+| Comparator raw offset sigma          | at most 6 mV   | 4.72 mV    | ff_hot, 20 seeds          | extracted  |
 | Comparator noise, from .noise        | at most 0.7 mV | 0.347 mV  | ff_hot                    | extracted  |
 | Comparator core decisions            | 0              | 0          | every corner              | extracted  |
 | Latch decision errors (project row)  | 0              | 0          | every corner              | extracted  |
@@ -98,12 +98,12 @@ The datasheet gives each figure at every corner.
 | Whole macro, model misses            | 0              | 0     | tt, seeds 1 and 2         | extracted  |
 | Whole macro, flipped bits            | 0              | 0     | every corner, 2 seeds     | extracted  |
 | Whole macro, challenges answered     | at least 8     | 8    | every corner, 2 seeds     | extracted  |
-| Whole macro, seeds differ (sigma)    | at least 0.5   | 10.6     | ss_cold                   | extracted  |
-| Near-margin challenges, flipped bits (not met) | 0    | 1    | ff_hot, seed 2            | extracted  |
+| Whole macro, seeds differ (sigma)    | at least 0.5   | 9.19     | ss_cold                   | extracted  |
+| Near-margin challenges, flipped bits | 0              | 0    | every corner, 2 seeds     | extracted  |
 | Near-margin challenges, model misses | 0              | 0    | every corner, 2 seeds                  | extracted  |
 | Model against transistors, settled array output, comparator idle, rms | at most 1.0 mV | 0.554 mV | ff_hot, seed 2 | model |
-| Bit-error rate, freshly calibrated, over supply and temp. | at most 15 % | 6.64 % | ss_cold, 1.98 V, 70 C, seed 2 | model |
-| Inter-die distance                   | 0.45 to 0.55   | 0.486     | tt                        | model      |
+| Bit-error rate, freshly calibrated, over supply and temp. | at most 15 % | 5.57 % | ss_cold, 1.62 V, 0 C, seed 2 | model |
+| Inter-die distance                   | 0.45 to 0.55   | 0.485     | tt                        | model      |
 | Controller bench and reset test      | 0 errors       | 0          |                           | RTL        |
 | Controller flow, setup and hold slack| at least 0     | 12.439 ns, 0.092 ns  | slow, fast                | flow       |
 
@@ -112,26 +112,26 @@ offset, trim step and noise simulated at the same corner, seed, supply and tempe
 the code found at 1.8 V and 27 C held gates nothing; `make held` gave at worst 14.4 % at ff_hot,
 1.98 V and 70 C on an earlier release (run L), so the macro is recalibrated after the supply or the
 temperature moves (datasheet, section 6). The model agreement compares the model with the arrays'
-settled differential, with the comparator idle. While the comparator fires, the differential at its
-inputs moves from that value by the kick that each array rectifies (section 3.1). The found code's
-trip point in operation lies within 0.508 of a step at tt, 0.651 at ss_cold and 0.514 at ff_hot over
-the 20 seeds of each corner. The reach at ss_cold is 0.0125 mV above its limit on seed 18, against
-24.19 mV on the release before; the DAC's lower bias current moved it.
+settled differential, with the comparator idle. While the comparator fires, its input switches are
+open, and the differential that it decides on stays within 0.46 mV of the settled one (section 3.1).
+The found code's trip point in operation lies within 0.514 of a step at tt, 0.429 at ss_cold and
+0.466 at ff_hot over the 20 seeds of each corner.
 
 ### 3.1 Whole macro
 
 The whole macro calibrates and answers the eight challenges of the top testbench, a one-bit
-challenge first and an all-zero request fourth, on mismatch seeds 1 and 2 at each corner. In run CB
+challenge first and an all-zero request fourth, on mismatch seeds 1 and 2 at each corner. In run GS
 every bit whose model margin exceeds 3 mV matched the model at tt and its own seed's bit at 1.8 V and
 27 C at every corner, the all-zero request was refused with ERR, and every calibration, centring step
-included, ended on a code from 23 to 33, none at a rail.
+included, ended on a code from 24 to 33, none at a rail.
 
 After them the testbench answers eight near-margin challenges on each seed, the first eight words of
 a fixed random stream whose model margin lies between 3 mV and 4.5 mV, with the same sign, at the
-point and at 1.8 V and 27 C. There the comparator's reset kick, which each array rectifies by its own
-selected cells, moves the differential at the comparator by up to 5.43 mV from the settled one,
-and 1 of the 48 near-margin bits flipped (ff_hot, seed 2), with no model miss (datasheet, sections 6 and
-9).
+point and at 1.8 V and 27 C. The input switches open while the comparator's clock is high, so its
+kick stays on its held inputs, and the differential that it decides on lies within 0.46 mV of the
+settled one. Every one of the 48 near-margin bits matched its seed's own bit at 1.8 V and 27 C, with
+no model miss (datasheet, sections 6 and 9). With always-on switches (run CB) the arrays had
+rectified the kick, the shift had reached 5.43 mV, and one bit had flipped at ff_hot on seed 2.
 
 ### 3.2 Open items
 
@@ -142,11 +142,9 @@ CI prints, and none is a locked row.
 |------------------|----------------------------------------------------------------------------------------|
 | crossings        | the trim step follows VDDA, so at the supply crossings (ff at 1.62 V, ss at 1.98 V) and with IREF at 0.8 uA the reach falls to 23.2 mV to 23.9 mV and the step rises to 1.01 mV to 1.06 mV on some seeds, after four designs of the span |
 | light-challenges | weights 8 to 30 trip within 0.26 mV of weight 60 at ss_cold on two seeds (run WT3), but weight 1 moves 0.73 mV on seed 1; weights 2 and 4 and ff_hot were not run |
-| trim-centring    | the found code's trip point reached 0.651 of a step at ss_cold on one seed of 20 against 0.65 |
 | heavy-settling   | with the 9-cycle wait an 8-bit request's drift over its vote fell to 0.05 mV to 0.06 mV in the settling record, but another 8-bit word drifted by 0.70 mV to 0.74 mV at ss_cold on seed 1 in the weight-trips testbench, not yet traced |
-| signoff-time     | CI took 81.2 minutes in run CB, against the limit of 45 and the aim of 30, with the near-margin challenges that lengthen the whole-macro transients by a third (48.2 minutes in run D2 without them) |
-| near-margin      | on challenges with 3 mV to 4.5 mV of model margin, 1 of 48 bits flipped in run CB (ff_hot seed 2); input switches opened by the comparator clock keep the kick off the arrays but raised the trim step past 1.0 mV at ss_cold, after three attempts |
-| weight-levels    | the clocked array level at weights 30 and 16 sits up to 45.6 mV above the calibration's at ff_hot against 1 mV (run WN), after three attempts on the release before |
+| signoff-time     | CI took 52.8 minutes in run GS, against the limit of 45 and the aim of 30 (81.2 minutes in run CB and 48.2 minutes in run D2 before the near-margin challenges) |
+| weight-levels    | the clocked array level at weights 30 and 16 sat up to 45.6 mV above the calibration's at ff_hot against 1 mV (run WN, always-on input switches), after three attempts on the release before; not yet run with the gated switches |
 
 ## 4. Verification
 
@@ -178,15 +176,18 @@ over 4.5 ns at the ss process), which they measure after every transient. The to
 uses the KLU solver, sets xtrtol back to ngspice's own 7 and turns on device bypass. The record
 `make timestep` compares its decisions with a finer run that has neither option, and `make
 timestep-trim` does the same for the trim and comparator testbenches: 0 of 77 whole-macro fires
-differ at ff_hot and ss_cold on this release (run X2, note on the time step across the comparator's
-decisions), and on the release before (run X) every search, centring and comparator fire of the
+differ at ff_hot and ss_cold on an earlier release with always-on input switches (run X2, note on
+the time step across the comparator's decisions), and the record has not been run with the gated
+switches, and on the release before (run X) every search, centring and comparator fire of the
 trim testbenches was the same; seven bisections of three of the four trim seeds ended within two resolution steps
 of the finer run's trips, one of them after a trial that parted 0.76 mV from its trip, which was not
 traced (note on the time step of the trim and comparator testbenches). The bias and the DAC write their parallel copies of the unit cell's devices as one
-instance each with m and mult, which a test checks against separate copies. Run CB, `.ci/run` on
-a clean clone of commit bc602af with an empty HOME, 26 December 2026, took 81.2 minutes of wall
-time and 589 CPU-minutes, with the whole-macro testbench's eight near-margin challenges a seed,
-which lengthen each of its transients from 428 to 580 cycles. Run D2, `.ci/run` on a clean clone of commit 8f11443 with an
+instance each with m and mult, which a test checks against separate copies. Run GS, `.ci/run` on
+a clean clone of commit 29f08ef with an empty HOME, 26 December 2026, with the power corner record
+beside it for its first minutes, took 52.8 minutes of wall time and 376 CPU-minutes, of which the
+whole-macro testbench took 195.9. Run CB, the same on commit bc602af with always-on input switches,
+took 81.2 minutes and 589 CPU-minutes (331.6 for the whole-macro testbench), with the testbench's
+eight near-margin challenges a seed, which lengthen each of its transients from 428 to 580 cycles. Run D2, `.ci/run` on a clean clone of commit 8f11443 with an
 empty HOME and nothing else running on this machine's 8 cores, 25 December 2026, took 48.2 minutes
 of wall time and 349 CPU-minutes, against 103.5 minutes and 462 CPU-minutes for run O, the CI run
 of the octet comparator, and 52.0 minutes for run L before it. Run D, one commit earlier, took 47.6
@@ -195,8 +196,8 @@ reaches the kit's clock buffer with a 0.2 ns edge, and the controller's select l
 flags leave the co-simulation through a buffer's output resistance rather than 78 transistor-level
 buffers, which cut its CPU from 265 CPU-minutes in run O to 151 in run D. One top transient of ss_cold run side by side with the same
 transient of commit f7cbd5c took 0.55 of its CPU time (runs R2), against the aim of 0.6. The note on
-sign-off run time gives each testbench's share and each measure with its evidence. All three runs
-miss the limit of 45 minutes and the specification's aim of 30, and the item stands on the pending
+sign-off run time gives each testbench's share and each measure with its evidence. Every one of
+these runs misses the limit of 45 minutes and the specification's aim of 30, and the item stands on the pending
 list.
 
 The records below run outside CI. Each is written up in a note in doc/, named in the table.
