@@ -6,13 +6,11 @@
 * input switches
 * Open while the comparator's clock is high, so each input decides on
 * its sample held on the comparator's 200 fF, and the reset edge returns
-* the charge that the rising edge took from the same capacitor. Switches
-* that stayed on passed the reset kick to the arrays, whose nodes relax
-* from an upward step only at their tails' current, so each array kept
-* its own part of the kick and the differential moved by up to 5 mV from
-* its settled value. Low-threshold 2/0.35 pfets pass a 0.92 V node at
-* ss_cold. With 0.42/0.35 switches the trip point's step next to the
-* found code spread further at ss_cold and reached 1.025 mV.
+* the charge that the rising edge took from the same capacitor. The kick
+* stays off the array nodes, which relax from an upward step only at
+* their tails' current, each by its own selected cells. Low-threshold
+* 2/0.35 pfets pass a 0.92 V node at ss_cold. At 0.42/0.35 the trip
+* point's step next to the found code spread to 1.025 mV at ss_cold.
 XMP   INP  CLK   OUTA  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=2 L=0.35 nf=1
 + AD=0.58 AS=0.58 PD=4.58 PS=4.58
 XMN   INN  CLK   OUTB  VDDA  sky130_fd_pr__pfet_01v8_lvt  W=2 L=0.35 nf=1

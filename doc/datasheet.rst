@@ -999,7 +999,8 @@ prints, and none is a locked row.
        0.70 mV to 0.74 mV at ss_cold on seed 1 in the weight-trips testbench (run WT2). The cause
        is not traced.
    * - Sign-off time
-     - Run GS took 52.8 minutes against the limit of 45 and the aim of 30, run CB 81.2 minutes
+     - Run GS took 52.8 minutes and run HS, on the same decks, 59.3 minutes against the limit of
+       45 and the aim of 30, run CB 81.2 minutes
        with always-on input switches, and run D2 48.2 minutes before the near-margin challenges
        lengthened the whole-macro transients by a third (note on sign-off run time, where the
        attempts are recorded).
@@ -1018,6 +1019,9 @@ come from the runs below.
 - GS: ``.ci/run`` on a clean clone of commit 29f08ef with an empty HOME, 26 December 2026:
   SIGNOFF PASS for tk_comparator and for trait_key with every row met, 52.8 minutes and 376
   CPU-minutes on 8 cores, with run PG beside it for its first minutes.
+- HS: ``.ci/run`` on a clean clone of commit 579f057, which changes only documents and the pending
+  list, 26 December 2026: SIGNOFF PASS for both configurations with every figure that of run GS,
+  59.3 minutes on 8 cores.
 - PG: ``signoff sim signoff/trait_key.toml power --corner tt,ss_cold,ff_hot`` on commit 29f08ef,
   26 December 2026, beside run GS.
 - G6, GT and P2: the trim testbench at ss_cold and ff_hot (20 seeds), the whole-macro testbench at

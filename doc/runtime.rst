@@ -177,50 +177,61 @@ the 8 cores), and the model's last runs, the controller's flow and the planted f
 The CPU over 8 cores alone is 41.6 minutes, so the run can meet 45 minutes only with little
 left idle.
 
-1.3 Run GS
-----------
+1.3 Runs GS and HS
+------------------
 
-Run GS, the CI run of this release, took 52.8 minutes of wall time and 376 CPU-minutes
-(scripts/cpu_census.py, started with the run's Python tests, which it does not count). The input
-switches now open while the comparator's clock is high, and no deck, row, sample or step cap
-changed. The ten whole-macro transients took 195.9 CPU-minutes against 331.6 in run CB, and every
-other testbench less as well (trim 84.6 against 108.0 and model 70.5 against 104.6, where the
-model's decks did not change), so part of the drop is the machine, which was more loaded in run
-CB. The CPU of each testbench is given in the table below.
+Run GS, the CI run of the gated input switches, took 52.8 minutes of wall time and 376 CPU-minutes,
+and run HS, the CI run of the records commit after it, whose decks are the same, 59.3 minutes and
+434 CPU-minutes (scripts/cpu_census.py, started with each run's Python tests, which it does not
+count). Both gave the same figures. The input switches now open while the comparator's clock is
+high, and no deck, row, sample or step cap changed from run CB. The ten whole-macro transients took
+195.9 and 246.4 CPU-minutes against 331.6 in run CB. The same decks differ by about a quarter
+between runs GS and HS, and the model testbench, whose decks did not change since run CB, took 70.5,
+81.3 and 104.6 CPU-minutes, so most of the spread is the machine's load and speed. The CPU of each
+testbench is given in the table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 40 15 15 15
 
    * - Testbench or check
-     - CPU (min), run GS
+     - Run HS (min)
+     - Run GS (min)
      - Run CB (min)
    * - top, 10 transients
+     - 246.4
      - 195.9
      - 331.6
    * - trim, 60 samples
+     - 74.4
      - 84.6
      - 108.0
    * - model, 24 runs
+     - 81.3
      - 70.5
      - 104.6
    * - comparator
+     - 9.6
      - 7.2
      - 14.9
    * - planted faults
+     - 7.2
      - 5.6
      - 8.3
-   * - spread 2.9, agree 2.5, hd 2.3, power 1.3, noise 0.5, logic 0.5, DAC loop 0.1
+   * - spread, agree, hd, power, noise, logic, DAC loop
+     - 12.0
      - 10.1
      - 17.7
    * - tk_comparator
+     - 2.8
      - 2.3
      - 3.5
    * - Total counted
+     - 434.2
      - 376.2
      - 588.7
 
-The run misses the limit of 45 minutes, and the item stays on the pending list.
+Both runs miss the limit of 45 minutes, and the item stays on the pending list.
 
 1.4 Run CB
 ----------
@@ -500,6 +511,9 @@ truncation error), and a clock with no breakpoints, on which the step went over 
 5. Runs
 =======
 
+- Run HS: ``.ci/run`` on a clean clone of commit 579f057 with an empty HOME, 26 December 2026, with
+  scripts/cpu_census.py beside it and nothing else running: SIGNOFF PASS for both configurations
+  (trait_key 24 of 24 items), 59.3 minutes (3,559 s).
 - Run GS: ``.ci/run`` on a clean clone of commit 29f08ef with an empty HOME, 26 December 2026, with
   scripts/cpu_census.py beside it and the power testbench's corner record running beside it for its
   first minutes: SIGNOFF PASS for both configurations (trait_key 24 of 24 items), 52.8 minutes

@@ -143,7 +143,7 @@ CI prints, and none is a locked row.
 | crossings        | the trim step follows VDDA, so at the supply crossings (ff at 1.62 V, ss at 1.98 V) and with IREF at 0.8 uA the reach falls to 23.2 mV to 23.9 mV and the step rises to 1.01 mV to 1.06 mV on some seeds, after four designs of the span |
 | light-challenges | weights 8 to 30 trip within 0.26 mV of weight 60 at ss_cold on two seeds (run WT3), but weight 1 moves 0.73 mV on seed 1; weights 2 and 4 and ff_hot were not run |
 | heavy-settling   | with the 9-cycle wait an 8-bit request's drift over its vote fell to 0.05 mV to 0.06 mV in the settling record, but another 8-bit word drifted by 0.70 mV to 0.74 mV at ss_cold on seed 1 in the weight-trips testbench, not yet traced |
-| signoff-time     | CI took 52.8 minutes in run GS, against the limit of 45 and the aim of 30 (81.2 minutes in run CB and 48.2 minutes in run D2 before the near-margin challenges) |
+| signoff-time     | CI took 52.8 minutes in run GS and 59.3 minutes in run HS on the same decks, against the limit of 45 and the aim of 30 (81.2 minutes in run CB and 48.2 minutes in run D2 before the near-margin challenges) |
 | weight-levels    | the clocked array level at weights 30 and 16 sat up to 45.6 mV above the calibration's at ff_hot against 1 mV (run WN, always-on input switches), after three attempts on the release before; not yet run with the gated switches |
 
 ## 4. Verification
@@ -185,7 +185,8 @@ traced (note on the time step of the trim and comparator testbenches). The bias 
 instance each with m and mult, which a test checks against separate copies. Run GS, `.ci/run` on
 a clean clone of commit 29f08ef with an empty HOME, 26 December 2026, with the power corner record
 beside it for its first minutes, took 52.8 minutes of wall time and 376 CPU-minutes, of which the
-whole-macro testbench took 195.9. Run CB, the same on commit bc602af with always-on input switches,
+whole-macro testbench took 195.9, and run HS, on the records commit 579f057 with the same decks,
+59.3 minutes and 434 CPU-minutes. Run CB, the same on commit bc602af with always-on input switches,
 took 81.2 minutes and 589 CPU-minutes (331.6 for the whole-macro testbench), with the testbench's
 eight near-margin challenges a seed, which lengthen each of its transients from 428 to 580 cycles. Run D2, `.ci/run` on a clean clone of commit 8f11443 with an
 empty HOME and nothing else running on this machine's 8 cores, 25 December 2026, took 48.2 minutes
